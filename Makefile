@@ -1,0 +1,51 @@
+# ==============================================================================
+# Makefile  Build, tests, sign-off and hand runs
+# ==============================================================================
+
+PYTHON  ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: build test signoff loop loop-behavioural clean
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+include rtl/rtl.mk
+
+build: rtl
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+# Every configuration runs whole. The pending list is printed in any case, and
+# the target fails on SIGNOFF FAIL or ERROR.
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Hand runs
+# ------------------------------------------------------------------------------
+
+loop: build
+	$(PYTHON) benches/loop.py --corner tt --folder runs/loop/tt --plot doc/plots/lock_transient.png
+
+loop-behavioural: build
+	$(PYTHON) benches/loop.py --behavioural --folder runs/loop/behavioural
+
+clean:
+	rm -rf build runs

@@ -1,0 +1,141 @@
+// ==============================================================================
+// qclk_drift.sv  Bang-bang drift filter on the fine and coarse codes
+// ==============================================================================
+
+`timescale 1ps / 1ps
+
+module qclk_drift #(
+    parameter logic [5:0] PRESET_COARSE = 6'd32,
+    parameter logic [5:0] PRESET_FINE   = 6'd32
+) (
+    input  logic       clk,
+    input  logic       reset_n,
+
+    input  logic       load,
+    input  logic       enable,
+    input  logic       gear_fast,
+    input  logic       bbpd,
+
+    input  logic [5:0] preset_coarse,
+    input  logic [5:0] preset_fine,
+    input  logic [7:0] gain_fast,
+    input  logic [7:0] gain_slow,
+    input  logic [5:0] handoff,
+
+    output logic [5:0] coarse,
+    output logic [5:0] fine
+);
+
+    // The fraction has 15 bits, so every 4-bit shift code gives a nonzero step.
+    localparam int FRACTION = 15;
+    localparam int WIDTH    = 6 + FRACTION;
+
+    // --------------------------------------------------------------------------
+    // Decision
+    // --------------------------------------------------------------------------
+
+    // bbpd settles half a reference period before this edge, so one flop
+    // samples it. q = 1 means the ring runs fast, and a higher fine code
+    // (more capacitance) slows it.
+    logic decision;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            decision <= 1'b0;
+        else
+            decision <= bbpd;
+    end
+
+    // --------------------------------------------------------------------------
+    // Gains
+    // --------------------------------------------------------------------------
+
+    // A gain register holds the integral shift in bits 3:0 and the
+    // proportional step, in fine steps, in bits 7:4. The integral path adds
+    // 2^-shift of a fine step (83 ppm) per decision. With injection on, the
+    // ring phase follows a frequency error within the injection bandwidth
+    // (over 10 MHz), so the drift loop is first order and needs no
+    // proportional step. Taking one fine step of error as a full decision,
+    // its bandwidth is 62.5 MHz * 2^-shift / 2pi. That is 155 kHz at the slow
+    // default shift of 6 and 311 kHz at 5, so the slow shift must stay at 6
+    // or more to meet the specification's 200 kHz.
+    logic [3:0] shift;
+    logic [3:0] proportional;
+
+    assign shift        = gear_fast ? gain_fast[3:0] : gain_slow[3:0];
+    assign proportional = gear_fast ? gain_fast[7:4] : gain_slow[7:4];
+
+    // --------------------------------------------------------------------------
+    // Integral path and hand-off
+    // --------------------------------------------------------------------------
+
+    logic [WIDTH-1:0] integral;
+    logic [WIDTH:0]   step;
+    logic [WIDTH:0]   raised;
+    logic [WIDTH:0]   lowered;
+    logic [WIDTH:0]   shift_back;
+    logic [WIDTH-1:0] integral_next;
+    logic [5:0]       coarse_next;
+
+    assign step       = ((WIDTH + 1)'(1) << FRACTION) >> shift;
+    assign raised     = {1'b0, integral} + step;
+    assign lowered    = {1'b0, integral} - step;
+    assign shift_back = {1'b0, handoff, {FRACTION{1'b0}}};
+
+    // A step past either end of the fine range moves the coarse code one
+    // step the same way and lands the fine code the hand-off register back
+    // from where it would have gone (64 - handoff or handoff - 1). A zero
+    // hand-off register, or a coarse code at its own end, clamps instead.
+    logic carry;
+    logic borrow;
+    logic hand_up;
+    logic hand_down;
+
+    assign carry     = raised[WIDTH];
+    assign borrow    = lowered[WIDTH];
+    assign hand_up   = decision && carry && coarse != 6'd63 && handoff != 6'd0;
+    assign hand_down = !decision && borrow && coarse != 6'd0 && handoff != 6'd0;
+
+    assign integral_next = hand_up   ? WIDTH'(raised - shift_back)
+                         : hand_down ? WIDTH'(lowered + shift_back)
+                         : decision  ? (carry  ? {WIDTH{1'b1}} : WIDTH'(raised))
+                         :             (borrow ? {WIDTH{1'b0}} : WIDTH'(lowered));
+
+    assign coarse_next = hand_up   ? coarse + 6'd1
+                       : hand_down ? coarse - 6'd1
+                       :             coarse;
+
+    // --------------------------------------------------------------------------
+    // Proportional step and output codes
+    // --------------------------------------------------------------------------
+
+    logic signed [7:0] base;
+    logic signed [7:0] target;
+    logic [5:0]        fine_next;
+
+    assign base      = $signed({2'b00, integral_next[WIDTH-1:FRACTION]});
+    assign target    = decision ? base + $signed({4'b0000, proportional})
+                                : base - $signed({4'b0000, proportional});
+    assign fine_next = (target < 0)  ? 6'd0
+                     : (target > 63) ? 6'd63
+                     :                 6'(target);
+
+    // The fraction loads at one half, so the first step either way takes the
+    // same number of decisions.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            integral <= {PRESET_FINE, 1'b1, {(FRACTION - 1){1'b0}}};
+            coarse   <= PRESET_COARSE;
+            fine     <= PRESET_FINE;
+        end else if (load) begin
+            integral <= {preset_fine, 1'b1, {(FRACTION - 1){1'b0}}};
+            coarse   <= preset_coarse;
+            fine     <= preset_fine;
+        end else if (enable) begin
+            integral <= integral_next;
+            coarse   <= coarse_next;
+            fine     <= fine_next;
+        end
+    end
+
+endmodule

@@ -185,7 +185,7 @@ def read_raw(path):
     if kind == "Binary":
         values = np.frombuffer(data[position:], dtype="<f8")
         if values.size < count * points:
-            points = values.size // count
+            raise SimulationError(f"raw file {path} holds {values.size // count} of its {points} points")
         values = values[:count * points].reshape(points, count)
     else:
         numbers = data[position:].decode("latin-1").split()
@@ -193,7 +193,7 @@ def read_raw(path):
         for index in range(points):
             chunk = numbers[index * (count + 1):(index + 1) * (count + 1)]
             if len(chunk) < count + 1:
-                break
+                raise SimulationError(f"raw file {path} holds {index} of its {points} points")
             rows.append([float(x) for x in chunk[1:]])
         values = np.array(rows)
     if points == 0:

@@ -44,6 +44,14 @@ def test_raw_file_cut_inside_its_header_fails(tmp_path):
         spice.read_raw(path)
 
 
+def test_raw_file_short_of_its_points_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    data = np.zeros((3, 2)).astype("<f8").tobytes()
+    path.write_bytes(raw_header(["time", "v(out)"], 5) + data)
+    with pytest.raises(SimulationError):
+        spice.read_raw(path)
+
+
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.read_raw(tmp_path / "none.raw")

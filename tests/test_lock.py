@@ -1,0 +1,376 @@
+# ==============================================================================
+# test_lock.py  Known answers for the lock measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from qclk import lock
+from qclk.measure import MeasurementError
+
+VDD         = 1.2
+REF_PERIOD  = 4e-9
+RING_PERIOD = REF_PERIOD / 24
+FIRST_REF   = 3e-9
+ENABLE      = 2e-9
+STEP        = 1e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def clock(t, rises, sharpness=4.0):
+    """A CMOS clock whose rising crossings of vdd/2 fall exactly on rises."""
+    phase = np.interp(t, rises, np.arange(len(rises)))
+    return VDD * np.clip(0.5 + sharpness * np.sin(2 * np.pi * phase), 0.0, 1.0)
+
+
+class Run:
+    """A locked high-mode run: I at 20 ps after each reference edge, Q 90 deg behind."""
+
+    def __init__(self, stop=110e-9, offset=20e-12, edges_per_period=24):
+        self.t = np.arange(0.0, stop, STEP)
+        self.ref_rises = FIRST_REF + REF_PERIOD * np.arange(-1, stop / REF_PERIOD + 2)
+        self.ring_period = REF_PERIOD / edges_per_period
+        count = int(stop / self.ring_period) + 4
+        self.i_rises = FIRST_REF + offset + self.ring_period * np.arange(-2 * edges_per_period, count)
+        self.q_shift = self.ring_period / 4
+        self.fine = np.full(self.t.shape, 31)
+        self.current = np.full(self.t.shape, 20e-3)
+
+    def nearest_i(self, ref_index):
+        ref = self.ref_rises[ref_index]
+        return int(np.argmin(np.abs(self.i_rises - ref)))
+
+    def waveforms(self):
+        bits = [np.where((self.fine >> k) & 1, VDD, 0.0) for k in range(6)]
+        return dict(t=self.t, ref=clock(self.t, self.ref_rises, 1.0), clk_i=clock(self.t, self.i_rises),
+                    clk_q=clock(self.t, self.i_rises + self.q_shift), fine_bits=bits)
+
+    def parts(self, mode_high=True):
+        w = self.waveforms()
+        return lock.lock_parts(w["t"], w["ref"], w["clk_i"], w["clk_q"], w["fine_bits"], VDD, ENABLE,
+                               mode_high=mode_high)
+
+
+def window_ref_indices(run):
+    """Indices of reference rises that start the last 20 periods of a run."""
+    inside = np.nonzero((run.ref_rises >= ENABLE) & (run.ref_rises <= run.t[-1]))[0]
+    return inside[-21:-1]
+
+
+# ------------------------------------------------------------------------------
+# Lock decision
+# ------------------------------------------------------------------------------
+
+def test_clean_lock():
+    parts = Run().parts()
+    assert parts.locked == 1
+    assert parts.failures() == []
+    assert list(parts.edge_counts) == [24] * 20
+    assert parts.wander_ps < 0.05
+    assert parts.lead_deg == pytest.approx(90.0, abs=0.2)
+    assert parts.code_span == 0
+
+
+def test_low_mode_counts_eighteen():
+    run = Run(edges_per_period=18)
+    assert run.parts(mode_high=False).locked == 1
+    parts = run.parts(mode_high=True)
+    assert parts.locked == 0 and not parts.counts_ok
+
+
+@pytest.mark.parametrize("where", [2, 17])
+def test_missing_edge_in_one_period(where):
+    run = Run()
+    start = run.nearest_i(window_ref_indices(run)[where])
+    run.i_rises = np.delete(run.i_rises, start + 12)
+    parts = run.parts()
+    assert parts.locked == 0
+    assert not parts.counts_ok and parts.lead_ok
+    assert sorted(parts.edge_counts)[:2] == [23, 24]
+    assert list(parts.edge_counts).count(23) == 1
+
+
+@pytest.mark.parametrize("where", [2, 17])
+def test_extra_edge_in_one_period(where):
+    run = Run()
+    start = run.nearest_i(window_ref_indices(run)[where])
+    extra = run.i_rises[start + 12] + run.ring_period / 2
+    run.i_rises = np.sort(np.append(run.i_rises, extra))
+    parts = run.parts()
+    assert parts.locked == 0
+    assert not parts.counts_ok
+    assert list(parts.edge_counts).count(25) == 1
+
+
+@pytest.mark.parametrize("where", [1, 18])
+@pytest.mark.parametrize("shift", [5e-12, -5e-12])
+def test_edge_wandering_five_ps(where, shift):
+    run = Run()
+    run.i_rises[run.nearest_i(window_ref_indices(run)[where])] += shift
+    parts = run.parts()
+    assert parts.locked == 0
+    assert parts.counts_ok and parts.lead_ok and parts.code_ok
+    assert parts.wander_ps == pytest.approx(4.75, abs=0.05)
+
+
+@pytest.mark.parametrize("shift, ok", [(2.8e-12, True), (3.5e-12, False), (-2.8e-12, True), (-3.5e-12, False)])
+def test_wander_limit_is_three_ps(shift, ok):
+    run = Run()
+    run.i_rises[run.nearest_i(window_ref_indices(run)[10])] += shift
+    assert run.parts().wander_ok is ok
+
+
+def test_edge_half_a_period_from_the_reference_is_not_split():
+    run = Run(offset=RING_PERIOD / 2)
+    for k, index in enumerate(window_ref_indices(run)):
+        run.i_rises[run.nearest_i(index)] += 0.5e-12 if k % 2 else -0.5e-12
+    parts = run.parts()
+    assert parts.wander_ok and parts.wander_ps < 0.6
+
+
+def test_q_leading_i_fails():
+    run = Run()
+    run.q_shift = -RING_PERIOD / 4
+    parts = run.parts()
+    assert parts.locked == 0
+    assert parts.lead_deg == pytest.approx(-90.0, abs=0.2)
+    assert parts.counts_ok and parts.wander_ok and parts.code_ok
+
+
+@pytest.mark.parametrize("degrees, ok", [(105, True), (75, True), (115, False), (65, False)])
+def test_lead_limits(degrees, ok):
+    run = Run()
+    run.q_shift = RING_PERIOD * degrees / 360
+    assert run.parts().lead_ok is ok
+
+
+@pytest.mark.parametrize("codes, ok", [((31, 34), False), ((31, 28), False), ((31, 33), True), ((31, 29), True)])
+def test_fine_code_span(codes, ok):
+    run = Run()
+    run.fine[run.t > 40e-9] = codes[1]
+    parts = run.parts()
+    assert parts.code_ok is ok
+    assert parts.code_span == abs(codes[1] - codes[0])
+    assert parts.locked == int(ok)
+
+
+def test_fine_code_before_enable_is_not_counted():
+    run = Run()
+    late_enable = 10e-9
+    run.fine[run.t < late_enable] = 20
+    w = run.waveforms()
+    parts = lock.lock_parts(w["t"], w["ref"], w["clk_i"], w["clk_q"], w["fine_bits"], VDD, late_enable)
+    assert parts.code_span == 0
+    assert run.parts().code_span == 11
+
+
+def test_code_reads_bit_zero_as_least_significant():
+    t = np.linspace(0, 1e-9, 11)
+    bits = [np.full(t.shape, VDD), np.zeros(t.shape), np.full(t.shape, VDD)]
+    assert list(lock.code_at(t, bits, VDD, [0.5e-9])) == [5]
+
+
+# ------------------------------------------------------------------------------
+# Settling and start error
+# ------------------------------------------------------------------------------
+
+def settling_run(start_error, tau=15e-9, stop=200e-9, offset=20e-12):
+    run = Run(stop=stop, offset=offset)
+    late = np.maximum(run.i_rises - FIRST_REF, 0.0)
+    run.i_rises = run.i_rises + start_error * np.exp(-late / tau) * (run.i_rises >= FIRST_REF - RING_PERIOD)
+    return run
+
+
+@pytest.mark.parametrize("start_error", [40e-12, -40e-12])
+def test_settling_time_of_an_exponential(start_error):
+    run = settling_run(start_error)
+    w = run.waveforms()
+    # |40 ps| exp(-t / 15 ns) reaches 3 ps after 38.9 ns, so the reference
+    # edge at 43 ns is the first one inside, 41 ns after enable.
+    assert lock.settle_ns(w["t"], w["ref"], w["clk_i"], VDD, ENABLE) == pytest.approx(41.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("start_error", [40e-12, -40e-12])
+def test_start_error_keeps_its_sign(start_error):
+    run = settling_run(start_error)
+    w = run.waveforms()
+    error = lock.phase_error_ps(w["t"], w["ref"], w["clk_i"], VDD, ENABLE)
+    assert error == pytest.approx(start_error * 1e12, abs=0.2)
+
+
+def test_start_error_wraps_around_the_ring_period():
+    run = settling_run(30e-12, offset=70e-12)
+    w = run.waveforms()
+    assert lock.phase_error_ps(w["t"], w["ref"], w["clk_i"], VDD, ENABLE) == pytest.approx(30.0, abs=0.2)
+
+
+def test_settled_run_settles_at_the_first_injection():
+    w = Run().waveforms()
+    assert lock.settle_ns(w["t"], w["ref"], w["clk_i"], VDD, ENABLE) == pytest.approx(1.0, abs=1e-6)
+    assert lock.phase_error_ps(w["t"], w["ref"], w["clk_i"], VDD, ENABLE) == pytest.approx(0.0, abs=0.05)
+
+
+def test_run_that_never_settles_fails():
+    run = Run(stop=110e-9)
+    run.i_rises[run.nearest_i(window_ref_indices(run)[-1] + 1)] += 6e-12
+    w = run.waveforms()
+    with pytest.raises(MeasurementError):
+        lock.settle_ns(w["t"], w["ref"], w["clk_i"], VDD, ENABLE)
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def test_power_over_the_last_twenty_periods():
+    run = Run()
+    window_start = run.ref_rises[window_ref_indices(run)[0]]
+    run.current = np.where(run.t < window_start, 50e-3, 20e-3)
+    run.current = run.current + 5e-3 * np.sin(2 * np.pi * 6e9 * run.t)
+    w = run.waveforms()
+    assert lock.power_mw(w["t"], w["ref"], run.current, VDD, ENABLE) == pytest.approx(24.0, rel=2e-3)
+
+
+def test_power_keeps_the_sign_of_the_current():
+    run = Run()
+    w = run.waveforms()
+    assert lock.power_mw(w["t"], w["ref"], -run.current, VDD, ENABLE) == pytest.approx(-24.0, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_missing_vector_fails():
+    raw = {"time": np.arange(5.0), "v(clk_i)": np.zeros(5)}
+    with pytest.raises(MeasurementError, match="v\\(clk_q\\)"):
+        lock.vectors(raw, ["v(clk_i)", "v(clk_q)"])
+
+
+def test_vector_of_wrong_length_fails():
+    raw = {"time": np.arange(5.0), "v(clk_i)": np.zeros(4)}
+    with pytest.raises(MeasurementError):
+        lock.vectors(raw, ["v(clk_i)"])
+
+
+def test_empty_waveform_fails():
+    empty = np.array([])
+    with pytest.raises(MeasurementError):
+        lock.lock_parts(empty, empty, empty, empty, [empty] * 6, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        lock.power_mw(empty, empty, empty, VDD, 0.0)
+
+
+@pytest.mark.parametrize("name", ["ref", "clk_i", "clk_q"])
+def test_nan_in_a_waveform_fails(name):
+    w = Run().waveforms()
+    w[name] = w[name].copy()
+    w[name][5000] = np.nan
+    with pytest.raises(MeasurementError):
+        lock.lock_parts(w["t"], w["ref"], w["clk_i"], w["clk_q"], w["fine_bits"], VDD, ENABLE)
+
+
+def test_nan_in_a_code_bit_fails():
+    w = Run().waveforms()
+    w["fine_bits"][3] = w["fine_bits"][3].copy()
+    w["fine_bits"][3][100] = np.nan
+    with pytest.raises(MeasurementError):
+        lock.lock_parts(w["t"], w["ref"], w["clk_i"], w["clk_q"], w["fine_bits"], VDD, ENABLE)
+
+
+def test_nan_in_the_supply_current_fails():
+    run = Run()
+    run.current[200] = np.nan
+    w = run.waveforms()
+    with pytest.raises(MeasurementError):
+        lock.power_mw(w["t"], w["ref"], run.current, VDD, ENABLE)
+
+
+def test_too_few_periods_fail():
+    w = Run(stop=75e-9).waveforms()
+    with pytest.raises(MeasurementError, match="20 needed"):
+        lock.lock_parts(w["t"], w["ref"], w["clk_i"], w["clk_q"], w["fine_bits"], VDD, ENABLE)
+    with pytest.raises(MeasurementError):
+        lock.settle_ns(w["t"], w["ref"], w["clk_i"], VDD, ENABLE)
+    with pytest.raises(MeasurementError):
+        lock.power_mw(w["t"], w["ref"], np.ones_like(w["t"]), VDD, ENABLE)
+
+
+def test_enable_outside_the_run_fails():
+    w = Run().waveforms()
+    with pytest.raises(MeasurementError):
+        lock.settle_ns(w["t"], w["ref"], w["clk_i"], VDD, 1e-6)
+
+
+def test_stopped_clock_fails():
+    w = Run().waveforms()
+    with pytest.raises(MeasurementError):
+        lock.lock_parts(w["t"], w["ref"], np.zeros_like(w["t"]), w["clk_q"], w["fine_bits"], VDD, ENABLE)
+
+
+def test_enable_time_from_inj_en():
+    t = np.linspace(0, 10e-9, 1001)
+    inj_en = np.where(t > 4e-9, VDD, 0.0)
+    assert lock.enable_time(t, inj_en, VDD) == pytest.approx(4e-9, abs=1e-11)
+    with pytest.raises(MeasurementError):
+        lock.enable_time(t, np.zeros_like(t), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Loop bench
+# ------------------------------------------------------------------------------
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches/loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    header = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
+
+
+def bench_vectors(run):
+    w = run.waveforms()
+    vectors = {"time": w["t"], "v(ref_in)": w["ref"], "v(clk_i)": w["clk_i"], "v(clk_q)": w["clk_q"],
+               "v(inj_en)": np.where(w["t"] > ENABLE, VDD, 0.0)}
+    for k in range(6):
+        vectors[f"v(f{k})"] = w["fine_bits"][k]
+        vectors[f"v(c{k})"] = np.full(w["t"].shape, VDD if (32 >> k) & 1 else 0.0)
+    # ngspice reports the current into the positive terminal of the supply
+    vectors["i(vdd)"] = -run.current
+    return vectors
+
+
+def test_bench_figures_from_a_raw_file(tmp_path):
+    bench = load_bench()
+    write_raw(tmp_path / bench.RAW, bench_vectors(Run()))
+    figures, failure, _ = bench.measure(tmp_path, bench.Deck("", VDD, True))
+    assert failure is None
+    assert figures["locked"] == 1
+    assert figures["power_mw"] == pytest.approx(24.0, rel=1e-3)
+    assert figures["coarse"] == 32 and figures["fine"] == 31
+    assert figures["settle_ns"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["phase_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_bench_fails_on_a_missing_vector(tmp_path):
+    bench = load_bench()
+    vectors = bench_vectors(Run())
+    del vectors["v(clk_q)"]
+    write_raw(tmp_path / bench.RAW, vectors)
+    with pytest.raises(MeasurementError, match="clk_q"):
+        bench.measure(tmp_path, bench.Deck("", VDD, True))

@@ -1,0 +1,102 @@
+* ==============================================================================
+* qvco_core.sp  LC-ring QVCO active core and ring capacitors
+* ==============================================================================
+
+.subckt qvco_core p1p p1n p2p p2n p3p p3n p4p p4n tap1 tap2 tap3 tap4
++ mode_high osc_en ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias and enable
+* ------------------------------------------------------------------------------
+
+XMB0   ib     ib      vss   vss  sg13_lv_nmos  w=4u   l=0.5u   ng=2   ; 50 uA reference diode
+XMB1   nb     ib      vss   vss  sg13_lv_nmos  w=8u   l=0.5u   ng=4   ; 100 uA to the PMOS diode
+XMB2   vbp    osc_en  nb    vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2   ; enable switch
+XMB3   vbp    vbp     vdd   vdd  sg13_lv_pmos  w=6u   l=0.26u  ng=2   ; tap mirror diode
+XMB4   vbp    osc_en  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1   ; holds the taps off when disabled
+
+* ------------------------------------------------------------------------------
+* Tap current sources
+* ------------------------------------------------------------------------------
+
+XMT1   tap1   vbp     vdd   vdd  sg13_lv_pmos  w=112u l=0.26u  ng=16  ; 1.7 mA, 2x min L for flicker
+XMT2   tap2   vbp     vdd   vdd  sg13_lv_pmos  w=112u l=0.26u  ng=16  ; 1.7 mA, 2x min L for flicker
+XMT3   tap3   vbp     vdd   vdd  sg13_lv_pmos  w=112u l=0.26u  ng=16  ; 1.7 mA, 2x min L for flicker
+XMT4   tap4   vbp     vdd   vdd  sg13_lv_pmos  w=112u l=0.26u  ng=16  ; 1.7 mA, 2x min L for flicker
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pairs
+* ------------------------------------------------------------------------------
+
+XMX1P  p1p    p1n     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+XMX1N  p1n    p1p     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+XMX2P  p2p    p2n     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+XMX2N  p2n    p2p     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+XMX3P  p3p    p3n     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+XMX3N  p3n    p3p     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+XMX4P  p4p    p4n     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+XMX4N  p4n    p4p     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pair, min L for speed
+
+* ------------------------------------------------------------------------------
+* Mode cells
+* ------------------------------------------------------------------------------
+
+* Each pair senses one coil and drives the other coil of the same transformer.
+* Straight drains give gain at the high resonance, where the two coils of a
+* transformer run near antiphase, and loss at the low one. Crossed drains do
+* the reverse. The sources of each polarity meet at one switch per transformer.
+
+* T1 high
+XMH12P p2p    p1p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH12N p2n    p1n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH21P p1p    p2p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH21N p1n    p2n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMSH1  sh1    mode_high  vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+
+* T1 low
+XML12P p2n    p1p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML12N p2p    p1n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML21P p1n    p2p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML21N p1p    p2n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMSL1  sl1    mode_low   vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+
+* T2 high
+XMH34P p4p    p3p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH34N p4n    p3n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH43P p3p    p4p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH43N p3n    p4n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMSH2  sh2    mode_high  vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+
+* T2 low
+XML34P p4n    p3p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML34N p4p    p3n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML43P p3n    p4p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML43N p3p    p4n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMSL2  sl2    mode_low   vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+
+* Mode inverter
+XMIN   mode_low  mode_high  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   ; static
+XMIP   mode_low  mode_high  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1   ; static
+
+* ------------------------------------------------------------------------------
+* Ring coupling capacitors
+* ------------------------------------------------------------------------------
+
+* Cc is a quarter of the port capacitance. At a tenth, a model of the ring
+* loses quadrature lock in the low mode with 1 % more capacitance on one
+* transformer. Port 4 meets port 1 with the pair crossed.
+XCC23P p2p    p3p     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
+XCC23N p2n    p3n     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
+XCC41P p4p    p1n     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
+XCC41N p4n    p1p     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
+
+* ------------------------------------------------------------------------------
+* Fixed tank capacitors
+* ------------------------------------------------------------------------------
+
+XCT1   p1p    p1n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
+XCT2   p2p    p2n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
+XCT3   p3p    p3n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
+XCT4   p4p    p4n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
+
+.ends qvco_core

@@ -1,0 +1,78 @@
+* ==============================================================================
+* cml_div2.sp  CML divide-by-2 with input polarity select
+* ==============================================================================
+
+.subckt cml_div2 inp inn flip outp outn ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+XMB    ib     ib     vss    vss  sg13_lv_nmos  w=8u    l=0.5u  ng=2    ; 50 uA diode, 6.25 uA/um
+XRT    vdd    gbias  vss    rhigh  w=0.5u  l=6u                        ; input bias 0.79 vdd, 16 uA
+XRB    gbias  vss    vss    rhigh  w=0.5u  l=22u
+
+* flip select
+XNF    flipb  flip   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   ; static
+XPF    flipb  flip   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+
+* The input is AC coupled and re-biased to 0.79 vdd, so the tank buffer common
+* mode does not matter and the pair tail stays above 0.12 V at ss. The gate
+* peak stays under 1.45 V at ff with 0.5 V peak at the input.
+XCP    inp    gp     cap_cmim  w=5u  l=5u                              ; 37 fF, 0.7 of the swing reaches the gate
+XCN    inn    gn     cap_cmim  w=5u  l=5u
+XRP    gp     gbias  vss    rhigh  w=0.5u  l=7u                        ; 19 k, corner below 200 MHz
+XRN    gn     gbias  vss    rhigh  w=0.5u  l=7u
+
+* Two pairs with crossed inputs share one tail through a switch each, so
+* either polarity passes the same devices. Each input sees one gate of the
+* live pair and one of the idle pair in both settings.
+XTI    si     ib     vss    vss  sg13_lv_nmos  w=96u   l=0.5u  ng=24   ; 600 uA tail
+XSA    sa     flipb  si     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; wide for a small drop
+XSB    sb     flip   si     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XA1    xn     gp     sa     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; flip = 0 pair
+XA2    xp     gn     sa     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XB1    xn     gn     sb     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; flip = 1 pair
+XB2    xp     gp     sb     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+
+* loads, top dropped 0.1 V to centre the latch clock
+XRC    vdd    xtop   vss    rppd   w=2u  l=1.2u                        ; about 0.1 V
+XRLP   xtop   xp     vss    rppd   w=1u  l=3.8u                        ; 0.6 V swing at 600 uA, sharp clock crossings
+XRLN   xtop   xn     vss    rppd   w=1u  l=3.8u
+
+* ------------------------------------------------------------------------------
+* Master latch, tracks while xp is high
+* ------------------------------------------------------------------------------
+
+XMT    mt     ib     vss    vss  sg13_lv_nmos  w=64u   l=0.5u  ng=16   ; 400 uA tail
+XMC1   mc1    xp     mt     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   ; clock pair, 50 uA/um
+XMC2   mc2    xn     mt     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4
+XMD1   mn     outn   mc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; track pair
+XMD2   mp     outp   mc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XMX1   mn     mp     mc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; hold pair, strong enough to regenerate at hot corners
+XMX2   mp     mn     mc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XMRP   vdd    mp     vss    rppd   w=1u  l=5u                          ; 1.3 k, wide swing for gain at ss
+XMRN   vdd    mn     vss    rppd   w=1u  l=5u
+
+* ------------------------------------------------------------------------------
+* Slave latch, tracks while xn is high
+* ------------------------------------------------------------------------------
+
+XST    st     ib     vss    vss  sg13_lv_nmos  w=64u   l=0.5u  ng=16   ; 400 uA tail
+XSC1   sc1    xn     st     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4
+XSC2   sc2    xp     st     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4
+XSD1   outn   mp     sc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XSD2   outp   mn     sc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XSX1   outn   outp   sc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XSX2   outp   outn   sc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XSRP   vdd    outp   vss    rppd   w=1u  l=5u
+
+* The outn load is 2 % longer on purpose. A noiseless simulation started at the
+* balanced operating point otherwise needs many input cycles to pick a state.
+XSRN   vdd    outn   vss    rppd   w=1u  l=5.1u
+
+.ends cml_div2

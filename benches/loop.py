@@ -36,7 +36,14 @@ PARENTS = ["qvco", "qclk"]
 TARGET_HZ       = 6.0e9
 RATIO           = 24
 REF_PERIOD      = 4e-9
-MAX_STEP        = 1 / (TARGET_HZ * 50)
+
+# At 40 steps a cycle the tt loop locked as at 50, with a start error of 22.5
+# against 23.0 ps, equal settling and power, and a clk_i wander of 2.1 against
+# 1.5 ps, in 88 % of the time.
+# The preset sweep runs at the same step, because the trapezoidal rule slows
+# the simulated ring by about 0.08 % (10 fine codes) more at 40 than at 50.
+STEPS_PER_CYCLE = 40
+MAX_STEP        = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
 START_ERROR     = 30e-12
 SETTLE_PERIODS  = 9
 FIRST_EDGE      = 2e-9
@@ -45,7 +52,7 @@ PROBE_ENABLE    = 44.5e-9
 START_STOP      = 47.5e-9
 OUTPUT_LOAD     = "50f"
 LOGIC_WIRE      = "10f"
-MOS_STEP_COST   = 20e-6
+MOS_STEP_COST   = 32e-6                   # measured on this deck with the logic at tt
 
 # Operating point strategies, tried in turn. Source stepping alone finds the
 # operating point of most decks, and gmin stepping those where it fails.
@@ -291,7 +298,7 @@ def transistor_deck(folder, corner):
 
     # preset codes
     coarse, fine, frequency = qvco.preset_codes(corner, "high", TARGET_HZ, folder / "preset",
-                                                processes=2)
+                                                processes=2, steps_per_cycle=STEPS_PER_CYCLE)
     print(f"loop: preset coarse {coarse}, fine {fine}, {frequency / 1e9:.5f} GHz in the QVCO bench",
           file=sys.stderr)
     compile_logic(folder, coarse, fine, True, dict(LOGIC_PRESETS, PRESET_RUNNING=1))

@@ -72,13 +72,13 @@ XSENSED clk_qb clk_ib sense_dummy vdd vss                       bbpd
 * ------------------------------------------------------------------------------
 
 * Each buffer output of ports 1 and 3 drives one cml_div2 input (11.1 fF at
-* 6 GHz) and the live and idle inputs of two cml2cmos (11.4 and 7.8 fF).
-* Ports 2 and 4 get the same 30 fF as passive loads, because four more
+* 6 GHz) and the live and idle inputs of two cml2cmos (10.1 and 7.6 fF).
+* Ports 2 and 4 get the same 29 fF as passive loads, because four more
 * converters would cost about 8 mW of the budget.
-XD2P    b2p vss  cparasitic  c=30f
-XD2N    b2n vss  cparasitic  c=30f
-XD4P    b4p vss  cparasitic  c=30f
-XD4N    b4n vss  cparasitic  c=30f
+XD2P    b2p vss  cparasitic  c=29f
+XD2N    b2n vss  cparasitic  c=29f
+XD4P    b4p vss  cparasitic  c=29f
+XD4N    b4n vss  cparasitic  c=29f
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -99,8 +99,10 @@ or the step of the work that will bring it.
      - Every tank_buffer drives the same loads. The ports without a divider
        carry cml_div2_load, and each sense pin has a dummy on the
        complementary output.
-     - Built in the top level. The quadrature bench with real and dummy loads
-       at every corner and 10 samples comes with the quad bench.
+     - Built in the top level for ports 1 and 3. Ports 2 and 4 feed no
+       output and carry 29 fF capacitors in place of the same loads. The
+       quadrature bench with real and dummy loads at every corner and 10
+       samples comes with the quad bench.
    * - R8
      - At 200 kHz or less the slow gear needs about 50 decisions for each fine
        step. After a hand-off a few steps of error leave the detector
@@ -163,5 +165,22 @@ raised two more cases.
      - The quad bench runs the low mode too, for at least 70 ns, and holds
        it to 4° in a row of its own. k and Cc/C are chosen with that result.
      - The quad bench is not built yet, so the case is listed as pending.
-       The QVCO bench measures the sensitivity of both modes to a 1 %
-       mismatch.
+       Hand runs of the QVCO deck at tt, codes 32 and 32, 60 ns at 100 steps
+       a cycle, with 9.5 fF (1 % of the capacitance) added to each T2
+       port of the ring at k = 0.20 and Cc/C = 0.25, gave a quadrature
+       error of 4.05° in the high mode and 27.9° in the low mode, a ratio of
+       6.9, so the 1/sin² argument understates the low mode. It settled in
+       about 3 ns (high) and 7 ns (low), and a 20 ns run read 0.1° and 1.0°
+       under the 60 ns figure. The low mode is far outside 4° at this
+       mismatch, so the case held and is still open.
+
+3 Invariant of the ring
+=======================
+
+No transistor may connect a port of T1 to a port of T2, through its channel
+or from its gate. tests/test_tank_coupling.py flattens the ring's own cells
+(qvco, qvco_core, transformer, the two banks and inj_switch) and follows every
+transistor path from the T1 ports. It finds the coupling device of
+tests/cases/ring_coupled.sp and the shared tail of
+tests/cases/ring_shared_tail.sp, and passes tests/cases/ring_ok.sp and the
+ring of circuits/.

@@ -250,10 +250,12 @@ def unwanted_db(t, v, wanted_hz, unwanted_hz, search=0.06, points=61):
 # Short runs
 # ------------------------------------------------------------------------------
 
-def run_point(corner, mode, coarse, fine, folder, stop=15e-9, settle=8e-9, name=None):
+def run_point(corner, mode, coarse, fine, folder, stop=15e-9, settle=8e-9, name=None,
+              steps_per_cycle=50):
     """Free-running frequency at one code pair from a short kicked run."""
     name = name or f"{mode}_c{coarse:02d}_f{fine:02d}"
     deck = bench_deck(corner, mode, coarse, fine, stop=stop, raw=f"{name}.raw",
+                      steps_per_cycle=steps_per_cycle,
                       title=f"QVCO {mode} coarse {coarse} fine {fine}")
     spice.run(deck, folder, name)
     waves = spice.read_raw(Path(folder) / f"{name}.raw")
@@ -345,12 +347,14 @@ def choose_codes(measure_many, target_hz, fine_per_coarse=FINE_PER_COARSE):
     return coarse, fine, frequency
 
 
-def preset_codes(corner, mode, target_hz, folder, processes=1):
+def preset_codes(corner, mode, target_hz, folder, processes=1, steps_per_cycle=50):
     """Codes nearest target_hz at a corner, from short runs of the QVCO bench.
 
-    Returns (coarse, fine, measured frequency in Hz). Raises CodeError when no
-    code covers the target and SimulationError or MeasurementError when a run
-    fails.
+    The ring's simulated frequency depends on the time step (about 10 fine
+    codes between 40 and 50 steps a cycle at tt), so steps_per_cycle must be
+    that of the run the codes are for. Returns (coarse, fine, measured
+    frequency in Hz). Raises CodeError when no code covers the target and
+    SimulationError or MeasurementError when a run fails.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -358,7 +362,8 @@ def preset_codes(corner, mode, target_hz, folder, processes=1):
     def measure_many(pairs):
         jobs = [(corner, mode, c, f, folder / f"{mode}_{corner}_c{c:02d}_f{f:02d}") for c, f in pairs]
         with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
-            return list(pool.map(lambda job: run_point(*job), jobs))
+            return list(pool.map(lambda job: run_point(*job, steps_per_cycle=steps_per_cycle),
+                                 jobs))
 
     return choose_codes(measure_many, target_hz)
 

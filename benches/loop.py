@@ -447,6 +447,12 @@ def main():
     if failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
+
+    # A run whose start error fell short did not test what it was meant to.
+    if not lock.start_error_ok(figures["phase_error_ps"]):
+        print(f"loop: the start error of {figures['phase_error_ps']:.1f} ps is under the "
+              f"{lock.MIN_START * 1e12:.0f} ps asked", file=sys.stderr)
+        return 1
     return 0
 
 

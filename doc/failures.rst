@@ -191,7 +191,8 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    reference had been moved. Injection therefore starts three reference
    periods after the planned edge, the start error lands at 22.5 ps instead
    of the aimed 30 ps, and the settling window is three periods shorter
-   (loop run at tt, 40 steps a cycle).
+   (loop run at tt, 40 steps a cycle). At ff the start error fell to 6.1 ps,
+   so the bench now fails a run whose start error is under 20 ps.
 5. The ring of the loop runs 740 ppm above the QVCO bench at the same codes
    (6.00445 against 5.99989 GHz at tt). That is close to the lock range at
    β = 0.3 (about 1000 ppm), yet the loop locks. The cause has not been

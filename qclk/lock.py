@@ -16,6 +16,7 @@ LEAD_TOLERANCE = 20.0
 CODE_STEPS     = 2
 EDGES_HIGH     = 24
 EDGES_LOW      = 18
+MIN_START      = 20e-12
 
 
 # ------------------------------------------------------------------------------
@@ -238,6 +239,14 @@ def phase_error_ps(t, ref, clk_i, vdd, enable, periods=PERIODS):
     """
     _, track, final, _ = edge_track(t, ref, clk_i, vdd, enable, periods)
     return float((track[0] - final) * 1e12)
+
+
+def start_error_ok(error_ps):
+    """Whether a start error in ps, of either sign, reaches the least one asked."""
+    value = float(error_ps)
+    if not np.isfinite(value):
+        raise MeasurementError(f"start error {error_ps!r} is not a number")
+    return abs(value) >= MIN_START * 1e12
 
 
 # ------------------------------------------------------------------------------

@@ -374,3 +374,15 @@ def test_bench_fails_on_a_missing_vector(tmp_path):
     write_raw(tmp_path / bench.RAW, vectors)
     with pytest.raises(MeasurementError, match="clk_q"):
         bench.measure(tmp_path, bench.Deck("", VDD, True))
+
+
+@pytest.mark.parametrize("error, ok", [(22.5, True), (-25.0, True), (20.0, True),
+                                       (19.9, False), (-6.1, False), (6.1, False)])
+def test_start_error_of_at_least_twenty_ps(error, ok):
+    assert lock.start_error_ok(error) is ok
+
+
+@pytest.mark.parametrize("error", [float("nan"), "twenty"])
+def test_garbled_start_error_fails(error):
+    with pytest.raises((MeasurementError, ValueError)):
+        lock.start_error_ok(error)

@@ -43,15 +43,17 @@ named beside it. A row without a figure has no bench yet and stands in
 `signoff/pending`. Run "loop tt" is one run of `benches/loop.py --corner tt`
 (the command of `make loop`) on 2026-12-20 with the circuits and logic of this
 version. Its preset codes were coarse 29 and fine 29, and it took 31 minutes
-while a second loop run shared the machine. All its figures come from the
-schematic.
+while a second loop run shared the machine. "signoff loop ss" and "signoff
+loop ff" are the loop bench of `signoff run` at those corners on a clean clone
+of this version. All figures come from the schematic.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock on transistors, tt | locked | locked (24 edges a period, edge within 2.1 ps of its mean, I leads Q by 84.1°, fine code held) | loop tt |
 | Power, tt, high mode | ≤ 32 mW | 25.75 mW | loop tt |
 | Start error, settling | ≥ 20 ps, information | 22.5 ps, settled in 25.7 ns | loop tt |
-| Lock on transistors, ss and ff | locked | not met yet | `signoff run`, bench loop |
+| Lock on transistors, ss | locked | not locked (23 or 24 edges a period, edge wander 14.9 ps) | signoff loop ss |
+| Lock on transistors, ff | locked, start error ≥ 20 ps | locked, but from a start error of only 6.1 ps | signoff loop ff |
 | High band, every corner | ≤ 5.85 and ≥ 6.15 GHz | not measured yet | no QVCO bench yet |
 | Low band, every corner | ≤ 4.3875 and ≥ 4.6125 GHz | not measured yet | no QVCO bench yet |
 | Band overlap | ≥ 10 % | not measured yet | no QVCO bench yet |

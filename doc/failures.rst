@@ -200,6 +200,8 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    first suspects.
 6. Open: one loop corner takes about 31 minutes (2.5 for the preset sweep, 5
    for the probe and 23 for the lock run, tt, with a second loop run on the
-   machine), over the 30-minute aim. The deck costs about 32 µs a device and
-   step with the logic, against 23 µs in the plan's table. Reducing the
-   free-running stretch before injection is the main lever left.
+   machine), over the 30-minute aim. Under signoff run, with the three corners
+   at once, tt took 38 minutes and ff ran past the bench's 45-minute time-out,
+   which is now 75 minutes. The deck costs about 32 µs a device and step with
+   the logic, against 23 µs in the plan's table. Reducing the free-running
+   stretch before injection is the main lever left.

@@ -45,7 +45,9 @@ named beside it. A row without a figure has no bench yet and stands in
 version. Its preset codes were coarse 29 and fine 29, and it took 31 minutes
 while a second loop run shared the machine. "signoff loop ss" and "signoff
 loop ff" are the loop bench of `signoff run` at those corners on a clean clone
-of this version. All figures come from the schematic.
+with these circuits. The ff figures come from the run made before the bench
+began to fail a run whose start error is under 20 ps. All figures come from
+the schematic.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|

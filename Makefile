@@ -4,9 +4,22 @@
 
 PYTHON  ?= .venv/bin/python
 SIGNOFF ?= signoff
+VENV    := .venv/.requirements
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build test signoff loop loop-behavioural clean
+.PHONY: build test signoff loop loop-behavioural venv clean
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# Made from requirements.txt on first use, and again when that file changes.
+venv: $(VENV)
+
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # ------------------------------------------------------------------------------
 # Build
@@ -14,7 +27,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-build: rtl
+build: $(VENV) rtl
 
 # ------------------------------------------------------------------------------
 # Tests

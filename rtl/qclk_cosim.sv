@@ -18,12 +18,12 @@ module qclk_cosim #(
     parameter logic [5:0] PRESET_FINE      = 6'd32,
     parameter logic [1:0] PRESET_WIDTH     = 2'd1,
     parameter logic [3:0] PRESET_TRIM      = 4'd8,
-    parameter logic [7:0] PRESET_SKEW_LOW  = 8'h00,
-    parameter logic [7:0] PRESET_SKEW_HIGH = 8'h00,
-    parameter logic [7:0] PRESET_GAIN_FAST = 8'h42,
+    parameter logic [4:0] PRESET_SKEW_LOW  = 5'd0,
+    parameter logic [4:0] PRESET_SKEW_HIGH = 5'd0,
+    parameter logic [7:0] PRESET_GAIN_FAST = 8'hC3,
     parameter logic [7:0] PRESET_GAIN_SLOW = 8'h06,
     parameter logic [5:0] PRESET_HANDOFF   = 6'd30,
-    parameter logic [7:0] PRESET_WAIT      = 8'd2,
+    parameter logic [7:0] PRESET_WAIT      = 8'd7,
     parameter logic       PRESET_RUNNING   = 1'b0
 ) (
     input  logic [15:0] from_spice,
@@ -45,16 +45,15 @@ module qclk_cosim #(
     logic       mode_high;
     logic       osc_en;
     logic       bias_en;
-    logic       inj_en;
+    logic       inj_en1;
+    logic       inj_en2;
     logic [1:0] width;
-    logic [2:0] skew2;
+    logic [4:0] skew2;
     logic [3:0] trim;
     logic       iq_swap;
     logic       div_flip;
     logic       cnt_gate;
     logic       cnt_clr;
-    logic       lock;
-    logic [1:0] err;
 
     // --------------------------------------------------------------------------
     // Vector order
@@ -62,8 +61,10 @@ module qclk_cosim #(
 
     assign {clk_ctl, por_n, bbpd, sense, div_clk, count, csb, sclk, sdi} = from_spice;
 
-    assign to_spice = {coarse, fine, mode_high, osc_en, bias_en, inj_en, width,
-                       skew2, trim, iq_swap, div_flip, cnt_gate, cnt_clr, lock, err};
+    // lock and err are left off, because nothing analog reads them and the
+    // output vector is full at 32 bits.
+    assign to_spice = {coarse, fine, mode_high, osc_en, bias_en, inj_en1, inj_en2,
+                       width, skew2, trim, iq_swap, div_flip, cnt_gate, cnt_clr};
 
     // --------------------------------------------------------------------------
     // Logic
@@ -98,7 +99,8 @@ module qclk_cosim #(
         .mode_high (mode_high),
         .osc_en    (osc_en),
         .bias_en   (bias_en),
-        .inj_en    (inj_en),
+        .inj_en1   (inj_en1),
+        .inj_en2   (inj_en2),
         .width     (width),
         .skew2     (skew2),
         .trim      (trim),
@@ -106,8 +108,8 @@ module qclk_cosim #(
         .div_flip  (div_flip),
         .cnt_gate  (cnt_gate),
         .cnt_clr   (cnt_clr),
-        .lock      (lock),
-        .err       (err)
+        .lock      (),
+        .err       ()
     );
 
 endmodule

@@ -8,27 +8,37 @@ module qclk_drift #(
     parameter logic [5:0] PRESET_COARSE = 6'd32,
     parameter logic [5:0] PRESET_FINE   = 6'd32
 ) (
-    input  logic       clk,
-    input  logic       reset_n,
+    input  logic        clk,
+    input  logic        reset_n,
 
-    input  logic       load,
-    input  logic       enable,
-    input  logic       gear_fast,
-    input  logic       bbpd,
+    input  logic        load,
+    input  logic        enable,
+    input  logic        gear_fast,
+    input  logic        gear_settle,
+    input  logic        freeze,
+    input  logic        bbpd,
 
-    input  logic [5:0] preset_coarse,
-    input  logic [5:0] preset_fine,
-    input  logic [7:0] gain_fast,
-    input  logic [7:0] gain_slow,
-    input  logic [5:0] handoff,
+    input  logic [5:0]  preset_coarse,
+    input  logic [5:0]  preset_fine,
+    input  logic [7:0]  gain_fast,
+    input  logic [7:0]  gain_slow,
+    input  logic [5:0]  handoff,
 
-    output logic [5:0] coarse,
-    output logic [5:0] fine
+    output logic [5:0]  coarse,
+    output logic [5:0]  fine,
+    output logic        decision,
+    output logic [20:0] integral
 );
 
     // The fraction has 15 bits, so every 4-bit shift code gives a nonzero step.
     localparam int FRACTION = 15;
     localparam int WIDTH    = 6 + FRACTION;
+
+    // The settling gear of the PLL step takes a one-code proportional step,
+    // so that a mixed run of decisions leaves the integral within one code
+    // of the zero-drift code.
+    localparam logic [3:0] SETTLE_SHIFT        = 4'd4;
+    localparam logic [3:0] SETTLE_PROPORTIONAL = 4'd1;
 
     // --------------------------------------------------------------------------
     // Decision
@@ -37,8 +47,6 @@ module qclk_drift #(
     // bbpd settles half a reference period before this edge, so one flop
     // samples it. q = 1 means the ring runs fast, and a higher fine code
     // (more capacitance) slows it.
-    logic decision;
-
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             decision <= 1'b0;
@@ -62,14 +70,17 @@ module qclk_drift #(
     logic [3:0] shift;
     logic [3:0] proportional;
 
-    assign shift        = gear_fast ? gain_fast[3:0] : gain_slow[3:0];
-    assign proportional = gear_fast ? gain_fast[7:4] : gain_slow[7:4];
+    assign shift        = gear_settle ? SETTLE_SHIFT
+                        : gear_fast   ? gain_fast[3:0]
+                        :               gain_slow[3:0];
+    assign proportional = gear_settle ? SETTLE_PROPORTIONAL
+                        : gear_fast   ? gain_fast[7:4]
+                        :               gain_slow[7:4];
 
     // --------------------------------------------------------------------------
     // Integral path and hand-off
     // --------------------------------------------------------------------------
 
-    logic [WIDTH-1:0] integral;
     logic [WIDTH:0]   step;
     logic [WIDTH:0]   raised;
     logic [WIDTH:0]   lowered;
@@ -121,7 +132,8 @@ module qclk_drift #(
                      :                 6'(target);
 
     // The fraction loads at one half, so the first step either way takes the
-    // same number of decisions.
+    // same number of decisions. A frozen filter holds its integral and drops
+    // the proportional step.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             integral <= {PRESET_FINE, 1'b1, {(FRACTION - 1){1'b0}}};
@@ -131,6 +143,8 @@ module qclk_drift #(
             integral <= {preset_fine, 1'b1, {(FRACTION - 1){1'b0}}};
             coarse   <= preset_coarse;
             fine     <= preset_fine;
+        end else if (freeze) begin
+            fine     <= integral[WIDTH-1:FRACTION];
         end else if (enable) begin
             integral <= integral_next;
             coarse   <= coarse_next;

@@ -11,12 +11,12 @@ module qclk_regs #(
     parameter logic [5:0] PRESET_FINE      = 6'd32,
     parameter logic [1:0] PRESET_WIDTH     = 2'd1,
     parameter logic [3:0] PRESET_TRIM      = 4'd8,
-    parameter logic [7:0] PRESET_SKEW_LOW  = 8'h00,
-    parameter logic [7:0] PRESET_SKEW_HIGH = 8'h00,
-    parameter logic [7:0] PRESET_GAIN_FAST = 8'h42,
+    parameter logic [4:0] PRESET_SKEW_LOW  = 5'd0,
+    parameter logic [4:0] PRESET_SKEW_HIGH = 5'd0,
+    parameter logic [7:0] PRESET_GAIN_FAST = 8'hC3,
     parameter logic [7:0] PRESET_GAIN_SLOW = 8'h06,    // shift 6, no proportional step
     parameter logic [5:0] PRESET_HANDOFF   = 6'd30,    // 0.25 % coarse unit over 83 ppm
-    parameter logic [7:0] PRESET_WAIT      = 8'd2      // short, for transistor runs
+    parameter logic [7:0] PRESET_WAIT      = 8'd7      // 112 ns of free running before the sense step
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -25,14 +25,15 @@ module qclk_regs #(
     input  logic       sclk,
     input  logic       sdi,
 
+    output logic       restart,
     output logic       start,
     output logic       mode_high,
     output logic [5:0] preset_coarse,
     output logic [5:0] preset_fine,
     output logic [1:0] width,
     output logic [3:0] trim,
-    output logic [7:0] skew_low,
-    output logic [7:0] skew_high,
+    output logic [4:0] skew_low,
+    output logic [4:0] skew_high,
     output logic [7:0] gain_fast,
     output logic [7:0] gain_slow,
     output logic [5:0] handoff,
@@ -120,6 +121,15 @@ module qclk_regs #(
     // Register file
     // --------------------------------------------------------------------------
 
+    // Every write to the control register restarts acquisition, so that a
+    // search that ended in an error can be repeated without a reset.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            restart <= 1'b0;
+        else
+            restart <= write && address == ADDRESS_CONTROL;
+    end
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             start         <= PRESET_START;
@@ -141,8 +151,8 @@ module qclk_regs #(
                 ADDRESS_FINE:      preset_fine        <= data[5:0];
                 ADDRESS_WIDTH:     width              <= data[1:0];
                 ADDRESS_TRIM:      trim               <= data[3:0];
-                ADDRESS_SKEW_LOW:  skew_low           <= {1'b0, data[6:4], 1'b0, data[2:0]};
-                ADDRESS_SKEW_HIGH: skew_high          <= {1'b0, data[6:4], 1'b0, data[2:0]};
+                ADDRESS_SKEW_LOW:  skew_low           <= data[4:0];
+                ADDRESS_SKEW_HIGH: skew_high          <= data[4:0];
                 ADDRESS_GAIN_FAST: gain_fast          <= data;
                 ADDRESS_GAIN_SLOW: gain_slow          <= data;
                 ADDRESS_HANDOFF:   handoff            <= data[5:0];

@@ -29,10 +29,11 @@ SMOKE_PRESETS = {
     "PRESET_MODE_HIGH": 1,
     "PRESET_WIDTH":     2,
     "PRESET_TRIM":      11,
-    "PRESET_SKEW_HIGH": 6,
+    "PRESET_SKEW_HIGH": 26,
     "PRESET_HANDOFF":   30,
     "PRESET_WAIT":      2,
     "PRESET_GAIN_SLOW": 1,
+    "PRESET_RUNNING":   1,
 }
 
 BENCH_LINE = [
@@ -173,30 +174,31 @@ def test_cosim_smoke(corner, tmp_path):
         value = measure(values, name) / vdd
         assert abs(value - expected) < 0.05, f"{name} = {value:.3f} of vdd, expected {expected}"
 
-    # bias and oscillator together, injection two clk_ctl periods later
-    assert abs(measure(values, "bias_rise") - measure(values, "osc_rise")) < 1e-12
-    assert abs(measure(values, "inj_rise") - measure(values, "osc_rise") - 32e-9) < 0.5e-9
+    # A running ring from reset, and both injection enables two clk_ctl
+    # periods after the reset release at 56 ns
+    level("bias_level", 1)
+    level("osc_level", 1)
+    assert abs(measure(values, "inj_rise") - 88e-9) < 0.5e-9
+    assert abs(measure(values, "inj2_rise") - measure(values, "inj_rise")) < 1e-12
 
     # The slow-gear shift of 1 moves the integral half a fine step a decision
-    # from 56.5. 24 decisions of q = 1 carry past 63 on the 15th, which hands
-    # off to coarse 39 and fine 34, and end at 38.5. The alternating window
-    # toggles between 39 and 38, and 18 decisions of q = 0 end at 29.5.
+    # from 56.5. 25 decisions of q = 1 carry past 63 on the 15th, which hands
+    # off to coarse 39 and fine 34, and end at 39.0. The alternating window
+    # moves it between 39.5 and 39.0, and 18 decisions of q = 0 end at 30.0.
     code("coarse_reset", 38)
     code("fine_reset", 56)
     code("coarse_up", 39)
-    code("fine_up", 38)
-    for index, expected in enumerate([39, 38, 39, 38], start=1):
-        code(f"fine_hold_{index}", expected)
+    code("fine_up", 39)
+    for index in range(1, 5):
+        code(f"fine_hold_{index}", 39)
     code("coarse_down", 39)
-    code("fine_down", 29)
+    code("fine_down", 30)
 
     level("mode_level", 1)
     code("width_value", 2)
-    code("skew_value", 6)
+    code("skew_value", -6)
     code("trim_value", 11)
     level("iq_swap_level", 0)
     level("div_flip_level", 0)
     level("cnt_gate_level", 0)
     level("cnt_clr_level", 1)
-    level("lock_level", 0)
-    code("err_value", 0)

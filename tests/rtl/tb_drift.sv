@@ -15,6 +15,8 @@ module tb_drift;
     logic       load = 1'b0;
     logic       enable = 1'b0;
     logic       gear_fast = 1'b0;
+    logic       gear_settle = 1'b0;
+    logic       freeze = 1'b0;
     logic       bbpd = 1'b0;
     logic [5:0] preset_coarse = 6'd10;
     logic [5:0] preset_fine = 6'd20;
@@ -23,6 +25,8 @@ module tb_drift;
     logic [5:0] handoff = 6'd30;
     logic [5:0] coarse;
     logic [5:0] fine;
+    logic       decision;
+    logic [20:0] integral;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -32,6 +36,8 @@ module tb_drift;
         .load          (load),
         .enable        (enable),
         .gear_fast     (gear_fast),
+        .gear_settle   (gear_settle),
+        .freeze        (freeze),
         .bbpd          (bbpd),
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
@@ -39,7 +45,9 @@ module tb_drift;
         .gain_slow     (gain_slow),
         .handoff       (handoff),
         .coarse        (coarse),
-        .fine          (fine)
+        .fine          (fine),
+        .decision      (decision),
+        .integral      (integral)
     );
 
     // --------------------------------------------------------------------------
@@ -224,6 +232,38 @@ module tb_drift;
               $sformatf("coarse %0d fine %0d, expected 10 and 63", coarse, fine));
         settle();
         handoff = 6'd30;
+
+        // The settling gear overrides both gain registers: one-code
+        // proportional step and shift 4, so 64 decisions move 4 codes.
+        gain_fast   = 8'hF2;
+        gear_fast   = 1'b1;
+        gear_settle = 1'b1;
+        start_from(6'd10, 6'd20);
+        decide(1'b1, 64);
+        fine_high = fine;
+        decide(1'b0, 2);
+        fine_low = fine;
+        check("settle_gear", fine_high == 25 && fine_low == 23,
+              $sformatf("fine %0d after q = 1 and %0d after one q = 0, expected 25 and 23",
+                        fine_high, fine_low));
+        gear_fast   = 1'b0;
+        gear_settle = 1'b0;
+        settle();
+
+        // A frozen filter drops the proportional step and holds the integral
+        gain_slow = 8'h46;
+        start_from(6'd10, 6'd20);
+        decide(1'b1, 4);
+        freeze = 1'b1;
+        decide(1'b1, 64);
+        fine_high = fine;
+        decide(1'b0, 64);
+        check("freeze", fine_high == 20 && fine == 20 && integral[20:15] == 6'd20,
+              $sformatf("fine %0d and %0d, integral code %0d, expected 20", fine_high, fine,
+                        integral[20:15]));
+        freeze = 1'b0;
+        gain_slow = 8'h06;
+        settle();
 
         // Disabled filter holds its codes
         start_from(6'd10, 6'd20);

@@ -22,8 +22,9 @@ module tb_regs;
     logic [5:0] preset_fine;
     logic [1:0] width;
     logic [3:0] trim;
-    logic [7:0] skew_low;
-    logic [7:0] skew_high;
+    logic [4:0] skew_low;
+    logic [4:0] skew_high;
+    logic       restart;
     logic [7:0] gain_fast;
     logic [7:0] gain_slow;
     logic [5:0] handoff;
@@ -38,8 +39,8 @@ module tb_regs;
         .PRESET_FINE      (6'd11),
         .PRESET_WIDTH     (2'd2),
         .PRESET_TRIM      (4'd9),
-        .PRESET_SKEW_LOW  (8'h31),
-        .PRESET_SKEW_HIGH (8'h65),
+        .PRESET_SKEW_LOW  (5'h11),
+        .PRESET_SKEW_HIGH (5'h05),
         .PRESET_GAIN_FAST (8'h43),
         .PRESET_GAIN_SLOW (8'h07),
         .PRESET_HANDOFF   (6'd27),
@@ -50,6 +51,7 @@ module tb_regs;
         .csb           (csb),
         .sclk          (sclk),
         .sdi           (sdi),
+        .restart       (restart),
         .start         (start),
         .mode_high     (mode_high),
         .preset_coarse (preset_coarse),
@@ -68,7 +70,7 @@ module tb_regs;
     logic [87:0] image;
 
     assign image = {6'd0, mode_high, start, 2'd0, preset_coarse, 2'd0, preset_fine,
-                    6'd0, width, 4'd0, trim, skew_low, skew_high, gain_fast,
+                    6'd0, width, 4'd0, trim, 3'd0, skew_low, 3'd0, skew_high, gain_fast,
                     gain_slow, 2'd0, handoff, settle_wait};
 
     function automatic logic [87:0] slot(input int address, input logic [7:0] value);
@@ -76,6 +78,12 @@ module tb_regs;
     endfunction
 
     `include "serial.svh"
+
+    int pulses = 0;
+
+    always @(posedge clk)
+        if (restart)
+            pulses++;
 
     // --------------------------------------------------------------------------
     // Cases
@@ -101,16 +109,22 @@ module tb_regs;
         @(negedge clk);
 
         check("reset_values",
-              image === {8'h02, 8'd37, 8'd11, 8'd2, 8'd9, 8'h31, 8'h65, 8'h43, 8'h07, 8'd27, 8'd5},
+              image === {8'h02, 8'd37, 8'd11, 8'd2, 8'd9, 8'h11, 8'h05, 8'h43, 8'h07, 8'd27, 8'd5},
               $sformatf("register image %h", image));
 
+        pulses = 0;
         expect_write("write_control",   4'h0, 8'hFD, 8'h03);
+        check("restart_on_control", pulses == 1,
+              $sformatf("%0d restart pulses after a control write, expected 1", pulses));
+        pulses = 0;
         expect_write("write_coarse",    4'h1, 8'hEA, 8'h3F);
         expect_write("write_fine",      4'h2, 8'h35, 8'h3F);
+        check("no_restart_on_presets", pulses == 0,
+              $sformatf("%0d restart pulses after preset writes", pulses));
         expect_write("write_width",     4'h3, 8'hFE, 8'h03);
         expect_write("write_trim",      4'h4, 8'h36, 8'h0F);
-        expect_write("write_skew_low",  4'h5, 8'hD3, 8'h77);
-        expect_write("write_skew_high", 4'h6, 8'h2E, 8'h77);
+        expect_write("write_skew_low",  4'h5, 8'hD3, 8'h1F);
+        expect_write("write_skew_high", 4'h6, 8'h2E, 8'h1F);
         expect_write("write_gain_fast", 4'h7, 8'h5A, 8'hFF);
         expect_write("write_gain_slow", 4'h8, 8'hA6, 8'hFF);
         expect_write("write_handoff",   4'h9, 8'h9D, 8'h3F);

@@ -26,9 +26,10 @@ module tb_reset;
     logic       mode_high;
     logic       osc_en;
     logic       bias_en;
-    logic       inj_en;
+    logic       inj_en1;
+    logic       inj_en2;
     logic [1:0] width;
-    logic [2:0] skew2;
+    logic [4:0] skew2;
     logic [3:0] trim;
     logic       iq_swap;
     logic       div_flip;
@@ -55,7 +56,8 @@ module tb_reset;
         .mode_high (mode_high),
         .osc_en    (osc_en),
         .bias_en   (bias_en),
-        .inj_en    (inj_en),
+        .inj_en1   (inj_en1),
+        .inj_en2   (inj_en2),
         .width     (width),
         .skew2     (skew2),
         .trim      (trim),
@@ -71,14 +73,14 @@ module tb_reset;
     // Unknown bits
     // --------------------------------------------------------------------------
 
-    logic [31:0] outputs;
+    logic [34:0] outputs;
 
-    assign outputs = {coarse, fine, mode_high, osc_en, bias_en, inj_en, width,
+    assign outputs = {coarse, fine, mode_high, osc_en, bias_en, inj_en1, inj_en2, width,
                       skew2, trim, iq_swap, div_flip, cnt_gate, cnt_clr, lock, err};
 
-    function automatic int unknown_bits(input logic [31:0] value);
+    function automatic int unknown_bits(input logic [34:0] value);
         int total = 0;
-        for (int index = 0; index < 32; index++)
+        for (int index = 0; index < 35; index++)
             if ($isunknown(value[index]))
                 total++;
         return total;
@@ -134,9 +136,9 @@ module tb_reset;
         #1;
         check("unknown_at_second_assert", unknown_bits(outputs) == 0,
               $sformatf("%0d output bits unknown right after por_n fell", unknown_bits(outputs)));
-        check("reset_state", !osc_en && !bias_en && !inj_en && !lock && err == 2'b00,
-              $sformatf("osc_en %b bias_en %b inj_en %b lock %b err %b",
-                        osc_en, bias_en, inj_en, lock, err));
+        check("reset_state", !osc_en && !bias_en && !inj_en1 && !inj_en2 && !lock && err == 2'b00,
+              $sformatf("osc_en %b bias_en %b inj_en %b%b lock %b err %b",
+                        osc_en, bias_en, inj_en1, inj_en2, lock, err));
 
         worst = 0;
         watch(8);

@@ -31,7 +31,7 @@ XRN    gn     gbias  vss    rhigh  w=0.5u  l=7u
 * Two pairs with crossed inputs share one tail through a switch each, so
 * either polarity passes the same devices. Each input sees one gate of the
 * live pair and one of the idle pair in both settings.
-XTI    si     ib     vss    vss  sg13_lv_nmos  w=96u   l=0.5u  ng=24   ; 600 uA tail
+XTI    si     ib     vss    vss  sg13_lv_nmos  w=128u  l=0.5u  ng=32   ; 800 uA tail, gain at 7 GHz
 XSA    sa     flipb  si     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; wide for a small drop
 XSB    sb     flip   si     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 XA1    xn     gp     sa     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; flip = 0 pair
@@ -40,39 +40,39 @@ XB1    xn     gn     sb     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; flip = 
 XB2    xp     gp     sb     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 
 * loads, top dropped 0.1 V to centre the latch clock
-XRC    vdd    xtop   vss    rppd   w=2u  l=1.2u                        ; about 0.1 V
-XRLP   xtop   xp     vss    rppd   w=1u  l=3.8u                        ; 0.6 V swing at 600 uA, sharp clock crossings
-XRLN   xtop   xn     vss    rppd   w=1u  l=3.8u
+XRC    vdd    xtop   vss    rppd   w=2u  l=0.9u                        ; about 0.1 V
+XRLP   xtop   xp     vss    rppd   w=1u  l=3u                          ; 0.8 k, pole above 7 GHz with the clock gates
+XRLN   xtop   xn     vss    rppd   w=1u  l=3u
 
 * ------------------------------------------------------------------------------
 * Master latch, tracks while xp is high
 * ------------------------------------------------------------------------------
 
-XMT    mt     ib     vss    vss  sg13_lv_nmos  w=64u   l=0.5u  ng=16   ; 400 uA tail
-XMC1   mc1    xp     mt     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   ; clock pair, 50 uA/um
+XMT    mt     ib     vss    vss  sg13_lv_nmos  w=80u   l=0.5u  ng=20   ; 500 uA tail
+XMC1   mc1    xp     mt     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   ; clock pair, 62 uA/um
 XMC2   mc2    xn     mt     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4
 XMD1   mn     outn   mc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; track pair
 XMD2   mp     outp   mc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
-XMX1   mn     mp     mc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; hold pair, strong enough to regenerate at hot corners
-XMX2   mp     mn     mc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
-XMRP   vdd    mp     vss    rppd   w=1u  l=5u                          ; 1.3 k, wide swing for gain at ss
-XMRN   vdd    mn     vss    rppd   w=1u  l=5u
+XMX1   mn     mp     mc2    vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3   ; hold pair, keeps its state at 125 C and 3.5 GHz
+XMX2   mp     mn     mc2    vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3
+XMRP   vdd    mp     vss    rppd   w=1u  l=4.6u                        ; 1.2 k, 0.6 V swing
+XMRN   vdd    mn     vss    rppd   w=1u  l=4.6u
 
 * ------------------------------------------------------------------------------
 * Slave latch, tracks while xn is high
 * ------------------------------------------------------------------------------
 
-XST    st     ib     vss    vss  sg13_lv_nmos  w=64u   l=0.5u  ng=16   ; 400 uA tail
-XSC1   sc1    xn     st     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4
-XSC2   sc2    xp     st     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4
-XSD1   outn   mp     sc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
-XSD2   outp   mn     sc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
-XSX1   outn   outp   sc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
-XSX2   outp   outn   sc2    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
-XSRP   vdd    outp   vss    rppd   w=1u  l=5u
+XST    st     ib     vss    vss  sg13_lv_nmos  w=80u   l=0.5u  ng=20   ; MT
+XSC1   sc1    xn     st     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   ; MC1
+XSC2   sc2    xp     st     vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   ; MC2
+XSD1   outn   mp     sc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; MD1
+XSD2   outp   mn     sc1    vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; MD2
+XSX1   outn   outp   sc2    vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3   ; MX1
+XSX2   outp   outn   sc2    vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3   ; MX2
+XSRP   vdd    outp   vss    rppd   w=1u  l=4.6u                        ; MRP
 
 * The outn load is 2 % longer on purpose. A noiseless simulation started at the
 * balanced operating point otherwise needs many input cycles to pick a state.
-XSRN   vdd    outn   vss    rppd   w=1u  l=5.1u
+XSRN   vdd    outn   vss    rppd   w=1u  l=4.7u
 
 .ends cml_div2

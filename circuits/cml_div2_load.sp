@@ -21,7 +21,7 @@ XCN    inn    gn     cap_cmim  w=5u  l=5u
 XRP    gp     gbias  vss    rhigh  w=0.5u  l=7u
 XRN    gn     gbias  vss    rhigh  w=0.5u  l=7u
 
-XTI    si     ib     vss    vss  sg13_lv_nmos  w=96u   l=0.5u  ng=24   ; same 600 uA tail
+XTI    si     ib     vss    vss  sg13_lv_nmos  w=128u  l=0.5u  ng=32   ; same 800 uA tail
 XSA    sa     vdd    si     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 XSB    sb     vss    si     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   ; idle pair
 XA1    xn     gp     sa     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
@@ -29,9 +29,9 @@ XA2    xp     gn     sa     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 XB1    xn     gn     sb     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 XB2    xp     gp     sb     vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 
-XRC    vdd    xtop   vss    rppd   w=2u  l=1.2u
-XRLP   xtop   xp     vss    rppd   w=1u  l=3.8u
-XRLN   xtop   xn     vss    rppd   w=1u  l=3.8u
+XRC    vdd    xtop   vss    rppd   w=2u  l=0.9u
+XRLP   xtop   xp     vss    rppd   w=1u  l=3u
+XRLN   xtop   xn     vss    rppd   w=1u  l=3u
 
 * ------------------------------------------------------------------------------
 * Latch clock gates

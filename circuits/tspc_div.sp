@@ -25,19 +25,19 @@ XPM    mode_low  mode_high vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u
 * because a = b = 1 leads to a = 0.
 
 * flop A
-XP1A1  u1a1      a1        vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u    ; three in series, sized for 3.6 GHz at ss
-XP1A2  u1a2      b1        u1a1   vdd  sg13_lv_pmos  w=2u    l=0.13u
-XP1A3  u1a2      mode_low  u1a1   vdd  sg13_lv_pmos  w=2u    l=0.13u
-XP1A4  x1a       ck        u1a2   vdd  sg13_lv_pmos  w=2u    l=0.13u    ; clock next to x1a against charge sharing
+XP1A1  u1a1      a1        vdd    vdd  sg13_lv_pmos  w=3u    l=0.13u    ; three in series, sized for 3.6 GHz at ss
+XP1A2  u1a2      b1        u1a1   vdd  sg13_lv_pmos  w=3u    l=0.13u
+XP1A3  u1a2      mode_low  u1a1   vdd  sg13_lv_pmos  w=3u    l=0.13u
+XP1A4  x1a       ck        u1a2   vdd  sg13_lv_pmos  w=3u    l=0.13u    ; clock next to x1a against charge sharing
 XN1A1  x1a       a1        vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XN1A2  x1a       b1        d1a1   vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XN1A3  d1a1      mode_low  vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XP1A5  y1a       ck        vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u
-XN1A6  y1a       x1a       d1a2   vss  sg13_lv_nmos  w=1u    l=0.13u
-XN1A7  d1a2      ck        vss    vss  sg13_lv_nmos  w=1u    l=0.13u
-XP1A8  a1        y1a       vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u
-XN1A9  a1        ck        d1a3   vss  sg13_lv_nmos  w=1u    l=0.13u
-XN1A10 d1a3      y1a       vss    vss  sg13_lv_nmos  w=1u    l=0.13u
+XN1A6  y1a       x1a       d1a2   vss  sg13_lv_nmos  w=1.5u  l=0.13u
+XN1A7  d1a2      ck        vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u
+XP1A8  a1        y1a       vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u    ; a1 feeds back and drives ab1
+XN1A9  a1        ck        d1a3   vss  sg13_lv_nmos  w=1.5u  l=0.13u
+XN1A10 d1a3      y1a       vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u
 XP1C   ab1       a1        vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u
 XN1C   ab1       a1        vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
 

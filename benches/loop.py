@@ -5,24 +5,25 @@
 
 import argparse
 import os
+import resource
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from qclk import injection, lock, netlist, qvco, spice, start   # noqa: E402
-from qclk.measure import MeasurementError                      # noqa: E402
-from qclk.spice import SimulationError                         # noqa: E402
+from qclk import cosim, fit, injection, lock, model, netlist, qvco, spice, start   # noqa: E402
+from qclk.measure import MeasurementError, edges_per_interval, lead_degrees        # noqa: E402
+from qclk.spice import SimulationError                                             # noqa: E402
 
-RAW     = "loop.raw"
-FINE    = [f"v(f{k})" for k in range(6)]
-COARSE  = [f"v(c{k})" for k in range(6)]
-VECTORS = ["v(ref_in)", "v(clk_i)", "v(clk_q)", "v(inj_en)", "i(vdd)"] + FINE + COARSE
+RAW = "loop.raw"
 
 # ------------------------------------------------------------------------------
 # Transistor run settings
@@ -44,20 +45,52 @@ REF_PERIOD      = 4e-9
 # the simulated ring by about 0.08 % (10 fine codes) more at 40 than at 50.
 STEPS_PER_CYCLE = 40
 MAX_STEP        = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
-START_ERROR     = 30e-12
-SETTLE_PERIODS  = 9
+# The kicked ring holds its frequency within 0.01 % from 6 ns on (check probe
+# at tt), so the preset sweep measures from 6 to 11 ns.
+PRESET_STOP     = 11e-9
+PRESET_SETTLE   = 6e-9
+PRESET_WORKERS  = 2
 FIRST_EDGE      = 2e-9
 EARLIEST_EDGE   = 0.2e-9
-PROBE_ENABLE    = 44.5e-9
-START_STOP      = 47.5e-9
 OUTPUT_LOAD     = "50f"
 LOGIC_WIRE      = "10f"
 MOS_STEP_COST   = 32e-6                   # measured on this deck with the logic at tt
 
+# whole run
+START_ERROR     = 30e-12
+SETTLE_PERIODS  = 9
+PROBE_STOP      = 70e-9
+CPU_LIMIT       = 45 * 60
+
+# Check run. Injection starts at reference edge CHECK_EDGE, 7 ns into the
+# run, with the ring on its crossing, and the reference moves STEP_SIZE later
+# and back at the injected edges STEP_EDGES. The step is the least start
+# error that the settling run must show. The probe reads the free-running
+# ring from 4 ns, where its frequency lies within 0.01 % of its value at 14 ns
+# (tt, committed ring).
+CHECK_FIRST     = 3e-9
+CHECK_EDGE      = 1
+CHECK_GUARD     = 4e-9
+CHECK_PERIODS   = 10
+STEP_SIZE       = 20e-12
+STEP_EDGES      = (2, 6)
+LEAST_PLACED    = 10e-12
+POWER_PERIODS   = 4
+START_BETA      = 0.35
+
+# Behavioural settling run. The start error is aimed at 26 ps from the
+# crossing that injection holds, against the ring's drift, and moved while the
+# measured error lies outside 20 to 36 ps. Past about 40 ps a pulse lands
+# nearer the other crossing of the cycle. The ring needs a finer step than
+# the transistors, since it integrates its phase.
+SETTLE_ERROR    = 26e-12
+SETTLE_BAND     = (20e-12, 36e-12)
+SETTLE_TRIES    = 3
+BEHAVIOURAL_STEP = 0.5e-12
+
 # Operating point strategies, tried in turn. Source stepping alone finds the
 # operating point of most decks, and gmin stepping those where it fails.
 OP_OPTIONS      = [".option method=trap gminsteps=0", ".option method=trap"]
-CPU_LIMIT       = 30 * 60
 
 # The timer of the power-on reset starts 0.45 V below its trip point, so por_n
 # releases near 14 ns. From 0.5 V up the operating point can settle with
@@ -67,34 +100,57 @@ POR_NODE        = "xqclk.xbias.timer"
 POR_START_V     = 0.4
 
 # Register presets besides the codes: pulse width, high-mode skew of the
-# port 2 pulse for sense 0 and the ref_delay trim.
-LOGIC_PRESETS = {
-    "PRESET_WIDTH":     2,
-    "PRESET_SKEW_HIGH": 0x04,
-    "PRESET_TRIM":      8,
-}
+# port 2 pulse for sense 0 (port 2 crosses about 25 ps before port 1, by the
+# width of the skew code) and the ref_delay trim. The check run sets the skew
+# from the port offset that its probe measures.
+PRESET_WIDTH    = 2
+PRESET_TRIM     = 8
+SKEW_CODE       = {3: -4, 5: -12}
+SKEW_STEP       = 2e-12
 
-# Nets of qclk_cosim, most significant bit first
-LOGIC_IN  = (["clk_ctl", "por_n", "bbpd_q", "sense_q", "div_clk"]
-             + [f"cnt{k}" for k in range(7, -1, -1)] + ["csb", "sclk", "sdi"])
-LOGIC_OUT = ([f"c{k}" for k in range(5, -1, -1)] + [f"f{k}" for k in range(5, -1, -1)]
-             + ["mode_high", "osc_en", "bias_en", "inj_en", "w1", "w0", "s2", "s1", "s0",
-                "t3", "t2", "t1", "t0", "iq_swap", "div_flip", "cnt_gate", "cnt_clr",
-                "lock", "err1", "err0"])
-SERIAL    = {"csb": "vdd", "sclk": "0", "sdi": "0"}
-UNUSED    = {"lock", "err1", "err0"}
+SERIAL = {"csb": "vdd", "sclk": "0", "sdi": "0"}
 
-QCLK_PINS = (["ref_in", "clk_i", "clk_q", "clk_ib", "clk_qb", "clk_ctl", "por_n", "bbpd_q",
-              "sense_q", "div_clk"] + [f"cnt{k}" for k in range(8)]
-             + [f"c{k}" for k in range(6)] + [f"f{k}" for k in range(6)]
-             + ["mode_high", "osc_en", "bias_en", "inj_en", "w0", "w1", "s0", "s1", "s2",
-                "t0", "t1", "t2", "t3", "iq_swap", "div_flip", "cnt_gate", "cnt_clr", "vdd", "0"])
 
-START_VECTORS = ["v(ref_in)", "v(inj_en)", "v(xqclk.g1)", "v(xqclk.ref_late)", "v(xqclk.p1p)",
-                 "v(xqclk.p1n)", "v(div_clk)", "v(clk_ctl)", "v(por_n)", f"v({POR_NODE})"]
+# ------------------------------------------------------------------------------
+# Pins and vectors
+# ------------------------------------------------------------------------------
+
+def top_pins():
+    """Pins of the qclk subcircuit in order, its vss tied to ground."""
+    cells = netlist.parse((ROOT / "circuits/qclk.sp").read_text())
+    if "qclk" not in cells:
+        raise SimulationError("circuits/qclk.sp defines no qclk subcircuit")
+    return ["0" if pin == "vss" else pin for pin in cells["qclk"][0]]
+
+
+QCLK_PINS = top_pins()
+LOGIC_IN  = cosim.vector_nets("from_spice")
+LOGIC_OUT = cosim.vector_nets("to_spice")
+UNUSED    = {name for name in LOGIC_OUT if name not in QCLK_PINS}
+ENABLES   = [name for name in QCLK_PINS if re.fullmatch(r"inj_en\d?", name)]
+SKEW_BITS = len([name for name in QCLK_PINS if re.fullmatch(r"s\d", name)])
+
+FINE    = [f"v(f{k})" for k in range(6)]
+COARSE  = [f"v(c{k})" for k in range(6)]
+VECTORS = ["v(ref_in)", "v(clk_i)", "v(clk_q)", f"v({ENABLES[0]})", "i(vdd)"] + FINE + COARSE
+PROBE_VECTORS = ["v(ref_in)", f"v({ENABLES[0]})", "v(xqclk.g1)", "v(xqclk.ref_late)",
+                 "v(xqclk.p1p)", "v(xqclk.p1n)", "v(div_clk)", "v(clk_ctl)", "v(por_n)",
+                 f"v({POR_NODE})"]
+CHECK_VECTORS = ["v(div_clk)", "v(xqclk.p1p)", "v(xqclk.p1n)"]
 EXTRA_VECTORS = ["v(div_clk)", "v(xqclk.ref_late)", "v(bbpd_q)", "v(sense_q)", "v(clk_ctl)",
                  "v(por_n)", "v(xqclk.g1)", "v(xqclk.g2)", "v(xqclk.p1p)", "v(xqclk.p1n)",
                  "v(xqclk.p3p)", "v(xqclk.p3n)", "v(clk_ib)", "v(clk_qb)"]
+
+
+def skew_preset():
+    if SKEW_BITS not in SKEW_CODE:
+        raise SimulationError(f"no skew preset for a {SKEW_BITS}-bit skew code")
+    return SKEW_CODE[SKEW_BITS] & ((1 << SKEW_BITS) - 1)
+
+
+def logic_presets():
+    return {"PRESET_WIDTH": PRESET_WIDTH, "PRESET_SKEW_HIGH": skew_preset(),
+            "PRESET_TRIM": PRESET_TRIM}
 
 
 @dataclass
@@ -107,7 +163,7 @@ class Deck:
 
 
 # ------------------------------------------------------------------------------
-# Decks
+# Logic build
 # ------------------------------------------------------------------------------
 
 def compile_logic(folder, coarse, fine, mode_high, extra=None):
@@ -129,15 +185,9 @@ def compile_logic(folder, coarse, fine, mode_high, extra=None):
         raise SimulationError(f"the logic did not build:\n{result.stdout}")
 
 
-def behavioural_deck(folder, corner):
-    """The loop on behavioural stand-ins, at its own nominal supply."""
-    text = (ROOT / "benches/behavioural/loop.sp").read_text()
-    match = re.search(r"^\.param vdd\s*=\s*([0-9.]+)\s*$", text, re.M)
-    if not match:
-        raise SimulationError("the behavioural deck sets no vdd")
-    compile_logic(folder, coarse=32, fine=32, mode_high=True)
-    return Deck(lambda option: text, float(match.group(1)), True)
-
+# ------------------------------------------------------------------------------
+# Transistor decks
+# ------------------------------------------------------------------------------
 
 def header_vdd(header):
     match = re.search(r"^\.param vdd\s*=\s*([-+0-9.eE]+)\s*$", header, re.M)
@@ -185,32 +235,70 @@ def logic_section(levels):
     return "\n".join(lines) + "\n"
 
 
-def probe_section(levels):
-    """Sources on the logic pins at their reset levels, and one late injection.
+def pin_sources(levels, enable=None):
+    """Sources on the logic pins at their reset levels, injection rising at enable.
 
-    The probe run has no logic, so that it can stop right after its own first
-    pulse. The ring sees the same pin levels as under the logic.
+    The ring sees the same pin levels as under the logic. With enable None
+    injection stays off.
     """
     lines = []
     for name, level in levels.items():
-        if name == "inj_en":
-            lines.append(f"vpin_{name:<9} {name:<9} 0 pwl(0 0 {PROBE_ENABLE:.6g} 0 "
-                         f"{PROBE_ENABLE + 20e-12:.6g} {{vdd}})")
+        if name in ENABLES and enable is not None:
+            lines.append(f"vpin_{name:<9} {name:<9} 0 pwl(0 0 {enable:.6g} 0 "
+                         f"{enable + 20e-12:.6g} {{vdd}})")
         else:
             lines.append(f"vpin_{name:<9} {name:<9} 0 {{{'vdd' if level else '0'}}}")
     return "\n".join(lines) + "\n"
 
 
-def reset_levels(coarse, fine):
+def skew_code(port2_offset):
+    """Skew code that puts the port 2 pulse on the port 2 crossing.
+
+    pulse_gen places the port 2 pulse centre (code + 1/2) steps after the
+    port 1 centre.
+    """
+    limit = 1 << (SKEW_BITS - 1)
+    code = int(round(port2_offset / SKEW_STEP - 0.5))
+    return min(max(code, -limit), limit - 1) & ((1 << SKEW_BITS) - 1)
+
+
+def reset_levels(coarse, fine, skew=None):
     """Pin levels that the logic holds in reset with PRESET_RUNNING set."""
-    levels = {"mode_high": 1, "osc_en": 1, "bias_en": 1, "inj_en": 0, "iq_swap": 0,
+    levels = {"mode_high": 1, "osc_en": 1, "bias_en": 1, "iq_swap": 0,
               "div_flip": 0, "cnt_gate": 0, "cnt_clr": 1}
-    fields = {"c": (coarse, 6), "f": (fine, 6), "w": (LOGIC_PRESETS["PRESET_WIDTH"], 2),
-              "s": (LOGIC_PRESETS["PRESET_SKEW_HIGH"] & 7, 3), "t": (LOGIC_PRESETS["PRESET_TRIM"], 4)}
+    levels.update({name: 0 for name in ENABLES})
+    fields = {"c": (coarse, 6), "f": (fine, 6), "w": (PRESET_WIDTH, 2),
+              "s": (skew_preset() if skew is None else skew, SKEW_BITS), "t": (PRESET_TRIM, 4)}
     for prefix, (value, width) in fields.items():
         for bit in range(width):
             levels[f"{prefix}{bit}"] = (value >> bit) & 1
-    return levels
+    missing = [name for name in LOGIC_OUT if name not in UNUSED and name not in levels]
+    if missing:
+        raise SimulationError(f"no reset level for the pins {', '.join(missing)}")
+    return {name: levels[name] for name in LOGIC_OUT if name not in UNUSED}
+
+
+def reference_edges(rises, period):
+    """The reference through 50 ohm with real edges, rising at each of rises (50 %).
+
+    Times are rounded to 1 ps, as in injection.reference_source.
+    """
+    ramp = injection.REF_EDGE
+    points = [(0.0, "0")]
+    for rise in rises:
+        for time, level in ((rise - ramp / 2, "0"), (rise + ramp / 2, "{vdd}"),
+                            (rise + period / 2 - ramp / 2, "{vdd}"),
+                            (rise + period / 2 + ramp / 2, "0")):
+            points.append((round(time * 1e12) * 1e-12, level))
+    times = [time for time, _ in points]
+    if points[1][0] <= 0 or np.any(np.diff(times) <= 0):
+        raise MeasurementError("reference edges overlap or start before the run")
+    body = " ".join(f"{time:.6g} {level}" for time, level in points)
+    words = body.split()
+    pairs = [" ".join(words[k:k + 8]) for k in range(0, len(words), 8)]
+    lines = [f"Vref ref_src 0 pwl({pairs[0]}"] + [f"+ {pair}" for pair in pairs[1:]]
+    lines[-1] += ")"
+    return "\n".join(lines) + f"\nRref ref_src ref_in {injection.REF_SOURCE_OHM}\n"
 
 
 def ruled(title):
@@ -218,12 +306,8 @@ def ruled(title):
     return f"\n{rule}\n* {title}\n{rule}\n\n"
 
 
-def loop_text(header, cells, levels, first_edge, stop, raw, vectors, title, probe=False,
-              option=OP_OPTIONS[0]):
-    """The transistor loop deck, from its first reference edge to stop.
-
-    With probe set, sources at the reset levels stand in for the logic.
-    """
+def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=OP_OPTIONS[0]):
+    """The transistor loop deck. pins holds the logic, or sources in its place."""
     kick = re.sub(r"\b(p\d[pn])\b", r"xqclk.\1", injection.kick("high", 1))
     parts = [f"{title}\n",
              "* " + "=" * 78 + "\n",
@@ -236,7 +320,7 @@ def loop_text(header, cells, levels, first_edge, stop, raw, vectors, title, prob
              f"\n{option}\n",
              ruled("Supply and reference"),
              "vdd vdd 0 {vdd}\n",
-             injection.reference_source(first_edge, REF_PERIOD),
+             reference,
              ruled("Clock multiplier"),
              "xqclk " + " ".join(QCLK_PINS) + " qclk\n\n",
              "".join(f"xload_{name:<6} {name:<6} 0 cparasitic c={OUTPUT_LOAD}\n"
@@ -247,7 +331,7 @@ def loop_text(header, cells, levels, first_edge, stop, raw, vectors, title, prob
              kick,
              f".ic v({POR_NODE})={POR_START_V}\n",
              ruled("Logic"),
-             probe_section(levels) if probe else logic_section(levels),
+             pins,
              ruled("Run"),
              f".control\ntran 1p {stop:.6g} 0 {MAX_STEP:.4g}\n",
              f"write {raw} {' '.join(vectors)}\n.endc\n.end\n"]
@@ -280,69 +364,100 @@ def mos_count(cells):
     return len(devices) + 2 * len([name for name in LOGIC_OUT if name not in UNUSED])
 
 
-def transistor_deck(folder, corner):
-    """The loop with every analog block as transistors.
+def probe_run(raw, vdd, guard=start.SETTLE_GUARD):
+    """Free-running figures of a probe run that stops after its first injected pulse."""
+    waves = lock.vectors(raw, PROBE_VECTORS)
+    return start.free_run(raw["time"], waves["v(ref_in)"], waves[f"v({ENABLES[0]})"],
+                          waves["v(xqclk.g1)"], waves["v(xqclk.ref_late)"],
+                          waves["v(xqclk.p1p)"], waves["v(xqclk.p1n)"], waves["v(div_clk)"],
+                          waves["v(clk_ctl)"], waves["v(por_n)"], vdd, guard)
 
-    A short QVCO sweep gives the preset codes. A first run of the same deck,
-    cut off just after the first injected pulse, gives the ring's free-running
-    crossings, and the reference is shifted so that its first injected edge
-    meets the ring START_ERROR away from the crossing that feeds the divider.
+
+# ------------------------------------------------------------------------------
+# Preset codes
+# ------------------------------------------------------------------------------
+
+def preset_sweep(corner, folder):
+    """Preset codes from the QVCO bench, with every point it measured.
+
+    Returns (coarse, fine, frequency, points), points mapping (coarse, fine)
+    to the measured frequency in Hz.
     """
-    parent = ROOT / "circuits/qclk.sp"
-    if not parent.is_file():
-        raise SimulationError("the transistor loop needs circuits/qclk.sp, which does not exist yet")
+    folder = Path(folder)
+    points = {}
+
+    def measure_many(pairs):
+        jobs = [(c, f, folder / f"high_{corner}_c{c:02d}_f{f:02d}") for c, f in pairs]
+        with ThreadPoolExecutor(max_workers=PRESET_WORKERS) as pool:
+            values = list(pool.map(lambda job: qvco.run_point(corner, "high", job[0], job[1], job[2],
+                                                              stop=PRESET_STOP, settle=PRESET_SETTLE,
+                                                              steps_per_cycle=STEPS_PER_CYCLE),
+                                   jobs))
+        points.update(dict(zip(pairs, values)))
+        return values
+
+    coarse, fine, frequency = qvco.choose_codes(measure_many, TARGET_HZ)
+    print(f"loop: preset coarse {coarse}, fine {fine}, {frequency / 1e9:.5f} GHz in the QVCO bench",
+          file=sys.stderr)
+    return coarse, fine, frequency, points
+
+
+# ------------------------------------------------------------------------------
+# Whole run
+# ------------------------------------------------------------------------------
+
+def transistor_deck(folder, corner):
+    """The loop with every analog block as transistors and the logic in d_cosim.
+
+    A short QVCO sweep gives the preset codes. A probe run of the same deck,
+    cut off just after the first pulse that the logic enables, gives the
+    ring's free-running crossings, and the reference is shifted so that its
+    first injected edge meets the ring START_ERROR away from its lock point.
+    """
     folder = Path(folder)
     header = spice.corner_header(corner)
     vdd = header_vdd(header)
     cells = spice.cell_netlist(LEAVES)
 
-    # preset codes
-    coarse, fine, frequency = qvco.preset_codes(corner, "high", TARGET_HZ, folder / "preset",
-                                                processes=2, steps_per_cycle=STEPS_PER_CYCLE)
-    print(f"loop: preset coarse {coarse}, fine {fine}, {frequency / 1e9:.5f} GHz in the QVCO bench",
-          file=sys.stderr)
-    compile_logic(folder, coarse, fine, True, dict(LOGIC_PRESETS, PRESET_RUNNING=1))
+    coarse, fine, _, _ = preset_sweep(corner, folder / "preset")
+    compile_logic(folder, coarse, fine, True, dict(logic_presets(), PRESET_RUNNING=1))
 
     # run size, the lock run taken as long as the probe before its own injection
     devices = mos_count(cells)
-    stop_guess = PROBE_ENABLE + (SETTLE_PERIODS + lock.PERIODS + 1) * REF_PERIOD
-    cpu = devices * (START_STOP + stop_guess) / MAX_STEP * MOS_STEP_COST
+    stop_guess = PROBE_STOP + (SETTLE_PERIODS + lock.PERIODS + 1) * REF_PERIOD
+    cpu = devices * (PROBE_STOP + stop_guess) / MAX_STEP * MOS_STEP_COST
     print(f"loop: {devices} MOS, about {cpu / 60:.0f} min of CPU for both runs", file=sys.stderr)
     if cpu > CPU_LIMIT:
         raise SimulationError(f"the loop would take about {cpu / 60:.0f} min, over {CPU_LIMIT / 60:.0f}")
 
-    # free-running probe
+    # probe with the logic, so that injection starts where the lock run starts it
     levels = reset_levels(coarse, fine)
-    option = run_deck(lambda option: loop_text(header, cells, levels, FIRST_EDGE, START_STOP,
-                                               "start.raw", START_VECTORS,
-                                               f"qclk loop probe, {corner}", True, option),
-                      folder, "start")
-    raw = spice.read_raw(folder / "start.raw")
-    waves = lock.vectors(raw, START_VECTORS)
-    run = start.free_run(raw["time"], waves["v(ref_in)"], waves["v(inj_en)"], waves["v(xqclk.g1)"],
-                         waves["v(xqclk.ref_late)"], waves["v(xqclk.p1p)"], waves["v(xqclk.p1n)"],
-                         waves["v(div_clk)"], waves["v(clk_ctl)"], waves["v(por_n)"], vdd)
-    placement = start.place(run, START_ERROR, RATIO, REF_PERIOD, EARLIEST_EDGE - FIRST_EDGE)
-    print(f"loop: free-running ring {1 / (2 * placement.half) / 1e9:.5f} GHz, pulse "
-          f"{run.pulse_delay * 1e12:.1f} ps and ref_late {run.late_delay * 1e12:.1f} ps after "
-          f"ref_in, reference moved {placement.shift * 1e12:.1f} ps for a start error of "
-          f"{placement.error * 1e12:+.0f} ps at {placement.first_ref * 1e9:.3f} ns",
-          file=sys.stderr)
+    reference = injection.reference_source(FIRST_EDGE, REF_PERIOD)
+    run_deck(lambda option: loop_text(header, cells, logic_section(levels), reference, PROBE_STOP,
+                                      "probe.raw", PROBE_VECTORS, f"qclk loop probe, {corner}",
+                                      option),
+             folder, "probe")
+    run = probe_run(spice.read_raw(folder / "probe.raw"), vdd)
+    edges = start.enable_edges(run)
+    placement = start.place(run, START_ERROR, RATIO, REF_PERIOD, EARLIEST_EDGE - FIRST_EDGE, edges)
+    print(f"loop: free-running ring {1 / (2 * placement.half) / 1e9:.5f} GHz, injection on the "
+          f"clk_ctl edge {edges} after por_n, pulse {run.pulse_delay * 1e12:.1f} ps and ref_late "
+          f"{run.late_delay * 1e12:.1f} ps after ref_in, bbpd balance "
+          f"{placement.balance * 1e12:+.1f} ps, reference moved {placement.shift * 1e12:.1f} ps "
+          f"for a start error of {placement.error * 1e12:+.0f} ps at "
+          f"{placement.first_ref * 1e9:.3f} ns", file=sys.stderr)
 
     # lock run
     first_edge = FIRST_EDGE + placement.shift
     stop = placement.first_ref + (SETTLE_PERIODS + lock.PERIODS + 1) * REF_PERIOD
-    return Deck(lambda option: loop_text(header, cells, levels, first_edge, stop, RAW,
-                                         VECTORS + EXTRA_VECTORS, f"qclk loop, {corner}",
-                                         False, option),
+    reference = injection.reference_source(first_edge, REF_PERIOD)
+    return Deck(lambda option: loop_text(header, cells, logic_section(levels), reference, stop, RAW,
+                                         VECTORS + EXTRA_VECTORS, f"qclk loop, {corner}", option),
                 vdd, True, placement.first_ref, placement.error)
 
 
-# ------------------------------------------------------------------------------
-# Measurement
-# ------------------------------------------------------------------------------
-
-def measure(folder, deck):
+def measure_lock(folder, deck):
+    """Lock figures of a run with the logic, and the waves for the plot."""
     raw = spice.read_raw(Path(folder) / RAW)
     waves = lock.vectors(raw, VECTORS)
     t = raw["time"]
@@ -351,7 +466,7 @@ def measure(folder, deck):
     fine_bits = [waves[name] for name in FINE]
     coarse_bits = [waves[name] for name in COARSE]
 
-    enable = lock.enable_time(t, waves["v(inj_en)"], vdd)
+    enable = lock.enable_time(t, waves[f"v({ENABLES[0]})"], vdd)
     if deck.first_ref is not None:
         first = lock.rising_edges(t, ref, vdd, "reference")
         first = first[first >= enable]
@@ -363,11 +478,12 @@ def measure(folder, deck):
 
     figures = {
         "locked": parts.locked,
-        # ngspice gives the current into the source's positive terminal
-        "power_mw": lock.power_mw(t, ref, -waves["i(vdd)"], vdd, enable),
         "coarse": int(lock.code_at(t, coarse_bits, vdd, [last])[0]),
         "fine": int(lock.code_at(t, fine_bits, vdd, [last])[0]),
     }
+    if "i(vdd)" in waves:
+        # ngspice gives the current into the source's positive terminal
+        figures["power_mw"] = lock.power_mw(t, ref, -waves["i(vdd)"], vdd, enable)
     for failure in parts.failures():
         print(f"loop: not locked, {failure}", file=sys.stderr)
 
@@ -379,6 +495,381 @@ def measure(folder, deck):
     except MeasurementError as error:
         return figures, error, (t, ref, clk_i, fine_bits, vdd, enable)
     return figures, None, (t, ref, clk_i, fine_bits, vdd, enable)
+
+
+def measure(folder, deck):
+    return measure_lock(folder, deck)
+
+
+def whole_run(folder, corner, plot_path=None):
+    """The whole transistor run: preset sweep, probe and lock run with the logic."""
+    (folder / RAW).unlink(missing_ok=True)
+    deck = transistor_deck(folder, corner)
+    run_deck(deck.build, folder, "loop")
+    figures, failure, waves = measure_lock(folder, deck)
+    print_figures(figures, ("locked", "power_mw", "settle_ns", "phase_error_ps", "coarse", "fine"))
+    print(f"loop: start error aimed at {deck.aim * 1e12:+.0f} ps", file=sys.stderr)
+    if plot_path:
+        plot(plot_path, *waves)
+    if failure:
+        print(f"loop: {failure}", file=sys.stderr)
+        return 1
+
+    # A run whose start error fell short did not test what it was meant to.
+    if not lock.start_error_ok(figures["phase_error_ps"]):
+        print(f"loop: the start error of {figures['phase_error_ps']:.1f} ps is under the "
+              f"{lock.MIN_START * 1e12:.0f} ps asked", file=sys.stderr)
+        return 1
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Check run on transistors
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Check:
+    locked: int
+    power_mw: float
+    free_hz: float
+    pulse_delay: float
+    late_delay: float
+    divider_path: float
+    track: np.ndarray
+    counts: np.ndarray
+    steps: list
+    lead_deg: float
+
+
+def check_rises(first_ref, shift):
+    """Reference rises of the check run, with the steps of STEP_EDGES."""
+    count = CHECK_EDGE + CHECK_PERIODS + 2
+    rises = CHECK_FIRST + shift + REF_PERIOD * np.arange(count)
+    moved = np.zeros(count)
+    first = CHECK_EDGE
+    for number, edge in enumerate(STEP_EDGES):
+        moved[first + edge:] += STEP_SIZE if number % 2 == 0 else -STEP_SIZE
+    if abs(rises[first] - first_ref) > 20e-12:
+        raise MeasurementError("the check run's first injected edge is not the placed one")
+    return rises + moved
+
+
+def check_run(folder, corner, coarse, fine):
+    """Ten reference periods on transistors, started in lock, with a step of each sign.
+
+    Pins are sources at the preset levels. A probe run stops after the first
+    injected pulse and gives the free-running ring, the pulse and ref_late
+    delays and the divider path. The check run shifts the reference so that
+    the first pulse meets the crossing at the static offset of the
+    free-running drift, then moves the reference by STEP_SIZE later and back.
+    """
+    folder = Path(folder)
+    header = spice.corner_header(corner)
+    vdd = header_vdd(header)
+    cells = spice.cell_netlist(LEAVES)
+    levels = reset_levels(coarse, fine)
+
+    # probe
+    # The probe runs on until ref_late, which follows the reference by up to
+    # 2 ns, has risen.
+    first_probe = CHECK_FIRST + CHECK_EDGE * REF_PERIOD
+    probe_stop = first_probe + 2e-9
+    reference = injection.reference_source(CHECK_FIRST, REF_PERIOD)
+    pins = pin_sources(levels, first_probe - 1e-9)
+    run_deck(lambda option: loop_text(header, cells, pins, reference, probe_stop, "probe.raw",
+                                      PROBE_VECTORS + ["v(xqclk.p2p)", "v(xqclk.p2n)"],
+                                      f"qclk check probe, {corner}", option),
+             folder, "probe")
+    raw = spice.read_raw(folder / "probe.raw")
+    run = probe_run(raw, vdd, CHECK_GUARD)
+    free_hz = fit.free_frequency(run.crossings)
+    path = fit.divider_path(run.crossings, run.divided)
+    waves = lock.vectors(raw, ["v(xqclk.p2p)", "v(xqclk.p2n)"])
+    second = injection.zero_crossings(raw["time"], waves["v(xqclk.p2p)"], waves["v(xqclk.p2n)"])
+    port2 = fit.port_offset(run.crossings, second)
+    skew = skew_code(port2)
+    levels = reset_levels(coarse, fine, skew)
+    print(f"loop: port 2 crosses {port2 * 1e12:+.1f} ps from port 1, skew code "
+          f"{skew - (skew >> (SKEW_BITS - 1) << SKEW_BITS):+d}", file=sys.stderr)
+
+    # start at the static offset that the drift asks of a pull of START_BETA
+    drift = (free_hz * REF_PERIOD - RATIO) / free_hz
+    offset = -drift * (1 - START_BETA) / START_BETA
+    placement = start.place_on_crossing(run, offset, RATIO, REF_PERIOD)
+    rises = check_rises(placement.first_ref, placement.shift)
+    stop = rises[CHECK_EDGE + CHECK_PERIODS] + 0.25e-9
+    reference = reference_edges(rises[rises < stop + REF_PERIOD], REF_PERIOD)
+    pins = pin_sources(levels, placement.first_ref - 1e-9)
+    run_deck(lambda option: loop_text(header, cells, pins, reference, stop, RAW,
+                                      VECTORS + CHECK_VECTORS, f"qclk check, {corner}", option),
+             folder, "check")
+
+    return measure_check(folder, vdd, placement.first_ref, free_hz, run, path)
+
+
+def measure_check(folder, vdd, first_ref, free_hz, run, path):
+    """Edge track, counts, corrections, lead and power of the check run.
+
+    The edge track, and so the corrections and the model comparison, follow
+    the rising differential crossings of port 1, which are the ring's own.
+    The count and the lead are those of the outputs clk_i and clk_q.
+    """
+    raw = spice.read_raw(Path(folder) / RAW)
+    waves = lock.vectors(raw, VECTORS + CHECK_VECTORS)
+    t = raw["time"]
+    enable = lock.enable_time(t, waves[f"v({ENABLES[0]})"], vdd)
+    port = waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"] + vdd / 2
+    after, track, _ = lock.step_track(t, waves["v(ref_in)"], port, vdd, enable)
+    if after.size < CHECK_PERIODS + 1 or abs(after[0] - first_ref) > 0.5e-9:
+        raise MeasurementError("the check run does not hold its injected reference edges")
+    after, track = after[:CHECK_PERIODS + 1], track[:CHECK_PERIODS + 1]
+    i_edges = lock.rising_edges(t, waves["v(clk_i)"], vdd, "clk_i")
+    q_edges = lock.rising_edges(t, waves["v(clk_q)"], vdd, "clk_q")
+    counts = edges_per_interval(i_edges, after)
+    steps = lock.step_checks(track, STEP_EDGES, LEAST_PLACED)
+    inside = (i_edges >= after[0]) & (i_edges <= after[-1])
+    try:
+        lead = lead_degrees(i_edges[inside], q_edges[(q_edges >= after[0]) & (q_edges <= after[-1])])
+    except MeasurementError as error:
+        print(f"loop: check run, no lead of I on Q ({error})", file=sys.stderr)
+        lead = float("nan")
+    power = lock.power_mw(t, waves["v(ref_in)"], -waves["i(vdd)"], vdd, enable, POWER_PERIODS)
+
+    counts_ok = bool(np.all(counts == RATIO))
+    lead_ok = bool(abs(lead - lock.LEAD_DEGREES) <= lock.LEAD_TOLERANCE)
+    steps_ok = all(check.right_sign for check in steps)
+    for check in steps:
+        if check.failure():
+            print(f"loop: check run, {check.failure()}", file=sys.stderr)
+    if not counts_ok:
+        print(f"loop: check run, edge counts {counts.tolist()} against {RATIO}", file=sys.stderr)
+    if not lead_ok:
+        print(f"loop: check run, I leads Q by {lead:.1f} deg", file=sys.stderr)
+    print(f"loop: check run, port 1 edge track {np.round(track * 1e12, 1).tolist()} ps, steps at "
+          f"{list(STEP_EDGES)}, I leads Q by {lead:.1f} deg", file=sys.stderr)
+    return Check(int(counts_ok and lead_ok and steps_ok), power, free_hz, run.pulse_delay,
+                 run.late_delay, path, track, counts, steps, lead)
+
+
+# ------------------------------------------------------------------------------
+# Behavioural settling run
+# ------------------------------------------------------------------------------
+
+BEHAVIOURAL_IN = {"clk_ctl": "ctl_d", "por_n": "por_d", "bbpd_q": "bbpd_d", "div_clk": "div_d",
+                  "csb": "high_d"}
+
+
+def behavioural_logic():
+    """The d_cosim instance of the behavioural deck, in the wrapper's vector order."""
+    inputs = [BEHAVIOURAL_IN.get(name, "low_d") for name in LOGIC_IN]
+    outputs = [f"{name}_d" for name in LOGIC_OUT]
+    text = (f"alogic [{' '.join(inputs)}]\n+ [{' '.join(outputs)}] logic\n"
+            '.model logic d_cosim simulation="ivlng" sim_args=["qclk_cosim.vvp"] delay=10p\n')
+    if "inj_en1" in LOGIC_OUT and "inj_en2" in LOGIC_OUT:
+        return text
+    if "inj_en" not in LOGIC_OUT:
+        raise SimulationError("the logic drives no injection enable")
+
+    # a wrapper with one enable drives both ports
+    return (text + "aenable1 inj_en_d inj_en1_d enable\naenable2 inj_en_d inj_en2_d enable\n"
+            ".model enable d_buffer(rise_delay=1p fall_delay=1p)\n")
+
+
+def behavioural_text(values, stop):
+    """The behavioural deck with its parameters replaced by values."""
+    text = (ROOT / "benches/behavioural/loop.sp").read_text()
+    for name, value in values.items():
+        text, count = re.subn(r"^(\.param %s\s*=\s*).*$" % name, lambda m: f"{m.group(1)}{value:.9g}",
+                              text, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"the behavioural deck has no single parameter {name}")
+    text, count = re.subn(r"^tran .*$", f"tran {BEHAVIOURAL_STEP:.4g} {stop:.6g} 0 "
+                          f"{BEHAVIOURAL_STEP:.4g} uic", text, flags=re.M)
+    if count != 1:
+        raise SimulationError("the behavioural deck has no single tran line")
+    return text
+
+
+def behavioural_defaults():
+    """Numeric parameters of the behavioural deck as it stands."""
+    text = (ROOT / "benches/behavioural/loop.sp").read_text()
+    scale = {"g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    values = {}
+    for name, number, unit in re.findall(r"^\.param (\w+)\s*=\s*([-+0-9.eE]+)(meg|[gkmunpf])?\s*$",
+                                         text, re.M):
+        values[name] = float(number) * scale.get(unit.lower(), 1.0)
+    return values
+
+
+def behavioural_vdd():
+    values = behavioural_defaults()
+    if "vdd" not in values:
+        raise SimulationError("the behavioural deck sets no vdd")
+    return values["vdd"]
+
+
+def behavioural_probe(raw, vdd):
+    t = raw["time"]
+    names = ["v(ref_in)", "v(inj_en)", "v(g1)", "v(ref_late)", "v(p1p)", "v(div_clk)",
+             "v(clk_ctl)", "v(por_n)"]
+    waves = lock.vectors(raw, names)
+    return start.free_run(t, waves["v(ref_in)"], waves["v(inj_en)"], waves["v(g1)"],
+                          waves["v(ref_late)"], waves["v(p1p)"], np.zeros_like(t),
+                          waves["v(div_clk)"], waves["v(clk_ctl)"], waves["v(por_n)"], vdd)
+
+
+def settling_run(folder, values, coarse, fine):
+    """The loop on the behavioural ring and dividers fitted at the corner.
+
+    A probe with injection off gives the ring's crossings and the logic's
+    enable. The reference is then placed for a start error of SETTLE_ERROR
+    against the ring's drift, and moved again while the measured error falls
+    under the least asked.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = behavioural_vdd()
+    values = dict(behavioural_defaults(), **values)
+    compile_logic(folder, coarse, fine, True, dict(logic_presets(), PRESET_RUNNING=1))
+    (folder / "logic.inc").write_text(behavioural_logic())
+    values = dict(values, finepreset=fine, coarsepreset=coarse)
+
+    # probe, and one correction of the ring's frequency for the time step
+    probe = dict(values, injection=0, tref=FIRST_EDGE)
+    spice.run(behavioural_text(probe, 80e-9), folder, "probe")
+    run = behavioural_probe(spice.read_raw(folder / RAW), vdd)
+    measured = fit.free_frequency(run.crossings)
+    values["fring"] = values["fring"] * values["fring"] / measured
+    probe["fring"] = values["fring"]
+    spice.run(behavioural_text(probe, 80e-9), folder, "probe")
+    run = behavioural_probe(spice.read_raw(folder / RAW), vdd)
+    print(f"loop: behavioural ring {fit.free_frequency(run.crossings) / 1e9:.5f} GHz against "
+          f"{measured / 1e9:.5f} GHz before the step correction", file=sys.stderr)
+    edges = start.enable_edges(run)
+
+    aim = SETTLE_ERROR
+    for attempt in range(SETTLE_TRIES):
+        placement = start.place(run, aim, RATIO, REF_PERIOD, EARLIEST_EDGE - FIRST_EDGE, edges)
+        if attempt == 0:
+            print(f"loop: behavioural bbpd balances with the crossing "
+                  f"{placement.balance * 1e12:+.1f} ps off the pulse centre", file=sys.stderr)
+        stop = placement.first_ref + (SETTLE_PERIODS + 2 * lock.PERIODS + 1) * REF_PERIOD
+        deck = dict(values, injection=1, tref=FIRST_EDGE + placement.shift)
+        spice.run(behavioural_text(deck, stop), folder, "settle")
+        figures, failure = measure_settling(folder, vdd)
+        error = figures.get("phase_error_ps")
+        print(f"loop: settling run {attempt + 1}, aimed {placement.error * 1e12:+.1f} ps, start "
+              f"error {error if error is None else round(error, 1)} ps", file=sys.stderr)
+        if failure or SETTLE_BAND[0] <= abs(error) * 1e-12 <= SETTLE_BAND[1]:
+            return figures, failure
+        aim = max(aim + SETTLE_ERROR - np.sign(placement.error) * error * 1e-12, 5e-12)
+    if not lock.start_error_ok(error):
+        failure = MeasurementError(f"the start error stayed under {lock.MIN_START * 1e12:.0f} ps")
+    return figures, failure
+
+
+def measure_settling(folder, vdd):
+    raw = spice.read_raw(Path(folder) / RAW)
+    names = ["v(ref_in)", "v(clk_i)", "v(clk_q)", "v(inj_en)"] + FINE + COARSE
+    waves = lock.vectors(raw, names)
+    t = raw["time"]
+    ref, clk_i = waves["v(ref_in)"], waves["v(clk_i)"]
+    fine_bits = [waves[name] for name in FINE]
+    enable = lock.enable_time(t, waves["v(inj_en)"], vdd)
+    parts = lock.lock_parts(t, ref, clk_i, waves["v(clk_q)"], fine_bits, vdd, enable)
+    last = lock.rising_edges(t, ref, vdd, "reference")[-1]
+    figures = {"locked": parts.locked,
+               "fine": int(lock.code_at(t, fine_bits, vdd, [last])[0])}
+    for failure in parts.failures():
+        print(f"loop: behavioural run not locked, {failure}", file=sys.stderr)
+    try:
+        figures["settle_ns"] = lock.settle_ns(t, ref, clk_i, vdd, enable)
+        figures["phase_error_ps"] = lock.phase_error_ps(t, ref, clk_i, vdd, enable)
+    except MeasurementError as error:
+        return figures, error
+    return figures, None
+
+
+# ------------------------------------------------------------------------------
+# Two-run form
+# ------------------------------------------------------------------------------
+
+def two_runs(folder, corner):
+    """Preset sweep, check run on transistors, model fit and behavioural settling run."""
+    coarse, fine, qvco_hz, points = preset_sweep(corner, folder / "preset")
+    check = check_run(folder / "check", corner, coarse, fine)
+    print(f"loop: free-running ring {check.free_hz / 1e9:.5f} GHz in the loop against "
+          f"{qvco_hz / 1e9:.5f} GHz in the QVCO bench at coarse {coarse}, fine {fine} "
+          f"({(check.free_hz / qvco_hz - 1) * 1e6:+.0f} ppm)", file=sys.stderr)
+    results = {"check_locked": check.locked, "power_mw": check.power_mw,
+               "check_lead_deg": check.lead_deg,
+               "free_loop_ghz": check.free_hz / 1e9, "free_qvco_ghz": qvco_hz / 1e9,
+               "free_offset_ppm": (check.free_hz / qvco_hz - 1) * 1e6}
+
+    # The model is held to the second step with beta fitted on the first. A
+    # model that cannot run leaves its row unprinted and fails the bench, but
+    # the settling run still runs.
+    detuning = check.free_hz - RATIO / REF_PERIOD
+    moves = check.track[1:] - check.track[1]
+    steps = [(edge - 1, STEP_SIZE if number % 2 == 0 else -STEP_SIZE)
+             for number, edge in enumerate(STEP_EDGES)]
+    first, second = STEP_EDGES[0] - 1, STEP_EDGES[1] - 1
+    failures = []
+    try:
+        beta = fit.fit_beta(moves, steps, (first, second), points, corner, detuning, PRESET_WIDTH)
+        params = fit.model_params(points, beta, corner)
+        error_pct, response = fit.model_error_pct(moves, steps, (second, moves.size), params,
+                                                  detuning, PRESET_WIDTH)
+        print(f"loop: model beta {beta:.3f} from the first step; edge moves "
+              f"{np.round(moves * 1e12, 1).tolist()} ps on transistors, "
+              f"{np.round(response * 1e12, 1).tolist()} ps in the model", file=sys.stderr)
+        results.update(beta_model=beta, model_error_pct=error_pct)
+    except (MeasurementError, model.ModelError) as error:
+        failures.append(f"model comparison: {error}")
+    # The behavioural ring takes its beta from the first step, the response to
+    # a 20 ps error. At ss the transistor ring corrects small errors faster
+    # than its law gives, so the settling run there is the slower case.
+    try:
+        ring_beta = fit.fit_ring_beta(moves, steps, (first, second), check.free_hz)
+    except MeasurementError as error:
+        failures.append(f"behavioural ring: {error}, so no settling run")
+        results.update(settle_locked=0, locked=0)
+        return results, "; ".join(failures)
+    ring = fit.ring_moves(ring_beta, steps, moves.size, check.free_hz)
+    print(f"loop: behavioural ring beta {ring_beta:.3f} from the first step, moves "
+          f"{np.round(ring * 1e12, 1).tolist()} ps", file=sys.stderr)
+    results["beta"] = ring_beta
+
+    # behavioural settling run
+    plane = fit.model_params(points, ring_beta, corner)
+    values = {"fring": check.free_hz, "finegain": fit.fine_gain(points, coarse, fine),
+              "coarsegain": plane.coarse_gain(coarse, fine),
+              "beta": ring_beta, "tpulse": check.pulse_delay, "tlate": check.late_delay,
+              "tdiv": check.divider_path + 2 / check.free_hz}
+    print("loop: behavioural ring " + ", ".join(f"{name} {value:.6g}" for name, value in values.items()),
+          file=sys.stderr)
+    settled, failure = settling_run(folder / "settle", values, coarse, fine)
+    results["settle_locked"] = settled.get("locked", 0)
+    for name, label in (("settle_ns", "settle_ns"), ("phase_error_ps", "settle_start_error_ps"),
+                        ("fine", "settle_fine")):
+        if name in settled:
+            results[label] = settled[name]
+    results["locked"] = int(check.locked and not failure and settled.get("locked", 0) == 1)
+    if failure:
+        failures.append(f"settling run: {failure}")
+    return results, "; ".join(failures) or None
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+def print_figures(figures, names):
+    for name in names:
+        if name in figures:
+            value = figures[name]
+            print(f"{name} = {value}" if isinstance(value, (int, np.integer))
+                  else f"{name} = {value:.4f}")
 
 
 def plot(path, t, ref, clk_i, fine_bits, vdd, enable):
@@ -412,10 +903,14 @@ def plot(path, t, ref, clk_i, fine_bits, vdd, enable):
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop lock bench")
-    parser.add_argument("--behavioural", action="store_true", help="run the behavioural loop")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--whole", action="store_true",
+                      help="run the whole loop on transistors with the logic")
+    mode.add_argument("--behavioural", action="store_true",
+                      help="run the behavioural loop alone, with the parameters of its deck")
     parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--plot", help="write the lock transient of a whole run to this PNG")
     args = parser.parse_args()
 
     folder = os.environ.get("SIGNOFF_DIR") or args.folder
@@ -426,32 +921,31 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        (folder / RAW).unlink(missing_ok=True)
-        build = behavioural_deck if args.behavioural else transistor_deck
-        deck = build(folder, args.corner)
-        run_deck(deck.build, folder, "loop")
-        figures, failure, waves = measure(folder, deck)
+        return run_bench(args, folder)
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"loop: {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes in simulations",
+              file=sys.stderr)
+
+
+def run_bench(args, folder):
+    try:
+        if args.whole:
+            return whole_run(folder, args.corner, args.plot)
+        if args.behavioural:
+            figures, failure = settling_run(folder, {}, 29, 29)
+            print_figures(figures, ("locked", "settle_ns", "phase_error_ps", "fine"))
+        else:
+            figures, failure = two_runs(folder, args.corner)
+            print_figures(figures, ("locked", "power_mw", "model_error_pct", "check_locked",
+                                    "check_lead_deg", "beta", "beta_model", "free_loop_ghz",
+                                    "free_qvco_ghz", "free_offset_ppm", "settle_locked",
+                                    "settle_ns", "settle_start_error_ps", "settle_fine"))
     except (SimulationError, MeasurementError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-
-    for name in ("locked", "power_mw", "settle_ns", "phase_error_ps", "coarse", "fine"):
-        if name in figures:
-            value = figures[name]
-            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-
-    if deck.aim is not None:
-        print(f"loop: start error aimed at {deck.aim * 1e12:+.0f} ps", file=sys.stderr)
-    if args.plot:
-        plot(args.plot, *waves)
     if failure:
         print(f"loop: {failure}", file=sys.stderr)
-        return 1
-
-    # A run whose start error fell short did not test what it was meant to.
-    if not lock.start_error_ok(figures["phase_error_ps"]):
-        print(f"loop: the start error of {figures['phase_error_ps']:.1f} ps is under the "
-              f"{lock.MIN_START * 1e12:.0f} ps asked", file=sys.stderr)
         return 1
     return 0
 

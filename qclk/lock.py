@@ -263,3 +263,72 @@ def power_mw(t, ref, supply_current, vdd, enable, periods=PERIODS):
     _enable_inside(t, enable)
     _, window = _window_edges(rising_edges(t, ref, vdd, "reference"), enable, periods)
     return measure.mean_power(t, supply_current, vdd, window[0], window[-1]) * 1e3
+
+
+# ------------------------------------------------------------------------------
+# Reference steps
+# ------------------------------------------------------------------------------
+
+def step_track(t, ref, clk_i, vdd, enable):
+    """Reference edges after enable and the clk_i offset at each.
+
+    Offsets are wrapped into ± half a ring period around their circular mean,
+    so a run whose reference moves in steps keeps one edge per period.
+    """
+    t, _ = _checked(t, ref, "reference")
+    _enable_inside(t, enable)
+    ref_edges = rising_edges(t, ref, vdd, "reference")
+    i_edges = rising_edges(t, clk_i, vdd, "clk_i")
+    after = ref_edges[ref_edges >= enable]
+    if after.size < 3:
+        raise MeasurementError(f"{after.size} reference edges after injection enable, 3 needed")
+    period = ring_period(i_edges, after[0], after[-1])
+    return after, offsets(i_edges, after, period), period
+
+
+@dataclass
+class StepCheck:
+    index: int
+    placed: float
+    correction: float
+    least: float
+
+    @property
+    def placed_ok(self):
+        return abs(self.placed) >= self.least
+
+    @property
+    def right_sign(self):
+        return self.placed_ok and np.sign(self.correction) == -np.sign(self.placed)
+
+    def failure(self):
+        if not self.placed_ok:
+            return (f"the step at edge {self.index} placed {self.placed * 1e12:+.1f} ps, "
+                    f"under {self.least * 1e12:.1f} ps")
+        if not self.right_sign:
+            return (f"the step at edge {self.index} placed {self.placed * 1e12:+.1f} ps and the "
+                    f"next period moved the edge {self.correction * 1e12:+.1f} ps")
+        return None
+
+
+def step_checks(track, steps, least):
+    """Error placed by each reference step and the correction of the next period.
+
+    steps holds the index in track of the first edge after each step. The
+    placed error is the move of the edge at that index against the edge
+    before it, and the correction is the move over the following period. A
+    correction of the right sign has the opposite sign of the error.
+    """
+    track = np.asarray(track, dtype=float)
+    if track.ndim != 1 or not np.all(np.isfinite(track)):
+        raise MeasurementError("the edge track must be a finite 1-D array")
+    checks = []
+    for index in steps:
+        index = int(index)
+        if index < 1 or index + 1 >= track.size:
+            raise MeasurementError(f"step at edge {index} lies outside a track of {track.size}")
+        checks.append(StepCheck(index, float(track[index] - track[index - 1]),
+                                float(track[index + 1] - track[index]), float(least)))
+    if not checks:
+        raise MeasurementError("no reference step to check")
+    return checks

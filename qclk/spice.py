@@ -28,6 +28,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+# One operating point strategy giving way to the next is no failure. A run
+# whose last strategy fails still stops on its error lines.
+STEPPING_WARNING = re.compile(r"^\s*Warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$",
+                              re.I)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -121,12 +127,18 @@ def run(deck, folder, name="deck"):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log_path}")
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*error|fatal|simulation\(s\) aborted|doAnalyses|timestep too small"
-                        r"|failed|could not find|unknown subckt|no such", line, re.I)]
+    bad = log_errors(log)
     if bad:
         raise SimulationError(f"ngspice reported: {bad[0].strip()} (see {log_path})")
     return log
+
+
+def log_errors(log):
+    """Lines of an ngspice log that mark a failed run."""
+    return [line for line in log.splitlines()
+            if re.search(r"^\s*error|fatal|simulation\(s\) aborted|doAnalyses|timestep too small"
+                         r"|failed|could not find|unknown subckt|no such", line, re.I)
+            and not STEPPING_WARNING.match(line)]
 
 
 def measures(log):

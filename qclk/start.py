@@ -39,12 +39,15 @@ def _first_after(edges, time, name):
     return float(later[0])
 
 
-def free_run(t, ref, inj_en, g1, ref_late, port_p, port_n, div_clk, clk_ctl, por_n, vdd):
+def free_run(t, ref, inj_en, g1, ref_late, port_p, port_n, div_clk, clk_ctl, por_n, vdd,
+             guard=SETTLE_GUARD):
     """Timing of a probe run cut off just after its first injected pulse.
 
     The ring crossings and divided edges are those before that pulse, so they
-    belong to the free-running ring. Delays are taken from the first injected
-    reference edge, whenever the probe enabled injection.
+    belong to the free-running ring, and those before guard are left out
+    while the ring settles. Delays are taken from the first injected
+    reference edge, whenever the probe enabled injection. A run that stops
+    before por_n rises has a release of NaN.
     """
     t, _ = lock._checked(t, ref, "reference")
     for name, wave in (("inj_en", inj_en), ("g1", g1), ("ref_late", ref_late), ("port p", port_p),
@@ -63,12 +66,11 @@ def free_run(t, ref, inj_en, g1, ref_late, port_p, port_n, div_clk, clk_ctl, por
 
     stop = first_ref + pulse_delay - PULSE_GUARD
     crossings = injection.zero_crossings(t, port_p, port_n)
-    crossings = crossings[(crossings > SETTLE_GUARD) & (crossings < stop)]
+    crossings = crossings[(crossings > guard) & (crossings < stop)]
     divided = lock.rising_edges(t, div_clk, vdd, "div_clk")
-    divided = divided[(divided > SETTLE_GUARD) & (divided < stop)]
+    divided = divided[(divided > guard) & (divided < stop)]
     release = lock.rising_edges(t, por_n, vdd, "por_n")
-    if release.size == 0:
-        raise MeasurementError("por_n never rises")
+    release = release if release.size else np.array([np.nan])
     control = lock.rising_edges(t, clk_ctl, vdd, "clk_ctl")
     return FreeRun(enable, first_ref, pulse_delay, late_delay, crossings, divided, control,
                    float(release[0]), references)
@@ -103,19 +105,54 @@ class Placement:
     crossing: float
     first_ref: float
     fast: bool
+    balance: float = 0.0
 
 
-def place(run, error, ratio, period, lowest=-np.inf):
+def enable_edges(run):
+    """clk_ctl rising edges after the por_n release up to the one that enabled injection."""
+    count = int(np.sum((run.control > run.release) & (run.control <= run.enable)))
+    if count < 1:
+        raise MeasurementError("injection rose before the first clk_ctl edge after the release")
+    return count
+
+
+def place_on_crossing(run, error, ratio, period):
+    """Shift of the reference that puts the first pulse error before a ring crossing.
+
+    For runs whose pins are sources, so that no logic timing bounds the shift.
+    The crossing is the one nearest the pulse centre moved by error, taken
+    from a line through the last 2 ns of free-running crossings, and a
+    positive error means that the ring crosses after the pulse centre.
+    """
+    crossings, index, half = crossing_indices(run.crossings)
+    recent = crossings >= crossings[-1] - 2e-9
+    slope, offset = np.polyfit(index[recent], crossings[recent], 1)
+    aim = run.first_ref + run.pulse_delay + error
+    nearest = np.round((aim - offset) / slope)
+    if nearest - index[-1] > 8:
+        raise MeasurementError("the probe stops too long before its own pulse")
+    crossing = float(offset + nearest * slope)
+    shift = crossing - aim
+    return Placement(float(shift), float(error), float(slope), crossing,
+                     float(run.first_ref + shift), bool(2 * slope * ratio < period))
+
+
+def place(run, error, ratio, period, lowest=-np.inf, edges=3, from_balance=False):
     """Shift of the reference that starts the ring error away from its lock point.
 
     The lock point is a crossing that feeds the divider, found from the last
     divided edge with the divider path taken as ref_late less the pulse
-    delay, so that the locked divided edge meets ref_late. The error takes
+    delay, so that the locked divided edge meets ref_late. Where the divider
+    path differs from that by less than half a crossing, the bbpd decisions
+    are mixed only with the crossing that far off the pulse centre (balance).
+    The error is placed from the crossing, where injection alone holds the
+    ring, or with from_balance from that point. The error takes
     the sign against the ring's drift: a fast ring starts late (positive),
     a slow one early.
 
-    The logic enables injection on the third clk_ctl edge after por_n rises,
-    and the first injected edge is the next rising reference edge. The shift
+    The logic enables injection on the clk_ctl edge numbered edges after
+    por_n rises (enable_edges of a probe with the logic), and the first
+    injected edge is the next rising reference edge. The shift
     moves both with the reference. The earliest crossing is taken for which
     the first of those clk_ctl edges falls at least EDGE_MARGIN after the
     release and the one before it at least EDGE_MARGIN ahead of it, with the
@@ -123,6 +160,8 @@ def place(run, error, ratio, period, lowest=-np.inf):
     """
     if error <= 0:
         raise MeasurementError("the start error must be positive")
+    if not np.isfinite(run.release):
+        raise MeasurementError("por_n never rises")
     crossings, index, half = crossing_indices(run.crossings)
     if run.divided.size == 0:
         raise MeasurementError("no divided edge before the first pulse")
@@ -143,7 +182,11 @@ def place(run, error, ratio, period, lowest=-np.inf):
         raise MeasurementError("clk_ctl edges do not keep one place against the reference")
 
     path = run.late_delay - run.pulse_delay
-    feed = index[np.argmin(np.abs(crossings - (run.divided[-1] - path)))]
+    nearest = np.argmin(np.abs(crossings - (run.divided[-1] - path)))
+    feed = index[nearest]
+    balance = path - (run.divided[-1] - crossings[nearest])
+    if abs(balance) > 0.6 * half:
+        raise MeasurementError("no crossing of the free-running ring feeds the last divided edge")
     fast = 2 * half * ratio < period
     signed = error if fast else -error
 
@@ -156,8 +199,8 @@ def place(run, error, ratio, period, lowest=-np.inf):
     index = np.concatenate((index, ahead))
 
     for crossing in crossings[(index - feed) % (2 * ratio) == 0]:
-        first_ref = crossing - signed - run.pulse_delay
-        release_edge = first_ref - lag - 2 * control_period
+        first_ref = crossing - signed - (balance if from_balance else 0.0) - run.pulse_delay
+        release_edge = first_ref - lag - (edges - 1) * control_period
         if release_edge < run.release + EDGE_MARGIN:
             continue
         if release_edge - control_period > run.release - EDGE_MARGIN:
@@ -167,5 +210,6 @@ def place(run, error, ratio, period, lowest=-np.inf):
         if shifts.size == 0:
             continue
         shift = float(shifts[np.argmin(np.abs(shifts))])
-        return Placement(shift, float(signed), half, float(crossing), float(first_ref), bool(fast))
+        return Placement(shift, float(signed), half, float(crossing), float(first_ref), bool(fast),
+                         float(balance))
     raise MeasurementError("no crossing of the free-running ring can take the first injection")

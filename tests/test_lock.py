@@ -346,7 +346,7 @@ def write_raw(path, vectors):
 def bench_vectors(run):
     w = run.waveforms()
     vectors = {"time": w["t"], "v(ref_in)": w["ref"], "v(clk_i)": w["clk_i"], "v(clk_q)": w["clk_q"],
-               "v(inj_en)": np.where(w["t"] > ENABLE, VDD, 0.0)}
+               f"v({load_bench().ENABLES[0]})": np.where(w["t"] > ENABLE, VDD, 0.0)}
     for k in range(6):
         vectors[f"v(f{k})"] = w["fine_bits"][k]
         vectors[f"v(c{k})"] = np.full(w["t"].shape, VDD if (32 >> k) & 1 else 0.0)
@@ -386,3 +386,86 @@ def test_start_error_of_at_least_twenty_ps(error, ok):
 def test_garbled_start_error_fails(error):
     with pytest.raises((MeasurementError, ValueError)):
         lock.start_error_ok(error)
+
+
+# ------------------------------------------------------------------------------
+# Reference steps
+# ------------------------------------------------------------------------------
+
+class Steps:
+    """Reference steps of +20 ps at edge 4 and back at edge 8, corrected by 40 % a period."""
+
+    def __init__(self, step=20e-12, keep=0.6, level=15e-12, stop=52e-9):
+        count = int((stop - FIRST_REF) / REF_PERIOD) + 1
+        moved = np.zeros(count)
+        moved[4:] += step
+        moved[8:] -= step
+        self.refs = FIRST_REF + REF_PERIOD * np.arange(count) + moved
+        self.offsets = np.full(count, level)
+        error = 0.0
+        for k in range(count):
+            if k in (4, 8):
+                error -= moved[k] - moved[k - 1]
+            self.offsets[k] = level + error
+            error *= keep
+        self.t = np.arange(0.0, stop, 0.5e-12)
+
+    def waves(self):
+        i_rises = np.concatenate([ref + offset + RING_PERIOD * np.arange(24)
+                                  for ref, offset in zip(self.refs, self.offsets)])
+        i_rises = np.concatenate((self.refs[0] + self.offsets[0] - RING_PERIOD * np.arange(48, 0, -1),
+                                  i_rises))
+        refs = np.concatenate(([self.refs[0] - REF_PERIOD], self.refs))
+        return clock(self.t, refs, 1.0), clock(self.t, i_rises)
+
+
+def test_step_track_follows_each_edge():
+    steps = Steps()
+    ref, clk_i = steps.waves()
+    after, track, period = lock.step_track(steps.t, ref, clk_i, VDD, ENABLE)
+    assert after.size >= 12
+    assert np.allclose(after[:12], steps.refs[:12], atol=0.05e-12)
+    assert period == pytest.approx(RING_PERIOD, rel=1e-3)
+    assert np.allclose(track[:12], steps.offsets[:12], atol=0.05e-12)
+
+
+@pytest.mark.parametrize("size", [20e-12, -20e-12])
+def test_step_checks_see_both_signs(size):
+    steps = Steps(step=size)
+    ref, clk_i = steps.waves()
+    _, track, _ = lock.step_track(steps.t, ref, clk_i, VDD, ENABLE)
+    first, second = lock.step_checks(track, [4, 8], 10e-12)
+    assert first.placed == pytest.approx(-size, abs=0.05e-12)
+    assert first.correction == pytest.approx(0.4 * size, abs=0.05e-12)
+    assert second.placed == pytest.approx(size * (1 + 0.6 ** 3 - 0.6 ** 4), abs=0.05e-12)
+    assert first.right_sign and second.right_sign
+    assert np.sign(first.placed) == -np.sign(second.placed)
+    assert first.failure() is None and second.failure() is None
+
+
+def test_correction_of_the_wrong_sign_fails():
+    track = np.array([0.0, 0.0, -20e-12, -25e-12, -27e-12])
+    (check,) = lock.step_checks(track, [2], 10e-12)
+    assert not check.right_sign
+    assert "moved the edge -5.0 ps" in check.failure()
+
+
+def test_step_that_places_too_little_fails():
+    track = np.array([0.0, 0.0, -4e-12, -2e-12, -1e-12])
+    (check,) = lock.step_checks(track, [2], 10e-12)
+    assert not check.placed_ok and not check.right_sign
+    assert "under 10.0 ps" in check.failure()
+
+
+@pytest.mark.parametrize("steps", [[0], [4]])
+def test_step_outside_the_track_fails(steps):
+    with pytest.raises(MeasurementError):
+        lock.step_checks(np.zeros(5), steps, 10e-12)
+
+
+def test_garbled_track_fails():
+    track = np.array([0.0, 0.0, np.nan, -12e-12, -7e-12])
+    with pytest.raises(MeasurementError):
+        lock.step_checks(track, [2], 10e-12)
+    with pytest.raises(MeasurementError):
+        lock.step_checks(np.zeros(5), [], 10e-12)

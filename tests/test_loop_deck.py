@@ -6,6 +6,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,9 +72,16 @@ def test_reset_levels_carry_the_codes(bench):
     levels = bench.reset_levels(29, 45)
     assert sum(levels[f"c{bit}"] << bit for bit in range(6)) == 29
     assert sum(levels[f"f{bit}"] << bit for bit in range(6)) == 45
-    assert levels["osc_en"] == 1 and levels["bias_en"] == 1 and levels["inj_en"] == 0
+    assert levels["osc_en"] == 1 and levels["bias_en"] == 1
+    assert bench.ENABLES and all(levels[name] == 0 for name in bench.ENABLES)
     driven = [name for name in bench.LOGIC_OUT if name not in bench.UNUSED]
     assert sorted(levels) == sorted(driven)
+
+
+def test_every_driven_pin_is_a_top_pin(bench):
+    driven = [name for name in bench.LOGIC_OUT if name not in bench.UNUSED]
+    assert set(driven) <= set(bench.QCLK_PINS)
+    assert not bench.UNUSED or all(name.startswith("spare") for name in bench.UNUSED)
 
 
 def test_pins_that_reset_high_are_held(bench):
@@ -84,9 +92,90 @@ def test_pins_that_reset_high_are_held(bench):
     assert "h_c0" in text and "h_c1" not in text
 
 
-def test_probe_enables_injection_once(bench):
-    text = bench.probe_section(bench.reset_levels(29, 45))
-    assert re.search(r"^vpin_inj_en\s+inj_en\s+0 pwl\(0 0 ", text, re.M)
+def test_pin_sources_enable_injection_once(bench):
+    text = bench.pin_sources(bench.reset_levels(29, 45), 13e-9)
+    for name in bench.ENABLES:
+        assert re.search(rf"^vpin_{name}\s+{name}\s+0 pwl\(0 0 1\.3e-08 0 1\.302e-08 \{{vdd\}}\)$",
+                         text, re.M)
     assert re.search(r"^vpin_osc_en\s+osc_en\s+0 \{vdd\}$", text, re.M)
     assert re.search(r"^vpin_c1\s+c1\s+0 \{0\}$", text, re.M)
     assert "alogic" not in text
+
+
+def test_pin_sources_without_enable_keep_injection_off(bench):
+    text = bench.pin_sources(bench.reset_levels(29, 45))
+    for name in bench.ENABLES:
+        assert re.search(rf"^vpin_{name}\s+{name}\s+0 \{{0\}}$", text, re.M)
+
+
+@pytest.mark.parametrize("offset, code", [(24.6e-12, 12), (-24.6e-12, -13), (0.0, 0),
+                                          (1.0e-9, 15), (-1.0e-9, -16)])
+def test_skew_code_centres_port_2_on_its_crossing(bench, offset, code):
+    word = bench.skew_code(offset)
+    signed = word - (1 << bench.SKEW_BITS) if word >> (bench.SKEW_BITS - 1) else word
+    if bench.SKEW_BITS == 5:
+        assert signed == code
+
+
+def reference_rises(text):
+    """50 % times of the rising ramps of a reference PWL."""
+    body = " ".join(line.lstrip("+ ") for line in text.splitlines() if not line.startswith("Rref"))
+    words = re.search(r"pwl\((.*)\)", body).group(1).split()
+    times = np.array([float(word) for word in words[0::2]])
+    levels = words[1::2]
+    return np.array([(times[k] + times[k + 1]) / 2 for k in range(len(levels) - 1)
+                     if levels[k] == "0" and levels[k + 1] == "{vdd}"])
+
+
+def test_reference_steps_move_the_edges(bench):
+    rises = bench.check_rises(bench.CHECK_FIRST + bench.CHECK_EDGE * bench.REF_PERIOD + 5e-12, 5e-12)
+    text = bench.reference_edges(rises, bench.REF_PERIOD)
+    found = reference_rises(text)
+    assert np.allclose(found, rises, atol=0.6e-12)
+    steps = np.diff(found) - bench.REF_PERIOD
+    first = bench.CHECK_EDGE + bench.STEP_EDGES[0]
+    second = bench.CHECK_EDGE + bench.STEP_EDGES[1]
+    assert steps[first - 1] == pytest.approx(bench.STEP_SIZE, abs=1e-12)
+    assert steps[second - 1] == pytest.approx(-bench.STEP_SIZE, abs=1e-12)
+    others = np.delete(steps, [first - 1, second - 1])
+    assert np.allclose(others, 0.0, atol=1e-12)
+
+
+def test_overlapping_reference_edges_fail(bench):
+    with pytest.raises(Exception, match="overlap"):
+        bench.reference_edges([2e-9, 2.05e-9], bench.REF_PERIOD)
+
+
+def test_behavioural_logic_follows_the_wrapper(bench):
+    text = bench.behavioural_logic()
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", text)[:2]
+    assert inputs.split()[:5] == ["ctl_d", "por_d", "bbpd_d", "low_d", "div_d"]
+    assert inputs.split()[bench.LOGIC_IN.index("csb")] == "high_d"
+    assert outputs.split() == [f"{name}_d" for name in bench.LOGIC_OUT]
+    assert "inj_en1_d" in outputs and "inj_en2_d" in outputs
+
+
+def test_behavioural_logic_with_one_enable_drives_both_ports(bench, monkeypatch):
+    single = [name for name in bench.LOGIC_OUT if name != "inj_en2"]
+    single = ["inj_en" if name == "inj_en1" else name for name in single]
+    monkeypatch.setattr(bench, "LOGIC_OUT", single)
+    text = bench.behavioural_logic()
+    assert re.search(r"^aenable1 inj_en_d inj_en1_d enable$", text, re.M)
+    assert re.search(r"^aenable2 inj_en_d inj_en2_d enable$", text, re.M)
+
+
+def test_behavioural_parameters_are_replaced(bench):
+    text = bench.behavioural_text({"fring": 6.0031e9, "beta": 0.355}, 120e-9)
+    fring = re.search(r"^\.param fring\s+= (\S+)$", text, re.M).group(1)
+    assert float(fring) == pytest.approx(6.0031e9, rel=1e-9)
+    assert re.search(r"^\.param beta\s+= 0\.355$", text, re.M)
+    assert re.search(r"^tran 5e-13 1\.2e-07 0 5e-13 uic$", text, re.M)
+    with pytest.raises(Exception, match="nothing"):
+        bench.behavioural_text({"nothing": 1.0}, 120e-9)
+
+
+def test_behavioural_defaults_read_the_deck(bench):
+    values = bench.behavioural_defaults()
+    assert values["vdd"] == pytest.approx(1.2)
+    assert values["tpulse"] == pytest.approx(331e-12)
+    assert values["finegain"] == pytest.approx(-0.5e6)

@@ -84,3 +84,19 @@ def test_header_under_signoff_is_read_unchanged(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     assert spice.corner_header("tt") == header.read_text()
     assert ".param vdd=1.2\n" in spice.corner_header("tt", vdd=1.2)
+
+
+def test_stepping_warnings_before_a_found_operating_point_pass():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert spice.log_errors(log) == []
+
+
+@pytest.mark.parametrize("line", ["Error: The operating point could not be simulated successfully.",
+                                  "doAnalyses: TRAN:  Timestep too small",
+                                  "Warning: source stepping failed, measurement failed",
+                                  "tran simulation(s) aborted"])
+def test_failed_run_lines_are_found(line):
+    log = "Warning: Dynamic gmin stepping failed\n" + line + "\n"
+    assert spice.log_errors(log) == [line]

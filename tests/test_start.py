@@ -237,3 +237,70 @@ def test_uneven_crossings_fail():
     crossings[20] += 30e-12
     with pytest.raises(MeasurementError):
         start.crossing_indices(crossings)
+
+
+# ------------------------------------------------------------------------------
+# Logic's enable, bbpd balance and placement without logic
+# ------------------------------------------------------------------------------
+
+def test_enable_edges_counts_from_the_release(nominal):
+    # clk_ctl rises at 24.2 and 40.2 ns between the release at 14.1 ns and 52.5 ns
+    assert start.enable_edges(nominal) == 2
+    earlier = start.FreeRun(**{**nominal.__dict__, "enable": 30e-9})
+    assert start.enable_edges(earlier) == 1
+
+
+def test_enable_before_any_clk_ctl_edge_fails(nominal):
+    early = start.FreeRun(**{**nominal.__dict__, "enable": 20e-9})
+    with pytest.raises(MeasurementError):
+        start.enable_edges(early)
+
+
+@pytest.mark.parametrize("edges", [2, 3])
+def test_placement_follows_the_enable_edge(edges):
+    ring = Ring()
+    placement = start.place(ring.run(), ERROR, RATIO, REF_PERIOD, edges=edges)
+    release_edge = placement.first_ref - ring.lag - (edges - 1) * CTL_PERIOD
+    assert release_edge >= ring.release + start.EDGE_MARGIN - 1e-15
+    assert release_edge - CTL_PERIOD <= ring.release - start.EDGE_MARGIN
+    steps = (release_edge - placement.shift - ring.control[0]) / CTL_PERIOD
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+
+
+@pytest.mark.parametrize("late", [10e-12, -15e-12])
+def test_error_is_placed_from_the_bbpd_balance(late):
+    # ref_late later than the divided edge of a crossing on the pulse: the
+    # loop settles with the crossing that much after the pulse centre
+    ring = Ring()
+    waves = ring.waves()
+    refs = ring.refs[ring.refs < ring.stop]
+    run = ring.run(ref_late=edge_wave(waves["t"], refs + ring.pulse_delay + ring.path + late, 2e-9))
+    placement = start.place(run, ERROR, RATIO, REF_PERIOD, from_balance=True)
+    centre = placement.first_ref + ring.pulse_delay
+    assert placement.balance == pytest.approx(late, abs=0.2e-12)
+    assert placement.crossing - centre == pytest.approx(ERROR + late, abs=0.2e-12)
+    plain = start.place(run, ERROR, RATIO, REF_PERIOD)
+    assert plain.balance == pytest.approx(late, abs=0.2e-12)
+    assert plain.crossing - (plain.first_ref + ring.pulse_delay) == pytest.approx(ERROR, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("error", [12e-12, -12e-12, 0.0])
+def test_placement_on_a_crossing(nominal, error):
+    ring = Ring()
+    placement = start.place_on_crossing(nominal, error, RATIO, REF_PERIOD)
+    centre = placement.first_ref + ring.pulse_delay
+    assert placement.crossing - centre == pytest.approx(error, abs=0.1e-12)
+    true = ring.first_crossing + ring.index(placement.crossing) * ring.half
+    assert placement.crossing == pytest.approx(true, abs=0.1e-12)
+    assert abs(placement.shift) <= ring.half / 2 + 1e-15
+    assert placement.first_ref - ring.first_ref == pytest.approx(placement.shift, abs=1e-15)
+
+
+def test_probe_that_stops_before_the_release():
+    ring = Ring()
+    run = ring.run(por_n=np.zeros_like(ring.waves()["t"]))
+    assert np.isnan(run.release)
+    with pytest.raises(MeasurementError, match="por_n never rises"):
+        start.place(run, ERROR, RATIO, REF_PERIOD)
+    placement = start.place_on_crossing(run, 0.0, RATIO, REF_PERIOD)
+    assert placement.crossing == pytest.approx(placement.first_ref + ring.pulse_delay, abs=0.1e-12)

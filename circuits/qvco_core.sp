@@ -45,33 +45,39 @@ XMX4N  p4n    p4p     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pa
 * Straight drains give gain at the high resonance, where the two coils of a
 * transformer run near antiphase, and loss at the low one. Crossed drains do
 * the reverse. The sources of each polarity meet at one switch per transformer.
+* The cells also couple the coils, so their width trades how fast the
+* unwanted mode dies against the T1/T2 mismatch sensitivity and the ring's
+* hold on quadrature at ff. At 5/8 of the cross-pair width the ring fell into
+* a standing wave at ff and coarse code 0 (ports 1 and 4 at a fifth of the
+* swing of ports 2 and 3), and 1 % of T1/T2 mismatch gave 5.8 degrees in the
+* low mode against 4.0 at half the width.
 
 * T1 high
-XMH12P p2p    p1p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XMH12N p2n    p1n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XMH21P p1p    p2p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XMH21N p1n    p2n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH12P p2p    p1p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XMH12N p2n    p1n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XMH21P p1p    p2p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XMH21N p1n    p2n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMSH1  sh1    mode_high  vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
 
 * T1 low
-XML12P p2n    p1p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XML12N p2p    p1n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XML21P p1n    p2p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XML21N p1p    p2n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML12P p2n    p1p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XML12N p2p    p1n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XML21P p1n    p2p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XML21N p1p    p2n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMSL1  sl1    mode_low   vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
 
 * T2 high
-XMH34P p4p    p3p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XMH34N p4n    p3n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XMH43P p3p    p4p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XMH43N p3n    p4n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XMH34P p4p    p3p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XMH34N p4n    p3n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XMH43P p3p    p4p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XMH43N p3n    p4n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMSH2  sh2    mode_high  vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
 
 * T2 low
-XML34P p4n    p3p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XML34N p4p    p3n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XML43P p3n    p4p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
-XML43N p3p    p4n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross-pair width
+XML34P p4n    p3p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XML34N p4p    p3n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XML43P p3n    p4p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
+XML43N p3p    p4n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMSL2  sl2    mode_low   vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
 
 * Mode inverter
@@ -82,21 +88,21 @@ XMIP   mode_low  mode_high  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1   ; stat
 * Ring coupling capacitors
 * ------------------------------------------------------------------------------
 
-* Cc is a quarter of the port capacitance. At a tenth, a model of the ring
-* loses quadrature lock in the low mode with 1 % more capacitance on one
-* transformer. Port 4 meets port 1 with the pair crossed.
-XCC23P p2p    p3p     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
-XCC23N p2n    p3n     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
-XCC41P p4p    p1n     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
-XCC41N p4n    p1p     cap_cmim  w=12.8u  l=12.8u   ; Cc, 0.25 of the port capacitance
+* Cc is a third of the port capacitance. The larger Cc is against the coil
+* coupling, the more firmly the ring holds T1 and T2 in quadrature when they
+* differ. Port 4 meets port 1 with the pair crossed.
+XCC23P p2p    p3p     cap_cmim  w=14.68u l=14.68u  ; Cc, 0.33 of the port capacitance
+XCC23N p2n    p3n     cap_cmim  w=14.68u l=14.68u  ; Cc, 0.33 of the port capacitance
+XCC41P p4p    p1n     cap_cmim  w=14.68u l=14.68u  ; Cc, 0.33 of the port capacitance
+XCC41N p4n    p1p     cap_cmim  w=14.68u l=14.68u  ; Cc, 0.33 of the port capacitance
 
 * ------------------------------------------------------------------------------
 * Fixed tank capacitors
 * ------------------------------------------------------------------------------
 
-XCT1   p1p    p1n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
-XCT2   p2p    p2n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
-XCT3   p3p    p3n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
-XCT4   p4p    p4n     cap_cmim  w=8.93u  l=8.93u   ; centres both bands over the corners
+XCT1   p1p    p1n     cap_cmim  w=7.90u  l=7.90u   ; centres both bands over the corners
+XCT2   p2p    p2n     cap_cmim  w=7.90u  l=7.90u   ; centres both bands over the corners
+XCT3   p3p    p3n     cap_cmim  w=7.90u  l=7.90u   ; centres both bands over the corners
+XCT4   p4p    p4n     cap_cmim  w=7.90u  l=7.90u   ; centres both bands over the corners
 
 .ends qvco_core

@@ -7,11 +7,13 @@
 * coil's own capacitance, qcoil = 11.6 at 5.6 GHz gives a coil Q of 10.95 to
 * 11.09 from 4.5 to 6 GHz, the other coil open.
 
-* kcoil is 0.20 rather than the paper's 0.28 because the ring capacitors are a
-* quarter of the port capacitance, and the two together set the 4:3 ratio.
+* kcoil is 0.135 rather than the specification's 0.28. With the ring capacitors
+* at a third of the port capacitance this keeps the modes 4:3 apart and holds
+* the low mode to about 4 degrees of port quadrature error for 1 % more
+* capacitance on T2 than on T1. At 0.28 that error is several times larger.
 
 .subckt transformer a_p a_n a_tap b_p b_n b_tap vss
-+ lcoil=1.658n kcoil=0.20 khalf=0.5 qcoil=11.6 fq=5.6g cpar=25f
++ lcoil=1.559n kcoil=0.135 khalf=0.5 qcoil=11.6 fq=5.6g cpar=25f
 
 .param lhalf  = {lcoil/(2*(1+khalf))}
 .param kcross = {kcoil*(1+khalf)/2}

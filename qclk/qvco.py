@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,11 +19,11 @@ CODE_MAX = 63
 REST_V = 0.6
 
 # Port phases in degrees against port 1, for the rotation in which port 3 lags.
-# They come from the lossless ring at k = 0.20 and Cc/C = 0.25, and serve only
+# They come from the lossless ring at k = 0.135 and Cc/C = 0.33, and serve only
 # as start-up patterns.
 MODE_PHASES = {
-    "high": (0.0, -126.9, -90.0, 143.1),
-    "low":  (0.0, 36.9, -90.0, -53.1),
+    "high": (0.0, -111.8, -90.0, 158.2),
+    "low":  (0.0, 54.6, -90.0, -35.4),
 }
 
 # Estimated tank_buffer input, used until circuits/tank_buffer.sp exists
@@ -173,6 +174,54 @@ def bench_deck(corner="tt", mode="high", coarse=32, fine=32, stop=15e-9,
 
 
 # ------------------------------------------------------------------------------
+# Loaded ring deck
+# ------------------------------------------------------------------------------
+
+BENCH = spice.ROOT / "benches" / "qvco.sp"
+LOADED_CELLS = ["transformer", "qvco_core", "bank_coarse", "bank_fine", "inj_switch",
+                "tank_buffer", "cml2cmos", "cml_div2", "cml_div2_load", "bias", "pulse_gen"]
+BURST_A = 2e-3
+
+
+def loaded_deck(corner="tt", mode="high", coarse=32, fine=32, stop=11e-9,
+                steps_per_cycle=40, raw="qvco.raw", title="QVCO loaded ring"):
+    """Deck of the ring loaded exactly as in benches/qvco.sp, at one code pair.
+
+    The netlist is that of the QVCO bench, so that codes found here hold in
+    the loop. The ring starts in the wanted mode from the bench's burst.
+    """
+    if mode not in NOMINAL_HZ:
+        raise CodeError(f"unknown mode {mode!r}")
+    high = 1 if mode == "high" else 0
+    values = {"coarse": _code(coarse), "fine_first": _code(fine), "fine_last": _code(fine),
+              "tfine": 1, "mode_first": high, "mode_last": high, "tswitch": 1,
+              "khigh": BURST_A * high, "klow": BURST_A * (1 - high)}
+    text = BENCH.read_text()
+    if text.count(".control") != 1:
+        raise CodeError(f"{BENCH.name} does not hold exactly one control block")
+    netlist = text.split(".control", 1)[0].splitlines()[1:]
+    body = "\n".join(line for line in netlist
+                     if not line.startswith((".lib ", ".include ", ".param vdd")))
+    for name, value in values.items():
+        body, count = re.subn(rf"^\.param {name} +=.*$", f".param {name} = {value:g}", body,
+                              flags=re.M)
+        if count != 1:
+            raise CodeError(f"{BENCH.name} has {count} lines for parameter {name}")
+    step = 1.0 / (NOMINAL_HZ[mode] * steps_per_cycle)
+    saved = " ".join(f"v({node})" for node in PORTS) + " i(vring)"
+    return "".join([f"{title}\n", spice.corner_header(corner),
+                    ".include sg13g2_stdcell.spice\n", spice.cell_netlist(LOADED_CELLS),
+                    f".include {spice.ROOT / 'circuits' / 'qvco.sp'}\n", body, "\n",
+                    f".control\nsave {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\n",
+                    f"write {raw}\n.endc\n.end\n"])
+
+
+def _code(value):
+    _bits(value)
+    return value
+
+
+# ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
 
@@ -246,6 +295,44 @@ def unwanted_db(t, v, wanted_hz, unwanted_hz, search=0.06, points=61):
     return 20 * math.log10(max(unwanted, 1e-30) / wanted)
 
 
+def fitted_frequency(t, v, start=None, stop=None, minimum_cycles=5):
+    """Frequency from a straight-line fit to every zero crossing in a window.
+
+    Rising and falling crossings both count, each half a cycle after the
+    last, so that a short record still gives a few ppm.
+    """
+    edges = measure.crossings(t, v, 0.0, "both", start, stop)
+    if edges.size < 2 * minimum_cycles + 1:
+        raise MeasurementError(f"only {edges.size} crossings, {2 * minimum_cycles + 1} needed")
+    index = np.arange(edges.size)
+    half_period = np.polyfit(index, edges, 1)[0]
+    if not half_period > 0:
+        raise MeasurementError("crossings do not advance")
+    spread = np.diff(edges)
+    if spread.max() > 1.5 * spread.min() and spread.max() - spread.min() > 0.2 * half_period:
+        raise MeasurementError("crossings are not evenly spaced")
+    return 0.5 / half_period
+
+
+def overlap_share(upper_first, upper_last, lower_first):
+    """Overlap of two adjacent coarse bands as a share of the upper band's fine range.
+
+    upper_first and upper_last are the upper band at the first and last fine
+    code, lower_first the next coarse band at the first fine code. The bands
+    fall with the code, so a positive share means they overlap.
+    """
+    values = [float(value) for value in (upper_first, upper_last, lower_first)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError(f"band frequencies {values} are not positive numbers")
+    upper_first, upper_last, lower_first = values
+    fine_range = upper_first - upper_last
+    if not fine_range > 0:
+        raise MeasurementError("the fine code does not lower the frequency")
+    if not lower_first < upper_first:
+        raise MeasurementError("the next coarse code does not lower the frequency")
+    return (lower_first - upper_last) / fine_range
+
+
 # ------------------------------------------------------------------------------
 # Short runs
 # ------------------------------------------------------------------------------
@@ -254,9 +341,9 @@ def run_point(corner, mode, coarse, fine, folder, stop=15e-9, settle=8e-9, name=
               steps_per_cycle=50):
     """Free-running frequency at one code pair from a short kicked run."""
     name = name or f"{mode}_c{coarse:02d}_f{fine:02d}"
-    deck = bench_deck(corner, mode, coarse, fine, stop=stop, raw=f"{name}.raw",
-                      steps_per_cycle=steps_per_cycle,
-                      title=f"QVCO {mode} coarse {coarse} fine {fine}")
+    deck = loaded_deck(corner, mode, coarse, fine, stop=stop, raw=f"{name}.raw",
+                       steps_per_cycle=steps_per_cycle,
+                       title=f"QVCO {mode} coarse {coarse} fine {fine}")
     spice.run(deck, folder, name)
     waves = spice.read_raw(Path(folder) / f"{name}.raw")
     if waves["time"][-1] < 0.99 * stop:
@@ -377,8 +464,8 @@ OTHER_KIT = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "cap_rfcmim", "rhigh", 
              "rsil", "cparasitic")
 
 
-def _subcircuits(text):
-    """Subcircuit name to (ports, body lines) from a netlist, continuations joined."""
+def _logical_lines(text):
+    """Netlist lines with comments dropped and continuations joined."""
     lines = []
     for raw_line in text.splitlines():
         line = raw_line.split(";", 1)[0].rstrip()
@@ -388,6 +475,12 @@ def _subcircuits(text):
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())
+    return lines
+
+
+def _subcircuits(text):
+    """Subcircuit name to (ports, body lines) from a netlist, continuations joined."""
+    lines = _logical_lines(text)
     table = {}
     current = None
     for line in lines:
@@ -453,6 +546,39 @@ def thin_oxide_devices(text, cell, instance, nets):
     if len(ports) != len(nets):
         raise MeasurementError(f"{len(nets)} nets given for {len(ports)} ports of {cell}")
     expand(cell.lower(), instance.lower(), dict(zip(ports, [n.lower() for n in nets])))
+    return devices
+
+
+def deck_devices(text, skip=()):
+    """Every thin-oxide MOS under the top-level instances of a deck.
+
+    Instances of subcircuits that the deck defines are expanded, except those
+    named in skip (the bench's own drivers). Returns the list that
+    device_stress takes.
+    """
+    table = _subcircuits(text)
+    skip = {name.lower() for name in skip}
+    devices = []
+    depth = 0
+    control = False
+    for line in _logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        if depth or control or keyword.startswith("."):
+            continue
+        fields = [f.lower() for f in line.split() if "=" not in f]
+        if not fields[0].startswith("x"):
+            continue
+        model = fields[-1]
+        if model in table and model not in skip:
+            devices += thin_oxide_devices(text, model, fields[0], fields[1:-1])
+    if not devices:
+        raise MeasurementError("the deck holds no thin-oxide device")
     return devices
 
 

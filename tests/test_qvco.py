@@ -281,3 +281,118 @@ def test_stress_fails_on_an_unknown_instance():
     text = NETLIST.replace("XH1 a b vss vss sg13_hv_nmos", "XU1 a b vss vss mystery")
     with pytest.raises(MeasurementError):
         qvco.thin_oxide_devices(text, "top", "Xt", ["in", "out", "vdd", "0"])
+
+
+DECK = NETLIST + """
+Vsupply vdd 0 1.2
+Xt in
++ out vdd 0 top
+XD1 in drive vdd 0 sg13g2_inv_1
+XC1 out 0 cparasitic c=5f
+.control
+tran 1p 1n
+.endc
+"""
+
+
+def test_deck_devices_expand_every_top_instance():
+    devices = qvco.deck_devices(NETLIST.replace(".subckt top", ".subckt sg13g2_inv_1 y a vdd vss\n.ends\n"
+                                                ".subckt top") + DECK.split(".ends top", 1)[1],
+                                skip=["sg13g2_inv_1"])
+    assert [path for path, _ in devices] == ["xt.xl1.xm1", "xt.xl1.xm2", "xt.xl2.xm1", "xt.xl2.xm2"]
+    assert devices[3][1] == ["xt.mid", "out", "vdd", "vdd"]
+
+
+def test_deck_devices_fail_without_any_device():
+    with pytest.raises(MeasurementError):
+        qvco.deck_devices("Vsupply vdd 0 1.2\nR1 vdd 0 1k\n")
+
+
+# ------------------------------------------------------------------------------
+# Band frequency and overlap
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [6.0e9, 4.5e9])
+def test_fitted_frequency_known_answer(frequency):
+    t = np.linspace(0.0, 4e-9, int(4e-9 * frequency * 30) + 1)
+    v = 0.6 * np.sin(2 * np.pi * frequency * t + 0.3)
+    assert qvco.fitted_frequency(t, v, 2.2e-9, 4e-9) == pytest.approx(frequency, rel=20e-6)
+
+
+def test_fitted_frequency_reads_only_its_window():
+    t = np.arange(0.0, 8e-9, 1e-12)
+    frequency = np.where(t < 4e-9, 5.9e9, 6.0e9)
+    v = np.sin(2 * np.pi * np.cumsum(frequency) * 1e-12)
+    assert qvco.fitted_frequency(t, v, 2.2e-9, 4e-9) == pytest.approx(5.9e9, rel=50e-6)
+    assert qvco.fitted_frequency(t, v, 6.2e-9, 8e-9) == pytest.approx(6.0e9, rel=50e-6)
+
+
+def test_fitted_frequency_fails_on_a_dead_or_garbled_port():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        qvco.fitted_frequency(t, np.full_like(t, 1e-3), 2.2e-9, 4e-9)
+    v = np.sin(2 * np.pi * 6e9 * t)
+    v[3000] = np.nan
+    with pytest.raises(MeasurementError):
+        qvco.fitted_frequency(t, v, 2.2e-9, 4e-9)
+
+
+def test_fitted_frequency_fails_on_two_tones_beating():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    v = np.sin(2 * np.pi * 6e9 * t) + 0.95 * np.sin(2 * np.pi * 4.5e9 * t)
+    with pytest.raises(MeasurementError):
+        qvco.fitted_frequency(t, v, 0.2e-9, 4e-9)
+
+
+def test_overlap_share_known_answer_in_both_orders():
+    # upper band 6.00 to 5.97 GHz, next band from 5.973 GHz: 10 % overlap
+    assert qvco.overlap_share(6.00e9, 5.97e9, 5.973e9) == pytest.approx(0.10)
+    # a gap of a fifth of the fine range reads negative
+    assert qvco.overlap_share(6.00e9, 5.97e9, 5.964e9) == pytest.approx(-0.20)
+
+
+def test_overlap_share_fails_on_garbled_bands():
+    with pytest.raises(MeasurementError):
+        qvco.overlap_share(5.97e9, 6.00e9, 5.98e9)
+    with pytest.raises(MeasurementError):
+        qvco.overlap_share(6.00e9, 5.97e9, 6.01e9)
+    with pytest.raises(MeasurementError):
+        qvco.overlap_share(6.00e9, float("nan"), 5.98e9)
+
+
+# ------------------------------------------------------------------------------
+# Loaded ring deck
+# ------------------------------------------------------------------------------
+
+def loaded(monkeypatch, **settings):
+    monkeypatch.setattr(qvco.spice, "corner_header", lambda corner: "* header\n")
+    monkeypatch.setattr(qvco.spice, "cell_netlist", lambda cells: "* cells\n")
+    return qvco.loaded_deck("tt", **settings)
+
+
+def test_loaded_deck_takes_the_bench_netlist_with_its_codes(monkeypatch):
+    deck = loaded(monkeypatch, mode="low", coarse=29, fine=7)
+    assert deck.splitlines()[0] == "QVCO loaded ring"
+    for line in [".param coarse = 29", ".param fine_first = 7", ".param fine_last = 7",
+                 ".param mode_first = 0", ".param mode_last = 0", ".param khigh = 0",
+                 ".param klow = 0.002"]:
+        assert line in deck.splitlines()
+    assert "XTB3 " in deck and "XBIAS " in deck and "XPULSE " in deck
+    assert deck.count(".control") == 1
+    assert not any(line.strip().startswith(("alterparam", "reset")) for line in deck.splitlines())
+    assert ".lib cornerMOSlv.lib" not in deck and "../circuits" not in deck
+
+
+def test_loaded_deck_steps_at_the_asked_rate(monkeypatch):
+    deck = loaded(monkeypatch, mode="high", steps_per_cycle=40, stop=11e-9)
+    assert "tran 4.167e-12 1.1e-08 0 4.167e-12" in deck
+    assert ".param khigh = 0.002" in deck.splitlines()
+
+
+def test_loaded_deck_rejects_bad_codes_and_modes(monkeypatch):
+    with pytest.raises(CodeError):
+        loaded(monkeypatch, coarse=64)
+    with pytest.raises(CodeError):
+        loaded(monkeypatch, fine=-1)
+    with pytest.raises(CodeError):
+        loaded(monkeypatch, mode="middle")

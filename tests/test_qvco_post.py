@@ -1,0 +1,125 @@
+# ==============================================================================
+# test_qvco_post.py  Known answers for the QVCO bench figures
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from qclk.measure import MeasurementError
+
+SPEC = importlib.util.spec_from_file_location(
+    "qvco_post", Path(__file__).resolve().parent.parent / "benches" / "qvco_post.py")
+post = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(post)
+
+
+# port phases against port 1 in degrees, port 3 lagging
+PHASES = {"high": (0.0, -111.8, -90.0, 158.2), "low": (0.0, 54.6, -90.0, -35.4)}
+
+
+def ring(wanted_hz, unwanted_hz, ratio_db, swing=0.6, stop=5e-9, mode=None):
+    mode = mode or ("high" if wanted_hz > unwanted_hz else "low")
+    t = np.linspace(0.0, stop, int(stop * 200e9) + 1)
+    waves = {"time": t}
+    for port in range(1, 5):
+        shift = np.radians(PHASES[mode][port - 1])
+        half = 0.5 * (swing * np.sin(2 * np.pi * wanted_hz * t + shift)
+                      + swing * 10 ** (ratio_db / 20) * np.sin(2 * np.pi * unwanted_hz * t + port))
+        waves[f"v(p{port}p)"] = 0.6 + half
+        waves[f"v(p{port}n)"] = 0.6 - half
+    return waves
+
+
+@pytest.mark.parametrize("mode, wanted, unwanted", [("high", 6.0e9, 4.5e9), ("low", 4.5e9, 6.0e9)])
+def test_start_figures_known_answer_in_both_modes(mode, wanted, unwanted):
+    frequency, level, quadrature = post.start_figures(ring(wanted, unwanted, -45), mode)
+    assert frequency == pytest.approx(wanted, rel=1e-4)
+    assert level == pytest.approx(-45, abs=0.5)
+    assert quadrature == pytest.approx(0.0, abs=0.2)
+
+
+def test_start_figures_take_the_worst_port():
+    waves = ring(6.0e9, 4.5e9, -60)
+    extra = 0.5 * 0.6 * 10 ** (-30 / 20) * np.sin(2 * np.pi * 4.5e9 * waves["time"])
+    waves["v(p3p)"] = waves["v(p3p)"] + extra
+    waves["v(p3n)"] = waves["v(p3n)"] - extra
+    assert post.start_figures(waves, "high")[1] == pytest.approx(-30, abs=0.7)
+
+
+@pytest.mark.parametrize("mode, running", [("high", 4.5e9), ("low", 6.0e9)])
+def test_ring_left_in_the_unwanted_mode_fails(mode, running):
+    other = running * (4 / 3 if mode == "high" else 3 / 4)
+    wrong = "low" if mode == "high" else "high"
+    frequency, level, _ = post.start_figures(ring(running, other, -20, mode=wrong), mode)
+    assert frequency == pytest.approx(running, rel=2e-3)
+    assert level == pytest.approx(20, abs=0.5)
+
+
+def test_dead_port_fails():
+    waves = ring(6.0e9, 4.5e9, -60)
+    waves["v(p4p)"] = np.full_like(waves["time"], 0.6)
+    waves["v(p4n)"] = np.full_like(waves["time"], 0.6)
+    with pytest.raises(MeasurementError):
+        post.start_figures(waves, "high")
+
+
+def test_missing_port_fails(tmp_path):
+    with pytest.raises(Exception):
+        post.start_run(tmp_path, "start_high_unwanted_c0.raw", "high")
+
+
+def chirp(frequencies, edges, stop):
+    """Port 1 running at frequencies[k] from edges[k] on."""
+    t = np.linspace(0.0, stop, int(stop * 400e9) + 1)
+    rate = np.select([t >= edge for edge in reversed(edges)], list(reversed(frequencies)))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(t))])
+    half = 0.3 * np.sin(phase)
+    return {"time": t, "v(p1p)": 0.6 + half, "v(p1n)": 0.6 - half}
+
+
+@pytest.mark.parametrize("gap", [0.25, -0.10])
+def test_carry_figures_known_answer(gap):
+    # band c: 6.000 GHz at fine 0, 5.970 GHz at fine 63; band c + 1 starts inside or below it
+    upper_first, upper_last = 6.000e9, 5.970e9
+    lower_first = upper_last + gap * (upper_first - upper_last)
+    first = chirp([upper_last, upper_first], [0.0, post.FINE_STEP], 8e-9)
+    second = chirp([lower_first], [0.0], 4e-9)
+    share, fine_ppm, per_coarse, top = post.carry_figures(first, second)
+    assert share == pytest.approx(gap, abs=0.01)
+    assert fine_ppm == pytest.approx(1e6 * 0.030 / 6.0 / 63, rel=0.01)
+    assert per_coarse == pytest.approx(0.030 / (upper_first - lower_first) * 1e9, rel=0.01)
+    assert top == pytest.approx(upper_first, rel=1e-5)
+
+
+def test_carry_figures_fail_when_the_fine_code_raises_the_band():
+    first = chirp([6.000e9, 5.970e9], [0.0, post.FINE_STEP], 8e-9)
+    second = chirp([5.98e9], [0.0], 4e-9)
+    with pytest.raises(MeasurementError):
+        post.carry_figures(first, second)
+
+
+@pytest.mark.parametrize("frequency, mode", [(5.1e9, "low"), (4.9e9, "high")])
+def test_mode_comes_from_the_port_phases_not_the_frequency(frequency, mode):
+    waves = ring(frequency, frequency * 1.3, -80, mode=mode)
+    assert post.running_mode(waves, 2e-9) == mode
+
+
+def test_port_quadrature_reads_a_shifted_port_3():
+    waves = ring(6.0e9, 4.5e9, -80)
+    half = 0.3 * np.sin(2 * np.pi * 6.0e9 * waves["time"] - np.radians(75.0))
+    waves["v(p3p)"] = 0.6 + half
+    waves["v(p3n)"] = 0.6 - half
+    assert post.port_quadrature(waves, 2e-9) == pytest.approx(15.0, abs=0.3)
+
+
+def test_a_ring_in_neither_pattern_reads_as_unwanted():
+    waves = ring(5.38e9, 7.0e9, -80, mode="low")
+    for port, phase in [(2, 0.0), (3, -6.0), (4, 174.0)]:
+        half = 0.3 * np.sin(2 * np.pi * 5.38e9 * waves["time"] + np.radians(phase))
+        waves[f"v(p{port}p)"] = 0.6 + half
+        waves[f"v(p{port}n)"] = 0.6 - half
+    assert post.running_mode(waves, 2e-9) is None
+    assert post.start_figures(waves, "low")[1] == 0.0

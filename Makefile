@@ -26,6 +26,7 @@ $(VENV): requirements.txt
 # ------------------------------------------------------------------------------
 
 include rtl/rtl.mk
+include benches/crossings.mk
 
 build: $(VENV) rtl
 
@@ -54,8 +55,13 @@ signoff: build
 # Hand runs
 # ------------------------------------------------------------------------------
 
+# The whole transistor run of one corner, about 40 CPU minutes. CI runs the
+# two-run form of the same bench instead.
+CORNER ?= tt
+
 loop: build
-	$(PYTHON) benches/loop.py --corner tt --folder runs/loop/tt --plot doc/plots/lock_transient.png
+	$(PYTHON) benches/loop.py --whole --corner $(CORNER) --folder runs/loop/$(CORNER) \
+	    --plot $(if $(filter tt,$(CORNER)),doc/plots/lock_transient.png,runs/loop/$(CORNER)/lock_transient.png)
 
 loop-behavioural: build
 	$(PYTHON) benches/loop.py --behavioural --folder runs/loop/behavioural

@@ -15,7 +15,7 @@ from qclk import injection  # noqa: E402
 def skew_shifts(corner, width, folder):
     """Port 2 pulse shift against port 1 for every skew code."""
     shifts = {}
-    for skew in range(-4, 4):
+    for skew in range(-16, 16):
         run = injection.pulse_run(corner, width, skew, folder)
         shifts[skew] = float(run["shapes"]["g2"]["centre"][0] - run["shapes"]["g1"]["centre"][0])
     return shifts

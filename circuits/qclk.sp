@@ -4,8 +4,8 @@
 
 .subckt qclk ref_in clk_i clk_q clk_ib clk_qb
 + clk_ctl por_n bbpd_q sense_q div_clk cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7
-+ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 mode_high osc_en bias_en inj_en
-+ w0 w1 s0 s1 s2 t0 t1 t2 t3 iq_swap div_flip cnt_gate cnt_clr vdd vss
++ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 mode_high osc_en bias_en inj_en1 inj_en2
++ w0 w1 s0 s1 s2 s3 s4 t0 t1 t2 t3 iq_swap div_flip cnt_gate cnt_clr vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -21,7 +21,7 @@ XBIAS   bias_en por_n ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vdd vss 
 * ------------------------------------------------------------------------------
 
 XREF    ref_in ref_clk clk_ctl vdd vss                          ref_buffer
-XPULSE  ref_clk inj_en w0 w1 s0 s1 s2 g1 g2 vdd vss             pulse_gen
+XPULSE  ref_clk inj_en1 inj_en2 w0 w1 s0 s1 s2 s3 s4 g1 g2 vdd vss  pulse_gen
 XLATE   ref_clk w0 w1 t0 t1 t2 t3 ref_late vdd vss              ref_delay
 
 * ------------------------------------------------------------------------------

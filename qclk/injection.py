@@ -223,12 +223,12 @@ def code_sources(width, skew):
     """Width and skew codes, each from an ideal source through a kit inverter."""
     if not 0 <= width <= 3:
         raise MeasurementError(f"width code {width} lies outside 0 to 3")
-    if not -4 <= skew <= 3:
-        raise MeasurementError(f"skew code {skew} lies outside -4 to 3")
+    if not -16 <= skew <= 15:
+        raise MeasurementError(f"skew code {skew} lies outside -16 to 15")
     lines = []
     for bit, level in enumerate(_bits(width, 2)):
         lines.append(logic_source(f"w{bit}", level))
-    for bit, level in enumerate(_bits(skew & 7, 3)):
+    for bit, level in enumerate(_bits(skew & 31, 5)):
         lines.append(logic_source(f"s{bit}", level))
     return "".join(lines)
 
@@ -270,11 +270,12 @@ def pulse_deck(corner, width, skew, stop=14e-9, enable_at=None, vdd=None, temp=N
             "Xrb ref_in ref_clk clk_ctl vdr 0 ref_buffer\n",
             REFERENCE_LOAD,
             code_sources(width, skew)]
-    if enable_at is None:
-        deck.append(logic_source("inj_en", 1))
-    else:
-        deck.append(logic_source("inj_en", 1, change_at=enable_at))
-    deck.append("Xpg ref_clk inj_en w0 w1 s0 s1 s2 g1 g2 vds 0 pulse_gen\n"
+    for enable in ("en1", "en2"):
+        if enable_at is None:
+            deck.append(logic_source(enable, 1))
+        else:
+            deck.append(logic_source(enable, 1, change_at=enable_at))
+    deck.append("Xpg ref_clk en1 en2 w0 w1 s0 s1 s2 s3 s4 g1 g2 vds 0 pulse_gen\n"
                 "Vcm cm 0 0.5\n")
     for port in (1, 2):
         deck.append(f"Xsw{port} p{port} n{port} g{port} vds 0 inj_switch\n"
@@ -322,8 +323,9 @@ def injection_deck(corner, mode, width, skew, ports, reference_period, first_edg
              "Xrb ref_in ref_clk clk_ctl vdr 0 ref_buffer\n",
              REFERENCE_LOAD,
              code_sources(width, skew),
-             logic_source("inj_en", 1, change_at=enable_at),
-             f"Xpg ref_clk inj_en w0 w1 s0 s1 s2 g1 {pulse2} vds 0 pulse_gen\n",
+             logic_source("en1", 1, change_at=enable_at),
+             logic_source("en2", 1, change_at=enable_at),
+             f"Xpg ref_clk en1 en2 w0 w1 s0 s1 s2 s3 s4 g1 {pulse2} vds 0 pulse_gen\n",
              kick(mode, sense)]
     if ports == 1:
         extra.append("Vspare spare 0 0.5\nXsws spare spare g2_spare vds 0 inj_switch\n")
@@ -348,7 +350,7 @@ def pulse_run(corner, width, skew, folder, stop=14e-9, vdd=None, temp=None, name
     Returns the shapes of g1 and g2, the ref_in and ref_clk edges they follow
     and the reference power. The first edge follows a long rest and is left out.
     """
-    name = name or f"pulse_{corner}_w{width}_s{skew & 7}"
+    name = name or f"pulse_{corner}_w{width}_s{skew & 31}"
     spice.run(pulse_deck(corner, width, skew, stop=stop, vdd=vdd, temp=temp), folder, name)
     waves = spice.read_raw(Path(folder) / "pulse.raw")
     t = waves["time"]
@@ -380,34 +382,6 @@ def rise_time(t, v, low, high):
     if np.any(spans <= 0):
         raise MeasurementError("edges out of order")
     return float(np.mean(spans))
-
-
-def reference_figures(run, settle=8e-9):
-    """ref_buffer figures from a pulse run of at least 40 ns.
-
-    The control clock must rise once every four reference periods, after a
-    falling reference edge.
-    """
-    waves = run["waves"]
-    vdd = run["vdd"]
-    t = waves["time"]
-    ref_rise = measure.crossings(t, waves["v(ref_in)"], vdd / 2, "rise", settle, None)
-    ref_fall = measure.crossings(t, waves["v(ref_in)"], vdd / 2, "fall", settle, None)
-    clk_rise = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise", settle, None)
-    control = measure.crossings(t, waves["v(clk_ctl)"], vdd / 2, "rise", settle, None)
-    ratio = divide_ratio(ref_rise, control)
-    delay = edge_delay(ref_fall, control)
-    period = np.median(np.diff(ref_rise))
-    start = control[0]
-    stop = start + math.floor((t[-1] - start) / (4 * period)) * 4 * period
-    if stop <= start:
-        raise MeasurementError("no whole control-clock period for the power")
-    power = measure.mean_power(t, -waves["i(vr)"], vdd, start, stop)
-    return dict(buffer_delay=float(np.mean(edge_delay(ref_rise, clk_rise))),
-                ref_clk_rise=rise_time(t[t > settle], waves["v(ref_clk)"][t > settle], 0.0, vdd),
-                ratio=ratio, control_delay=float(np.mean(delay)),
-                control_after_rise=float(np.mean(edge_delay(ref_rise, control))),
-                power=power)
 
 
 def free_run(corner, mode, folder, sense=1, warmup=8e-9, window=4e-9, coarse=32, fine=32):
@@ -457,7 +431,7 @@ def error_run(corner, mode, width, skew, ports, folder, free, delay, sense=1,
     stop = first_edge + (cycles + 0.5) * period
     deck = injection_deck(corner, mode, width, skew, ports, period, first_edge - 2 * period,
                           enable_at, stop, sense=sense, coarse=coarse, fine=fine)
-    name = name or (f"beta_{corner}_{mode}_{sense:+d}_w{width}_s{skew & 7}_p{ports}"
+    name = name or (f"beta_{corner}_{mode}_{sense:+d}_w{width}_s{skew & 31}_p{ports}"
                     f"_e{error_degrees:+.0f}")
     spice.run(deck, folder, name)
     waves = spice.read_raw(Path(folder) / "injection.raw")

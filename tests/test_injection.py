@@ -240,15 +240,17 @@ def test_best_code_refuses_an_empty_or_garbled_map():
 
 def test_skew_code_is_twos_complement():
     text = injection.code_sources(1, -3)
-    # s = -3 is 101: s0 and s2 high, so their inverters are driven low
+    # s = -3 is 11101: every bit but s1 high, so those inverters are driven low
     assert "V_s0 n_s0 0 0\n" in text
     assert "V_s1 n_s1 0 {vdd}\n" in text
     assert "V_s2 n_s2 0 0\n" in text
+    assert "V_s3 n_s3 0 0\n" in text
+    assert "V_s4 n_s4 0 0\n" in text
     assert "V_w0 n_w0 0 0\n" in text
     assert "V_w1 n_w1 0 {vdd}\n" in text
 
 
-@pytest.mark.parametrize("width, skew", [(4, 0), (-1, 0), (0, 4), (0, -5)])
+@pytest.mark.parametrize("width, skew", [(4, 0), (-1, 0), (0, 16), (0, -17)])
 def test_codes_outside_their_range_fail(width, skew):
     with pytest.raises(MeasurementError):
         injection.code_sources(width, skew)

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 XNS    swapb  swap   vss    vss    sg13_lv_nmos  w=0.5u  l=0.13u      ; static
-XPS    swapb  swap   vdd    vdd    sg13_lv_pmos  w=1u    l=0.13u
+XPS    swapb  swap   vdd    vdd    sg13_lv_pmos  w=1u    l=0.13u      ; static
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -20,20 +20,20 @@ XPS    swapb  swap   vdd    vdd    sg13_lv_pmos  w=1u    l=0.13u
 * the live inverter sits at its own threshold and its offset drops out. The
 * idle side keeps the same gate load on the buffer output in either setting.
 XCP    inp    xp     cap_cmim  w=6.5u  l=6.5u                         ; 63 fF, 0.85 of the swing
-XCN    inn    xn     cap_cmim  w=6.5u  l=6.5u
+XCN    inn    xn     cap_cmim  w=6.5u  l=6.5u                         ; copy of XCP
 XRFP   xp     y      vss    rhigh  w=0.5u  l=1.7u                     ; 4.7 k, as the gain stages
-XRFN   xn     y      vss    rhigh  w=0.5u  l=1.7u
+XRFN   xn     y      vss    rhigh  w=0.5u  l=1.7u                     ; copy of XRFP
 
 * The path from an input to out inverts six times, so the inp side is live
 * for swap = 0 and out follows inp.
 XMNP   y      xp     np     vss    sg13_lv_nmos  w=3u   l=0.13u       ; swap = 0 side
 XENP   np     swapb  vss    vss    sg13_lv_nmos  w=6u   l=0.13u       ; enable, twice the width
-XMPP   y      xp     pp     vdd    sg13_lv_pmos  w=6u   l=0.13u
-XEPP   pp     swap   vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u
-XMNN   y      xn     nn     vss    sg13_lv_nmos  w=3u   l=0.13u       ; swap = 1 side
-XENN   nn     swap   vss    vss    sg13_lv_nmos  w=6u   l=0.13u
-XMPN   y      xn     pn     vdd    sg13_lv_pmos  w=6u   l=0.13u
-XEPN   pn     swapb  vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u
+XMPP   y      xp     pp     vdd    sg13_lv_pmos  w=6u   l=0.13u       ; twice XMNP, threshold near vdd/2
+XEPP   pp     swap   vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u       ; enable, twice XMPP
+XMNN   y      xn     nn     vss    sg13_lv_nmos  w=3u   l=0.13u       ; swap = 1 side, copy of XMNP
+XENN   nn     swap   vss    vss    sg13_lv_nmos  w=6u   l=0.13u       ; copy of XENP
+XMPN   y      xn     pn     vdd    sg13_lv_pmos  w=6u   l=0.13u       ; copy of XMPP
+XEPN   pn     swapb  vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u       ; copy of XEPP
 
 * ------------------------------------------------------------------------------
 * Gain stages
@@ -47,23 +47,23 @@ XEPN   pn     swapb  vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u
 * stuck for up to 1 ns.
 XC0    y      a0     cap_cmim  w=7u  l=7u                             ; 74 fF
 XRF0   a0     b0     vss    rhigh  w=0.5u  l=1.7u                     ; 4.7 k
-XN0    b0     a0     vss    vss    sg13_lv_nmos  w=3u   l=0.13u
-XP0    b0     a0     vdd    vdd    sg13_lv_pmos  w=6u   l=0.13u
+XN0    b0     a0     vss    vss    sg13_lv_nmos  w=3u   l=0.13u       ; fanout 1 from the input stage
+XP0    b0     a0     vdd    vdd    sg13_lv_pmos  w=6u   l=0.13u       ; twice XN0, threshold near vdd/2
 
-XC1    b0     a1     cap_cmim  w=8u  l=8u                             ; 96 fF
-XRF1   a1     b1     vss    rhigh  w=0.5u  l=1.7u
-XN1    b1     a1     vss    vss    sg13_lv_nmos  w=4u   l=0.13u
-XP1    b1     a1     vdd    vdd    sg13_lv_pmos  w=8u   l=0.13u
+XC1    b0     a1     cap_cmim  w=8u  l=8u                             ; 96 fF, larger next gate
+XRF1   a1     b1     vss    rhigh  w=0.5u  l=1.7u                     ; copy of XRF0
+XN1    b1     a1     vss    vss    sg13_lv_nmos  w=4u   l=0.13u       ; tapers 1.5 toward XN2
+XP1    b1     a1     vdd    vdd    sg13_lv_pmos  w=8u   l=0.13u       ; twice XN1
 
-XC2    b1     a2     cap_cmim  w=8u  l=8u                             ; 96 fF
-XRF2   a2     c      vss    rhigh  w=0.5u  l=1.7u
+XC2    b1     a2     cap_cmim  w=8u  l=8u                             ; 96 fF, copy of XC1
+XRF2   a2     c      vss    rhigh  w=0.5u  l=1.7u                     ; copy of XRF0
 XN2    c      a2     vss    vss    sg13_lv_nmos  w=6u   l=0.13u  ng=2 ; drives the 380 fF coupling
-XP2    c      a2     vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u  ng=2
+XP2    c      a2     vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u  ng=2 ; twice XN2
 
 XC3    c      a3     cap_cmim  w=16u  l=16u                           ; 380 fF
-XRF3   a3     d      vss    rhigh  w=0.5u  l=1.7u
+XRF3   a3     d      vss    rhigh  w=0.5u  l=1.7u                     ; copy of XRF0
 XN3    d      a3     vss    vss    sg13_lv_nmos  w=5u   l=0.13u  ng=2 ; drives the output gates
-XP3    d      a3     vdd    vdd    sg13_lv_pmos  w=10u  l=0.13u  ng=2
+XP3    d      a3     vdd    vdd    sg13_lv_pmos  w=10u  l=0.13u  ng=2 ; twice XN3
 
 * ------------------------------------------------------------------------------
 * Output driver
@@ -72,6 +72,6 @@ XP3    d      a3     vdd    vdd    sg13_lv_pmos  w=10u  l=0.13u  ng=2
 * DC coupled, because d already swings about 0.6 V around the threshold and
 * this stage only squares it up for the 50 fF load.
 XN4    out    d      vss    vss    sg13_lv_nmos  w=10u  l=0.13u  ng=4 ; 50 fF at 6 GHz
-XP4    out    d      vdd    vdd    sg13_lv_pmos  w=20u  l=0.13u  ng=4
+XP4    out    d      vdd    vdd    sg13_lv_pmos  w=20u  l=0.13u  ng=4 ; twice XN4
 
 .ends cml2cmos

@@ -1,0 +1,693 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# blocks.py  Block figures of one corner and the model they set
+# ==============================================================================
+
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from qclk import blocks, measure, model, qvco, spice   # noqa: E402
+from qclk.measure import MeasurementError              # noqa: E402
+from qclk.spice import SimulationError                 # noqa: E402
+
+FREF_HZ = model.FREF_HZ
+PERIOD = 1 / FREF_HZ
+MODES = {"high": True, "low": False}
+
+# Ring runs take 40 steps a cycle, as the transistor loop run does, because
+# the ring's simulated frequency moves with the step.
+STEPS_PER_CYCLE = 40
+
+REF_EDGE = 166e-12          # 0 to 100 % of a 100 ps (20 to 80 %) edge
+REF_SOURCE_OHM = 50
+PORT_SOURCE_OHM = 25
+CODE_EDGE = 50e-12
+PULSE_WINDOW = 1.5e-9
+TIMING_STEP = 20e-12
+WARM_UP = 5e-9
+
+# Tuning runs: code pairs as offsets from the middle, the first being that of
+# the injection run, and the window read after the warm-up
+TUNING_POINTS = ((0, 0), (0, 16), (8, 0))
+TUNING_WINDOW = 1.5e-9
+
+# Injection run: the reference edges alternate by this share of a ring cycle
+# either side of their places, so that successive pulses meet the ring on
+# either side of its lock point, close enough for the correction to be linear.
+EDGE_SWING = 0.012
+PULSES_PER_CONFIG = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist pieces
+# ------------------------------------------------------------------------------
+
+def subckt_ports(cell):
+    """Port names of a cell, from the run's netlist or the project's file."""
+    if cell in ("qvco", "qclk"):
+        text = (ROOT / "circuits" / f"{cell}.sp").read_text()
+    else:
+        text = spice.cell_netlist([cell])
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)$", joined, re.M | re.I)
+    if not match:
+        raise BenchError(f"subcircuit {cell} is not in the netlist")
+    return [name.lower() for name in match.group(1).split() if "=" not in name]
+
+
+def instance(name, cell, nets):
+    """An instance line whose nets are looked up by port name."""
+    ports = subckt_ports(cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"no net for port(s) {', '.join(missing)} of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}\n"
+
+
+def skew_bits():
+    """Number of skew bits that pulse_gen has (s0, s1, ...)."""
+    ports = subckt_ports("pulse_gen")
+    count = sum(1 for port in ports if re.fullmatch(r"s\d", port))
+    if count == 0:
+        raise BenchError("pulse_gen has no skew pins")
+    return count
+
+
+def logic_schedule(net, changes, supply="vdl"):
+    """A logic net from a PWL source through a kit inverter.
+
+    changes is a list of (time, level), the first at time 0. The source
+    drives the inverter's input, so it carries the inverted level. A level
+    that never changes comes from the shared driver of that level.
+    """
+    if len(changes) == 1:
+        return f"R_{net} {net} level{changes[0][1]} 1\n"
+    points = []
+    level_before = None
+    for time, level in changes:
+        drive = "0" if level else "{vdd}"
+        if level_before is None:
+            points.append(f"0 {drive}")
+        elif level != level_before:
+            before = "0" if level_before else "{vdd}"
+            points.append(f"{time:.6g} {before} {time + CODE_EDGE:.6g} {drive}")
+        level_before = level
+    return (f"V_{net} n_{net} 0 pwl({' '.join(points)})\n"
+            f"XI_{net} {net} n_{net} {supply} 0 sg13g2_inv_1\n")
+
+
+def level_drivers(supply="vdl"):
+    """One kit inverter for each logic level, shared by the static code bits."""
+    return ("V_level1 n_level1 0 0\n"
+            f"XI_level1 level1 n_level1 {supply} 0 sg13g2_inv_1\n"
+            "V_level0 n_level0 0 {vdd}\n"
+            f"XI_level0 level0 n_level0 {supply} 0 sg13g2_inv_1\n")
+
+
+def code_schedule(prefix, changes, count, signed=False):
+    """Logic sources for the bits of a code that changes at given times."""
+    lines = []
+    for bit in range(count):
+        steps = []
+        for time, value in changes:
+            word = value & ((1 << count) - 1) if signed else value
+            steps.append((time, (word >> bit) & 1))
+        lines.append(logic_schedule(f"{prefix}{bit}", steps))
+    return "".join(lines)
+
+
+def reference_pwl(edges, period=PERIOD):
+    """The reference through 50 ohm, rising with its 50 % point at each edge.
+
+    Each high phase lasts half a period. Times are rounded to 1 ps, because
+    breakpoints between the steps of a ps grid have stopped runs.
+    """
+    points = ["0 0"]
+    for edge in edges:
+        rise = round((edge - REF_EDGE / 2) * 1e12) * 1e-12
+        fall = round((edge + period / 2 - REF_EDGE / 2) * 1e12) * 1e-12
+        points.append(f"{rise:.6g} 0 {rise + REF_EDGE:.6g} {{vdd}} "
+                      f"{fall:.6g} {{vdd}} {fall + REF_EDGE:.6g} 0")
+    return (f"Vref ref_src 0 pwl({' '.join(points)})\n"
+            f"Rref ref_src ref_in {REF_SOURCE_OHM}\n")
+
+
+def header(title, corner):
+    return (f"{title}\n"
+            "* " + "=" * 78 + "\n"
+            f"* {title}, {corner}\n"
+            "* " + "=" * 78 + "\n\n"
+            + spice.corner_header(corner)
+            + ".include sg13g2_stdcell.spice\n")
+
+
+def netlist(cells, parents=()):
+    text = spice.cell_netlist(cells)
+    for parent in parents:
+        text += f".include {ROOT / 'circuits' / (parent + '.sp')}\n"
+    return text + "\n.option method=trap\n\n"
+
+
+def reference_path(stimulus, skew_count):
+    """ref_buffer, pulse_gen and ref_delay with the loads they see in qclk."""
+    nets = dict(ref_clk="ref_clk", en1="en1", en2="en2", w0="w0", w1="w1",
+                g1="g1", g2="g2", vdd="vds", vss="0")
+    for bit in range(skew_count):
+        nets[f"s{bit}"] = f"s{bit}"
+    late = dict(ref_clk="ref_clk", w0="w0", w1="w1", t0="t0", t1="t1", t2="t2", t3="t3",
+                ref_late="ref_late", vdd="vds", vss="0")
+    detector = dict(d="level0", clk="ref_late", q="late_q", vdd="vds", vss="0")
+    return ("Vr vdr 0 {vdd}\nVs vds 0 {vdd}\nVl vdl 0 {vdd}\n"
+            + level_drivers()
+            + stimulus
+            + instance("Xrb", "ref_buffer", dict(ref_in="ref_in", ref_clk="ref_clk",
+                                                 clk_ctl="clk_ctl", vdd="vdr", vss="0"))
+            + "XWREF ref_clk 0 cparasitic c=15f\n"
+            + instance("Xpg", "pulse_gen", nets)
+            + instance("Xrd", "ref_delay", late)
+            + "XWLATE ref_late 0 cparasitic c=8f\n"
+            + instance("Xpd", "bbpd", detector))
+
+
+# ------------------------------------------------------------------------------
+# Timing run: pulse centres, ref_late and the skew steps
+# ------------------------------------------------------------------------------
+
+def timing_schedule(width, skew_count):
+    """Code sets, one a reference period: widths, trim ends, five skew codes."""
+    low, high = -(1 << (skew_count - 1)), (1 << (skew_count - 1)) - 1
+    rows = [dict(width=width, skew=0, trim=8, label="warm")]
+    rows += [dict(width=code, skew=0, trim=8, label="width") for code in range(4)]
+    rows += [dict(width=width, skew=0, trim=trim, label="trim") for trim in (0, 15)]
+    rows += [dict(width=width, skew=code, trim=8, label="skew")
+             for code in sorted({low, low // 2, 0, high // 2, high})]
+    return rows
+
+
+def timing_deck(corner, rows, skew_count):
+    first = 1.0e-9
+    edges = [first + index * PERIOD for index in range(len(rows))]
+    stop = edges[-1] + PERIOD / 2
+    changes = [first - PERIOD / 2] + [edge + PERIOD / 2 for edge in edges[:-1]]
+    changes[0] = 0.0
+    lines = [header("blocks bench, reference path timing", corner),
+             netlist(["ref_buffer", "pulse_gen", "inj_switch", "ref_delay", "bbpd"]),
+             reference_path(reference_pwl(edges), skew_count),
+             logic_schedule("en1", [(0.0, 1)]),
+             logic_schedule("en2", [(0.0, 1)]),
+             code_schedule("w", [(t, row["width"]) for t, row in zip(changes, rows)], 2),
+             code_schedule("s", [(t, row["skew"]) for t, row in zip(changes, rows)],
+                           skew_count, signed=True),
+             code_schedule("t", [(t, row["trim"]) for t, row in zip(changes, rows)], 4)]
+
+    # switches across quiet ports at the ring's rest level
+    lines.append("Vcm cm 0 0.6\n")
+    for port in (1, 2):
+        lines.append(instance(f"Xsw{port}", "inj_switch",
+                              dict(p=f"p{port}", n=f"n{port}", g=f"g{port}", vdd="vds", vss="0"))
+                     + f"L{port}p p{port} cm 0.5n\nL{port}n n{port} cm 0.5n\n"
+                     f"C{port} p{port} n{port} 0.7p\nR{port} p{port} n{port} 415\n")
+    lines.append(f"\n.control\ntran 1p {stop:.6g} 0 {TIMING_STEP:.3g}\n"
+                 "write timing.raw v(ref_in) v(ref_clk) v(g1) v(g2) v(ref_late)\n"
+                 ".endc\n.end\n")
+    return "".join(lines), edges
+
+
+def timing_run(corner, folder, width, rows=None, name="timing"):
+    """Pulse and ref_late delays, trim step and skew shifts, one row a period.
+
+    rows defaults to timing_schedule; any other list must start with a warm
+    period. The skew step comes from a line through the measured shifts.
+    """
+    count = skew_bits()
+    rows = rows or timing_schedule(width, count)
+    deck, edges = timing_deck(corner, rows, count)
+    spice.run(deck, folder, name)
+    waves = spice.read_raw(folder / "timing.raw")
+    t = waves["time"]
+    if t[-1] < edges[-1] + 0.99 * PERIOD / 2:
+        raise SimulationError(f"timing run stopped at {t[-1]:.3g} s")
+    vdd = spice.corner_vdd(corner)
+    ref_in = blocks.first_edges_after(measure.crossings(t, waves["v(ref_in)"], vdd / 2, "rise"),
+                                      np.array(edges) - 0.2e-9, 0.4e-9)
+    ref_clk = blocks.first_edges_after(measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise"),
+                                       ref_in, 1.0e-9)
+    g1 = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, PULSE_WINDOW)
+    g2 = blocks.pulse_centres(t, waves["v(g2)"], ref_clk, PULSE_WINDOW)
+    late = blocks.first_edges_after(measure.crossings(t, waves["v(ref_late)"], vdd / 2, "rise"),
+                                    ref_clk, PERIOD / 2 - 0.2e-9)
+    pulse = g1 - ref_in
+    after = late - ref_in
+    result = dict(pulse={}, late={}, shifts={}, from_edge={})
+    trims = {}
+    for index, row in enumerate(rows):
+        if row["label"] == "width":
+            result["pulse"][row["width"]] = float(pulse[index])
+            result["from_edge"][row["width"]] = float(g1[index] - edges[index])
+            result["late"][row["width"]] = float(after[index])
+        elif row["label"] == "trim":
+            trims[row["trim"]] = float(after[index])
+        elif row["label"] == "skew":
+            result["shifts"][row["skew"]] = float(g2[index] - g1[index])
+    if trims:
+        result["trim_step"] = (trims[15] - trims[0]) / 15
+        if result["trim_step"] <= 0:
+            raise MeasurementError("the trim code does not delay ref_late")
+    codes = sorted(result["shifts"])
+    if len(codes) > 1:
+        result["skew_step"], result["skew_zero"] = blocks.code_step(
+            codes, [result["shifts"][code] for code in codes])
+        if result["skew_step"] <= 0:
+            raise MeasurementError("the skew code does not delay the port 2 pulse")
+    return result
+
+
+def skew_candidates(timing, offset, spread=1):
+    """Skew codes around the one that the fitted step puts on offset."""
+    count = skew_bits()
+    low, high = -(1 << (count - 1)), (1 << (count - 1)) - 1
+    centre = round((offset - timing["skew_zero"]) / timing["skew_step"])
+    return [code for code in range(centre - spread, centre + spread + 1) if low <= code <= high]
+
+
+# ------------------------------------------------------------------------------
+# Ring runs
+# ------------------------------------------------------------------------------
+
+QVCO_NETS = dict(mode_high="mode_high", osc_en="osc_en", ib="ibq", vdd="vdq", vss="0",
+                 g1="g1", g2="g2")
+for _port in range(1, 5):
+    QVCO_NETS[f"p{_port}p"] = f"p{_port}p"
+    QVCO_NETS[f"p{_port}n"] = f"p{_port}n"
+for _bit in range(6):
+    QVCO_NETS[f"c{_bit}"] = f"c{_bit}"
+    QVCO_NETS[f"f{_bit}"] = f"f{_bit}"
+
+
+def ring_lines(mode, coarse_changes, fine_changes, kick_amplitude=2e-3):
+    """The QVCO, its tank buffers with their loads in qclk, codes and a kick.
+
+    The kick is a decaying current burst in the start-up pattern of the mode,
+    so the ring starts in the rotation in which port 3 lags port 1.
+    """
+    lines = ["Vq vdq 0 {vdd}\nVb vdb 0 {vdd}\nIibq vdb ibq dc 50u\n",
+             instance("Xqvco", "qvco", QVCO_NETS),
+             code_schedule("c", coarse_changes, 6),
+             code_schedule("f", fine_changes, 6),
+             logic_schedule("mode_high", [(0.0, int(MODES[mode]))]),
+             logic_schedule("osc_en", [(0.0, 1)])]
+    for port in range(1, 5):
+        nets = dict(inp=f"p{port}p", inn=f"p{port}n", outp=f"b{port}p", outn=f"b{port}n",
+                    ib=f"ibt{port}", vdd="vdb", vss="0")
+        lines.append(instance(f"Xtb{port}", "tank_buffer", nets)
+                     + f"Iibt{port} vdb ibt{port} dc 50u\n"
+                     # the converters and divider input of qclk, and 50 um of wire
+                     f"XLb{port}p b{port}p 0 cparasitic c=37f\n"
+                     f"XLb{port}n b{port}n 0 cparasitic c=37f\n")
+    frequency = qvco.NOMINAL_HZ[mode]
+    for port, phase in enumerate(qvco.MODE_PHASES[mode], start=1):
+        lines.append(f"Ik{port} p{port}n p{port}p sin(0 {kick_amplitude:.4g} {frequency:.6g} 0"
+                     f" 2e9 {90 + phase:.2f})\n")
+    return "".join(lines)
+
+
+def ring_control(mode, raw, stop, vectors, start=""):
+    step = 1 / (qvco.NOMINAL_HZ[mode] * STEPS_PER_CYCLE)
+    return (f"\n.control\ntran {step:.4g} {stop:.6g} 0 {step:.4g} {start}\n"
+            f"write {raw} {' '.join(vectors)}\n.endc\n.end\n")
+
+
+def port_crossings(waves, port, start=None, stop=None):
+    t = waves["time"]
+    p, n = waves[f"v(p{port}p)"], waves[f"v(p{port}n)"]
+    found = measure.crossings(t, p - n, 0.0, "both")
+    if start is not None:
+        found = found[found > start]
+    if stop is not None:
+        found = found[found < stop]
+    return found
+
+
+def tuning_run(corner, mode, folder, middle=32):
+    """Free-running frequency at a few code pairs, port 2 offset and port levels.
+
+    Every code pair has its own run, because an open bank switch takes tens
+    of ns to reach its bias after a code change and pulls the ring meanwhile.
+    The first pair also gives the port 2 offset and port 1's levels.
+    """
+    points = []
+    for index, (coarse, fine) in enumerate(TUNING_POINTS):
+        coarse, fine = middle + coarse, middle + fine
+        stop = WARM_UP + TUNING_WINDOW
+        deck = (header(f"blocks bench, free-running ring, {mode} mode", corner)
+                + netlist(["transformer", "qvco_core", "bank_coarse", "bank_fine", "inj_switch",
+                           "tank_buffer"], parents=["qvco"])
+                + "Vl vdl 0 {vdd}\n"
+                + level_drivers()
+                + ring_lines(mode, [(0.0, coarse)], [(0.0, fine)])
+                + ring_control(mode, "tuning.raw", stop,
+                               [f"v(p{p}{s})" for p in (1, 2) for s in "pn"]))
+        spice.run(deck, folder, f"tuning_{mode}_{index}")
+        waves = spice.read_raw(folder / "tuning.raw")
+        if waves["time"][-1] < 0.99 * stop:
+            raise SimulationError(f"tuning run stopped at {waves['time'][-1]:.3g} s")
+        points.append([coarse, fine,
+                       blocks.ring_frequency(port_crossings(waves, 1, WARM_UP, stop))])
+        if index == 0:
+            line = blocks.crossing_line(port_crossings(waves, 1, WARM_UP, stop))
+            offset = blocks.port2_offset(port_crossings(waves, 1, WARM_UP, stop),
+                                         port_crossings(waves, 2, WARM_UP - 0.2e-9, stop))
+            t = waves["time"]
+            keep = t > WARM_UP
+            difference = waves["v(p1p)"][keep] - waves["v(p1n)"][keep]
+            common = 0.5 * (waves["v(p1p)"][keep] + waves["v(p1n)"][keep])
+    return dict(points=points, port2_offset=offset, swing=0.5 * float(np.ptp(difference)),
+                common=float(np.mean(common)), line=line)
+
+
+def injection_configs(width_codes=range(4)):
+    configs = []
+    for width in width_codes:
+        for ports in (2, 1):
+            configs += [dict(width=width, ports=ports)] * PULSES_PER_CONFIG
+    return configs
+
+
+def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, delay):
+    """Ring with the real reference path, one pulse a period, codes per pulse.
+
+    The reference runs at 1/N of the ring's free-running frequency at these
+    codes (frequency, from the tuning run), so the ring stays near lock while
+    the edges alternate either side of their places. The first pulse is put
+    on the crossing that the tuning run's crossing line (half period, first
+    crossing) foresees, delay being the time from a reference edge to its
+    port 1 pulse centre. Returns each pulse's error and crossing shift with
+    its configuration, the free-running frequency before the first pulse and
+    the port 2 pulse shift.
+    """
+    configs = injection_configs()
+    count = skew_bits()
+    period = model.RATIO[MODES[mode]] / frequency
+    half, crossing = line
+    aim = WARM_UP + 1.5e-9
+    first = crossing + half * round((aim - crossing) / half) - delay
+    swing = EDGE_SWING / frequency
+    edges = [first + index * period + (swing if index % 2 == 0 else -swing)
+             for index in range(-1, len(configs))]
+    pulses = edges[1:]
+    closing = pulses[-1] + period - 0.3e-9
+    stop = closing + 0.05e-9
+    enable = first - period / 2
+    changes = [enable] + [edge + period / 2 for edge in pulses[:-1]]
+    deck = (header(f"blocks bench, injection strength, {mode} mode", corner)
+            + netlist(["transformer", "qvco_core", "bank_coarse", "bank_fine", "inj_switch",
+                       "tank_buffer", "ref_buffer", "pulse_gen", "ref_delay", "bbpd"],
+                      parents=["qvco"])
+            + reference_path(reference_pwl(edges, period), count)
+            + ring_lines(mode, [(0.0, coarse)], [(0.0, fine)])
+            + logic_schedule("en1", [(0.0, 0), (enable, 1)])
+            + logic_schedule("en2", [(0.0, 0)] + [(time, int(config["ports"] == 2))
+                                                  for time, config in zip(changes, configs)])
+            + code_schedule("w", [(0.0, configs[0]["width"])]
+                            + [(time, config["width"]) for time, config in
+                               zip(changes[1:], configs[1:])], 2)
+            + code_schedule("s", [(0.0, skew)], count, signed=True)
+            + code_schedule("t", [(0.0, 8)], 4)
+            + ring_control(mode, "injection.raw", stop,
+                           ["v(p1p)", "v(p1n)", "v(g1)", "v(g2)", "v(ref_clk)"]))
+    spice.run(deck, folder, f"injection_{mode}")
+    waves = spice.read_raw(folder / "injection.raw")
+    t = waves["time"]
+    if t[-1] < 0.99 * stop:
+        raise SimulationError(f"injection run stopped at {t[-1]:.3g} s")
+    vdd = spice.corner_vdd(corner)
+    ref_clk = blocks.first_edges_after(measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise"),
+                                       np.array(pulses) - 0.1e-9, 1.0e-9)
+    centres = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, PULSE_WINDOW)
+    crossings = port_crossings(waves, 1, WARM_UP)
+    free = blocks.ring_frequency(crossings[(crossings > WARM_UP + 0.3e-9)
+                                           & (crossings < centres[0] - 0.2e-9)])
+    errors, shifts = blocks.pulse_corrections(crossings, np.append(centres, closing),
+                                              0.5 / free)
+    both = [index for index, config in enumerate(configs) if config["ports"] == 2]
+    second = blocks.pulse_centres(t, waves["v(g2)"], ref_clk[both], PULSE_WINDOW)
+    skew_shift = float(np.median(second - centres[both]))
+    return dict(configs=configs, errors=errors, shifts=shifts, free=free,
+                skew_shift=skew_shift)
+
+
+def strengths(run):
+    """beta per width code, one and two ports, from the pulses of each.
+
+    A configuration whose fit fails gets None, and its reason is listed.
+    """
+    table = {1: {}, 2: {}}
+    failures = []
+    for width in range(4):
+        for ports in (1, 2):
+            pick = [index for index, config in enumerate(run["configs"])
+                    if config["width"] == width and config["ports"] == ports]
+            try:
+                beta, _ = blocks.fit_injection(run["errors"][pick], run["shifts"][pick])
+            except MeasurementError as error:
+                beta = None
+                failures.append(f"width {width}, {ports} port(s): {error}")
+            table[ports][width] = beta
+    return table, failures
+
+
+# ------------------------------------------------------------------------------
+# Divider run: delay from a port crossing to the divided edge
+# ------------------------------------------------------------------------------
+
+def divider_run(corner, mode, folder, frequency, swing, common, stop=17e-9, settle=5e-9):
+    """Port 1 buffer, cml_div2 and tspc_div driven by the port's own waveform.
+
+    The run starts from zero (uic), because the divider's latches leave the
+    operating point search without a solution and its pseudo-transient hung.
+    The first divided edges after settle are read.
+    """
+    mode_high = int(MODES[mode])
+    buffer_nets = dict(inp="p1p", inn="p1n", outp="b1p", outn="b1n", ib="ibt1", vdd="vdb",
+                       vss="0")
+    deck = (header(f"blocks bench, divider delay, {mode} mode", corner)
+            + netlist(["tank_buffer", "cml_div2", "cml2cmos", "tspc_div", "freq_counter", "bbpd"])
+            + "Vb vdb 0 {vdd}\nVd vdd_d 0 {vdd}\nVl vdl 0 {vdd}\n"
+            + level_drivers()
+            + f"Vsp sp 0 sin({common:.4g} {swing / 2:.4g} {frequency:.8g})\n"
+            + f"Vsn sn 0 sin({common:.4g} {-swing / 2:.4g} {frequency:.8g})\n"
+            + f"Rsp sp p1p {PORT_SOURCE_OHM}\nRsn sn p1n {PORT_SOURCE_OHM}\n"
+            + instance("Xtb1", "tank_buffer", buffer_nets)
+            + "Iibt1 vdb ibt1 dc 50u\nIib5 vdb ib5 dc 50u\n"
+            + instance("Xdiv", "cml_div2", dict(inp="b1p", inn="b1n", flip="0", outp="h1p",
+                                                outn="h1n", ib="ib5", vdd="vdd_d", vss="0"))
+            + instance("Xci", "cml2cmos", dict(inp="b1p", inn="b1n", swap="0", out="ci",
+                                               vdd="vdd_d", vss="0"))
+            + instance("Xcib", "cml2cmos", dict(inp="b1n", inn="b1p", swap="0", out="cib",
+                                                vdd="vdd_d", vss="0"))
+            + "XLci ci 0 cparasitic c=50f\nXLcib cib 0 cparasitic c=50f\n"
+            + "XWB1P b1p 0 cparasitic c=8f\nXWB1N b1n 0 cparasitic c=8f\n"
+            + instance("Xhalf", "cml2cmos", dict(inp="h1p", inn="h1n", swap="0", out="half",
+                                                 vdd="vdd_d", vss="0"))
+            + logic_schedule("mode_high", [(0.0, mode_high)])
+            + instance("Xtspc", "tspc_div", dict(**{"in": "half"}, mode_high="mode_high",
+                                                 div_clk="div_clk", vdd="vdd_d", vss="0"))
+            + instance("Xcount", "freq_counter",
+                       dict(**{"in": "half"}, gate="level0", clr="level1",
+                            **{f"q{bit}": f"cnt{bit}" for bit in range(8)},
+                            vdd="vdd_d", vss="0"))
+            + "XWDIV div_clk 0 cparasitic c=23f\n"
+            + instance("Xpd", "bbpd", dict(d="div_clk", clk="level0", q="pd_q", vdd="vdd_d",
+                                           vss="0"))
+            + ring_control(mode, "divider.raw", stop, ["v(div_clk)"], start="uic"))
+    spice.run(deck, folder, f"divider_{mode}")
+    waves = spice.read_raw(folder / "divider.raw")
+    t = waves["time"]
+    if t[-1] < 0.99 * stop:
+        raise SimulationError(f"divider run stopped at {t[-1]:.3g} s")
+    vdd = spice.corner_vdd(corner)
+    edges = measure.crossings(t, waves["v(div_clk)"], vdd / 2, "rise", settle, None)
+    ratio = model.RATIO[MODES[mode]]
+    if edges.size < 2:
+        raise MeasurementError(f"only {edges.size} divided edges after {settle:g} s")
+    divided = float(np.median(np.diff(edges))) * frequency
+    if abs(divided - ratio) > 0.25:
+        raise MeasurementError(f"the divider divides by {divided:.2f}, not {ratio}")
+    half = 0.5 / frequency
+    crossings = half * np.arange(1, int(stop / half))
+    return blocks.delay_modulo(edges, crossings, half)
+
+
+# ------------------------------------------------------------------------------
+# Logic settings and the lock time
+# ------------------------------------------------------------------------------
+
+def register_preset(name):
+    """Reset value of a register preset in rtl/qclk_regs.sv."""
+    text = (ROOT / "rtl" / "qclk_regs.sv").read_text()
+    match = re.search(rf"parameter\s+logic\s*(?:\[[^\]]*\])?\s*{name}\s*=\s*\d+'([hdb])([0-9a-fA-F_]+)",
+                      text)
+    if not match:
+        raise BenchError(f"{name} is not a parameter of rtl/qclk_regs.sv")
+    base = {"h": 16, "d": 10, "b": 2}[match.group(1)]
+    return int(match.group(2).replace("_", ""), base)
+
+
+def lock_time(mode, params_path, folder):
+    """Lock time from the logic bench around the model, or None if it is missing."""
+    script = ROOT / "benches" / "logic.py"
+    if not script.is_file():
+        print(f"blocks: lock_{mode}_us not printed: benches/logic.py does not exist yet",
+              file=sys.stderr)
+        return None
+    result = subprocess.run([sys.executable, str(script), "--lock-time", "--mode", mode,
+                             "--params", str(params_path)], cwd=ROOT, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (folder / f"lock_{mode}.log").write_text(result.stdout)
+    if result.returncode != 0 and "no lock" in result.stdout:
+        print(f"blocks: lock_{mode}_us not printed: the logic bench did not lock"
+              f" ({result.stdout.strip().splitlines()[-1]})", file=sys.stderr)
+        return None
+    if result.returncode != 0:
+        raise SimulationError(f"logic bench for the {mode} mode failed, see {folder}/lock_{mode}.log")
+    values = spice.measures(result.stdout)
+    if "lock_us" not in values:
+        raise MeasurementError(f"logic bench printed no lock_us for the {mode} mode")
+    return values["lock_us"]
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures):
+    """Injection and divider runs of one mode, and the parameters they give."""
+    high = MODES[mode]
+    coarse, fine, frequency = tuning["points"][0]
+    coarse, fine = int(coarse), int(fine)
+    run = injection_run(corner, mode, folder, coarse, fine, skew, frequency, tuning["line"],
+                        timing["from_edge"][0])
+    table, failures = strengths(run)
+    figures[f"free_{mode}_ghz"] = frequency / 1e9
+    figures[f"port2_offset_{mode}_ps"] = tuning["port2_offset"] * 1e12
+    figures[f"port2_residual_{mode}_ps"] = (tuning["port2_offset"] - run["skew_shift"]) * 1e12
+    figures[f"port2_skew_code_{mode}"] = skew
+    for code in range(4):
+        for ports, name in ((1, "one"), (2, "two")):
+            if table[ports][code] is not None:
+                figures[f"beta_{name}_{mode}_w{code}"] = table[ports][code]
+    divider = divider_run(corner, mode, folder, run["free"], tuning["swing"], tuning["common"])
+    half = 0.5 / run["free"]
+    late = [blocks.late_skew(timing["late"][code], timing["pulse"][code], divider, half)
+            for code in range(4)]
+    for code in range(4):
+        figures[f"skew_{mode}_w{code}_ps"] = late[code] * 1e12
+    if failures:
+        raise MeasurementError(f"{mode} mode beta fit failed at " + "; ".join(failures))
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    params = model.Params(
+        mode_high=high, corner=corner, source=f"blocks bench, {corner}, {stamp}",
+        tuning=tuning["points"],
+        beta_one=[table[1][code] for code in range(4)],
+        beta_two=[table[2][code] for code in range(4)],
+        port2_offset=tuning["port2_offset"], skew_zero=timing["skew_zero"],
+        skew_step=timing["skew_step"], late_skew=late, trim_step=timing["trim_step"])
+    params.save(folder / f"params_{mode}.json")
+
+    figures[f"fine_gain_{mode}_mhz"] = abs(params.fine_gain(coarse, fine)) / 1e6
+    figures[f"coarse_gain_{mode}_mhz"] = abs(params.coarse_gain(coarse, fine)) / 1e6
+    figures[f"lock_range_{mode}_mhz"] = params.lock_range(width) / 1e6
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block figures and the model at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
+    args = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR") or args.folder
+    if not folder:
+        print("blocks: no run folder, set SIGNOFF_DIR or give --folder", file=sys.stderr)
+        return 2
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    figures = {}
+    params = {}
+    failures = []
+    errors = (SimulationError, MeasurementError, BenchError, model.ModelError)
+    try:
+        width = register_preset("PRESET_WIDTH")
+        gain = register_preset("PRESET_GAIN_SLOW")
+        timing = timing_run(args.corner, folder / "timing", width)
+        figures["skew_step_ps"] = timing["skew_step"] * 1e12
+        figures["trim_step_ps"] = timing["trim_step"] * 1e12
+        tuning = {mode: tuning_run(args.corner, mode, folder / mode) for mode in MODES}
+
+        # port 2 shifts at the codes next to each mode's offset
+        candidates = {mode: skew_candidates(timing, tuning[mode]["port2_offset"])
+                      for mode in MODES}
+        codes = sorted(set(sum(candidates.values(), [])))
+        rows = [dict(width=width, skew=0, trim=8, label="warm")]
+        rows += [dict(width=width, skew=code, trim=8, label="skew") for code in codes]
+        shifts = timing_run(args.corner, folder / "skew", width, rows, "skew")["shifts"]
+    except errors as error:
+        failures.append(str(error))
+
+    # each mode on its own, so that one failed fit leaves the other's figures
+    if not failures:
+        for mode in MODES:
+            try:
+                nearby = {code: shifts[code] for code in candidates[mode]}
+                skew, _ = blocks.residual_offset(tuning[mode]["port2_offset"], nearby)
+                params[mode] = fit_mode(args.corner, mode, folder / mode, timing, tuning[mode],
+                                        skew, width, figures)
+            except errors as error:
+                failures.append(str(error))
+
+    # model figures of the modes that have parameters; the worse of the two
+    # only when both have them
+    try:
+        bandwidths, drift = {}, {}
+        for mode in params:
+            bandwidths[mode] = model.injection_bandwidth(params[mode].beta(width), FREF_HZ) / 1e6
+            figures[f"injection_bw_{mode}_mhz"] = bandwidths[mode]
+            # The filter's bandwidth is taken with the skew trimmed out; whether
+            # the trim reaches it is shown by the skew figures.
+            trimmed = dataclasses.replace(params[mode], late_skew=[0.0] * 4)
+            drift[mode] = model.drift_bandwidth(trimmed, gain & 15, gain >> 4, width=width) / 1e3
+            figures[f"drift_bw_{mode}_khz"] = drift[mode]
+        if len(params) == len(MODES):
+            figures["injection_bw_mhz"] = blocks.least_margin(bandwidths, low=10, high=25)[1]
+            figures["drift_bw_khz"] = blocks.least_margin(drift, high=200)[1]
+        for mode in params:
+            value = lock_time(mode, folder / mode / f"params_{mode}.json", folder)
+            if value is not None:
+                figures[f"lock_{mode}_us"] = value
+    except errors as error:
+        failures.append(str(error))
+
+    for failure in failures:
+        print(f"blocks: {failure}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

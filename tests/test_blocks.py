@@ -1,0 +1,288 @@
+# ==============================================================================
+# test_blocks.py  Known answers of the block measurements
+# ==============================================================================
+
+import importlib.util
+import math
+
+import numpy as np
+import pytest
+
+from qclk import blocks, measure
+from qclk.measure import MeasurementError
+
+F0 = 6.0e9
+HALF = 0.5 / F0
+PERIOD = 24 / F0
+
+
+def sine_crossings(frequency, stop=3e-9, phase=0.3, step=0.2e-12):
+    t = np.arange(0.0, stop, step)
+    return measure.crossings(t, np.sin(2 * math.pi * frequency * t + phase), 0.0, "both")
+
+
+def injected_ring(beta, centre, errors_wanted, frequency=F0, start=1e-9):
+    """Crossings of a ring that a short moves at each pulse, and the pulses.
+
+    Pulse k lies errors_wanted[k] after the ring's crossing that it meets, and
+    moves every later crossing by (beta / 2 omega) sin(2 omega (error - centre)).
+    """
+    omega = 2 * math.pi * frequency
+    half = 0.5 / frequency
+    first = start
+    crossings, centres, shifts = [], [], []
+    for index, error in enumerate(errors_wanted):
+        pulse_at = start + (index + 1) * PERIOD
+        count = math.floor((pulse_at - error - first) / half + 0.5)
+        crossing = first + count * half
+        pulse = crossing + error
+        segment = first + half * np.arange(0, count + 1)
+        crossings.extend(segment[segment < pulse])
+        shift = beta / (2 * omega) * math.sin(2 * omega * (error - centre))
+        first = crossing + shift
+        centres.append(pulse)
+        shifts.append(shift)
+    tail = first + half * np.arange(0, int(PERIOD / half))
+    crossings.extend(tail[tail > centres[-1]])
+    return np.array(crossings), np.array(centres), np.array(shifts)
+
+
+# ------------------------------------------------------------------------------
+# Free-running ring
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [4.5e9, 6.0e9])
+def test_frequency_of_a_known_sine(frequency):
+    assert blocks.ring_frequency(sine_crossings(frequency)) == pytest.approx(frequency, rel=1e-6)
+
+
+def test_a_missing_crossing_fails():
+    crossings = sine_crossings(F0)
+    with pytest.raises(MeasurementError):
+        blocks.ring_frequency(np.delete(crossings, 10))
+
+
+@pytest.mark.parametrize("bad", [np.array([]), np.array([1e-9, np.nan, 2e-9] * 4),
+                                 np.arange(12)[::-1] * HALF])
+def test_garbled_crossings_fail(bad):
+    with pytest.raises(MeasurementError):
+        blocks.ring_frequency(bad)
+
+
+@pytest.mark.parametrize("offset", [7e-12, -24.6e-12])
+def test_port2_offset_of_shifted_crossings(offset):
+    first = 1e-9 + HALF * np.arange(40)
+    assert blocks.port2_offset(first, first + offset) == pytest.approx(offset, abs=1e-16)
+
+
+# ------------------------------------------------------------------------------
+# Phase correction of each pulse
+# ------------------------------------------------------------------------------
+
+ERRORS = [12e-12, -9e-12, 10e-12, -11e-12, 8e-12, -6e-12]
+SMALL = [2.4e-12, -2.1e-12, 2.6e-12, -2.5e-12]
+
+
+@pytest.mark.parametrize("beta,centre", [(0.18, 1.5e-12), (0.42, -2.0e-12)])
+def test_errors_and_shifts_of_each_pulse(beta, centre):
+    crossings, centres, shifts = injected_ring(beta, centre, ERRORS)
+    closing = np.concatenate((centres, [centres[-1] + PERIOD - 0.3e-9]))
+    errors, found = blocks.pulse_corrections(crossings, closing, HALF)
+    assert errors == pytest.approx(ERRORS, abs=1e-15)
+    assert found == pytest.approx(shifts, abs=1e-15)
+
+
+@pytest.mark.parametrize("beta,centre", [(0.18, 1.5e-12), (0.42, -2.0e-12)])
+def test_small_signal_beta_from_pulses_near_lock(beta, centre):
+    errors = np.array(SMALL) + centre
+    crossings, centres, shifts = injected_ring(beta, centre, errors)
+    closing = np.concatenate((centres, [centres[-1] + PERIOD - 0.3e-9]))
+    found_errors, found = blocks.pulse_corrections(crossings, closing, HALF)
+    fitted, where = blocks.fit_injection(found_errors, found)
+    # the sine law departs from its slope by under 1 % within 2.6 ps at 6 GHz
+    assert fitted == pytest.approx(beta, rel=0.01)
+    assert where == pytest.approx(centre, abs=0.05e-12)
+
+
+def test_linear_law_gives_its_slope_exactly():
+    errors = np.array(SMALL)
+    assert blocks.fit_injection(errors, 0.3 * (errors - 1e-12))[0] == pytest.approx(0.3)
+
+
+def test_phase_before_a_time_from_a_line():
+    crossings = 1e-9 + HALF * np.arange(100)
+    assert blocks.phase_at(crossings, crossings[60] + 7e-12) == pytest.approx(7e-12, abs=1e-16)
+    assert blocks.phase_at(crossings, crossings[60] - 7e-12) == pytest.approx(-7e-12, abs=1e-16)
+    with pytest.raises(MeasurementError):
+        blocks.phase_at(crossings, 0.5e-9)
+
+
+def test_a_short_that_pushes_the_ring_away_fails():
+    errors = np.array(SMALL)
+    with pytest.raises(MeasurementError):
+        blocks.fit_injection(errors, -0.3 * errors)
+
+
+def test_alike_errors_fail():
+    with pytest.raises(MeasurementError):
+        blocks.fit_injection([2e-12, 2.1e-12], [1e-12, 1e-12])
+
+
+def test_mismatched_or_garbled_corrections_fail():
+    with pytest.raises(MeasurementError):
+        blocks.fit_injection([1e-12, 2e-12], [1e-12])
+    with pytest.raises(MeasurementError):
+        blocks.fit_injection([1e-12, np.nan], [1e-12, 1e-12])
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+def trapezoid(centres, width=40e-12, edge=20e-12, stop=3e-9, step=0.5e-12, rest=0.48, peak=1.3):
+    t = np.arange(0.0, stop, step)
+    v = np.full(t.size, rest)
+    for centre in centres:
+        up = np.clip((t - (centre - width / 2 - edge / 2)) / edge, 0, 1)
+        down = np.clip(((centre + width / 2 + edge / 2) - t) / edge, 0, 1)
+        v = np.maximum(v, rest + (peak - rest) * np.minimum(up, down))
+    return t, v
+
+
+def test_pulse_centres_known():
+    t, v = trapezoid([0.6e-9, 1.7e-9])
+    found = blocks.pulse_centres(t, v, [0.5e-9, 1.5e-9], 0.5e-9)
+    assert found == pytest.approx([0.6e-9, 1.7e-9], abs=0.3e-12)
+
+
+def test_missing_pulse_fails():
+    t, v = trapezoid([0.6e-9])
+    with pytest.raises(MeasurementError):
+        blocks.pulse_centres(t, v, [0.5e-9, 1.5e-9], 0.5e-9)
+
+
+@pytest.mark.parametrize("delay,expected", [(30e-12, 30e-12), (100e-12, 100e-12 - HALF)])
+def test_divider_delay_modulo_half_period(delay, expected):
+    crossings = 1e-9 + HALF * np.arange(200)
+    edges = crossings[[10, 58, 106]] + delay
+    assert blocks.delay_modulo(edges, crossings, HALF) == pytest.approx(expected, abs=1e-15)
+
+
+def test_divider_edges_that_wander_fail():
+    crossings = 1e-9 + HALF * np.arange(200)
+    edges = crossings[[10, 58, 106, 154]] + np.array([10e-12, 50e-12, 30e-12, 70e-12])
+    with pytest.raises(MeasurementError):
+        blocks.delay_modulo(edges, crossings, HALF)
+
+
+@pytest.mark.parametrize("late,pulse,divider,expected", [
+    (620e-12, 355e-12, 255e-12, 10e-12),
+    (620e-12, 355e-12, 275e-12, -10e-12),
+    (620e-12, 355e-12, 255e-12 - HALF, 10e-12)])
+def test_late_skew_folds_to_the_nearest_crossing(late, pulse, divider, expected):
+    assert blocks.late_skew(late, pulse, divider, HALF) == pytest.approx(expected, abs=1e-16)
+
+
+def test_code_step_line():
+    codes = [-16, -8, 0, 7, 15]
+    step, zero = blocks.code_step(codes, [0.9e-12 + 1.9e-12 * c for c in codes])
+    assert step == pytest.approx(1.9e-12) and zero == pytest.approx(0.9e-12)
+    with pytest.raises(MeasurementError):
+        blocks.code_step([3, 3], [1.0, 2.0])
+
+
+def test_first_edges_after_needs_every_edge():
+    edges = np.array([1.0, 2.0, 3.0])
+    assert blocks.first_edges_after(edges, [0.9, 1.9], 0.2) == pytest.approx([1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        blocks.first_edges_after(edges, [0.9, 2.5], 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Picking a code and the worst mode
+# ------------------------------------------------------------------------------
+
+def test_residual_offset_nearest_code():
+    shifts = {-13: -23.9e-12, -14: -25.7e-12, -15: -27.6e-12}
+    code, residual = blocks.residual_offset(-25.2e-12, shifts)
+    assert code == -14 and residual == pytest.approx(0.5e-12)
+    with pytest.raises(MeasurementError):
+        blocks.residual_offset(-25.2e-12, {})
+
+
+@pytest.mark.parametrize("values,expected", [
+    (dict(high=12.0, low=24.0), "low"),
+    (dict(high=24.0, low=12.0), "high"),
+    (dict(high=9.0, low=17.0), "high"),
+    (dict(high=17.0, low=26.0), "low")])
+def test_least_margin_of_two_modes(values, expected):
+    assert blocks.least_margin(values, low=10, high=25) == (expected, values[expected])
+
+
+@pytest.mark.parametrize("values,expected", [(dict(high=120.0, low=150.0), "low"),
+                                             (dict(high=150.0, low=120.0), "high")])
+def test_least_margin_under_a_max(values, expected):
+    assert blocks.least_margin(values, high=200)[0] == expected
+
+
+def test_least_margin_refuses_nan_and_empty():
+    with pytest.raises(MeasurementError):
+        blocks.least_margin(dict(high=float("nan")), high=200)
+    with pytest.raises(MeasurementError):
+        blocks.least_margin({}, high=200)
+
+
+# ------------------------------------------------------------------------------
+# Bench script functions
+# ------------------------------------------------------------------------------
+
+def bench():
+    path = blocks.__file__.replace("qclk/blocks.py", "benches/blocks.py")
+    spec = importlib.util.spec_from_file_location("blocks_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_register_presets_are_read_and_a_missing_one_fails():
+    module = bench()
+    assert 0 <= module.register_preset("PRESET_WIDTH") <= 3
+    with pytest.raises(module.BenchError):
+        module.register_preset("PRESET_NOTHING")
+
+
+def test_instance_needs_a_net_for_every_port():
+    module = bench()
+    line = module.instance("Xsw", "inj_switch", dict(p="a", n="b", g="c", vdd="d", vss="0"))
+    assert line.split() == ["Xsw", "a", "b", "c", "d", "0", "inj_switch"]
+    with pytest.raises(module.BenchError):
+        module.instance("Xsw", "inj_switch", dict(p="a", n="b", g="c"))
+
+
+def test_strengths_per_width_and_port_count():
+    module = bench()
+    configs = module.injection_configs()
+    errors, shifts = [], []
+    for index, config in enumerate(configs):
+        beta = 0.1 * (config["width"] + 1) * config["ports"]
+        error = (2.4e-12 if index % 2 == 0 else -2.6e-12) - 1e-12 * config["width"]
+        errors.append(error)
+        shifts.append(beta * (error + 0.5e-12))
+    table, failures = module.strengths(dict(configs=configs, errors=np.array(errors),
+                                            shifts=np.array(shifts), free=F0))
+    assert failures == []
+    for width in range(4):
+        assert table[1][width] == pytest.approx(0.1 * (width + 1), rel=1e-6)
+        assert table[2][width] == pytest.approx(0.2 * (width + 1), rel=1e-6)
+
+
+def test_a_failed_fit_is_listed_not_taken():
+    module = bench()
+    configs = module.injection_configs()
+    errors = np.where(np.arange(len(configs)) % 2 == 0, 2e-12, -2e-12)
+    shifts = 0.3 * errors
+    shifts[0] = shifts[1] = 0.0
+    table, failures = module.strengths(dict(configs=configs, errors=errors, shifts=shifts,
+                                            free=F0))
+    assert table[2][0] is None and len(failures) == 1
+    assert table[1][0] == pytest.approx(0.3, rel=0.01)

@@ -1,0 +1,595 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# spur.py  Reference spur and in-lock quadrature bench
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from qclk import injection, measure, netlist, qvco, spice, spur   # noqa: E402
+from qclk.measure import MeasurementError                        # noqa: E402
+from qclk.spice import SimulationError                           # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+# The dropped blocks stay in the netlist, where their input gates are counted.
+LEAVES = ["bias", "ref_buffer", "pulse_gen", "inj_switch", "transformer", "qvco_core",
+          "bank_coarse", "bank_fine", "tank_buffer", "cml_div2", "cml_div2_load",
+          "tspc_div", "freq_counter", "ref_delay", "bbpd", "cml2cmos"]
+
+REF_HZ          = 250e6
+REF_PERIOD      = 1 / REF_HZ
+RATIO           = {"high": 24, "low": 18}
+FIRST_EDGE      = 1e-9
+
+# The loop runs at 40 steps a cycle of 6 GHz, and codes found at one step size
+# hold only at that step, so every run here uses the same step in both modes.
+STEPS_PER_CYCLE = 40
+MAX_STEP        = 1 / (6.0e9 * STEPS_PER_CYCLE)
+
+OUTPUT_LOAD     = "50f"
+LOGIC_WIRE      = "10f"
+
+# The drift filter settles where the ring's static phase cancels the skew that
+# the trim leaves, so it holds a frequency error of beta f0 tau fref. The run
+# takes the largest beta of the injection budget and the 1 ps that ref_delay
+# must reach after trim, which sets the ring that much fast.
+BETA_MAX        = 0.45
+SKEW_AFTER_TRIM = 1e-12
+
+# Free run: the fine code is stepped twice, each segment measured after the
+# banks have settled. After a step of the top fine bits the ring overshoots by
+# up to 10 MHz and needs about 3 ns to settle (tt), so each segment waits 4 ns.
+TUNE_STEP       = 8
+TUNE_SEGMENTS   = ((6e-9, 10e-9), (14e-9, 17e-9), (21e-9, 24e-9))
+
+# Lock run. The first reference edge is placed so that its port 1 pulse meets
+# a crossing of the free-running ring, so that the lock settles in a few
+# periods rather than pulling in from any phase (18 periods at tt).
+# The lock point still drifts by about 0.15 ps a period 50 ns after start-up,
+# because the ring's bias settles slowly (tt). That moves neither the adjacent
+# pairs nor the sidebands, so the record only has to hold clk_i within 2 ps.
+START_WINDOW    = (2.5e-9, 6e-9)
+FIRST_PULSE     = 3.5e-9
+WARMUP_PERIODS  = 10
+RECORD_PERIODS  = 8
+SETTLE_LIMIT    = 2e-12
+
+# Window after a ref_in edge that holds both gate pulses
+PULSE_WINDOW    = 1.5e-9
+
+# Gate load of a dropped block's input, per um of gate width at minimum length.
+GATE_F_PER_UM   = 1.5e-15
+
+# Blocks of the top that neither the spur nor the outputs depend on. Their
+# inputs keep a capacitor of the same gate width.
+DROPPED_CELLS   = ("tspc_div", "freq_counter", "ref_delay")
+DROPPED_NETS    = ("div_clk", "ref_late")
+
+
+# ------------------------------------------------------------------------------
+# Top without the divider and detector path
+# ------------------------------------------------------------------------------
+
+def _subckt_lines(text, name):
+    """Logical lines of one subcircuit, with parameters kept."""
+    lines = netlist._logical_lines(text)
+    body, inside, ports = [], False, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == name:
+            inside = True
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            continue
+        if inside and head == ".ends":
+            return ports, body
+        if inside:
+            body.append(line)
+    raise SimulationError(f"subcircuit {name} not found")
+
+
+def gate_width(text, cell, port, depth=0):
+    """Total MOS gate width in um that a port of a cell drives, through its hierarchy."""
+    if depth > 8:
+        raise SimulationError(f"hierarchy of {cell} too deep")
+    ports, body = _subckt_lines(text, cell)
+    if port not in ports:
+        raise SimulationError(f"{cell} has no port {port}")
+    total = 0.0
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes = [w.lower() for w in words[1:] if "=" not in w]
+        model = nodes.pop()
+        if model in netlist.TRANSISTORS:
+            if nodes[1] == port:
+                match = re.search(r"\bw\s*=\s*([0-9.]+)u", line, re.I)
+                if not match:
+                    raise SimulationError(f"{cell} {words[0]} has no width in um")
+                total += float(match.group(1))
+        elif port in nodes and re.search(rf"^\.subckt\s+{model}\b", text, re.I | re.M):
+            child_ports, _ = _subckt_lines(text, model)
+            for child_port, node in zip(child_ports, nodes):
+                if node == port:
+                    total += gate_width(text, model, child_port, depth + 1)
+    return total
+
+
+def spur_top(cells_text, top_text):
+    """The qclk top without the divider after cml_div2, ref_delay and the phase detector.
+
+    Returns (subcircuit text, its pins). Each input net of a dropped block gets
+    a capacitor for the gate width the block hangs on it.
+    """
+    text = cells_text + "\n" + top_text
+    ports, body = _subckt_lines(top_text, "qclk")
+    kept, loads = [], {}
+    for line in body:
+        words = line.split()
+        nodes = [w.lower() for w in words[1:] if "=" not in w]
+        model = nodes.pop() if nodes else ""
+        dropped = model in DROPPED_CELLS or (model == "bbpd" and set(nodes) & set(DROPPED_NETS))
+        if not dropped:
+            kept.append((line, nodes, model))
+            continue
+        child_ports, _ = _subckt_lines(text, model)
+        for child_port, node in zip(child_ports, nodes):
+            if node in ("vdd", "vss"):
+                continue
+            width = gate_width(text, model, child_port)
+            if width > 0:
+                loads[node] = loads.get(node, 0.0) + width
+
+    # nets still driven or loaded by a kept block
+    active = set()
+    for _, nodes, model in kept:
+        if model != "cparasitic":
+            active.update(nodes)
+    lines = [line for line, nodes, model in kept
+             if model != "cparasitic" or any(n in active for n in nodes if n != "vss")]
+    for node, width in sorted(loads.items()):
+        if node in active:
+            lines.append(f"XGL_{node} {node} vss cparasitic c={width * GATE_F_PER_UM * 1e15:.1f}f"
+                         f"   ; {width:.1f} um of dropped gates")
+    pins = [p for p in ports if p in active or p in ("vdd", "vss")]
+    subckt = (f".subckt qclk_spur {' '.join(pins)}\n" + "\n".join(lines)
+              + "\n.ends qclk_spur\n")
+    return subckt, pins
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def skew_bits(pins):
+    return len([p for p in pins if re.fullmatch(r"s\d", p)])
+
+
+def reset_width():
+    """Pulse width code that the register block resets to."""
+    text = (ROOT / "rtl/qclk_regs.sv").read_text()
+    match = re.search(r"parameter\s+logic\s*\[1:0\]\s*PRESET_WIDTH\s*=\s*2'd([0-3])\b", text)
+    if not match:
+        raise SimulationError("rtl/qclk_regs.sv sets no PRESET_WIDTH")
+    return int(match.group(1))
+
+
+def pin_levels(pins, mode, coarse, fine, skew, width, enable=True):
+    """Static levels of every logic pin of the spur top."""
+    levels = {"mode_high": int(mode == "high"), "osc_en": 1, "bias_en": 1, "iq_swap": 0,
+              "div_flip": 0, "cnt_gate": 0, "cnt_clr": 1, "inj_en": int(enable),
+              "inj_en1": int(enable), "inj_en2": int(enable)}
+    count = skew_bits(pins)
+    if not -(1 << (count - 1)) <= skew < (1 << (count - 1)):
+        raise SimulationError(f"skew code {skew} outside the {count}-bit range")
+    fields = {"c": (coarse, 6), "f": (fine, 6), "w": (width, 2), "s": (skew & ((1 << count) - 1), count),
+              "t": (8, 4)}
+    for prefix, (value, size) in fields.items():
+        for bit, level in enumerate(bits(value, size)):
+            levels[f"{prefix}{bit}"] = level
+    return levels
+
+
+def logic_pins(pins, levels, changes=None):
+    """Each logic pin from a source through a kit inverter and its wire.
+
+    changes maps a pin to [(time, level), ...] after its start level.
+    """
+    lines = []
+    for pin in pins:
+        if pin not in levels:
+            continue
+        level = levels[pin]
+        events = (changes or {}).get(pin, [])
+        if not events:
+            value = "0" if level else "{vdd}"
+            lines.append(f"vpin_{pin:<9} n_{pin:<9} 0 {value}")
+        else:
+            points = [f"0 {'0' if level else '{vdd}'}"]
+            for time, new in events:
+                old = "0" if level else "{vdd}"
+                points.append(f"{time:.6g} {old} {time + 50e-12:.6g} {'0' if new else '{vdd}'}")
+                level = new
+            lines.append(f"vpin_{pin:<9} n_{pin:<9} 0 pwl({' '.join(points)})")
+        lines.append(f"xinv_{pin:<9} {pin:<9} n_{pin:<9} vdd 0 sg13g2_inv_1")
+        lines.append(f"xwire_{pin:<9} {pin:<9} 0 cparasitic c={LOGIC_WIRE}")
+    return "\n".join(lines) + "\n"
+
+
+def ruled(title):
+    rule = "* " + "-" * 78
+    return f"\n{rule}\n* {title}\n{rule}\n\n"
+
+
+def lock_deck(header, cells, top, pins, levels, mode, stop, raw, vectors, title,
+              changes=None, first_edge=FIRST_EDGE):
+    unknown = [p for p in pins if p not in levels and p not in ("vdd", "vss")
+               and not p.startswith(("clk_", "ref_in", "por_n", "sense_q", "bbpd_q", "cnt"))]
+    if unknown:
+        raise SimulationError(f"spur top has pins with no level: {', '.join(unknown)}")
+    nets = [("0" if p == "vss" else p) for p in pins]
+    kick = re.sub(r"\b(p\d[pn])\b", r"xqclk.\1", injection.kick(mode, 1))
+    return "".join([
+        f"{title}\n",
+        "* " + "=" * 78 + "\n",
+        "* spur.sp  Ring, injection and outputs in lock, generated by benches/spur.py\n",
+        "* " + "=" * 78 + "\n\n",
+        header,
+        ".include sg13g2_stdcell.spice\n",
+        cells, "\n", top, "\n",
+        ".option method=trap\n",
+        ruled("Supply and reference"),
+        "vdd vdd 0 {vdd}\n",
+        injection.reference_source(first_edge, REF_PERIOD),
+        ruled("Clock multiplier"),
+        "xqclk " + " ".join(nets) + " qclk_spur\n\n",
+        "".join(f"xload_{name:<6} {name:<6} 0 cparasitic c={OUTPUT_LOAD}\n"
+                for name in ("clk_i", "clk_q", "clk_ib", "clk_qb") if name in pins),
+        ruled("Start"),
+        "* A decaying burst in the mode's pattern starts the sense where I leads Q.\n",
+        kick,
+        ruled("Logic pins"),
+        logic_pins(pins, levels, changes),
+        ruled("Run"),
+        f".control\ntran 1p {stop:.6g} 0 {MAX_STEP:.4g}\n",
+        f"write {raw} {' '.join(vectors)}\n.endc\n.end\n"])
+
+
+# ------------------------------------------------------------------------------
+# Pulse timing
+# ------------------------------------------------------------------------------
+
+def pulse_deck(header, cells, pulse_pins, codes, width, ref_load):
+    """ref_buffer and pulse_gen into two switches across ports at rest, one skew code a period."""
+    count = len([p for p in pulse_pins if re.fullmatch(r"s\d", p)])
+    changes = {}
+    for bit in range(count):
+        events = [(FIRST_EDGE + (index + 0.5) * REF_PERIOD, (code & ((1 << count) - 1)) >> bit & 1)
+                  for index, code in enumerate(codes)]
+        changes[f"s{bit}"] = events
+    levels = {f"s{bit}": 0 for bit in range(count)}
+    levels.update({"en1": 1, "en2": 1, "inj_en": 1, "w0": width & 1, "w1": width >> 1 & 1})
+    nets = {"ref_clk": "ref_clk", "g1": "g1", "g2": "g2", "vdd": "vdd", "vss": "0"}
+    missing = [p for p in pulse_pins if p not in nets and p not in levels]
+    if missing:
+        raise SimulationError(f"pulse_gen pins with no net: {', '.join(missing)}")
+    used = [p for p in pulse_pins if p in levels]
+    stop = FIRST_EDGE + (len(codes) + 0.5) * REF_PERIOD
+    return "".join([
+        "pulse timing\n",
+        "* " + "=" * 78 + "\n",
+        "* pulse.sp  Port 2 pulse shift per skew code, generated by benches/spur.py\n",
+        "* " + "=" * 78 + "\n\n",
+        header,
+        ".include sg13g2_stdcell.spice\n",
+        cells, "\n.option method=trap\n",
+        ruled("Supply and reference"),
+        "vdd vdd 0 {vdd}\nvport port 0 0.6\n",
+        injection.reference_source(FIRST_EDGE, REF_PERIOD),
+        "xref ref_in ref_clk clk_ctl vdd 0 ref_buffer\n",
+        "xlctl clk_ctl 0 cparasitic c=10f\n",
+        f"xlref ref_clk 0 cparasitic c={ref_load:.1f}f\n",
+        ruled("Pulses"),
+        "xpulse " + " ".join(nets.get(p, p) for p in pulse_pins) + " pulse_gen\n",
+        "xsw1 port port g1 vdd 0 inj_switch\nxsw2 port port g2 vdd 0 inj_switch\n",
+        ruled("Logic pins"),
+        logic_pins(used, levels, changes),
+        ruled("Run"),
+        f".control\ntran 1p {stop:.6g} 0 2p\nwrite pulse.raw v(ref_in) v(g1) v(g2)\n.endc\n.end\n"])
+
+
+def skew_for(header, cells_text, folder, offset, width, vdd):
+    """Skew code whose port 2 pulse lands offset after the port 1 pulse.
+
+    Returns the code and the time from a ref_in edge to its port 1 pulse centre.
+    """
+    pulse_pins, _ = _subckt_lines(cells_text, "pulse_gen")
+    count = len([p for p in pulse_pins if re.fullmatch(r"s\d", p)])
+    low, high = -(1 << (count - 1)), (1 << (count - 1)) - 1
+    codes = sorted({low, low // 2, 0, high // 2, high})
+    # ref_delay's pulse_gen copy loads ref_clk as much as pulse_gen does
+    ref_load = gate_width(cells_text, "pulse_gen", "ref_clk") * GATE_F_PER_UM * 1e15
+    deck = pulse_deck(header, cells_text, pulse_pins, [0, 0] + codes, width, ref_load)
+    spice.run(deck, folder, "pulse")
+    waves = spice.read_raw(Path(folder) / "pulse.raw")
+    t = waves["time"]
+    edges = measure.crossings(t, waves["v(ref_in)"], vdd / 2, "rise")
+    if edges.size < len(codes) + 3:
+        raise MeasurementError("pulse run holds too few reference edges")
+    # the code set after edge k serves edge k + 1
+    starts = edges[3:3 + len(codes)]
+    g1 = injection.pulse_shapes(t, waves["v(g1)"], starts, PULSE_WINDOW)["centre"]
+    g2 = injection.pulse_shapes(t, waves["v(g2)"], starts, PULSE_WINDOW)["centre"]
+    shifts = g2 - g1
+    if np.any(np.diff(shifts) * np.sign(shifts[-1] - shifts[0]) <= 0):
+        raise MeasurementError("port 2 pulse shift is not monotonic in the skew code")
+    order = np.argsort(shifts)
+    code = float(np.interp(offset, shifts[order], np.array(codes, float)[order]))
+    if not shifts.min() <= offset <= shifts.max():
+        print(f"spur: port 2 offset {offset * 1e12:+.1f} ps lies outside the skew range "
+              f"{shifts.min() * 1e12:+.1f} to {shifts.max() * 1e12:+.1f} ps", file=sys.stderr)
+    chosen = int(min(max(round(code), low), high))
+    print(f"spur: skew shifts {', '.join(f'{c:+d}: {s * 1e12:+.1f} ps' for c, s in zip(codes, shifts))}",
+          file=sys.stderr)
+    delay = float(np.mean(g1 - starts))
+    return chosen, delay
+
+
+# ------------------------------------------------------------------------------
+# Codes at the corner
+# ------------------------------------------------------------------------------
+
+# Fine codes in one coarse step, from the design ratio of 1.4 steps a range
+FINE_PER_COARSE = 45
+TUNE_TRIES      = 3
+
+
+class OutsideBand(MeasurementError):
+    def __init__(self, message, ideal):
+        super().__init__(message)
+        self.ideal = ideal
+
+
+PORT_VECTORS = ["v(xqclk.p1p)", "v(xqclk.p1n)", "v(xqclk.p2p)", "v(xqclk.p2n)",
+                "v(xqclk.p3p)", "v(xqclk.p3n)"]
+
+
+def tune(header, cells, top, pins, mode, coarse, fine, folder):
+    """Fine code of the spur run, from the free-running ring of the same deck.
+
+    Returns (fine code, its expected frequency, the port 2 offset).
+    """
+    codes = [fine, max(fine - TUNE_STEP, 0), min(fine + TUNE_STEP, 63)]
+    if len(set(codes)) < 3:
+        codes = [fine, 0 if fine > 31 else 63, 31]
+    changes = {}
+    for bit in range(6):
+        changes[f"f{bit}"] = [(TUNE_SEGMENTS[0][1], bits(codes[1], 6)[bit]),
+                              (TUNE_SEGMENTS[1][1], bits(codes[2], 6)[bit])]
+    levels = pin_levels(pins, mode, coarse, codes[0], 0, 0, enable=False)
+    stop = TUNE_SEGMENTS[-1][1]
+    deck = lock_deck(header, cells, top, pins, levels, mode, stop, "tune.raw", PORT_VECTORS,
+                     f"spur free run, {mode}", changes)
+    spice.run(deck, folder, f"tune_{mode}")
+    waves = spice.read_raw(Path(folder) / "tune.raw")
+    t = waves["time"]
+    if t[-1] < 0.999 * stop:
+        raise SimulationError(f"free run stopped at {t[-1]:.3g} s")
+    p1 = waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"]
+    frequencies = [measure.frequency(t, p1, 0.0, start, end, minimum_cycles=12)
+                   for start, end in TUNE_SEGMENTS]
+
+    # 1/f^2 is linear in the bank capacitance
+    x = 1 / np.array(frequencies) ** 2
+    slope, offset = np.polyfit(codes, x, 1)
+    if slope <= 0:
+        raise MeasurementError("fine code does not lower the frequency")
+    print(f"spur: {mode} free run " + ", ".join(f"fine {c}: {f / 1e9:.6f} GHz"
+                                                for c, f in zip(codes, frequencies)), file=sys.stderr)
+    target = RATIO[mode] * REF_HZ + BETA_MAX * RATIO[mode] * REF_HZ * SKEW_AFTER_TRIM * REF_HZ
+    ideal = (1 / target ** 2 - offset) / slope
+    chosen = int(round(ideal))
+    if not 0 <= chosen <= 63:
+        raise OutsideBand(f"fine code {ideal:.1f} for {target / 1e9:.6f} GHz lies outside "
+                          f"the bank at coarse {coarse}", ideal)
+    expected = 1 / math.sqrt(offset + slope * chosen)
+
+    # port 2 crossing against port 1, in the first segment
+    start, end = TUNE_SEGMENTS[0]
+    first = injection.zero_crossings(t, waves["v(xqclk.p1p)"], waves["v(xqclk.p1n)"])
+    second = injection.zero_crossings(t, waves["v(xqclk.p2p)"], waves["v(xqclk.p2n)"])
+    first = first[(first > start) & (first < end)]
+    second = second[(second > start - 0.5e-9) & (second < end + 0.5e-9)]
+    if first.size < 8 or second.size < 8:
+        raise MeasurementError("too few port crossings in the free run")
+    port2 = float(np.median(measure.nearest_edges(second, first) - first))
+
+    # crossing grid of port 1 at start-up, for the first pulse
+    early = injection.zero_crossings(t, waves["v(xqclk.p1p)"], waves["v(xqclk.p1n)"])
+    early = early[(early > START_WINDOW[0]) & (early < START_WINDOW[1])]
+    if early.size < 8:
+        raise MeasurementError("too few port 1 crossings at start-up")
+    half, origin = np.polyfit(np.round((early - early[0]) / np.median(np.diff(early))), early, 1)
+    return dict(fine=chosen, expected=expected, target=target, port2=port2,
+                half=float(half), origin=float(origin))
+
+
+# ------------------------------------------------------------------------------
+# Lock run
+# ------------------------------------------------------------------------------
+
+LOCK_VECTORS = ["v(ref_in)", "v(clk_i)", "v(clk_q)", "v(clk_ib)", "v(clk_qb)",
+                "v(xqclk.p1p)", "v(xqclk.p1n)", "v(xqclk.p2p)", "v(xqclk.p2n)",
+                "v(xqclk.p3p)", "v(xqclk.p3n)", "v(xqclk.g1)", "v(xqclk.g2)"]
+
+
+def first_edge(free, delay):
+    """First reference edge whose port 1 pulse meets a crossing near FIRST_PULSE."""
+    count = round((FIRST_PULSE - free["origin"]) / free["half"])
+    edge = free["origin"] + count * free["half"] - delay
+    if edge < injection.REF_EDGE:
+        raise MeasurementError(f"first reference edge at {edge:g} s comes before its ramp")
+    return edge
+
+
+def lock_run(header, cells, top, pins, mode, coarse, fine, skew, width, folder, vdd,
+             start=FIRST_EDGE):
+    stop = start + (WARMUP_PERIODS + RECORD_PERIODS + 0.5) * REF_PERIOD
+    levels = pin_levels(pins, mode, coarse, fine, skew, width)
+    deck = lock_deck(header, cells, top, pins, levels, mode, stop, f"lock_{mode}.raw",
+                     LOCK_VECTORS, f"spur lock run, {mode}", first_edge=start)
+    spice.run(deck, folder, f"lock_{mode}")
+    waves = spice.read_raw(Path(folder) / f"lock_{mode}.raw")
+    t = waves["time"]
+    if t[-1] < 0.999 * stop:
+        raise SimulationError(f"lock run stopped at {t[-1]:.3g} s")
+    return measure_lock(t, waves, mode, vdd, start)
+
+
+def measure_lock(t, waves, mode, vdd, start):
+    ratio = RATIO[mode]
+    ref = measure.crossings(t, waves["v(ref_in)"], vdd / 2, "rise")
+    ref = ref[ref > start + (WARMUP_PERIODS - 0.5) * REF_PERIOD]
+    if ref.size < RECORD_PERIODS + 1:
+        raise MeasurementError(f"{ref.size} reference edges in the record, "
+                               f"{RECORD_PERIODS + 1} needed")
+    ref = ref[:RECORD_PERIODS + 1]
+    phases = [measure.crossings(t, waves[f"v({name})"], vdd / 2, "rise")
+              for name in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
+
+    # settled lock: whole cycles and a steady edge against the reference
+    lags = spur.quadrature_profile(ref, phases, ratio)
+    cycle = REF_PERIOD / ratio
+    offsets = [phases[0][phases[0] >= edge][0] - edge for edge in ref]
+    drift = max(offsets) - min(offsets)
+    worst, at_cycle, pair, profile = spur.quadrature_error(lags)
+
+    figures = {"quad": abs(worst), "quad_signed": worst, "cycle": at_cycle, "pair": pair,
+               "drift_ps": drift * 1e12, "profile": profile}
+    p1 = measure.crossings(t, waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"], 0.0, "rise")
+    p3 = measure.crossings(t, waves["v(xqclk.p3p)"] - waves["v(xqclk.p3n)"], 0.0, "rise")
+    figures["port_lag"] = spur.port_lag(ref, p1, p3, ratio).mean(axis=0)
+
+    if mode == "high":
+        lower, upper = spur.reference_spur(t, waves["v(clk_i)"], ratio * REF_HZ, REF_HZ,
+                                           ref[0], RECORD_PERIODS)
+        figures["spur_lower"], figures["spur_upper"] = lower, upper
+        figures["spur"] = max(lower, upper)
+    figures["cycle_s"] = cycle
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def corner_vdd(header):
+    match = re.search(r"^\.param vdd\s*=\s*([-+0-9.eE]+)\s*$", header, re.M)
+    if not match:
+        raise SimulationError("the corner header sets no vdd")
+    return float(match.group(1))
+
+
+def run_mode(mode, corner, folder, header, cells, top, pins, width, vdd):
+    target = RATIO[mode] * REF_HZ
+    coarse, fine, frequency = qvco.preset_codes(corner, mode, target, folder / f"preset_{mode}",
+                                                steps_per_cycle=STEPS_PER_CYCLE)
+    print(f"spur: {mode} preset coarse {coarse}, fine {fine}, {frequency / 1e9:.6f} GHz in the "
+          "QVCO bench", file=sys.stderr)
+    # The QVCO bench's ring is not loaded exactly as here, so its coarse code
+    # may miss by a step.
+    for attempt in range(TUNE_TRIES):
+        try:
+            free = tune(header, cells, top, pins, mode, coarse, fine, folder)
+            break
+        except OutsideBand as error:
+            if attempt == TUNE_TRIES - 1:
+                raise
+            move = math.floor(error.ideal / FINE_PER_COARSE) if error.ideal > 63 else \
+                -math.ceil(-error.ideal / FINE_PER_COARSE)
+            move = move or (1 if error.ideal > 63 else -1)
+            coarse, fine = min(max(coarse + move, 0), 63), 32
+            print(f"spur: {error}, trying coarse {coarse}", file=sys.stderr)
+    skew, delay = skew_for(header, cells, folder, free["port2"], width, vdd)
+    start = first_edge(free, delay)
+    print(f"spur: {mode} fine {free['fine']} ({free['expected'] / 1e9:.6f} GHz free-running, aim "
+          f"{free['target'] / 1e9:.6f} GHz), port 2 {free['port2'] * 1e12:+.1f} ps from port 1, "
+          f"skew {skew:+d}, pulse {delay * 1e12:.1f} ps after ref_in, first edge at "
+          f"{start * 1e9:.4f} ns", file=sys.stderr)
+    figures = lock_run(header, cells, top, pins, mode, coarse, free["fine"], skew, width, folder,
+                       vdd, start)
+    figures["residual_mhz"] = (free["expected"] - target) / 1e6
+    figures["coarse"], figures["fine"], figures["skew"] = coarse, free["fine"], skew
+    lags = ", ".join(f"{value:.1f}" for value in figures["port_lag"])
+    print(f"spur: {mode} port 3 lag on port 1 by cycle: {lags}", file=sys.stderr)
+    profile = figures["profile"]
+    for index, name in enumerate(spur.PAIRS):
+        print(f"spur: {mode} {name:<5} by cycle: "
+              + ", ".join(f"{value:+.1f}" for value in profile[:, index]), file=sys.stderr)
+    print(f"spur: {mode} worst {figures['quad_signed']:+.2f} deg at cycle {figures['cycle']} "
+          f"pair {figures['pair']}, clk_i drift {figures['drift_ps']:.2f} ps over the record",
+          file=sys.stderr)
+    if "spur" in figures:
+        print(f"spur: sidebands {figures['spur_lower']:.2f} dBc below and "
+              f"{figures['spur_upper']:.2f} dBc above the carrier", file=sys.stderr)
+    if figures["drift_ps"] > SETTLE_LIMIT * 1e12:
+        raise MeasurementError(f"clk_i moves {figures['drift_ps']:.2f} ps against the reference "
+                               "over the record, so the run has not settled")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="reference spur and in-lock quadrature")
+    parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--modes", nargs="+", default=["high", "low"], choices=["high", "low"])
+    parser.add_argument("--width", type=int, choices=range(4),
+                        help="pulse width code, by default the register's reset value")
+    args = parser.parse_args()
+
+    folder = os.environ.get("SIGNOFF_DIR") or args.folder
+    if not folder:
+        print("spur: no run folder, set SIGNOFF_DIR or give --folder", file=sys.stderr)
+        return 2
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        width = reset_width() if args.width is None else args.width
+        header = spice.corner_header(args.corner)
+        vdd = corner_vdd(header)
+        cells = spice.cell_netlist(LEAVES) + (ROOT / "circuits/qvco.sp").read_text()
+        top, pins = spur_top(cells, (ROOT / "circuits/qclk.sp").read_text())
+        results = {mode: run_mode(mode, args.corner, folder, header, cells, top, pins,
+                                  width, vdd)
+                   for mode in args.modes}
+    except (SimulationError, MeasurementError, qvco.CodeError) as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+
+    if "high" in results:
+        print(f"ref_spur_dbc = {results['high']['spur']:.2f}")
+    for mode, figures in results.items():
+        print(f"quad_lock_{mode}_deg = {figures['quad']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

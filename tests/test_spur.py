@@ -1,0 +1,277 @@
+# ==============================================================================
+# test_spur.py  Known answers for the spur and in-lock quadrature measurements
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from qclk import spur
+from qclk.measure import MeasurementError
+from qclk.spice import SimulationError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spur as bench  # noqa: E402
+
+REF_HZ     = 250e6
+REF_PERIOD = 1 / REF_HZ
+CARRIER_HZ = 24 * REF_HZ
+STEP       = 0.5e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic clocks
+# ------------------------------------------------------------------------------
+
+def modulated_clock(spur_dbc, periods=10, square=True, offset=0.3e-9):
+    """A 6 GHz clock phase-modulated at the reference, with sidebands at spur_dbc.
+
+    A small index m gives sidebands of m/2 against the carrier, for the
+    fundamental of a square wave as for a sine.
+    """
+    index = 2 * 10 ** (spur_dbc / 20)
+    t = np.arange(0.0, offset + periods * REF_PERIOD + 0.1e-9, STEP)
+    phase = 2 * np.pi * CARRIER_HZ * t + index * np.sin(2 * np.pi * REF_HZ * t + 0.4)
+    wave = np.sin(phase)
+    if square:
+        wave = 1.2 * np.clip(0.5 + 4 * wave, 0.0, 1.0)
+    return t, wave
+
+
+def test_spur_of_a_phase_modulated_square_clock():
+    t, v = modulated_clock(-43.0)
+    lower, upper = spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert lower == pytest.approx(-43.0, abs=0.5)
+    assert upper == pytest.approx(-43.0, abs=0.5)
+
+
+def test_spur_of_a_sine_with_one_sideband():
+    t = np.arange(0.0, 40.2e-9, STEP)
+    v = np.cos(2 * np.pi * CARRIER_HZ * t) + 10 ** (-43 / 20) * np.cos(2 * np.pi * (CARRIER_HZ + REF_HZ) * t)
+    lower, upper = spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8)
+    assert upper == pytest.approx(-43.0, abs=0.5)
+    assert lower < -100
+
+
+def test_spur_sideband_order_is_kept():
+    t = np.arange(0.0, 40.2e-9, STEP)
+    v = np.cos(2 * np.pi * CARRIER_HZ * t) + 10 ** (-50 / 20) * np.cos(2 * np.pi * (CARRIER_HZ - REF_HZ) * t)
+    lower, upper = spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8)
+    assert lower == pytest.approx(-50.0, abs=0.5)
+    assert upper < -100
+
+
+def test_spur_clean_clock_reads_low():
+    t, v = modulated_clock(-200.0)
+    lower, upper = spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert max(lower, upper) < -90
+
+
+def test_spur_record_must_hold_whole_periods():
+    t, v = modulated_clock(-43.0)
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 9.5)
+
+
+def test_spur_short_record_fails():
+    t, v = modulated_clock(-43.0, periods=10)
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 4)
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 12)
+
+
+def test_spur_garbled_input_fails():
+    t, v = modulated_clock(-43.0)
+    bad = v.copy()
+    bad[1000] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(t, bad, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(t, v, 24.5 * REF_HZ, REF_HZ, 0.3e-9, 10)
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(t[::-1], v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+
+
+# ------------------------------------------------------------------------------
+# Quadrature profile
+# ------------------------------------------------------------------------------
+
+def four_phases(ratio=24, periods=4, lag=None, first=0.1e-9):
+    """Rising edges of I, Q, Ib, Qb with the given lag in degrees [cycle, pair]."""
+    cycle = REF_PERIOD / ratio
+    lag = np.full((ratio, 4), 90.0) if lag is None else np.asarray(lag, dtype=float)
+    ref = np.arange(periods + 1) * REF_PERIOD
+    edges = [[], [], [], []]
+    for period in range(periods + 1):
+        for k in range(ratio):
+            here = period * REF_PERIOD + first + k * cycle
+            edges[0].append(here)
+            for pair in range(3):
+                here += lag[k, pair] / 360 * cycle
+                edges[pair + 1].append(here)
+    return ref, [np.array(e) for e in edges]
+
+
+def test_profile_of_exact_quadrature():
+    ref, phases = four_phases()
+    lags = spur.quadrature_profile(ref, phases, 24)
+    assert lags.shape == (4, 24, 4)
+    assert np.allclose(lags, 90.0, atol=1e-6)
+    worst, _, _, _ = spur.quadrature_error(lags)
+    assert worst == pytest.approx(0.0, abs=1e-6)
+
+
+def test_profile_finds_a_dip_after_injection():
+    lag = np.full((24, 4), 90.0)
+    lag[3, 0] = 78.0                 # I to Q closes up three cycles in
+    lag[3, 1] = 102.0
+    lag[10, 2] = 95.0
+    ref, phases = four_phases(lag=lag)
+    lags = spur.quadrature_profile(ref, phases, 24)
+    worst, cycle, pair, profile = spur.quadrature_error(lags)
+    assert worst == pytest.approx(-12.0, abs=1e-6) or worst == pytest.approx(12.0, abs=1e-6)
+    assert cycle == 3 and pair in ("i_q", "q_ib")
+    assert profile[10, 2] == pytest.approx(5.0, abs=1e-6)
+    assert profile[3, 3] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(7.0, -4.0), (-4.0, 7.0)])
+def test_profile_worst_in_either_order(first, second):
+    lag = np.full((18, 4), 90.0)
+    lag[2, 1] += first
+    lag[2, 2] -= first
+    lag[15, 1] += second
+    lag[15, 2] -= second
+    ref, phases = four_phases(ratio=18, lag=lag)
+    worst, cycle, pair, _ = spur.quadrature_error(spur.quadrature_profile(ref, phases, 18))
+    assert abs(worst) == pytest.approx(7.0, abs=1e-6)
+    assert cycle == (2 if abs(first) > abs(second) else 15)
+
+
+def test_profile_sign_of_a_late_q():
+    lag = np.full((24, 4), 90.0)
+    lag[:, 0] = 95.0
+    lag[:, 1] = 85.0
+    ref, phases = four_phases(lag=lag)
+    worst, _, pair, profile = spur.quadrature_error(spur.quadrature_profile(ref, phases, 24))
+    assert profile[0, 0] == pytest.approx(5.0, abs=1e-6)
+    assert profile[0, 1] == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_profile_averages_over_periods():
+    ref, phases = four_phases(periods=2)
+    cycle = REF_PERIOD / 24
+    # move one Q edge of the first period 6 degrees late
+    index = 5
+    phases[1][index] += 6 / 360 * cycle
+    lags = spur.quadrature_profile(ref, phases, 24)
+    worst, cycle_index, pair, _ = spur.quadrature_error(lags)
+    assert worst == pytest.approx(3.0, abs=1e-6)
+    assert cycle_index == 5 and pair == "i_q"
+
+
+def test_profile_swapped_outputs_read_far_off():
+    ref, phases = four_phases()
+    swapped = [phases[0], phases[3], phases[2], phases[1]]
+    worst, _, _, _ = spur.quadrature_error(spur.quadrature_profile(ref, swapped, 24))
+    assert abs(worst) == pytest.approx(180.0, abs=1e-6)
+
+
+def test_profile_missing_edge_fails():
+    ref, phases = four_phases()
+    phases[0] = np.delete(phases[0], 30)
+    with pytest.raises(MeasurementError):
+        spur.quadrature_profile(ref, phases, 24)
+
+
+def test_profile_garbled_input_fails():
+    ref, phases = four_phases()
+    with pytest.raises(MeasurementError):
+        spur.quadrature_profile(ref, phases[:3], 24)
+    bad = [p.copy() for p in phases]
+    bad[2][4] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.quadrature_profile(ref, bad, 24)
+    with pytest.raises(MeasurementError):
+        spur.quadrature_profile(ref[:1], phases, 24)
+    with pytest.raises(MeasurementError):
+        spur.quadrature_error(np.zeros((0, 24, 4)))
+
+
+def test_port_lag_of_a_late_port():
+    ref, phases = four_phases()
+    lags = spur.port_lag(ref, phases[0], phases[1], 24)
+    assert np.allclose(lags, 90.0, atol=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Spur top
+# ------------------------------------------------------------------------------
+
+CELLS = """
+.subckt leaf a y vdd vss
+XN y a vss vss sg13_lv_nmos w=2u l=0.13u
+XP y a vdd vdd sg13_lv_pmos w=4u l=0.13u
+.ends leaf
+.subckt counter in q vdd vss
+X1 in q vdd vss leaf
+X2 in q2 vdd vss leaf
+.ends counter
+"""
+
+TOP = """
+.subckt qclk a q y vdd vss
+X1 a y vdd vss leaf
+XCOUNT y q vdd vss freq_counter
+XW q vss cparasitic c=5f
+.ends qclk
+"""
+
+
+def test_spur_top_drops_the_counter_and_keeps_its_gate_load():
+    cells = CELLS.replace("counter", "freq_counter")
+    text, pins = bench.spur_top(cells, TOP)
+    assert "freq_counter" not in text.split(".ends qclk_spur")[0].split("\n", 1)[1]
+    assert pins == ["a", "y", "vdd", "vss"]
+    assert "XGL_y y vss cparasitic c=18.0f" in text
+    assert "XW " not in text
+
+
+def test_gate_width_through_the_hierarchy():
+    cells = CELLS.replace("counter", "freq_counter")
+    assert bench.gate_width(cells, "freq_counter", "in") == pytest.approx(12.0)
+    assert bench.gate_width(cells, "freq_counter", "q") == pytest.approx(0.0)
+
+
+# ------------------------------------------------------------------------------
+# Start of the lock run
+# ------------------------------------------------------------------------------
+
+def test_first_edge_puts_the_pulse_on_a_crossing():
+    free = {"origin": 2.51e-9, "half": 1 / 12e9}
+    delay = 0.62e-9
+    edge = bench.first_edge(free, delay)
+    pulse = edge + delay
+    count = (pulse - free["origin"]) / free["half"]
+    assert count == pytest.approx(round(count), abs=1e-6)
+    assert abs(pulse - bench.FIRST_PULSE) <= free["half"] / 2
+
+
+def test_first_edge_before_its_ramp_fails():
+    with pytest.raises(MeasurementError):
+        bench.first_edge({"origin": 2.5e-9, "half": 1 / 12e9}, 3.6e-9)
+
+
+def test_pin_levels_of_a_negative_skew():
+    pins = ["f0", "s0", "s1", "s2", "s3", "s4", "inj_en1", "inj_en2"]
+    levels = bench.pin_levels(pins, "high", 29, 48, -12, 1)
+    assert [levels[f"s{bit}"] for bit in range(5)] == [0, 0, 1, 0, 1]
+    assert levels["inj_en1"] == levels["inj_en2"] == 1
+    assert (levels["w0"], levels["w1"]) == (1, 0)
+    assert [levels[f"f{bit}"] for bit in range(6)] == [0, 0, 0, 0, 1, 1]
+    with pytest.raises(SimulationError):
+        bench.pin_levels(pins, "high", 29, 48, 16, 1)

@@ -33,9 +33,9 @@ or the step of the work that will bring it.
      - PMOS sources feed the coil taps, so each port rests near the Vgs of its
        cross-coupled pair (about 0.6 V). The pulse reaches each switch gate
        through a MIM, with the rest level set by resistors.
-     - Built in qvco_core, inj_switch and pulse_gen. Closed-loop run at tt
-       (bench ``loop``). The stress figure at ff and the run at slow and cold
-       come with the QVCO bench.
+     - Built in qvco_core, inj_switch and pulse_gen. Bench ``blocks``
+       (injection bandwidth, every corner), the QVCO bench's stress row at
+       every corner (1.363 V at ff) and the crossings run.
    * - R2
      - A short at one port of four moves the ring phase by at most a quarter
        of that port's correction, so β stays under 0.25 (11.4 MHz) even for an
@@ -44,8 +44,9 @@ or the step of the work that will bring it.
      - Both ports of T1 are injected. The port 2 pulse has its own delay
        (s[2:0]), set for each mode and sense, because port 2 crosses 8 to
        11 ps away from port 1. Ports 3 and 4 carry dummy switches.
-     - Built in pulse_gen and qvco. β with one and with two driven ports
-       comes with the blocks bench.
+     - Bench ``blocks`` prints β with one and with two driven ports for
+       every width code (two ports give 1.6 to 2.0 times one port at width 1,
+       tt).
    * - R3
      - After a free-running search the divider can be in any of 24 (18)
        states, and the differential short locks either crossing, so the
@@ -56,9 +57,9 @@ or the step of the work that will bring it.
        runs with injection off until its decisions are mixed. This aligns the
        divided edge to ref_late and so selects the divider state and the
        crossing before injection is enabled.
-     - The PLL step is not built yet. The logic bench and the model will
-       start from every divider state and both crossings, and one transistor
-       run will start one state off.
+     - Logic bench cases divider_states_high and divider_states_low, from
+       every divider state and both crossings around the model. The
+       transistor run started one state off is not run yet.
    * - R4
      - Counting divided 250 MHz edges needs about 1300 edges (5 µs) for each
        bit of the band search to resolve ±0.15 %, so the search takes 32 µs,
@@ -68,9 +69,8 @@ or the step of the work that will bring it.
      - freq_counter counts the cml_div2 output through a gated TSPC ripple
        counter over equal windows timed by the reference, about 0.5 µs a bit,
        landing within the PLL step's pull-in range (±0.3 %).
-     - freq_counter is built. The band search and the logic bench with
-       targets across a coarse step, near band edges and beyond the end codes
-       come with the logic bench.
+     - Logic bench cases across_coarse_step, inside_*_edge_0p2pct and
+       beyond_*_end in both modes.
    * - R5
      - The correction of a differential short repeats every half period and
        is close to (β/2)·sin 2e, so the lock range is β·fref/4π (6 MHz,
@@ -78,8 +78,9 @@ or the step of the work that will bring it.
      - medium
      - The lock range is budgeted from β·fref/4π, and acquisition relies on
        the PLL step, whose pull-in is about ±24 MHz.
-     - Lock range at every corner and mode against the model comes with the
-       blocks bench.
+     - Bench ``blocks`` prints the lock range at every corner and mode
+       (5.5 and 3.9 MHz at tt). The model's lock range equals β·fref/4π within
+       3 % (tests/test_model.py).
    * - R6
      - Injection aligns the ring to the pulse centre, which follows ref_clk by
        the pulse_gen delay plus half the width. A CMOS path of about 100 ps
@@ -89,8 +90,9 @@ or the step of the work that will bring it.
      - ref_delay contains a copy of pulse_gen with the same width code and
        gate load, followed by a replica of the divider path and a 4-bit trim
        that is set at each lock.
-     - Built in ref_delay. The skew at every corner and width code comes with
-       the blocks bench, and the spur bench starts at the largest β.
+     - Benches ``ref_delay`` and ``blocks`` print the skew at every corner
+       and width code. Open: the divider replica (L5). The spur bench starts
+       at the largest β of the budget.
    * - R7
      - The port 1 buffer drives cml_div2 and the sense detector besides its
        outputs, 15 to 20 fF more than port 3's. Into about 400 Ω that is 4 ps,
@@ -100,9 +102,8 @@ or the step of the work that will bring it.
        carry cml_div2_load, and each sense pin has a dummy on the
        complementary output.
      - Built in the top level for ports 1 and 3. Ports 2 and 4 feed no
-       output and carry 29 fF capacitors in place of the same loads. The
-       quadrature bench with real and dummy loads at every corner and 10
-       samples comes with the quad bench.
+       output and carry 29 fF capacitors in place of the same loads. The quad
+       bench with real and dummy loads, every corner and 10 samples.
    * - R8
      - At 200 kHz or less the slow gear needs about 50 decisions for each fine
        step. After a hand-off a few steps of error leave the detector
@@ -111,9 +112,8 @@ or the step of the work that will bring it.
      - high
      - Loss of lock comes from a wrong count of divided edges or from both
        codes at an end, never from a one-sided run of decisions.
-     - The drift filter's hand-off is built and tested in Icarus. Lock
-       detection and the bench that drifts through a fine-range end with the
-       hand-off register 3 steps off come with the logic bench.
+     - Logic bench case handoff_drift (register 3 codes off, lock held),
+       drift_past_band_high and missing_edge_high.
    * - R9
      - clk_ctl is the reference divided by 4, so the logic stops with the
        reference and lock stays high while the ring free-runs.
@@ -121,8 +121,8 @@ or the step of the work that will bring it.
      - A watchdog clocked by div_clk clears lock and sets err = 2 after 8
        divided edges without clk_ctl, and the sequence restarts from the
        sense step when the reference returns.
-     - The watchdog is not built yet. A cocotb case stops the reference for
-       2 µs while locked.
+     - Logic bench cases reference_stop_high and reference_stop_low: lock
+       low 40 ns after the stop, err = 2, relock afterwards.
 
 2 Second review
 ===============
@@ -153,8 +153,8 @@ raised two more cases.
        one code. The integral path is frozen while the trim runs. The spur
        bench starts from the code and trim that the logic reaches, not from
        the zero-drift code.
-     - The PLL step and the trim are not built yet, so the case is listed as
-       pending. The logic bench and the spur bench will carry it.
+     - Logic bench cases pll_step_high and pll_step_low, and bench ``spur``
+       (see L12).
    * - S2
      - The quadrature rows are held in the high mode only. For one resonance
        mismatch between T1 and T2 the error varies as 1/sin² of the angle
@@ -164,15 +164,18 @@ raised two more cases.
      - high
      - The quad bench runs the low mode too, for at least 70 ns, and holds
        it to 4° in a row of its own. k and Cc/C are chosen with that result.
-     - The quad bench is not built yet, so the case is listed as pending.
-       Hand runs of the QVCO deck at tt, codes 32 and 32, 60 ns at 100 steps
-       a cycle, with 9.5 fF (1 % of the capacitance) added to each T2
-       port of the ring at k = 0.20 and Cc/C = 0.25, gave a quadrature
-       error of 4.05° in the high mode and 27.9° in the low mode, a ratio of
-       6.9, so the 1/sin² argument understates the low mode. It settled in
-       about 3 ns (high) and 7 ns (low), and a 20 ns run read 0.1° and 1.0°
-       under the 60 ns figure. The low mode is far outside 4° at this
-       mismatch, so the case held and is still open.
+     - The quad bench runs both modes for 70 ns with rows of the low mode's
+       own (see L11 and V3). Before the ring was changed, hand runs of the
+       QVCO deck at tt, codes 32 and 32, 60 ns at 100 steps a cycle, with
+       9.5 fF (1 % of the capacitance) added to each T2 port of the ring at
+       k = 0.20 and Cc/C = 0.25, gave a quadrature error of 4.05° in the high
+       mode and 27.9° in the low mode, a ratio of 6.9, so the 1/sin² argument
+       understates the low mode. It settled in about 3 ns (high) and 7 ns
+       (low), and a 20 ns run read 0.1° and 1.0° under the 60 ns figure. The
+       case held. The ring of k 0.135 and Cc/C 0.33 gives 4.43° at the ports
+       and 0.54° at the outputs in the low mode for the same 1 % (quad bench
+       at tt), but the low mode still misses 4° under mismatch (row
+       quadrature_low_mismatch).
 
 3 Invariant of the ring
 =======================
@@ -184,3 +187,187 @@ transistor path from the T1 ports. It finds the coupling device of
 tests/cases/ring_coupled.sp and the shared tail of
 tests/cases/ring_shared_tail.sp, and passes tests/cases/ring_ok.sp and the
 ring of circuits/.
+
+4 Review of the first loop
+==========================
+
+The first loop was read as a design review would read it (netlists, benches,
+the tt loop run and a clean-clone CI run), and the revised plan was given to
+one reviewer with only the specification and the plan. Rows L1 to L13 come
+from the reading and V1 to V5 from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - On a fresh clone ``make test`` and ``make loop`` stopped with error
+       127, because .venv/bin/python existed only after .ci/run.
+     - high
+     - The Makefile makes .venv from requirements.txt when it is missing or
+       older than that file, and .ci/run calls the same target.
+     - Both commands on a fresh clone with an empty HOME.
+   * - L2
+     - In lock at tt clk_i led clk_q by 84.1° on average, 5.9° of error with
+       no mismatch. Port 3's lag on port 1 fell from 88° to 66° within four
+       ring cycles of each injection and recovered over about fifteen.
+     - high
+     - Fixed at its causes (V1, V2, L13 and the converters of L3). The
+       in-lock error is held to 4° in rows of the project's own, both modes,
+       every corner.
+     - Benches ``spur`` and ``spur_low`` print the in-lock error of the four
+       outputs cycle by cycle (rows quadrature_lock_high and
+       quadrature_lock_low). Open: 11.8° (tt, high), 18.6° (ss, high), 3.75°
+       (ff, high) and 36.4° (tt, low), set by the pulse's energy and the
+       converters (V2).
+   * - L3
+     - At ss cml2cmos gave 0.47 to 0.67 V at 6 GHz, so the loop had no CMOS
+       clock at ss, and the converters' phase spread was 3.3° σ over 10
+       seeds.
+     - high
+     - Open. Five converters with a CML front end and its own bias were
+       tried, and none beat the first cut on every figure (doc/failures.rst,
+       section 3).
+     - Converter bench (swing, step, amplitude dip, power and 10 mismatch
+       samples) and the quad bench at every corner. At ss the swing is 0.108
+       of vdd at 6 GHz, and the pair spread is 6.3° σ at tt.
+   * - L4
+     - cml_div2 did not divide at ff, 125 °C and 1.14 V at 6 GHz, nor at ss
+       and 4.5 GHz with 0.3 V at the port.
+     - high
+     - Wider hold pairs, larger latch tails and mux current. Open at ss above
+       7.2 GHz (125 °C) and 6.0 GHz (−40 °C).
+     - Dividers bench at every corner (row cml_div2_range) and at the two
+       crossings (rows cml_div2_slow_cold and cml_div2_fast_hot), from 0.3 V
+       at the port.
+   * - L5
+     - ref_delay had no divider replica, so the skew of ref_late against the
+       divided edge was set only by a trim preset and moved with the corner.
+     - high
+     - Open. The skew folds by half a ring period, so the replica must give
+       the absolute divider-path delay (about 452 ps at tt) and track the
+       corners.
+     - Bench ``ref_delay`` (row ref_delay_skew) and the skew figures of the
+       blocks bench, every corner and width code.
+   * - L6
+     - bbpd was an arbiter of edge order, not the sampling flop that the
+       specification asks for.
+     - medium
+     - bbpd is a sense-amplifier flop with an SR latch, used for the phase
+       and the sense detector. Open: the sense use at 6 GHz does not resolve
+       at ss.
+     - Bench ``bbpd`` at every corner, both input orders (rows bbpd_resolved,
+       bbpd_order, bbpd_hysteresis and bbpd_sense).
+   * - L7
+     - One loop corner took about 31 minutes alone, and a clean-clone CI took
+       74 minutes. The start error fell to 6.1 ps at ff, because the probe
+       enabled injection up to three periods before the logic did.
+     - high
+     - Bench ``loop`` has the specification's two-run form: a check run of ten
+       reference periods on transistors with a 20 ps step of each sign, and a
+       settling run on a behavioural ring and divider fitted at the corner.
+       The whole run is ``make loop CORNER=...``, and its probe runs the
+       logic.
+     - Loop bench at tt, ss and ff, 13 to 15 CPU minutes a corner. Whole
+       run at tt, start error 33.3 ps for an aim of 30 ps.
+   * - L8
+     - Block benches were decks built as Python strings.
+     - medium
+     - The block benches are plain ngspice decks with post scripts (qvco,
+       quad, pulse, dividers, tspc_counter, bbpd, ref_delay, converter).
+       Python writes decks only for blocks, loop, spur and logic, which need
+       an earlier result at the same corner.
+     - Reading of benches/.
+   * - L9
+     - Most PMOS in cml2cmos and ref_buffer, and the port 2 copy in
+       pulse_gen, carried no size reason.
+     - medium
+     - Every device line carries its reason, or a bare label naming the
+       device it copies.
+     - Reading of circuits/.
+   * - L10
+     - Width codes 2 and 3 gave 62 and 71 ps at the gate against 30 to
+       60 ps, most of the 83 ps half period at 6 GHz.
+     - medium
+     - Smaller width steps with the NOR kept as the timing element: 42.8 to
+       54.1 ps at tt and 33.0 to 40.3 ps at ff. Open: 59.2 to 77.1 ps at ss,
+       and the widest code gives −33.0 dBc at tt.
+     - Bench ``pulse`` (rows pulse_width_min and pulse_width_max) and the
+       spur bench at width code 3.
+   * - L11
+     - As S2.
+     - high
+     - k 0.135 and Cc/C 0.33, which keep 4:3 at one bank setting and give
+       4.0° (low) and 0.67° (high) for 1 % on T2 at the ports.
+     - Candidate runs in doc/failures.rst (section 1, item 8). The quad bench
+       holds the low mode in rows of its own (quadrature_low_mismatch,
+       quadrature_low_corners, quadrature_t2_low).
+   * - L12
+     - As S1.
+     - high
+     - One-code proportional gear until the integral spread is under one
+       code, integral frozen through the trim and skew walks. The spur bench
+       starts from the zero-drift code plus the drift a 1 ps skew holds.
+     - Logic bench cases pll_step_high and pll_step_low (0.59 codes at
+       most with the budget parameters). Bench ``spur``.
+   * - L13
+     - The QVCO sweep's codes (5.99989 GHz) gave 6.00445 GHz in the loop,
+       about 9 fine steps and 77 % of the lock range, so the lock leaned on a
+       large static phase.
+     - high
+     - The QVCO bench and the loop's preset sweep load the ring exactly as
+       circuits/qclk.sp does (bias, resting pulse_gen, tank buffers,
+       converters, divider and dummies).
+     - Loop bench figures free_loop_ghz, free_qvco_ghz and free_offset_ppm:
+       +33, −28 and −119 ppm at tt, ss and ff, read 4 to 7 ns after
+       start.
+   * - V1
+     - The port 2 pulse moved in steps of about 8.2 ps while port 2 crosses
+       24.6 ps (high) and 22.8 ps (low) from port 1, which left up to
+       ±4.1 ps (±8.9°), and a fixed code does not follow the corners.
+     - high
+     - A 5-bit ramp skew over at least ±36 ps, set at each lock against the
+       bbpd with port 2 alone. Open: the step is 2.6 ps (ff) to 4.6 ps (ss),
+       over 2 ps.
+     - Bench ``pulse`` (rows pulse_skew_range and pulse_skew_step). The blocks
+       bench prints the port 2 residual at the best code, 0.4 to 1.8 ps.
+   * - V2
+     - Injecting T1 alone excites the other rotation sense in every period.
+       A behavioural ring at β ≈ 0.31 gave 3.4° (high) and 3.6° (low) of peak
+       error with no detuning, and about 6° at +200 ppm.
+     - high
+     - Measured. All four ports injected gave 32.2° against 9.1°, and the
+       zero-drift code moved the error by under 1°. Open: narrower gate
+       pulses and less AM-to-PM in the converters.
+     - Spur bench candidate runs at tt, width 0, and benches ``spur`` and
+       ``spur_low``.
+   * - V3
+     - At 27.9° per 1 % of T1/T2 mismatch the low-mode quadrature budget does
+       not close (MIM mismatch 2.5° at 3σ, 1 fF of layout asymmetry about
+       2.8°, mode-cell current in quadrature, converters at 0.7° σ), 4.85°
+       before layout and in-lock terms.
+     - high
+     - As L11. Each converter is held to 0.45° σ on the converter bench
+       (open: 6.3° σ).
+     - Quad bench rows quadrature_t2_high and quadrature_t2_low (2.05° and
+       0.54° at the outputs at tt) and the 10 mismatch samples.
+   * - V4
+     - Biased dummy divider inputs on three ports would add about 7 mW.
+     - medium
+     - One biased dummy (port 3) and passive loads on ports 2 and 4, as
+       built. The power is measured again after the converter rework.
+     - Loop bench check run: 29.64 mW at tt. Converters 1.54 mW each, tank
+       buffers 1.08 mW each against 0.9.
+   * - V5
+     - The benches with their samples and faults add to about 280
+       CPU-minutes.
+     - medium
+     - Spur runs of at most 10 reference cycles after settling, quad runs of
+       about 3 minutes, faults on the shortest benches.
+     - CI time in the README. Open: the spur benches take 14 to 18 CPU
+       minutes a mode and corner, and the quad bench about 6.5 a run.

@@ -37,6 +37,41 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    which keeps the modes 4:3 apart and gives 4.05° (high) and 27.9° (low) at
    that mismatch. This departs from the coupling of about 0.28 in the
    specification's description of the oscillator.
+8. The low mode was about 7 times as sensitive to T1/T2 mismatch as the high
+   mode (26.7° against 4.2° for 1 % more capacitance on T2). Candidates were
+   run at tt (30 ns, 50 steps a cycle, port quadrature error for 1 % more
+   capacitance on T2, half-width mode cells unless given):
+
+   ====================  =====  =====  =========  =========================
+   Candidate             k      Cc/C   Low mode   Outcome
+   ====================  =====  =====  =========  =========================
+   first ring            0.20   0.25   26.7°      too sensitive
+   A                     0.28   0.25   40.2°      worse
+   B                     0.20   0.40   7.5°       mode ratio 1.43
+   C                     0.20   0.60   2.6°       mode ratio 1.56
+   D                     0.10   0.36   0.36°      low mode slow to take over
+                                                  with wider cells
+   E                     0.15   0.314  6.6°       high mode 0.27°
+   F                     0.12   0.342  2.1°       slow recovery at ss, 0.37 V
+   G (chosen)            0.135  0.33   4.0°       high mode 0.67°, 4:3 kept
+   ====================  =====  =====  =========  =========================
+
+   The larger Cc/C makes the low mode tune less, so the coarse unit was
+   raised to 7.3 fF, the fine unit to 1.87 fF, and the fixed tank MIM cut to
+   7.90 µm a side. This departs further from the coupling of about 0.28 in
+   the specification's description of the oscillator. The G figures were
+   taken with the earlier banks.
+9. Mode cells at 5/8 of the cross-pair width made the unwanted mode die
+   faster but raised the low-mode sensitivity to 5.8°, and at ff and coarse 0
+   the ring settled into a standing wave without quadrature (ports 1 and 4
+   at a fifth of the swing of ports 2 and 3). The cells are back at half
+   width, and the QVCO bench prints the port quadrature of every run.
+10. Open: at ss the low mode takes over from the high mode at coarse 0 too
+    slowly, and the high mode is still at −32.0 dB 31 to 36 ns after the
+    switch (QVCO bench at ss).
+11. In one ngspice session a run after ``alter`` started its operating point
+    from the previous solution, reached −50 V at the ports, and the ring
+    died. The QVCO bench sets every run with alterparam and reset.
 
 2 Reference path, bias and detector
 ===================================
@@ -59,6 +94,15 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    stronger set device and a low-threshold latch inverter bring it under 3 ps.
 8. At ss and −40 °C with the narrowest pulse, ref_delay missed the pulse and
    stopped. A backup edge from a delayed ref_clk keeps it running.
+9. The detector was rebuilt as a sense-amplifier flop. With its reference
+   input at vdd/2 the reference side had too little overdrive, and the
+   threshold sat about 80 ps after clk. The reference moved to 0.7 vdd.
+10. A NAND latch on the sense-amplifier outputs loaded them according to its
+    state and moved the threshold by 2 ps with the previous decision. Dummy
+    NAND inputs now equalise the load.
+11. Open: as the sense detector at 6 GHz (clk_q sampled on clk_i) the
+    sense-amplifier flop does not resolve within a half period at ss, at
+    125 °C or at −40 °C (bbpd bench). It resolves at tt and ff.
 
 3 Buffers
 =========
@@ -95,7 +139,49 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
 9. Open: at ss, cml2cmos gives 70 edges in 71 ring cycles at 6 GHz with only
    0.47 to 0.67 V of swing, which is not a CMOS clock (output path driven by
    the tt ports and pulses, ss models). A CMOS stage of fanout 1 has a gain
-   below 1 there, and a CML gain stage with its own bias is the likely fix.
+   below 1 there, and three fanout-2 stages shrink a full-swing 6 GHz clock
+   to 0.68 V. On the converter bench the swing at ss is 0.108 of vdd at
+   6.0 GHz and 0.399 at 4.5 GHz, and in the quad bench at ss the outputs swing
+   0.53 to 0.63 V at 6.0 GHz while the ports stay in quadrature.
+10. Open: when the port swing dips from 0.70 to 0.44 V for four cycles, as it
+    does after each injection pulse, the converter lost edges at 6.0 GHz and
+    moved 29.7° at 4.5 GHz at tt (converter bench, dip run). Its AC-coupled
+    inverter stages have a gain near 1 at 6 GHz and re-bias with the signal,
+    so a small edge shift grows for about 10 cycles.
+11. A limiting CML stage with its own bias ahead of the inverters held its
+    output swing through the dip (0.37 to 0.34 V peak to peak). The
+    AC-coupled chain after it still lost edges at 6 GHz, the swing at ss
+    stayed at 0.099 of vdd, and the cell drew 2.6 mW. It was not adopted.
+12. Resistor-loaded CML stages followed by DC-coupled inverters gave only
+    0.25 to 0.38 of vdd at 6 GHz at tt, because the inverter after a
+    self-biased stage drifts off its threshold and each stage gains about
+    1.2. A variant with cross-coupled inverter chains gave 0.25. Neither was
+    adopted.
+13. An AC-coupled CML gain stage with a PMOS mirror gave 0.81 of vdd at
+    6 GHz at tt (0.90 before), a phase spread of 5.1° σ over 10 mismatch
+    samples (2.9° before), 1.78 mW and 29 % less swing at the tank buffer. At
+    ss it reached 0.29 of vdd. It was dropped.
+14. Open: at ss, 1.14 V and 125 °C an inverter chain at 6 GHz restores swing
+    only from an input of about 0.9 of vdd, a CML stage gives at most about
+    0.7 V single-ended, and a taper driven rail to rail into 55 fF alone
+    draws 1.25 to 1.9 mW at tt. Full swing at ss within 2 mW a converter was
+    not reached with static CMOS (taper runs on the converter bench's load).
+    The converters also spread 6.31° σ (6.0 GHz) and 4.08° σ (4.5 GHz) over
+    10 mismatch samples at tt, against 0.45° σ.
+15. A CML pair DC-coupled to the tank buffer outputs (0.67 V common mode at
+    ss) left its tail in triode at 0.09 V and drew half its typical current.
+    Inputs AC-coupled and biased at 0.9 V keep the tail in saturation.
+16. Resistive-load CML stages of 0.6 to 1.0 mA swung only 0.4 to 0.55 V at
+    6 GHz, and their single-ended tap passed the tail's response to the
+    common-mode step.
+17. A complementary self-biased amplifier settled with both tails in triode
+    at 0.3 mW and gave no gain at 6 GHz.
+18. Open: with the step that each injection pulse leaves on port 1 (sized
+    from a locked tt run), the converter bench counts 8 wrong edges at
+    6.0 GHz at tt.
+19. A converter's phase read against its input wrapped round 0/360° across
+    mismatch samples. The converter bench reads the phase between the two
+    converters of a port, which sits near zero.
 
 4 Logic and co-simulation
 =========================
@@ -108,6 +194,26 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    failed. Measures now have names distinct from nodes.
 4. A measure placed exactly on a clk_ctl edge read the code before its update.
    Measures now sit midway between rising edges.
+5. Eight summed 16-period windows of the band search could each be off by
+   the same count when the ring sat near a multiple of the reference, up to
+   8 counts (0.5 %), and the search landed up to 0.6 of a coarse step off.
+   Each trial is now one contiguous 128-period window, with wraps counted
+   from a synchronised count[7].
+6. The PLL step took up to 8 µs, because the detector's ±2 ns range against
+   a slope of 1.33 ps a cycle for each code let the integral path overshoot
+   by up to 27 codes. A 12-code proportional gear runs first, and the
+   integral path is then loaded with the mean fine code of the second of
+   two mixed windows.
+7. The watchdog fired at power-up, because clk_ctl leaves reset 8 divided
+   edges after div_clk starts. It now arms at the first clk_ctl toggle it
+   sees.
+8. lock glitched high when the reference returned, because the watchdog
+   flag cleared one cycle before the sequencer cleared lock. lock and err
+   are also gated by the clk_ctl copy of the flag.
+9. The fine code carried its proportional step into injection for one
+   cycle. Injection now starts one cycle after the freeze.
+10. A skew walk that started on the wrong side of the port 2 crossing ended
+    saturated, with the fine code 5 codes off. The walk now starts at 0.
 
 5 Behavioural loop
 ==================
@@ -163,15 +269,59 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
     2 µm precharge PMOS. The clear device is 3 µm.
 14. The sync flop and bit 1 of the counter shared a node name, found from a
     wrong count. The node was renamed.
+15. At ff, 125 °C and 1.14 V the cml_div2 latches lost their state between
+    clock edges below 6 GHz, and at ss they could not follow above 7 GHz.
+    The hold pairs went from 6 to 9 µm, the latch tails from 400 to 500 µA
+    with 1.2 k loads, and the mux to 800 µA into 0.8 k. Open: at ss it
+    divides only up to 7.2 GHz at 125 °C and 6.0 GHz at −40 °C and 1.14 V
+    (dividers bench, 0.3 V at the port).
+16. A divider that clocked the latches straight from the coupling
+    capacitors, with the polarity select at the output, still failed
+    7.5 GHz at ss and 3.5 GHz at ff and 125 °C, and was dropped. Its first
+    netlist put the master's track pair on the wrong slave polarity, which
+    left both latches holding one state.
+17. The first TSPC cell missed edges at 3.6 GHz at ss, at both temperatures.
+    Its first flop was made stronger (precharge stack 3 µm, evaluate 1.5 µm,
+    pull-up 2 µm).
+18. At ss and −40 °C the divider bench found no operating point, because
+    gmin and source stepping failed on the dynamic TSPC and counter nodes.
+    A 1 GΩ shunt on every node of the bench (option rshunt) fixed it.
+19. The first divided period after start-up can be one input period short,
+    so the divider check starts at 5 ns.
+20. Open: at ss and −40 °C the converter on the cml_div2 output gives only
+    0.22 to 0.89 V at 2.25 GHz, so tspc_div and freq_counter get no clock in
+    the chain there. On a clean clock both work at every corner and
+    crossing (tspc_counter bench).
 
 7 Injection path
 ================
 
-1. Open: the pulse at the switch gate is 43, 52, 62 and 71 ps wide for width
-   codes 0 to 3 at tt (benches/pulse_gen.py, skew code 0), so codes 2 and 3
-   lie above the 30 to 60 ps of the plan. The loop runs with code 2.
-2. Open: at ss and −40 °C the narrowest width code gives a weak g1 pulse. It
-   comes with the blocks bench, which measures β at every corner.
+1. The pulse at the switch gate was 43 to 71 ps wide at tt. The width steps
+   are now two MIMs of 2.3 and 3.2 µm, with the NOR still timing the width:
+   42.8 to 54.1 ps at tt and 33.0 to 40.3 ps at ff. Open: 59.2 to 77.1 ps at
+   ss (pulse bench).
+2. A width set by a poly resistor into a MIM, timed against a gate-delay
+   copy of its own path, held 30 to 60 ps at tt, ss and ff. With ss devices
+   and bcs passives the copy outran the ramp, and no pulse reached either
+   gate. The width is a gate delay again.
+3. A falling skew ramp pulled the bottom plates of switched-off MIM units
+   below ground and turned their switches on, and the steps came out about
+   twice the design and uneven (−66 to +51 ps at tt). The ramp now rises on
+   the timed edge.
+4. Each switched-off unit still couples through its switch drain, so the
+   8-unit and 16-unit carries gave steps 40 % above the others. Both MIMs
+   are smaller by the off-state charge of the units below.
+5. Narrow pulses lost height in a three-inverter driver chain (0.75 V peak at
+   41 ps, tt). The width path keeps the NAND and a single gate driver.
+6. Open: 5 bits cannot give steps of 2 ps or less over ±36 ps at every
+   corner, because the skew ramp spreads about 1.7:1 from ff to ss. The
+   largest step is 2.64 ps (ff), 3.48 ps (tt) and 4.62 ps (ss) (pulse bench).
+   The ring of k 0.135 puts port 2's crossing 31.6 ps (high) and 33.7 ps
+   (low) from port 1's, so the range could not stay at ±28 ps.
+7. Open: ref_clk to the port 1 pulse centre is now 427 ps at tt (569 at ss,
+   324 at ff), against about 165 ps before. ref_delay copies the path, so
+   the detector sees the same shift, but the longer path adds gate jitter
+   that no bench measures yet.
 
 8 Closed loop on transistors
 ============================
@@ -186,22 +336,112 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    point stopped source stepping at tt, and a timer started at 0.5 V or more
    could settle with por_n already high. The timer now starts at 0.4 V by
    .ic, 0.45 V below its trip point, and por_n releases near 14 ns.
-4. Open: the probe run enables injection at 44.5 ns, but the logic enables it
-   at the third clk_ctl edge after por_n, which came at 59.9 ns once the
-   reference had been moved. Injection therefore starts three reference
-   periods after the planned edge, the start error lands at 22.5 ps instead
-   of the aimed 30 ps, and the settling window is three periods shorter
-   (loop run at tt, 40 steps a cycle). At ff the start error fell to 6.1 ps,
-   so the bench now fails a run whose start error is under 20 ps.
-5. The ring of the loop runs 740 ppm above the QVCO bench at the same codes
-   (6.00445 against 5.99989 GHz at tt). That is close to the lock range at
-   β = 0.3 (about 1000 ppm), yet the loop locks. The cause has not been
-   isolated. The bench's ideal 50 µA bias and lighter buffer loads are the
-   first suspects.
-6. Open: one loop corner takes about 31 minutes (2.5 for the preset sweep, 5
-   for the probe and 23 for the lock run, tt, with a second loop run on the
-   machine), over the 30-minute aim. Under signoff run, with the three corners
-   at once, tt took 38 minutes and ff ran past the bench's 45-minute time-out,
-   which is now 75 minutes. The deck costs about 32 µs a device and step with
-   the logic, against 23 µs in the plan's table. Reducing the free-running
-   stretch before injection is the main lever left.
+4. The probe enabled injection up to three periods before the logic did, so
+   the start error fell to 22.5 ps (tt) and 6.1 ps (ff). The probe of the
+   whole run now runs the logic and stops after the first pulse that the
+   logic enables, and the placement counts the clk_ctl edges from por_n to
+   that pulse. The whole tt run then started at 33.3 ps for an aim of 30 ps.
+5. The ring of the loop ran 740 ppm above the QVCO sweep at the same codes
+   (6.00445 against 5.99989 GHz at tt), because the sweep had an ideal bias
+   and lighter buffer loads. The QVCO bench and the loop's preset sweep now
+   load the ring exactly as circuits/qclk.sp does, and the loop bench read
+   +33, −28 and −119 ppm against the QVCO bench at tt, ss and ff, 4 to 7 ns
+   after start (loop bench, two-run form, 40 steps a cycle).
+6. A loop corner took about 31 minutes. The loop bench now runs the
+   specification's two-run form in 13 to 15 CPU minutes a corner, and the
+   whole transistor run is ``make loop CORNER=...``.
+7. A fit of the model's sine law to a 20 ps step gave β of 0.56 at tt
+   against 0.33 with a linear law, because the ring corrects 20 ps by the
+   same share as a small error. The behavioural ring uses the linear law.
+8. At ss the operating point was found by source stepping after gmin
+   stepping failed, but the run was rejected on the word "failed". Stepping
+   warnings before a found operating point are no longer read as a failure.
+9. Open: after a 20 ps reference step clk_i lost one edge in the period
+   after the pulse at tt, while div_clk kept exactly 4 ns (check run of the
+   loop bench). The converter passes no edge for that cycle (section 3,
+   item 10).
+10. Placed from the bbpd balance point, 38 ps off the pulse centre at tt, the
+    behavioural start error came out at −14 ps for an aim of +26 ps. The
+    placement now starts from the crossing that injection holds.
+11. The behavioural ring ran 30 ppm slow at a 0.5 ps step, because it
+    integrates its phase with the trapezoidal rule. A probe corrects its
+    frequency once before the run.
+12. Open: at fixed codes the ring's frequency climbs about 400 ppm between
+    14 and 40 ns after start (probe of the whole run at tt), and the lock
+    point drifts during the check run. The cause is not isolated.
+13. Open: at ss the pulse pulls a 20 ps error by about 1 ps a period, so the
+    settling run does not settle in 50 periods and the whole run at ss
+    wandered 6 ps.
+
+9 Block measurements and model
+==============================
+
+1. Bank codes switched within one run read wrong, because an open
+   coarse-bank switch needs tens of ns to reach its divider bias, so coarse
+   32 and 16 read the same frequency. The blocks bench makes one run a code
+   pair.
+2. The phase jump of a pulse, read on the cycle right after it, was several
+   ps off, because the ring runs fast while its amplitude recovers. The
+   phase is read just before each pulse, and the change over the period is
+   taken.
+3. Injected at a reference taken from the tuning plane, the ring sat 164 MHz
+   off. The bench injects at a measured code pair, with the reference at 1/N
+   of the measured frequency.
+4. With the switch gates tied to 0 V the tuning runs read the ring 4.3 MHz
+   high. The gates are left to their own rest divider.
+5. A first pulse at a random ring phase left errors near a quarter period,
+   and the fit failed. The first pulse is placed on the crossing that the
+   tuning run predicts.
+6. The transistor correction law is not symmetric (strong for a ring that
+   crossed before the pulse centre, weak for one behind it), so with ±10 ps
+   swings a frequency bias could not be told from the lock point. The bench
+   swings ±2 ps and fits a straight-line slope. The model keeps the sine
+   law.
+7. The timing deck stopped with "timestep too small" at a 4 ps maximum step,
+   and took 5 minutes at 2 ps. A 20 ps maximum step runs it in about 20 s.
+8. With the new tspc_div the divider deck found no operating point and the
+   pseudo-transient hung. It starts from zero (uic).
+9. The model's drift test wandered with the random divider state and
+   rotation. Plant.align_divider() sets the state that the PLL step leaves.
+10. Open: the injection bandwidth at width code 1 is 8.7 MHz in the low mode
+    at tt and 4.5 MHz at ss, where the pulses peak only 0.55 V above the
+    gate's rest level (blocks bench). A half-width injection switch raised β
+    (0.346 and 0.281, tt) instead of lowering it, because the gate drive
+    through the coupling MIM limits β, not the switch's on-resistance.
+11. Open: with the tt figures of the blocks bench as the model's defaults the
+    logic bench no longer locks in either mode. The trim saturates at 0
+    against a null of −30 codes, because ref_late follows the divided edge by
+    32 to 39 ps (high) before trim, and the skew walk then ends at its top
+    code (ref_delay without its divider replica, section 2).
+
+10 Spur bench and in-lock quadrature
+====================================
+
+1. At 64 points a cycle the 63rd and 65th harmonics of the square clock
+   aliased onto the reference sidebands, and a −43 dBc spur read 0.6 dB high.
+   The record is resampled at 512 points a cycle.
+2. After a step of the top fine bits the ring overshoots by about 10 MHz and
+   settles over about 3 ns, so the free run read fine code 37 above code 29.
+   Each segment waits 4 ns after a step.
+3. Pulled in from an arbitrary phase the lock needed 18 periods to settle.
+   The first reference edge is placed so that its port 1 pulse meets a
+   crossing of the free-running ring, and 10 periods of warm-up serve.
+4. The lock point drifts by about 0.15 ps a period 50 to 100 ns after start,
+   as the ring's bias settles. A 1 ps limit on the movement of clk_i over the
+   record stopped the tt run at 1.26 ps. The limit is 2 ps, because the drift
+   moves neither the adjacent pairs nor the sidebands.
+5. The pulse run's 0.6 ns window missed the pulses once the pulse_gen delay
+   grew to 620 ps. The window is 1.5 ns.
+6. Open: each pulse takes too much energy out of the tank. At width 2
+   port 1's swing dropped by 37 % at each injection, the spur was −21.2 dBc
+   and the outputs swung by up to 54° (tt). At width 1 the spur is −37.7 dBc
+   (tt) and −37.6 dBc (ss), and the in-lock error is 11.8° (tt, high),
+   18.6° (ss, high) and 36.4° (tt, low). At ff it is −40.9 dBc and 3.75°.
+   The energy taken grows faster with the width than the phase correction,
+   so narrower gate pulses with a lower switch resistance are the likely
+   fix, against the low mode's need for width 2 or more to reach 10 MHz.
+7. Open: the converters roughly double the ports' in-lock error, with Q and
+   Qb moving in opposite directions (section 3, item 10).
+8. Injecting all four ports, with the T2 pulses a quarter cycle after T1's,
+   gave 32.2° against 9.1° at the outputs (tt, width 0), and the zero-drift
+   code changed the error by less than 1°. Injection stays on T1.

@@ -53,7 +53,8 @@ Every write to CONTROL restarts acquisition from the wait ahead of the sense
 step, even with an unchanged value, so a search that ended in an error can be
 repeated. Clearing the start bit turns the bias, the ring and injection off
 and clears the error code. The skew codes are two's complement in steps of
-the pulse_gen skew (about 2 ps), and a positive code delays the port 2 pulse.
+the pulse_gen skew (2.6 to 4.6 ps over the corners), and a positive code
+delays the port 2 pulse.
 The skew step walks from the start code towards the port 2 crossing and
 converges only from a start within a quarter ring period of it (42 ps in the
 high mode). The reset value of zero meets that in either rotation sense. A

@@ -11,10 +11,11 @@ digital loop in SystemVerilog trims a fine MIM bank so that the free-running
 frequency stays at N times the reference and each injection corrects almost
 nothing.
 
-This is the first cut. Every analog block is hand-written SPICE on
-transistors and locks in the closed loop at the typical corner. The band
-search, PLL step, lock detection, watchdog, z-domain model, layout, C bring-up
-and datasheet are not built yet (see section 4).
+Every analog block is hand-written SPICE on transistors, the control logic is
+complete, and a sampled z-domain model of the loop takes its parameters from
+block benches at each corner. Many rows are not met yet (section 2), and the
+layout, the logic's flow, the noise bench, the C bring-up and the datasheet
+are not built yet (section 4).
 
 ## 1 Block diagram
 
@@ -39,43 +40,28 @@ and the logic `qclk_ctrl` (rtl/).
 ## 2 Results
 
 The table holds every row of the specification, with the figure of the run
-named beside it. A row without a figure has no bench yet and stands in
-`signoff/pending`. Run "loop tt" is one run of `benches/loop.py --corner tt`
-(the command of `make loop`) on 2026-12-20 with the circuits and logic of this
-version. Its preset codes were coarse 29 and fine 29, and it took 31 minutes
-while a second loop run shared the machine. "signoff loop ss" and "signoff
-loop ff" are the loop bench of `signoff run` at those corners on a clean clone
-with these circuits. The ff figures come from the run made before the bench
-began to fail a run whose start error is under 20 ps. All figures come from
-the schematic.
+named beside it. Run "CI" is `signoff run signoff/qclk.toml` inside
+`.ci/run` on a clean clone of commit CI_COMMIT, on 2026-12-21 (CI_MINUTES minutes
+on 8 cores). Its figures come from the schematic, and each is the worst over
+the corners that the row names. A row that is not met stands in
+`signoff/pending` with its reason.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Lock on transistors, tt | locked | locked (24 edges a period, edge within 2.1 ps of its mean, I leads Q by 84.1°, fine code held) | loop tt |
-| Power, tt, high mode | ≤ 32 mW | 25.75 mW | loop tt |
-| Start error, settling | ≥ 20 ps, information | 22.5 ps, settled in 25.7 ns | loop tt |
-| Lock on transistors, ss | locked | not locked (23 or 24 edges a period, edge wander 14.9 ps) | signoff loop ss |
-| Lock on transistors, ff | locked, start error ≥ 20 ps | locked, but from a start error of only 6.1 ps | signoff loop ff |
-| High band, every corner | ≤ 5.85 and ≥ 6.15 GHz | not measured yet | no QVCO bench yet |
-| Low band, every corner | ≤ 4.3875 and ≥ 4.6125 GHz | not measured yet | no QVCO bench yet |
-| Band overlap | ≥ 10 % | not measured yet | no QVCO bench yet |
-| Unwanted mode | ≤ −40 dB | not measured yet | no QVCO bench yet |
-| Random jitter, ss | ≤ 1.5 ps rms | not measured yet | no noise bench yet |
-| Reference spur | ≤ −40 dBc | not measured yet | no spur bench yet |
-| Quadrature error | ≤ 4° | not measured yet | no quad bench yet |
-| Injection bandwidth | 10 to 25 MHz | not measured yet | no blocks bench yet |
-| Drift filter bandwidth | ≤ 200 kHz | not measured yet | no blocks bench yet |
-| Lock time, both modes | ≤ 20 µs | not measured yet | no model yet |
-| Model against transistors | ≤ 20 % | not measured yet | no model yet |
-| Logic bench, reset, flow | pass, no negative slack | not measured yet | not built yet |
+RESULTS_TABLE
 
-The lock transient below comes from the same run as the tt figures above.
+The project's own rows (device stress, pulse width and skew, dividers,
+converters, detector, ref_delay, the low-mode and in-lock quadrature) are in
+`signoff/qclk.toml`, and those not met are in `signoff/pending`.
+
+The lock transient below comes from the whole transistor run at tt
+(`benches/loop.py --whole`) of the first loop, on the circuits of that
+version. It has not been run again on these circuits.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 ## 3 Running
 
-The closed loop at tt, which writes doc/plots/lock_transient.png:
+The whole closed loop on transistors at one corner (tt unless CORNER is
+given), about 40 CPU minutes, which writes doc/plots/lock_transient.png at tt:
 
     make loop
 
@@ -83,34 +69,55 @@ The tests, which CI runs:
 
     make test
 
-`make test` builds the logic and runs the pytest suite. `make signoff` runs
-`signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`. `.ci/run` installs the Python packages into `.venv` and runs
-all three.
+Both make the Python environment in `.venv` from `requirements.txt` on first
+use. `make test` builds the logic and runs the pytest suite. `make signoff`
+runs `signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`. `make crossings` runs the shortest benches at the corner
+crossings (slow and cold, fast and hot at low supply, passives against
+transistors), outside CI. `.ci/run` runs the environment, the tests and the
+sign-off.
 
 The project needs these tools: ngspice 45 with the KLU solver and d_cosim,
-Icarus Verilog 13, GNU make, Python 3.11 with the packages of
-`requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3.11 with the
+packages of `requirements.txt` (cocotb among them), the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command. Only its last line
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`.
 
 ## 4 Status and deviations
 
-The specification asks for transformers with a coupling of about 0.28. The
-ring uses k = 0.20 with Cc/C = 0.25, because at k = 0.27 and Cc/C = 0.1 a
-model of the ring lost quadrature lock at a 1 % mismatch between the two
-transformers (doc/failures.rst, section 1).
+The specification describes transformers with a coupling of about 0.28. The
+ring uses k = 0.135 with ring capacitors of 0.33 of the port capacitance,
+which keeps the two modes 4:3 apart at one bank setting and brings the low
+mode's sensitivity to T1/T2 mismatch from 26.7° to 4.0° per 1 % (ports, tt).
+The candidates and their figures are in doc/failures.rst, section 1.
 
-`signoff/pending` lists every row not met yet and every bench, cell and fault
-of the specification not built yet, each with its reason. The design review
-of the plan and the cover of each finding are in doc/design_review.rst, and
-the design failures met so far in doc/failures.rst.
+The main open faults are these.
+
+- The converters (cml2cmos) give no CMOS clock at ss, spread 6.3° σ between
+  the two of a port, and turn the port's amplitude dip after each injection
+  pulse into phase. They set the quadrature rows, most of the in-lock error
+  and the lost edge of the loop's check run at tt.
+- ref_delay has no divider replica, so ref_late sits 24 to 48 ps from the
+  divided edge before trim against about 15 ps of trim. Around the model
+  with the tt figures, the logic then locks too late and with a large phase
+  error.
+- Each injection pulse takes too much energy out of the tank, which sets the
+  reference spur and the ports' in-lock error, while the low mode needs a
+  wider pulse to reach 10 MHz of injection bandwidth.
+- At ss the low mode takes over from the high mode too slowly after a mode
+  switch at coarse 0.
+
+The design review of the plan and of the first loop, with the cover of each
+finding, is in doc/design_review.rst, the design failures met so far in
+doc/failures.rst, and the register map in doc/registers.rst.
 
 | Directory | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf cell, and the parents qvco and qclk |
 | rtl/ | control logic and its co-simulation wrapper |
-| benches/ | loop bench, behavioural loop and block benches |
-| qclk/ | measurements, deck builders and netlist checks |
+| benches/ | deck benches with their post scripts, and the blocks, loop, spur and logic benches |
+| qclk/ | model, measurements, deck builders and netlist checks |
 | signoff/ | sign-off configuration, locked limits and pending list |
-| tests/ | pytest suite, own cases in tests/cases |
+| tests/ | pytest suite, own cases in tests/cases, faults in tests/faults |
+| doc/ | register map, design review, failures and plots |

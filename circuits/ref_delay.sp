@@ -1,5 +1,5 @@
 * ==============================================================================
-* ref_delay.sp  Injection pulse copy, centre detector and trim
+* ref_delay.sp  Injection pulse copy, centre detector and divider replica
 * ==============================================================================
 
 .subckt ref_delay ref_clk w0 w1 t0 t1 t2 t3 ref_late vdd vss
@@ -8,7 +8,7 @@
 * Pulse path copy
 * ------------------------------------------------------------------------------
 
-XPG    ref_clk vdd w0 w1 vss vss vss g1 g2 vdd vss pulse_gen
+XPG    ref_clk vdd vdd w0 w1 vss vss vss vss vss g1 g2 vdd vss pulse_gen
 XSW1   port   port   g1     vdd    vss  inj_switch
 XSW2   port   port   g2     vdd    vss  inj_switch
 
@@ -53,33 +53,130 @@ XMI1   s1n    s1     vss    vss  sg13_lv_nmos w=1u    l=0.13u
 
 * Two equal sources charge m, one from the start of the pulse and one from its
 * end, so m crosses the next threshold half a pulse width after a fixed delay.
-* The crossing must come after the second source turns on, which sets the cap.
+* No cap is fitted on m. The fixed delay stands in for the part of the divider
+* path that the replica below cannot copy (the cml2cmos chain, which settles
+* its bias within a few clock cycles and would idle at its threshold when
+* driven once per reference period), so it is kept as short as the sources
+* and the trim load allow.
 XMI2   m      ak     vss    vss  sg13_lv_nmos w=1u    l=0.13u
-XMI3   ia     vss    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XMI4   m      ak     ia     vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XMI5   ib     ak     vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XMI6   m      s1n    ib     vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XCI    m      vss    cap_cmim w=3.2u l=3.2u                        $ 15 fF, sized for the widest pulse at ss
+XMI3   ia     vss    vdd    vdd  sg13_lv_pmos w=6u    l=0.13u
+XMI4   m      ak     ia     vdd  sg13_lv_pmos w=6u    l=0.13u
+XMI5   ib     ak     vdd    vdd  sg13_lv_pmos w=6u    l=0.13u
+XMI6   m      s1n    ib     vdd  sg13_lv_pmos w=6u    l=0.13u
 
 * ------------------------------------------------------------------------------
-* Trim and output
+* Trim
 * ------------------------------------------------------------------------------
 
-* The trim loads the ramp on m, so one step is about 1 ps at tt and scales with
-* the ramp over the corners. No divider replica stages are fitted, because the
-* detector alone already puts ref_late about 250 ps after the pulse centre.
-XMT0   k0     t0     m      vss  sg13_lv_nmos w=0.15u l=0.13u      $ one unit
-XMC0   vss    k0     vss    vss  sg13_lv_nmos w=0.15u l=0.13u
-XMT1   k1     t1     m      vss  sg13_lv_nmos w=0.3u  l=0.13u ng=2
-XMC1   vss    k1     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=2
-XMT2   k2     t2     m      vss  sg13_lv_nmos w=0.6u  l=0.13u ng=4
-XMC2   vss    k2     vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=4
-XMT3   k3     t3     m      vss  sg13_lv_nmos w=1.2u  l=0.13u ng=8
-XMC3   vss    k3     vss    vss  sg13_lv_nmos w=1.2u  l=0.13u ng=8
+* The trim loads the ramp on m, so one step scales with the ramp over corners.
+XMT0   k0     t0     m      vss  sg13_lv_nmos w=0.6u  l=0.13u ng=4 $ one unit
+XMC0   vss    k0     vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=4
+XMT1   k1     t1     m      vss  sg13_lv_nmos w=1.2u  l=0.13u ng=8
+XMC1   vss    k1     vss    vss  sg13_lv_nmos w=1.2u  l=0.13u ng=8
+XMT2   k2     t2     m      vss  sg13_lv_nmos w=2.4u  l=0.13u ng=16
+XMC2   vss    k2     vss    vss  sg13_lv_nmos w=2.4u  l=0.13u ng=16
+XMT3   k3     t3     m      vss  sg13_lv_nmos w=4.8u  l=0.13u ng=32
+XMC3   vss    k3     vss    vss  sg13_lv_nmos w=4.8u  l=0.13u ng=32
 
-XMD1   r1     m      vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      $ small, m is slow
-XMD2   r1     m      vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
-XMO1   ref_late r1   vdd    vdd  sg13_lv_pmos w=3u    l=0.13u      $ bbpd pin and wire
-XMO2   ref_late r1   vss    vss  sg13_lv_nmos w=1.5u  l=0.13u
+* centre edge, both senses for the replica input
+XMD1   r1     m      vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMD2   r1     m      vss    vss  sg13_lv_nmos w=2u    l=0.13u
+XMD3   ep     r1     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMD4   ep     r1     vss    vss  sg13_lv_nmos w=1u    l=0.13u
+
+* ------------------------------------------------------------------------------
+* Replica bias
+* ------------------------------------------------------------------------------
+
+* The replica has its own resistor-set reference, because ref_delay has no bias
+* pin. The CML delays below are set by load resistance and capacitance, so the
+* supply dependence of this current moves them only through the swing.
+XRR    vdd    rib    vss    rhigh  w=0.5u  l=6.7u                  ; 18 k, 25 uA
+XRRB   rib    nb     vss    rppd   w=1u    l=32u                   ; 8.4 k, 0.2 V as in tank_buffer
+XMRD   nb     nb     vss    vss    sg13_lv_nmos  w=0.5u  l=0.26u   ; 25 uA diode
+XCRB   rib    vss    cap_cmim  w=4u  l=4u
+
+* ------------------------------------------------------------------------------
+* Divider path replica
+* ------------------------------------------------------------------------------
+
+* Each CML stage is a quarter-current copy of its original with four times the
+* load resistance and a quarter of the device widths, so it keeps the
+* original's swing at a quarter of the power. Each copy is loaded by the next
+* copy only, which sets the total delay at tt.
+
+* tank_buffer copy
+XRCP   ep     rgp    cap_cmim  w=3.5u  l=3.5u                      ; XCP, 18 fF
+XRCN   r1     rgn    cap_cmim  w=3.5u  l=3.5u                      ; XCN, one gate earlier than ep
+XRGP   rgp    rib    vss    rhigh  w=0.5u  l=40u                   ; XRGP, 108 k
+XRGN   rgn    rib    vss    rhigh  w=0.5u  l=40u                   ; XRGN
+XRBT   rtl    nb     vss    vss    sg13_lv_nmos  w=4.5u  l=0.26u   ; XMT, 225 uA
+XRB1   rbn    rgp    rtl    vss    sg13_lv_nmos  w=1.5u  l=0.2u    ; XM1
+XRB2   rbp    rgn    rtl    vss    sg13_lv_nmos  w=1.5u  l=0.2u    ; XM2
+XRBLP  vdd    rbp    vss    rppd   w=1u    l=15.2u                 ; XRLP, 4 k
+XRBLN  vdd    rbn    vss    rppd   w=1u    l=15.2u                 ; XRLN
+
+* cml_div2 input stage copy
+XRVT   vdd    rgb    vss    rhigh  w=0.5u  l=24u                   ; XRT
+XRVB   rgb    vss    vss    rhigh  w=0.5u  l=88u                   ; XRB
+XRXP   rbp    rxg    cap_cmim  w=2.5u  l=2.5u                      ; XCP, 9 fF
+XRXN   rbn    rxh    cap_cmim  w=2.5u  l=2.5u                      ; XCN
+XRXRP  rxg    rgb    vss    rhigh  w=0.5u  l=28u                   ; XRP, 76 k
+XRXRN  rxh    rgb    vss    rhigh  w=0.5u  l=28u                   ; XRN
+XRXT   rsi    nb     vss    vss    sg13_lv_nmos  w=4u    l=0.26u   ; XTI, 200 uA
+XRXS   rsa    vdd    rsi    vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; XSA
+XRXA1  rxn    rxg    rsa    vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; XA1
+XRXA2  rxp    rxh    rsa    vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; XA2
+XRXC   vdd    rxt    vss    rppd   w=1u    l=1.8u                  ; XRC
+XRXLP  rxt    rxp    vss    rppd   w=1u    l=12u                   ; XRLP, 3.2 k
+XRXLN  rxt    rxn    vss    rppd   w=1u    l=12u                   ; XRLN
+XRXKP  vss    rxp    vss    vss    sg13_lv_nmos  w=2u    l=0.13u   ; master clock gate, MC1
+XRXKN  vss    rxn    vss    vss    sg13_lv_nmos  w=2u    l=0.13u   ; MC2
+
+* Data of the latch copy is ref_clk at CML levels. It is high when the clock
+* moves to the track side and low before the detector clears, so the latch
+* flips once per reference period on exactly the edge that the original
+* latch makes on its clock.
+XRY1   yr     rn     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+XRY2   yr     rn     vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
+XRDT   rdt    nb     vss    vss    sg13_lv_nmos  w=1u    l=0.26u   ; 50 uA
+XRD1   rdn    yr     rdt    vss    sg13_lv_nmos  w=1u    l=0.13u
+XRD2   rdp    rn     rdt    vss    sg13_lv_nmos  w=1u    l=0.13u
+XRDLP  vdd    rdp    vss    rhigh  w=0.5u  l=4.4u                  ; 12 k, 0.6 V swing
+XRDLN  vdd    rdn    vss    rhigh  w=0.5u  l=4.4u
+
+* cml_div2 slave latch copy
+XRLT   rst    nb     vss    vss    sg13_lv_nmos  w=2.5u  l=0.26u   ; ST, 125 uA
+XRLC1  rsc1   rxp    rst    vss    sg13_lv_nmos  w=2u    l=0.13u   ; SC1
+XRLC2  rsc2   rxn    rst    vss    sg13_lv_nmos  w=2u    l=0.13u   ; SC2
+XRLD1  rhn    rdp    rsc1   vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; SD1
+XRLD2  rhp    rdn    rsc1   vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; SD2
+XRLX1  rhn    rhp    rsc2   vss    sg13_lv_nmos  w=2.25u l=0.13u   ; SX1
+XRLX2  rhp    rhn    rsc2   vss    sg13_lv_nmos  w=2.25u l=0.13u   ; SX2
+XRLLP  vdd    rhp    vss    rppd   w=1u    l=18.4u                 ; SRP, 4.8 k
+XRLLN  vdd    rhn    vss    rppd   w=1u    l=18.4u                 ; SRN
+
+* to CMOS, a comparator with a mirror load in place of cml2cmos
+XRH1   rd1    rhp    rct    vss  sg13_lv_nmos w=3u     l=0.13u
+XRH2   rz     rhn    rct    vss  sg13_lv_nmos w=3u     l=0.13u
+XRH3   rd1    rd1    vdd    vdd  sg13_lv_pmos w=4u    l=0.13u
+XRH4   rz     rd1    vdd    vdd  sg13_lv_pmos w=4u    l=0.13u
+XRH5   rct    nb     vss    vss  sg13_lv_nmos w=6u    l=0.26u      ; 300 uA, fast against the gate load
+XRH6   rzb    rz     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+XRH7   rzb    rz     vss    vss  sg13_lv_nmos w=4u    l=0.13u
+
+* tspc_div clock buffer copy
+XRI3   rck    rzb   vss    vss  sg13_lv_nmos w=3u    l=0.13u      ; XNI2
+XRI4   rck    rzb   vdd    vdd  sg13_lv_pmos w=6u    l=0.13u      ; XPI2
+XRKN   vss    rck    vss    vss  sg13_lv_nmos w=9u    l=0.13u      ; clock gates of the counter cells
+XRKP   vdd    rck    vdd    vdd  sg13_lv_pmos w=11u   l=0.13u
+
+* Retimer output stage copy. yr stands for yf, which is high at a rising
+* div_clk edge, and lets q recharge once ref_clk is low.
+XRF8   rq     yr     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      ; XPF8
+XRF9   rq     rck    rdf    vss  sg13_lv_nmos w=0.5u  l=0.13u      ; XNF9
+XRF10  rdf    yr     vss    vss  sg13_lv_nmos w=0.5u  l=0.13u      ; XNF10
+XMO1   ref_late rq   vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      ; XPO
+XMO2   ref_late rq   vss    vss  sg13_lv_nmos w=1u    l=0.13u      ; XNO
 
 .ends ref_delay

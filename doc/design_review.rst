@@ -249,11 +249,12 @@ from the reading and V1 to V5 from the reviewer.
      - ref_delay had no divider replica, so the skew of ref_late against the
        divided edge was set only by a trim preset and moved with the corner.
      - high
-     - Open. The skew folds by half a ring period, so the replica must give
-       the absolute divider-path delay (about 452 ps at tt) and track the
-       corners.
-     - Bench ``ref_delay`` (row ref_delay_skew) and the skew figures of the
-       blocks bench, every corner and width code.
+     - A replica of the divider path behind the ref_delay detector, with a
+       trim step of 1.9 ps. Open at ss and ff, where the detector's stand-in
+       for the converter does not track.
+     - Bench ``ref_delay`` (row ref_delay_skew): 0.96 ps after trim at tt,
+       17.2 ps at ss and 13.5 ps at ff. The blocks bench prints the skew at
+       every corner and width code.
    * - L6
      - bbpd was an arbiter of edge order, not the sampling flop that the
        specification asks for.

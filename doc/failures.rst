@@ -103,6 +103,30 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
 11. Open: as the sense detector at 6 GHz (clk_q sampled on clk_i) the
     sense-amplifier flop does not resolve within a half period at ss, at
     125 °C or at −40 °C (bbpd bench). It resolves at tt and ff.
+12. The ref_delay detector alone put ref_late about 270 ps after the pulse
+    centre, against a divider path of 478 ps at tt, 665 ps at ss and 352 ps
+    at ff (port crossing to div_clk, high mode), so the skew fell anywhere in
+    the fold of half a ring period, and 29 to 41 ps remained after the best
+    trim code. A replica of the divider path now follows a shortened
+    detector: quarter-current copies of tank_buffer, the cml_div2 input
+    stage and one latch, a comparator, and copies of the tspc_div clock
+    inverter and the retimer's output stage. The skew after trim is 0.96 ps
+    at tt (ref_delay bench).
+13. cml2cmos cannot serve as a replica stage. Driven once a reference
+    period, its AC-coupled, self-biased chain settles back to its threshold
+    and idles at mid-level with crowbar current. A comparator with a mirror
+    load converts the replica, and the detector's fixed delay stands in for
+    the converter.
+14. A ratioed inverter on the latch copy's 0.6 to 1.2 V output never
+    switched, because its threshold sat below the low level. It is a
+    differential comparator.
+15. The low-mode path is about 19 ps shorter than the high mode at tt, and
+    with the ramp capacitor removed the trim step fell to 0.48 ps, too fine
+    to cover the difference. The trim devices are four times wider, a step
+    of 1.9 ps at tt.
+16. Open: the detector's stand-in for the converter tracks the corners only
+    roughly (×1.39 from tt to ss against ×1.43), and the two modes need
+    different delays, so 17.2 ps (ss) and 13.5 ps (ff) remain after trim.
 
 3 Buffers
 =========
@@ -408,11 +432,14 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
     gate's rest level (blocks bench). A half-width injection switch raised β
     (0.346 and 0.281, tt) instead of lowering it, because the gate drive
     through the coupling MIM limits β, not the switch's on-resistance.
-11. Open: with the tt figures of the blocks bench as the model's defaults the
-    logic bench no longer locks in either mode. The trim saturates at 0
-    against a null of −30 codes, because ref_late follows the divided edge by
-    32 to 39 ps (high) before trim, and the skew walk then ends at its top
-    code (ref_delay without its divider replica, section 2).
+11. With the tt figures of the blocks bench as the model's defaults the
+    logic bench did not lock in either mode. The trim saturated at 0 against
+    a null of −30 codes, because ref_late followed the divided edge by 32 to
+    39 ps (high) before trim, and the skew walk then ended at its top code.
+    With ref_delay's divider replica (section 2, item 12) the blocks bench
+    at tt gives −2 to −15 ps before trim, and the logic bench locks in both
+    modes (11.3 and 11.6 µs). Open: its case across_coarse_step_2of4_low
+    does not lock within 24 µs.
 
 10 Spur bench and in-lock quadrature
 ====================================

@@ -192,25 +192,26 @@ class Params:
 
 
 # Recorded from the blocks bench at tt: signoff sim signoff/qclk.toml blocks
-# --corner tt, 2026-12-21 04:07 to 04:19 UTC (params_high.json and
-# params_low.json of that run, rounded). Nothing here is tuned by hand.
+# --corner tt, 2026-12-21 05:11 to 05:21 UTC, with ref_delay's divider replica
+# (params_high.json and params_low.json of that run, rounded). Nothing here is
+# tuned by hand.
 DEFAULTS = {
     True: dict(mode_high=True, corner="tt",
-               source="blocks bench, tt, 2026-12-21 04:13 UTC",
+               source="blocks bench, tt, 2026-12-21 05:17 UTC",
                tuning=[[32, 32, 5.975518e9], [32, 48, 5.968090e9], [40, 32, 5.803751e9]],
-               beta_one=[0.1317, 0.1710, 0.2217, 0.1477],
-               beta_two=[0.2045, 0.2750, 0.3175, 0.3508],
-               port2_offset=-32.10e-12, skew_zero=-0.42e-12, skew_step=3.2999e-12,
-               late_skew=[32.44e-12, 37.62e-12, 38.70e-12, 38.49e-12],
-               trim_step=0.9895e-12),
+               beta_one=[0.1310, 0.1707, 0.2216, 0.1476],
+               beta_two=[0.1944, 0.2754, 0.3179, 0.3509],
+               port2_offset=-32.10e-12, skew_zero=-0.38e-12, skew_step=3.3054e-12,
+               late_skew=[-2.16e-12, -6.67e-12, -10.90e-12, -14.50e-12],
+               trim_step=1.8857e-12),
     False: dict(mode_high=False, corner="tt",
-                source="blocks bench, tt, 2026-12-21 04:17 UTC",
+                source="blocks bench, tt, 2026-12-21 05:21 UTC",
                 tuning=[[32, 32, 4.455216e9], [32, 48, 4.451721e9], [40, 32, 4.372513e9]],
-                beta_one=[0.0595, 0.0966, 0.1340, 0.1386],
-                beta_two=[0.1203, 0.1973, 0.2629, 0.3125],
-                port2_offset=-33.72e-12, skew_zero=-0.42e-12, skew_step=3.2999e-12,
-                late_skew=[23.88e-12, 29.06e-12, 30.14e-12, 29.93e-12],
-                trim_step=0.9895e-12),
+                beta_one=[0.0588, 0.0966, 0.1310, 0.1363],
+                beta_two=[0.1207, 0.1972, 0.2686, 0.3125],
+                port2_offset=-33.72e-12, skew_zero=-0.38e-12, skew_step=3.3054e-12,
+                late_skew=[15.83e-12, 11.32e-12, 7.10e-12, 3.49e-12],
+                trim_step=1.8857e-12),
 }
 
 

@@ -98,10 +98,9 @@ The main open faults are these.
   the two of a port, and turn the port's amplitude dip after each injection
   pulse into phase. They set the quadrature rows, most of the in-lock error
   and the lost edge of the loop's check run at tt.
-- ref_delay has no divider replica, so ref_late sits 24 to 48 ps from the
-  divided edge before trim against about 15 ps of trim. Around the model
-  with the tt figures, the logic then locks too late and with a large phase
-  error.
+- ref_delay's replica of the divider path holds ref_late to 0.96 ps of the
+  divided edge after trim at tt, but 17.2 ps (ss) and 13.5 ps (ff) remain,
+  which the loop holds as a frequency error.
 - Each injection pulse takes too much energy out of the tank, which sets the
   reference spur and the ports' in-lock error, while the low mode needs a
   wider pulse to reach 10 MHz of injection bandwidth.

@@ -40,13 +40,47 @@ and the logic `qclk_ctrl` (rtl/).
 ## 2 Results
 
 The table holds every row of the specification, with the figure of the run
-named beside it. Run "CI" is `signoff run signoff/qclk.toml` inside
-`.ci/run` on a clean clone of commit CI_COMMIT, on 2026-12-21 (CI_MINUTES minutes
-on 8 cores). Its figures come from the schematic, and each is the worst over
-the corners that the row names. A row that is not met stands in
-`signoff/pending` with its reason.
+named beside it. Every figure comes from the schematic. A row that is not met
+stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| High band bottom, every corner | ≤ 5.85 GHz | 5.373 (tt), 5.169 (ss), 5.592 GHz (ff) | qvco |
+| High band top, every corner | ≥ 6.15 GHz | 6.884 (tt), 6.707 (ss), 7.056 GHz (ff) | qvco |
+| Low band bottom, every corner | ≤ 4.3875 GHz | 4.153 (tt), 3.982 (ss), 4.347 GHz (ff) | qvco |
+| Low band top, every corner | ≥ 4.6125 GHz | 4.847 (tt), 4.670 (ss), 5.041 GHz (ff) | qvco |
+| Band overlap | ≥ 10 % | 19.1 (tt), 18.05 (ss), 21.6 % (ff) | qvco |
+| Unwanted mode | ≤ −40 dB | −63.3 (tt), **−32.0 (ss, missed)**, −78.1 dB (ff) | qvco |
+| Random jitter, ss | ≤ 1.5 ps rms | not measured, no noise bench yet | none |
+| Reference spur, high mode | ≤ −40 dBc | **−37.7 (tt, missed)**, **−37.6 (ss, missed)**, −40.9 dBc (ff) | spur |
+| Quadrature under mismatch, high | ≤ 4°, 3σ of 10 | **20.2° over 9 samples (missed)** | quad mismatch |
+| Quadrature at the corners, high | ≤ 4° | 0.33° (tt), **no clock at ss (missed)**, 0.17° (ff) | quad |
+| Injection bandwidth | 10 to 25 MHz | **8.7 (tt, low mode, missed)**, **4.5 (ss, missed)**, 13.8 MHz (ff) | blocks |
+| Drift filter bandwidth | ≤ 200 kHz | 174.7 (tt), **202.6 (ss, missed)**, 120.6 kHz (ff) | blocks |
+| Lock time, high mode | ≤ 20 µs | 11.3 µs (tt) | blocks tt with replica |
+| Lock time, low mode | ≤ 20 µs | 11.6 µs (tt) | blocks tt with replica |
+| Lock on transistors, tt | locked | **not locked**: the check run lost one clk_i edge after the +20 ps step; the settling run locked in 46 ns from 25.6 ps | loop |
+| Lock on transistors, every corner | locked | **tt and ss not locked**, ff locked | loop |
+| Power, tt, high mode | ≤ 32 mW | 29.64 mW | loop |
+| Model against transistors | ≤ 20 % | **22.5 (tt), 30.7 (ss), 28.7 % (ff), missed** | loop |
+| Logic bench, lock high and low | locked | locked in both modes, one listed miss of 41 cases | logic |
+| Logic bench, no band | err = 1 | err = 1 for targets 1 to 3 % beyond either end | logic |
+| Logic reset | 0 unknown outputs | 0 | logic |
+| Flow slack and routing | no negative slack, no violation | not built yet | none |
+
+The runs are these, all on 2026-12-21 with `set num_threads=1`, on the
+schematic, at the corners of `signoff/qclk.limits.toml`. "qvco" is
+`signoff sim signoff/qclk.toml qvco --corner C` (04:14 to 04:48 UTC). "spur"
+is `benches/spur.py` at tt and ss and the spur bench under `signoff sim` at
+ff (03:25 to 04:18, circuits of that time, width code 1). "quad" and "quad
+mismatch" are `signoff sim ... quad` at the corners and with 10 samples at
+tt, of which 9 ran (04:00 to 04:50). "blocks" is `signoff sim ... blocks`
+(04:07 to 04:51), and "blocks tt with replica" the same at tt at 05:11 with
+ref_delay's divider replica. "loop" is `benches/loop.py --corner C` in its
+two-run form (03:21 to 03:46, circuits of that time). "logic" is
+`benches/logic.py`, the command of bench logic, at 05:22 with the model's
+defaults from the blocks run with the replica. The circuits changed between these runs, so the figures are not
+one set.
 
 The project's own rows (device stress, pulse width and skew, dividers,
 converters, detector, ref_delay, the low-mode and in-lock quadrature) are in

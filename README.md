@@ -59,7 +59,7 @@ stands in `signoff/pending` with its reason.
 | Drift filter bandwidth | ≤ 200 kHz | 174.7 (tt), **202.6 (ss, missed)**, 120.6 kHz (ff) | blocks |
 | Lock time, high mode | ≤ 20 µs | 11.3 µs (tt) | blocks tt with replica |
 | Lock time, low mode | ≤ 20 µs | 11.6 µs (tt) | blocks tt with replica |
-| Lock on transistors, tt | locked | **not locked**: the check run lost one clk_i edge after the +20 ps step; the settling run locked in 46 ns from 25.6 ps | loop |
+| Lock on transistors, tt | locked | **not locked** in the two-run form: the check run lost one clk_i edge after the +20 ps step; the settling run locked in 46 ns from 25.6 ps. The whole transistor run locked (below) | loop, whole tt |
 | Lock on transistors, every corner | locked | **tt and ss not locked**, ff locked | loop |
 | Power, tt, high mode | ≤ 32 mW | 29.64 mW | loop |
 | Model against transistors | ≤ 20 % | **22.5 (tt), 30.7 (ss), 28.7 % (ff), missed** | loop |
@@ -86,9 +86,12 @@ The project's own rows (device stress, pulse width and skew, dividers,
 converters, detector, ref_delay, the low-mode and in-lock quadrature) are in
 `signoff/qclk.toml`, and those not met are in `signoff/pending`.
 
-The lock transient below comes from the whole transistor run at tt
-(`benches/loop.py --whole`) of the first loop, on the circuits of that
-version. It has not been run again on these circuits.
+The lock transient below comes from run "whole tt": `make loop` on a fresh
+clone of commit 74eb915 (the circuits of this version) with an empty HOME, on
+2026-12-21, 54 minutes with the sign-off running beside it. The whole
+transistor loop with the logic in d_cosim locked from a start error of
++36.0 ps, settled in 41.7 ns at fine code 30 and coarse code 31, and drew
+29.13 mW.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

@@ -82,6 +82,15 @@ two-run form (03:21 to 03:46, circuits of that time). "logic" is
 defaults from the blocks run with the replica. The circuits changed between these runs, so the figures are not
 one set.
 
+The sign-off of a clean-clone `.ci/run` on commit 008e2d2 (2026-12-21, started
+05:24 UTC, spec check 54 minutes on 8 cores) gave the same verdict on every
+row, with these worst figures: unwanted mode −31.97 dB (ss), reference spur
+−37.43 dBc (ss), quadrature under mismatch 15.8° (high) and 10.2° (low) at
+3σ of 10 samples, in-lock quadrature 18.3° (high) and 12.5° (low) at ss,
+power 27.62 mW (tt), and the band rows 5.592, 6.707, 4.347 and 4.670 GHz with
+18.05 % of overlap. At ss the blocks and loop benches stopped with an error
+(no figure), which is a failure of those rows.
+
 The project's own rows (device stress, pulse width and skew, dividers,
 converters, detector, ref_delay, the low-mode and in-lock quadrature) are in
 `signoff/qclk.toml`, and those not met are in `signoff/pending`.

@@ -83,7 +83,8 @@ defaults from the blocks run with the replica. The circuits changed between thes
 one set.
 
 The sign-off of a clean-clone `.ci/run` on commit 008e2d2 (2026-12-21, started
-05:24 UTC, spec check 54 minutes on 8 cores) gave the same verdict on every
+05:24 UTC, 67 minutes in all on 8 cores, over the aim of 60, and SIGNOFF
+OPEN) gave the same verdict on every
 row, with these worst figures: unwanted mode −31.97 dB (ss), reference spur
 −37.43 dBc (ss), quadrature under mismatch 15.8° (high) and 10.2° (low) at
 3σ of 10 samples, in-lock quadrature 18.3° (high) and 12.5° (low) at ss,

@@ -24,14 +24,14 @@ XMB7   ci     cb     vdd    vdd  sg13_lv_pmos w=8u    l=0.13u ng=2 $ MB3
 XMB8   ci     cb     vss    vss  sg13_lv_nmos w=4u    l=0.13u ng=2 $ MB4
 
 XMD1   vss    di     vss    vss  sg13_lv_nmos w=8u    l=0.13u ng=4 $ dummy gate load
-XMD2   vdd    di     vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=4
+XMD2   vdd    di     vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=4 $ rest of the dummy load
 
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
 
 XRR1   vdd    ref    vss    rhigh  w=0.5u  l=12u                   $ 0.7 vdd, 10 uA
-XRR2   ref    vss    vss    rhigh  w=0.5u  l=28u
+XRR2   ref    vss    vss    rhigh  w=0.5u  l=28u                   $ lower leg, 28 of 40 um
 XCR    ref    vss    cap_cmim w=6u l=6u                             $ 55 fF against kickback
 
 * ------------------------------------------------------------------------------
@@ -44,27 +44,27 @@ XCR    ref    vss    cap_cmim w=6u l=6u                             $ 55 fF agai
 * level moves the decision little.
 XMS0   tail   ci     vss    vss  sg13_lv_nmos w=8u    l=0.13u ng=4 $ fast turn-on sets the aperture
 XMS1   xa     di     tail   vss  sg13_lv_nmos w=4u    l=0.13u ng=2
-XMS2   xb     ref    tail   vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMS2   xb     ref    tail   vss  sg13_lv_nmos w=4u    l=0.13u ng=2 $ MS1
 XMS3   sa     sb     xa     vss  sg13_lv_nmos w=3u    l=0.13u ng=2 $ wide for regeneration at 6 GHz
-XMS4   sb     sa     xb     vss  sg13_lv_nmos w=3u    l=0.13u ng=2
+XMS4   sb     sa     xb     vss  sg13_lv_nmos w=3u    l=0.13u ng=2 $ MS3
 XMS5   sa     sb     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-XMS6   sb     sa     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMS6   sb     sa     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      $ MS5
 
 * precharge of outputs and inner nodes, sized for the sense use at 6 GHz
-XMP1   sa     ci     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-XMP2   sb     ci     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-XMP3   xa     ci     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
-XMP4   xb     ci     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+XMP1   sa     ci     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      $ output node
+XMP2   sb     ci     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      $ MP1
+XMP3   xa     ci     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      $ inner node, lighter load
+XMP4   xb     ci     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      $ MP3
 
 * ------------------------------------------------------------------------------
 * SR latch and output
 * ------------------------------------------------------------------------------
 
 * NAND latch, set by sa and reset by sb falling, holds while both are high
-XML1   qi     sa     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
-XML2   qi     qib    vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u
-XML3   qi     sa     nl1    vss  sg13_lv_nmos w=0.5u  l=0.13u
-XML4   nl1    qib    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
+XML1   qi     sa     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u      $ light load on sa
+XML2   qi     qib    vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u      $ light load on qib
+XML3   qi     sa     nl1    vss  sg13_lv_nmos w=0.5u  l=0.13u      $ light load on sa
+XML4   nl1    qib    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u      $ light load on qib
 XML5   qib    sb     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u      $ ML1
 XML6   qib    qi     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u      $ ML2
 XML7   qib    sb     nl2    vss  sg13_lv_nmos w=0.5u  l=0.13u      $ ML3
@@ -84,9 +84,9 @@ XMN7   nb     sb     nd2    vss  sg13_lv_nmos w=0.5u  l=0.13u      $ ML3
 XMN8   nd2    qib    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u      $ ML4
 
 * output driver and its twin, so that both latch sides carry the same load
-XMO1   q      qib    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+XMO1   q      qib    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      $ q only drives the logic
 XMO2   q      qib    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
-XMO3   qdum   qi     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
-XMO4   qdum   qi     vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMO3   qdum   qi     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      $ MO1
+XMO4   qdum   qi     vss    vss  sg13_lv_nmos w=0.5u  l=0.13u      $ MO2
 
 .ends bbpd

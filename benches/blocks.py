@@ -53,6 +53,9 @@ class BenchError(RuntimeError):
     pass
 
 
+ERRORS = (SimulationError, MeasurementError, BenchError, model.ModelError)
+
+
 # ------------------------------------------------------------------------------
 # Netlist pieces
 # ------------------------------------------------------------------------------
@@ -170,7 +173,7 @@ def reference_path(stimulus, skew_count):
     for bit in range(skew_count):
         nets[f"s{bit}"] = f"s{bit}"
     late = dict(ref_clk="ref_clk", w0="w0", w1="w1", t0="t0", t1="t1", t2="t2", t3="t3",
-                ref_late="ref_late", vdd="vds", vss="0")
+                mode_high="vds", ref_late="ref_late", vdd="vds", vss="0")
     detector = dict(d="level0", clk="ref_late", q="late_q", vdd="vds", vss="0")
     return ("Vr vdr 0 {vdd}\nVs vds 0 {vdd}\nVl vdl 0 {vdd}\n"
             + level_drivers()
@@ -514,7 +517,7 @@ def divider_run(corner, mode, folder, frequency, swing, common, stop=17e-9, sett
             + "XWDIV div_clk 0 cparasitic c=23f\n"
             + instance("Xpd", "bbpd", dict(d="div_clk", clk="level0", q="pd_q", vdd="vdd_d",
                                            vss="0"))
-            + ring_control(mode, "divider.raw", stop, ["v(div_clk)"], start="uic"))
+            + ring_control(mode, "divider.raw", stop, ["v(div_clk)", "v(half)"], start="uic"))
     spice.run(deck, folder, f"divider_{mode}")
     waves = spice.read_raw(folder / "divider.raw")
     t = waves["time"]
@@ -523,11 +526,15 @@ def divider_run(corner, mode, folder, frequency, swing, common, stop=17e-9, sett
     vdd = spice.corner_vdd(corner)
     edges = measure.crossings(t, waves["v(div_clk)"], vdd / 2, "rise", settle, None)
     ratio = model.RATIO[MODES[mode]]
+    clock = blocks.smallest_swing(t, waves["v(half)"], 2 / frequency, settle) / vdd
     if edges.size < 2:
-        raise MeasurementError(f"only {edges.size} divided edges after {settle:g} s")
-    divided = float(np.median(np.diff(edges))) * frequency
-    if abs(divided - ratio) > 0.25:
-        raise MeasurementError(f"the divider divides by {divided:.2f}, not {ratio}")
+        raise MeasurementError(f"only {edges.size} divided edges after {settle:g} s, with the "
+                               f"cml2cmos that clocks tspc_div swinging {clock:.2f} of vdd")
+    divided = np.diff(edges) * frequency
+    if np.any(np.abs(divided - ratio) > 0.25):
+        raise MeasurementError(f"the divider divides by {divided.min():.2f} to {divided.max():.2f}, "
+                               f"not {ratio}, with the cml2cmos that clocks tspc_div swinging "
+                               f"{clock:.2f} of vdd")
     half = 0.5 / frequency
     crossings = half * np.arange(1, int(stop / half))
     return blocks.delay_modulo(edges, crossings, half)
@@ -575,14 +582,23 @@ def lock_time(mode, params_path, folder):
 # Bench
 # ------------------------------------------------------------------------------
 
-def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures):
-    """Injection and divider runs of one mode, and the parameters they give."""
+def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failures):
+    """Injection and divider runs of one mode, and the parameters they give.
+
+    Returns the parameters and whether the divider delay is in them. Without
+    it they carry no late skew, which serves the bandwidths, since those are
+    taken with the skew trimmed out, but not the lock time, so no parameter
+    file is written. A divider that does not divide is a miss of the
+    circuit: its skew and lock time are left unprinted, which fails their
+    rows, and the reason is printed. A divider run that fails is added to
+    failures.
+    """
     high = MODES[mode]
     coarse, fine, frequency = tuning["points"][0]
     coarse, fine = int(coarse), int(fine)
     run = injection_run(corner, mode, folder, coarse, fine, skew, frequency, tuning["line"],
                         timing["from_edge"][0])
-    table, failures = strengths(run)
+    table, beta_failures = strengths(run)
     figures[f"free_{mode}_ghz"] = frequency / 1e9
     figures[f"port2_offset_{mode}_ps"] = tuning["port2_offset"] * 1e12
     figures[f"port2_residual_{mode}_ps"] = (tuning["port2_offset"] - run["skew_shift"]) * 1e12
@@ -591,14 +607,21 @@ def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures):
         for ports, name in ((1, "one"), (2, "two")):
             if table[ports][code] is not None:
                 figures[f"beta_{name}_{mode}_w{code}"] = table[ports][code]
-    divider = divider_run(corner, mode, folder, run["free"], tuning["swing"], tuning["common"])
-    half = 0.5 / run["free"]
-    late = [blocks.late_skew(timing["late"][code], timing["pulse"][code], divider, half)
-            for code in range(4)]
-    for code in range(4):
-        figures[f"skew_{mode}_w{code}_ps"] = late[code] * 1e12
-    if failures:
-        raise MeasurementError(f"{mode} mode beta fit failed at " + "; ".join(failures))
+    late = None
+    try:
+        divider = divider_run(corner, mode, folder, run["free"], tuning["swing"], tuning["common"])
+        half = 0.5 / run["free"]
+        late = [blocks.late_skew(timing["late"][code], timing["pulse"][code], divider, half)
+                for code in range(4)]
+        for code in range(4):
+            figures[f"skew_{mode}_w{code}_ps"] = late[code] * 1e12
+    except MeasurementError as error:
+        print(f"blocks: skew_{mode}_w0_ps to _w3_ps and lock_{mode}_us not printed: {error}",
+              file=sys.stderr)
+    except ERRORS as error:
+        failures.append(f"{mode} mode divider run: {error}")
+    if beta_failures:
+        raise MeasurementError(f"{mode} mode beta fit failed at " + "; ".join(beta_failures))
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     params = model.Params(
         mode_high=high, corner=corner, source=f"blocks bench, {corner}, {stamp}",
@@ -606,13 +629,15 @@ def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures):
         beta_one=[table[1][code] for code in range(4)],
         beta_two=[table[2][code] for code in range(4)],
         port2_offset=tuning["port2_offset"], skew_zero=timing["skew_zero"],
-        skew_step=timing["skew_step"], late_skew=late, trim_step=timing["trim_step"])
-    params.save(folder / f"params_{mode}.json")
+        skew_step=timing["skew_step"], late_skew=late or [0.0] * 4,
+        trim_step=timing["trim_step"])
+    if late is not None:
+        params.save(folder / f"params_{mode}.json")
 
     figures[f"fine_gain_{mode}_mhz"] = abs(params.fine_gain(coarse, fine)) / 1e6
     figures[f"coarse_gain_{mode}_mhz"] = abs(params.coarse_gain(coarse, fine)) / 1e6
     figures[f"lock_range_{mode}_mhz"] = params.lock_range(width) / 1e6
-    return params
+    return params, late is not None
 
 
 def main():
@@ -629,8 +654,8 @@ def main():
 
     figures = {}
     params = {}
+    whole = set()
     failures = []
-    errors = (SimulationError, MeasurementError, BenchError, model.ModelError)
     try:
         width = register_preset("PRESET_WIDTH")
         gain = register_preset("PRESET_GAIN_SLOW")
@@ -646,7 +671,7 @@ def main():
         rows = [dict(width=width, skew=0, trim=8, label="warm")]
         rows += [dict(width=width, skew=code, trim=8, label="skew") for code in codes]
         shifts = timing_run(args.corner, folder / "skew", width, rows, "skew")["shifts"]
-    except errors as error:
+    except ERRORS as error:
         failures.append(str(error))
 
     # each mode on its own, so that one failed fit leaves the other's figures
@@ -655,9 +680,11 @@ def main():
             try:
                 nearby = {code: shifts[code] for code in candidates[mode]}
                 skew, _ = blocks.residual_offset(tuning[mode]["port2_offset"], nearby)
-                params[mode] = fit_mode(args.corner, mode, folder / mode, timing, tuning[mode],
-                                        skew, width, figures)
-            except errors as error:
+                params[mode], complete = fit_mode(args.corner, mode, folder / mode, timing,
+                                                  tuning[mode], skew, width, figures, failures)
+                if complete:
+                    whole.add(mode)
+            except ERRORS as error:
                 failures.append(str(error))
 
     # model figures of the modes that have parameters; the worse of the two
@@ -675,11 +702,11 @@ def main():
         if len(params) == len(MODES):
             figures["injection_bw_mhz"] = blocks.least_margin(bandwidths, low=10, high=25)[1]
             figures["drift_bw_khz"] = blocks.least_margin(drift, high=200)[1]
-        for mode in params:
+        for mode in sorted(whole, key=list(MODES).index):
             value = lock_time(mode, folder / mode / f"params_{mode}.json", folder)
             if value is not None:
                 figures[f"lock_{mode}_us"] = value
-    except errors as error:
+    except ERRORS as error:
         failures.append(str(error))
 
     for failure in failures:

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import importlib.util
 import os
 import resource
 import re
@@ -19,11 +20,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from qclk import cosim, fit, injection, lock, model, netlist, qvco, spice, start   # noqa: E402
+from qclk import blocks, cosim, fit, injection, lock, model, netlist, qvco, spice, start   # noqa: E402
 from qclk.measure import MeasurementError, edges_per_interval, lead_degrees        # noqa: E402
 from qclk.spice import SimulationError                                             # noqa: E402
 
 RAW = "loop.raw"
+
+# The blocks bench, whose timing run of the reference path gives the skew shifts
+_spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
+BLOCKS = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(BLOCKS)
 
 # ------------------------------------------------------------------------------
 # Transistor run settings
@@ -102,11 +108,10 @@ POR_START_V     = 0.4
 # Register presets besides the codes: pulse width, high-mode skew of the
 # port 2 pulse for sense 0 (port 2 crosses about 25 ps before port 1, by the
 # width of the skew code) and the ref_delay trim. The check run sets the skew
-# from the port offset that its probe measures.
+# from the port offset that its probe measures and the shifts of the codes.
 PRESET_WIDTH    = 2
 PRESET_TRIM     = 8
 SKEW_CODE       = {3: -4, 5: -12}
-SKEW_STEP       = 2e-12
 
 SERIAL = {"csb": "vdd", "sclk": "0", "sdi": "0"}
 
@@ -251,15 +256,26 @@ def pin_sources(levels, enable=None):
     return "\n".join(lines) + "\n"
 
 
-def skew_code(port2_offset):
-    """Skew code that puts the port 2 pulse on the port 2 crossing.
+def skew_code(port2_offset, shifts):
+    """Skew code word whose measured port 2 pulse shift lies nearest the port 2 offset.
 
-    pulse_gen places the port 2 pulse centre (code + 1/2) steps after the
-    port 1 centre.
+    shifts maps each skew code to the port 2 pulse shift that pulse_gen gives.
+    """
+    code, _ = blocks.residual_offset(port2_offset, shifts)
+    return code & ((1 << SKEW_BITS) - 1)
+
+
+def skew_shifts(folder, corner, port2_offset):
+    """Port 2 pulse shift of every skew code on the side of the offset, at the corner.
+
+    The step of the skew code spreads about 1.7:1 over the corners, so the
+    shifts come from the blocks bench's timing run of the reference path.
     """
     limit = 1 << (SKEW_BITS - 1)
-    code = int(round(port2_offset / SKEW_STEP - 0.5))
-    return min(max(code, -limit), limit - 1) & ((1 << SKEW_BITS) - 1)
+    codes = range(-limit, 1) if port2_offset < 0 else range(0, limit)
+    rows = [dict(width=PRESET_WIDTH, skew=0, trim=PRESET_TRIM, label="warm")]
+    rows += [dict(width=PRESET_WIDTH, skew=code, trim=PRESET_TRIM, label="skew") for code in codes]
+    return BLOCKS.timing_run(corner, Path(folder), PRESET_WIDTH, rows, "skew")["shifts"]
 
 
 def reset_levels(coarse, fine, skew=None):
@@ -534,11 +550,13 @@ class Check:
     free_hz: float
     pulse_delay: float
     late_delay: float
-    divider_path: float
+    divider_path: float          # None where the divided edges wander
     track: np.ndarray
     counts: np.ndarray
     steps: list
     lead_deg: float
+    climb: np.ndarray = None     # the ring's own frequency change in each check period, Hz
+    climb_failure: str = None
 
 
 def check_rises(first_ref, shift):
@@ -577,20 +595,34 @@ def check_run(folder, corner, coarse, fine):
     reference = injection.reference_source(CHECK_FIRST, REF_PERIOD)
     pins = pin_sources(levels, first_probe - 1e-9)
     run_deck(lambda option: loop_text(header, cells, pins, reference, probe_stop, "probe.raw",
-                                      PROBE_VECTORS + ["v(xqclk.p2p)", "v(xqclk.p2n)"],
+                                      PROBE_VECTORS + ["v(xqclk.p2p)", "v(xqclk.p2n)",
+                                                       "v(xqclk.half)"],
                                       f"qclk check probe, {corner}", option),
              folder, "probe")
     raw = spice.read_raw(folder / "probe.raw")
     run = probe_run(raw, vdd, CHECK_GUARD)
     free_hz = fit.free_frequency(run.crossings)
-    path = fit.divider_path(run.crossings, run.divided)
+
+    # Only the settling run needs the divider path, so the check run goes on
+    # without it.
+    try:
+        path = fit.divider_path(run.crossings, run.divided)
+    except MeasurementError as error:
+        path = None
+        swing = lock.vectors(raw, ["v(xqclk.half)"])["v(xqclk.half)"]
+        late = raw["time"] > CHECK_GUARD
+        print(f"loop: check probe, no divider path ({error}); half, the converter output that "
+              f"clocks tspc_div, spans {swing[late].min():.2f} to {swing[late].max():.2f} V",
+              file=sys.stderr)
     waves = lock.vectors(raw, ["v(xqclk.p2p)", "v(xqclk.p2n)"])
     second = injection.zero_crossings(raw["time"], waves["v(xqclk.p2p)"], waves["v(xqclk.p2n)"])
     port2 = fit.port_offset(run.crossings, second)
-    skew = skew_code(port2)
+    shifts = skew_shifts(folder / "skew", corner, port2)
+    skew = skew_code(port2, shifts)
     levels = reset_levels(coarse, fine, skew)
-    print(f"loop: port 2 crosses {port2 * 1e12:+.1f} ps from port 1, skew code "
-          f"{skew - (skew >> (SKEW_BITS - 1) << SKEW_BITS):+d}", file=sys.stderr)
+    signed = skew - (skew >> (SKEW_BITS - 1) << SKEW_BITS)
+    print(f"loop: port 2 crosses {port2 * 1e12:+.1f} ps from port 1, skew code {signed:+d} "
+          f"moves its pulse {shifts[signed] * 1e12:+.1f} ps", file=sys.stderr)
 
     # start at the static offset that the drift asks of a pull of START_BETA
     drift = (free_hz * REF_PERIOD - RATIO) / free_hz
@@ -600,11 +632,45 @@ def check_run(folder, corner, coarse, fine):
     stop = rises[CHECK_EDGE + CHECK_PERIODS] + 0.25e-9
     reference = reference_edges(rises[rises < stop + REF_PERIOD], REF_PERIOD)
     pins = pin_sources(levels, placement.first_ref - 1e-9)
-    run_deck(lambda option: loop_text(header, cells, pins, reference, stop, RAW,
-                                      VECTORS + CHECK_VECTORS, f"qclk check, {corner}", option),
-             folder, "check")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ring = pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop)
+        run_deck(lambda option: loop_text(header, cells, pins, reference, stop, RAW,
+                                          VECTORS + CHECK_VECTORS, f"qclk check, {corner}", option),
+                 folder, "check")
+        try:
+            crossings, failure = ring.result(), None
+        except (SimulationError, MeasurementError) as error:
+            failure = error
 
-    return measure_check(folder, vdd, placement.first_ref, free_hz, run, path)
+    # A failed climb run leaves the check run's own figures standing.
+    check = measure_check(folder, vdd, placement.first_ref, free_hz, run, path)
+    middles = placement.first_ref + (np.arange(CHECK_PERIODS) + 0.5) * REF_PERIOD
+    try:
+        if failure:
+            raise failure
+        check.climb = blocks.climb(crossings, (run.crossings[0], run.crossings[-1]), middles)
+        print(f"loop: the free-running ring climbs {check.climb[-1] / free_hz * 1e6:+.0f} ppm "
+              f"from the probe to the last check period", file=sys.stderr)
+    except (SimulationError, MeasurementError) as error:
+        check.climb_failure = str(error)
+    return check
+
+
+def climb_run(folder, corner, coarse, fine, stop):
+    """Port 1 crossings of the free-running ring over the check run, from the QVCO bench's deck.
+
+    At fixed codes the ring's frequency climbs for tens of ns after start, as
+    its bank nodes settle. The logic starts injection microseconds after the
+    ring, long after the climb, but the check run starts it at 7 ns, so the
+    model is given the climb that this run measures, to meet the same ring.
+    """
+    deck = qvco.loaded_deck(corner, "high", coarse, fine, stop=stop, raw="climb.raw",
+                            steps_per_cycle=STEPS_PER_CYCLE, title=f"QVCO climb, {corner}")
+    spice.run(deck, folder, "climb")
+    waves = spice.read_raw(Path(folder) / "climb.raw")
+    if waves["time"][-1] < 0.99 * stop:
+        raise SimulationError(f"the climb run stopped at {waves['time'][-1]:.3g} s")
+    return injection.zero_crossings(waves["time"], waves["v(p1p)"], waves["v(p1n)"])
 
 
 def measure_check(folder, vdd, first_ref, free_hz, run, path):
@@ -807,40 +873,42 @@ def two_runs(folder, corner):
                "free_offset_ppm": (check.free_hz / qvco_hz - 1) * 1e6}
 
     # The model is held to the second step with beta fitted on the first. A
-    # model that cannot run leaves its row unprinted and fails the bench, but
-    # the settling run still runs.
+    # comparison that cannot be made leaves its row unprinted, which fails
+    # the row, and the other figures stand. Only a failed simulation, or a
+    # lock that no run decides, fails the bench.
     detuning = check.free_hz - RATIO / REF_PERIOD
     moves = check.track[1:] - check.track[1]
     steps = [(edge - 1, STEP_SIZE if number % 2 == 0 else -STEP_SIZE)
              for number, edge in enumerate(STEP_EDGES)]
     first, second = STEP_EDGES[0] - 1, STEP_EDGES[1] - 1
-    failures = []
     try:
-        beta = fit.fit_beta(moves, steps, (first, second), points, corner, detuning, PRESET_WIDTH)
+        if check.climb_failure:
+            raise MeasurementError(f"no climb of the ring for the model ({check.climb_failure})")
+        beta = fit.fit_beta(moves, steps, (first, second), points, corner, detuning, PRESET_WIDTH,
+                            climb=check.climb)
         params = fit.model_params(points, beta, corner)
         error_pct, response = fit.model_error_pct(moves, steps, (second, moves.size), params,
-                                                  detuning, PRESET_WIDTH)
+                                                  detuning, PRESET_WIDTH, climb=check.climb)
         print(f"loop: model beta {beta:.3f} from the first step; edge moves "
               f"{np.round(moves * 1e12, 1).tolist()} ps on transistors, "
               f"{np.round(response * 1e12, 1).tolist()} ps in the model", file=sys.stderr)
         results.update(beta_model=beta, model_error_pct=error_pct)
     except (MeasurementError, model.ModelError) as error:
-        failures.append(f"model comparison: {error}")
+        print(f"loop: model_error_pct not printed: {error}", file=sys.stderr)
     # The behavioural ring takes its beta from the first step, the response to
-    # a 20 ps error. At ss the transistor ring corrects small errors faster
-    # than its law gives, so the settling run there is the slower case.
+    # a 20 ps error.
     try:
         ring_beta = fit.fit_ring_beta(moves, steps, (first, second), check.free_hz)
     except MeasurementError as error:
-        failures.append(f"behavioural ring: {error}, so no settling run")
-        results.update(settle_locked=0, locked=0)
-        return results, "; ".join(failures)
+        return unsettled(results, check, f"behavioural ring: {error}, so no settling run")
     ring = fit.ring_moves(ring_beta, steps, moves.size, check.free_hz)
     print(f"loop: behavioural ring beta {ring_beta:.3f} from the first step, moves "
           f"{np.round(ring * 1e12, 1).tolist()} ps", file=sys.stderr)
     results["beta"] = ring_beta
 
     # behavioural settling run
+    if check.divider_path is None:
+        return unsettled(results, check, "no divider path from the check probe, so no settling run")
     plane = fit.model_params(points, ring_beta, corner)
     values = {"fring": check.free_hz, "finegain": fit.fine_gain(points, coarse, fine),
               "coarsegain": plane.coarse_gain(coarse, fine),
@@ -855,9 +923,21 @@ def two_runs(folder, corner):
         if name in settled:
             results[label] = settled[name]
     results["locked"] = int(check.locked and not failure and settled.get("locked", 0) == 1)
+    if failure and check.locked and settled.get("locked", 0) == 1:
+        return results, f"settling run: {failure}"
     if failure:
-        failures.append(f"settling run: {failure}")
-    return results, "; ".join(failures) or None
+        print(f"loop: settling run, {failure}", file=sys.stderr)
+    return results, None
+
+
+def unsettled(results, check, reason):
+    """Results without a settling run: not locked if the check run failed, else undecided."""
+    results["settle_locked"] = 0
+    if check.locked:
+        return results, reason
+    results["locked"] = 0
+    print(f"loop: {reason}; the check run already fails the lock", file=sys.stderr)
+    return results, None
 
 
 # ------------------------------------------------------------------------------

@@ -26,7 +26,7 @@ xrb   ref_in ref_clk clk_ctl vdr 0  ref_buffer
 
 * ref_clk load: wire, ref_delay at its middle trim, and ref_late's bbpd pin
 xwref ref_clk 0  cparasitic  c=15f
-xrd   ref_clk w0 w1 0 0 0 vdc ref_late vds 0  ref_delay
+xrd   ref_clk w0 w1 0 0 0 vdc vdc ref_late vds 0  ref_delay
 xwl   ref_late 0  cparasitic  c=13f
 xwc   clk_ctl  0  cparasitic  c=10f
 

@@ -14,9 +14,11 @@ from qclk import measure, quad, spice            # noqa: E402
 from qclk.measure import MeasurementError        # noqa: E402
 from qclk.spice import SimulationError           # noqa: E402
 
-# The low mode takes longer to settle after the start-up burst, so its
-# window begins later. Both windows end with the 70 ns run.
-SETTLE = {"high": 30e-9, "low": 40e-9}
+# Both windows run from 15 ns to the end of the 30 ns run, 90 ring cycles in
+# the high mode and 67 in the low mode. With 1 % more capacitance on T2 the
+# low mode is still settling there by about 0.002 deg a ns (tt), so that
+# figure reads a few hundredths of a degree above its settled value.
+SETTLE = {"high": 15e-9, "low": 15e-9}
 PREFIX = {"high": "", "low": "low_"}
 PAIRS  = ["i_q", "q_ib", "ib_qb", "qb_i"]
 

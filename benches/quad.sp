@@ -205,10 +205,13 @@ XLQB     clk_qb  0  cparasitic  c=50f
 set filetype=binary
 
 * At 30 steps a cycle the errors came within 0.06 deg of a run at 60 steps
-* over the same window at tt, in half the time a nanosecond.
-set steps      = 30
-set probe_stop = 6n
-set run_stop   = 70n
+* over the same window at tt, in half the time a nanosecond. The extra 0.41
+* step keeps the time grid sliding along the ring's cycle, because a grid
+* locked to it gave crossing errors that beat with the ring's offset from
+* the target (0.15 deg over 14 ns, low mode, tt).
+set steps      = 30.41
+set probe_stop = 4.5n
+set run_stop   = 30n
 
 * Each mode: two short probes at coarse 16 and 48 give 1/f^2 against the code,
 * which is linear in the port capacitance, and the code nearest the target is
@@ -239,18 +242,18 @@ foreach high 1 0
   reset
   tran $step $probe_stop 0 $step
   let port = v(p1p) - v(p1n)
-  meas tran tfirst when port=0 rise=1 from=2.5n
-  meas tran tlast when port=0 rise=11 from=2.5n
-  let frequency = 10/(tlast - tfirst)
+  meas tran tfirst when port=0 rise=1 from=2n
+  meas tran tlast when port=0 rise=9 from=2n
+  let frequency = 8/(tlast - tfirst)
   set f16 = "$&frequency"
 
   alterparam coarse = 48
   reset
   tran $step $probe_stop 0 $step
   let port = v(p1p) - v(p1n)
-  meas tran tfirst when port=0 rise=1 from=2.5n
-  meas tran tlast when port=0 rise=11 from=2.5n
-  let frequency = 10/(tlast - tfirst)
+  meas tran tfirst when port=0 rise=1 from=2n
+  meas tran tlast when port=0 rise=9 from=2n
+  let frequency = 8/(tlast - tfirst)
   set f48 = "$&frequency"
 
   let share = (1/$target^2 - 1/$f16^2)/(1/$f48^2 - 1/$f16^2)
@@ -272,9 +275,9 @@ foreach high 1 0
       reset
       tran $step $probe_stop 0 $step
       let port = v(p1p) - v(p1n)
-      meas tran tfirst when port=0 rise=1 from=2.5n
-      meas tran tlast when port=0 rise=11 from=2.5n
-      let frequency = 10/(tlast - tfirst)
+      meas tran tfirst when port=0 rise=1 from=2n
+      meas tran tlast when port=0 rise=9 from=2n
+      let frequency = 8/(tlast - tfirst)
       set f$load = "$&frequency"
     end
     let node = 10f/((1/$f10f^2)/(1/$f0^2) - 1)

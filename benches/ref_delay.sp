@@ -36,7 +36,7 @@ rp2p  pc p2p 100
 rp2n  pc p2n 100
 
 * ref_late into the bbpd clk pin and 50 um of wire
-xlate ref_clk w0 w1 t0 t1 t2 t3 ref_late vdd 0  ref_delay
+xlate ref_clk w0 w1 t0 t1 t2 t3 mode_high ref_late vdd 0  ref_delay
 xwl   ref_late 0  cparasitic c=8f
 xpdr  div_clk ref_late bbpd_q vdd 0  bbpd
 
@@ -88,8 +88,9 @@ rmode_lo  mode_high 0    1e9
 * Runs
 * ------------------------------------------------------------------------------
 
-* The first run carries the reference edges and the high mode at 6 GHz, the
-* second the low mode at 4.5 GHz. The post script takes the skews.
+* The high mode at 6 GHz, then the low mode at 4.5 GHz, each with the whole
+* code sequence, because ref_delay's delay depends on the mode. The post script
+* takes the skews.
 .control
 set num_threads=1
 set wr_singlescale
@@ -105,7 +106,7 @@ alter rmode_hi = 1e9
 alter rmode_lo = 1k
 alter @vpp[sin] = [ 0.6  0.15 4.5e9 0 0 0 ]
 alter @vpn[sin] = [ 0.6 -0.15 4.5e9 0 0 0 ]
-tran 1p 14n 0 5.56p
+tran 1p 28n 0 5.56p
 let port = v(q1p) - v(q1n)
 wrdata skew_low.txt v(g1) v(ref_late) port v(div_clk)
 .endc

@@ -19,28 +19,33 @@ TRIM_EDGES = (5, 6)                 # width 1 at trim 0 and at trim 15
 PATH_START = 4e-9
 
 
+def late_delays(data, vdd):
+    """ref_late after each gate pulse centre, and the trim step."""
+    t = data["time"]
+    centres = skew.pulse_centres(t, data["v(g1)"], start=0.5e-9)
+    if centres.size != 7:
+        raise MeasurementError(f"{centres.size} gate pulses, 7 expected")
+    late = measure.crossings(t, data["v(ref_late)"], vdd / 2, "rise")
+    delays = skew.following(centres, late)
+    step = (delays[TRIM_EDGES[1]] - delays[TRIM_EDGES[0]]) / (skew.TRIM_CODES - 1)
+    return delays, step
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasurementError("SIGNOFF_VDD is not set")
 
-    high = divider_path.read_table(folder / "skew_high.txt", COLUMNS)
-    t = high["time"]
-    centres = skew.pulse_centres(t, high["v(g1)"], start=0.5e-9)
-    if centres.size != 7:
-        raise MeasurementError(f"{centres.size} gate pulses, 7 expected")
-    late = measure.crossings(t, high["v(ref_late)"], vdd / 2, "rise")
-    delays = skew.following(centres, late)
-    step = (delays[TRIM_EDGES[1]] - delays[TRIM_EDGES[0]]) / (skew.TRIM_CODES - 1)
-    print(f"trim_step_ps = {step * 1e12:.3f}")
-    for width, edge in enumerate(WIDTH_EDGES):
-        print(f"late_w{width}_ps = {delays[edge] * 1e12:.2f}")
-
     worst_before = 0.0
     worst_after = 0.0
     for mode, frequency in MODES.items():
-        data = high if mode == "high" else divider_path.read_table(folder / "skew_low.txt", COLUMNS)
+        data = divider_path.read_table(folder / f"skew_{mode}.txt", COLUMNS)
+        delays, step = late_delays(data, vdd)
+        print(f"trim_step_{mode}_ps = {step * 1e12:.3f}")
+        for width, edge in enumerate(WIDTH_EDGES):
+            print(f"late_{mode}_w{width}_ps = {delays[edge] * 1e12:.2f}")
+
         path = skew.path_delay(data["time"], data["port"], data["v(div_clk)"], vdd, frequency, PATH_START)
         print(f"path_{mode}_ps = {path * 1e12:.2f}")
         for width, edge in enumerate(WIDTH_EDGES):

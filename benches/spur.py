@@ -56,15 +56,26 @@ TUNE_SEGMENTS   = ((6e-9, 10e-9), (14e-9, 17e-9), (21e-9, 24e-9))
 
 # Lock run. The first reference edge is placed so that its port 1 pulse meets
 # a crossing of the free-running ring, so that the lock settles in a few
-# periods rather than pulling in from any phase (18 periods at tt).
+# periods rather than pulling in from any phase (18 periods at tt). Placed so,
+# clk_i came within 0.1 ps of its lock point in 6 periods at tt, so 7 periods
+# of warm-up serve, and the drift limit below fails a run that has not settled.
 # The lock point still drifts by about 0.15 ps a period 50 ns after start-up,
 # because the ring's bias settles slowly (tt). That moves neither the adjacent
 # pairs nor the sidebands, so the record only has to hold clk_i within 2 ps.
+# The record is 8 periods, the fewest that put the sidebands clear of the
+# carrier's window lobe, and the quadrature profile is averaged over all 8.
 START_WINDOW    = (2.5e-9, 6e-9)
 FIRST_PULSE     = 3.5e-9
-WARMUP_PERIODS  = 10
+WARMUP_PERIODS  = 7
 RECORD_PERIODS  = 8
 SETTLE_LIMIT    = 2e-12
+
+# Preset search on the QVCO bench's deck. Its runs stop at 11 ns and read the
+# frequency from 6 ns, shorter than the QVCO bench's own, because the free run
+# below fits the fine code again on this deck and the preset only has to find
+# the coarse band.
+PRESET_STOP     = 11e-9
+PRESET_SETTLE   = 6e-9
 
 # Window after a ref_in edge that holds both gate pulses
 PULSE_WINDOW    = 1.5e-9
@@ -507,10 +518,24 @@ def corner_vdd(header):
     return float(match.group(1))
 
 
+def preset(corner, mode, target, folder):
+    """Codes nearest target from short runs of the QVCO bench's deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def measure_many(pairs):
+        return [qvco.run_point(corner, mode, coarse, fine,
+                               folder / f"{mode}_{corner}_c{coarse:02d}_f{fine:02d}",
+                               stop=PRESET_STOP, settle=PRESET_SETTLE,
+                               steps_per_cycle=STEPS_PER_CYCLE)
+                for coarse, fine in pairs]
+
+    return qvco.choose_codes(measure_many, target)
+
+
 def run_mode(mode, corner, folder, header, cells, top, pins, width, vdd):
     target = RATIO[mode] * REF_HZ
-    coarse, fine, frequency = qvco.preset_codes(corner, mode, target, folder / f"preset_{mode}",
-                                                steps_per_cycle=STEPS_PER_CYCLE)
+    coarse, fine, frequency = preset(corner, mode, target, folder / f"preset_{mode}")
     print(f"spur: {mode} preset coarse {coarse}, fine {fine}, {frequency / 1e9:.6f} GHz in the "
           "QVCO bench", file=sys.stderr)
     # The QVCO bench's ring is not loaded exactly as here, so its coarse code

@@ -12,28 +12,49 @@ XNS    swapb  swap   vss    vss    sg13_lv_nmos  w=0.5u  l=0.13u      ; static
 XPS    swapb  swap   vdd    vdd    sg13_lv_pmos  w=1u    l=0.13u      ; static
 
 * ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+XRB    vdd    nbias  vss    rhigh  w=0.5u  l=5u                       ; 13.7 k, about 47 uA
+XMD    nbias  nbias  vss    vss    sg13_lv_nmos  w=1u   l=0.26u       ; reference diode
+XRT    vdd    gbias  vss    rhigh  w=0.5u  l=2u                       ; 5.4 k
+XRU    gbias  vss    vss    rhigh  w=0.5u  l=10u                      ; 27 k, gbias at 0.83 vdd
+XCB    gbias  vss    cap_cmim  w=6u  l=6u                             ; 55 fF, holds gbias
+
+* ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
 
-* Both inputs are AC coupled into a pair of tristate inverters that share one
-* output. The output biases both input nodes through the feedback resistors, so
-* the live inverter sits at its own threshold and its offset drops out. The
-* idle side keeps the same gate load on the buffer output in either setting.
-XCP    inp    xp     cap_cmim  w=6.5u  l=6.5u                         ; 63 fF, 0.85 of the swing
+* A differential pair takes both buffer outputs, so the common-mode step that
+* each injection pulse leaves on the port meets the tail and not the inverters.
+* The inputs are AC coupled and biased at 0.83 vdd to keep the tail out of
+* triode at ss. Two pairs share the loads and only the selected one gets tail
+* current, so the buffer sees the same gates in either setting.
+XCP    inp    xp     cap_cmim  w=6.5u  l=6.5u                         ; 63 fF
 XCN    inn    xn     cap_cmim  w=6.5u  l=6.5u                         ; copy of XCP
-XRFP   xp     y      vss    rhigh  w=0.5u  l=1.7u                     ; 4.7 k, as the gain stages
-XRFN   xn     y      vss    rhigh  w=0.5u  l=1.7u                     ; copy of XRFP
+XRP    xp     gbias  vss    rhigh  w=0.5u  l=10u                      ; 27 k, corner near 90 MHz
+XRN    xn     gbias  vss    rhigh  w=0.5u  l=10u                      ; copy of XRP
 
 * The path from an input to out inverts six times, so the inp side is live
 * for swap = 0 and out follows inp.
-XMNP   y      xp     np     vss    sg13_lv_nmos  w=3u   l=0.13u       ; swap = 0 side
-XENP   np     swapb  vss    vss    sg13_lv_nmos  w=6u   l=0.13u       ; enable, twice the width
-XMPP   y      xp     pp     vdd    sg13_lv_pmos  w=6u   l=0.13u       ; twice XMNP, threshold near vdd/2
-XEPP   pp     swap   vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u       ; enable, twice XMPP
-XMNN   y      xn     nn     vss    sg13_lv_nmos  w=3u   l=0.13u       ; swap = 1 side, copy of XMNP
-XENN   nn     swap   vss    vss    sg13_lv_nmos  w=6u   l=0.13u       ; copy of XENP
-XMPN   y      xn     pn     vdd    sg13_lv_pmos  w=6u   l=0.13u       ; copy of XMPP
-XEPN   pn     swapb  vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u       ; copy of XEPP
+XMA1   y      xp     sa     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; swap = 0 pair, switches fully at 0.2 V
+XMA2   yb     xn     sa     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; copy of XMA1
+XMB1   y      xn     sb     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; swap = 1 pair, copy of XMA1
+XMB2   yb     xp     sb     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; copy of XMA1
+XTA    sa     ga     vss    vss    sg13_lv_nmos  w=10u  l=0.26u  ng=2 ; 0.47 mA tail, 10:1
+XTB    sb     gb     vss    vss    sg13_lv_nmos  w=10u  l=0.26u  ng=2 ; copy of XTA
+
+XGA    nbias  swapb  ga     vss    sg13_lv_nmos  w=1u   l=0.13u       ; static
+XGAO   ga     swap   vss    vss    sg13_lv_nmos  w=1u   l=0.13u       ; static
+XGB    nbias  swap   gb     vss    sg13_lv_nmos  w=1u   l=0.13u       ; copy of XGA
+XGBO   gb     swapb  vss    vss    sg13_lv_nmos  w=1u   l=0.13u       ; copy of XGAO
+XCGA   ga     vss    cap_cmim  w=5u  l=5u                             ; 39 fF, holds the tail gate
+XCGB   gb     vss    cap_cmim  w=5u  l=5u                             ; copy of XCGA
+
+* The loaded side swings about 0.38 V at 6 GHz. The idle side yb carries no
+* load and is left unused.
+XRLP   vdd    y      vss    rppd   w=1u  l=6.5u                       ; 1.7 k
+XRLN   vdd    yb     vss    rppd   w=1u  l=6.5u                       ; copy of XRLP
 
 * ------------------------------------------------------------------------------
 * Gain stages
@@ -47,7 +68,7 @@ XEPN   pn     swapb  vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u       ; copy of 
 * stuck for up to 1 ns.
 XC0    y      a0     cap_cmim  w=7u  l=7u                             ; 74 fF
 XRF0   a0     b0     vss    rhigh  w=0.5u  l=1.7u                     ; 4.7 k
-XN0    b0     a0     vss    vss    sg13_lv_nmos  w=3u   l=0.13u       ; fanout 1 from the input stage
+XN0    b0     a0     vss    vss    sg13_lv_nmos  w=3u   l=0.13u       ; smallest that keeps 0.9 vdd at tt
 XP0    b0     a0     vdd    vdd    sg13_lv_pmos  w=6u   l=0.13u       ; twice XN0, threshold near vdd/2
 
 XC1    b0     a1     cap_cmim  w=8u  l=8u                             ; 96 fF, larger next gate

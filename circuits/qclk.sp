@@ -22,7 +22,7 @@ XBIAS   bias_en por_n ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vdd vss 
 
 XREF    ref_in ref_clk clk_ctl vdd vss                          ref_buffer
 XPULSE  ref_clk inj_en1 inj_en2 w0 w1 s0 s1 s2 s3 s4 g1 g2 vdd vss  pulse_gen
-XLATE   ref_clk w0 w1 t0 t1 t2 t3 ref_late vdd vss              ref_delay
+XLATE   ref_clk w0 w1 t0 t1 t2 t3 mode_high ref_late vdd vss    ref_delay
 
 * ------------------------------------------------------------------------------
 * Ring

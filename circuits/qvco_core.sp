@@ -47,38 +47,47 @@ XMX4N  p4n    p4p     vss   vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8   ; cross pa
 * the reverse. The sources of each polarity meet at one switch per transformer.
 * The cells also couple the coils, so their width trades how fast the
 * unwanted mode dies against the T1/T2 mismatch sensitivity and the ring's
-* hold on quadrature at ff. At 5/8 of the cross-pair width the ring fell into
-* a standing wave at ff and coarse code 0 (ports 1 and 4 at a fifth of the
-* swing of ports 2 and 3), and 1 % of T1/T2 mismatch gave 5.8 degrees in the
-* low mode against 4.0 at half the width.
+* hold on quadrature at ff. With every cell at 5/8 of the cross-pair width the
+* ring fell into a standing wave at ff and coarse code 0 (ports 1 and 4 at a
+* fifth of the swing of ports 2 and 3), and 1 % of T1/T2 mismatch gave 5.8
+* degrees in the low mode against 4.0 at half the width.
+
+* The high mode is the stronger one, and at ss it keeps net gain at coarse
+* code 0 with the low cells on. After a switch it holds on at reduced swing
+* until the low mode has grown through it. Low cells alone at 7/12 of the
+* cross-pair width sped that up at ss but left the low mode in the same
+* standing wave at ff (ports 2 and 3 at a third of the swing of ports 1 and
+* 4). The mode switches are wide instead, because a drop across them takes
+* current from the cells. At 32 um the sources sat 30 mV up at ss, and the
+* low mode grew by only 1.4 dB/ns.
 
 * T1 high
 XMH12P p2p    p1p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMH12N p2n    p1n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMH21P p1p    p2p     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMH21N p1n    p2n     sh1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
-XMSH1  sh1    mode_high  vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+XMSH1  sh1    mode_high  vss  vss  sg13_lv_nmos  w=96u  l=0.13u  ng=24  ; 11 mV at ss, see above
 
 * T1 low
 XML12P p2n    p1p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XML12N p2p    p1n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XML21P p1n    p2p     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XML21N p1p    p2n     sl1   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
-XMSL1  sl1    mode_low   vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+XMSL1  sl1    mode_low   vss  vss  sg13_lv_nmos  w=96u  l=0.13u  ng=24  ; 11 mV at ss, see above
 
 * T2 high
 XMH34P p4p    p3p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMH34N p4n    p3n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMH43P p3p    p4p     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XMH43N p3n    p4n     sh2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
-XMSH2  sh2    mode_high  vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+XMSH2  sh2    mode_high  vss  vss  sg13_lv_nmos  w=96u  l=0.13u  ng=24  ; 11 mV at ss, see above
 
 * T2 low
 XML34P p4n    p3p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XML34N p4p    p3n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XML43P p3n    p4p     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
 XML43N p3p    p4n     sl2   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4   ; half the cross pair, see above
-XMSL2  sl2    mode_low   vss  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   ; 20 mV at 1 mA
+XMSL2  sl2    mode_low   vss  vss  sg13_lv_nmos  w=96u  l=0.13u  ng=24  ; 11 mV at ss, see above
 
 * Mode inverter
 XMIN   mode_low  mode_high  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   ; static

@@ -2,7 +2,7 @@
 * ref_delay.sp  Injection pulse copy, centre detector and divider replica
 * ==============================================================================
 
-.subckt ref_delay ref_clk w0 w1 t0 t1 t2 t3 ref_late vdd vss
+.subckt ref_delay ref_clk w0 w1 t0 t1 t2 t3 mode_high ref_late vdd vss
 
 * ------------------------------------------------------------------------------
 * Pulse path copy
@@ -52,37 +52,59 @@ XMI0   s1n    s1     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
 XMI1   s1n    s1     vss    vss  sg13_lv_nmos w=1u    l=0.13u
 
 * Two equal sources charge m, one from the start of the pulse and one from its
-* end, so m crosses the next threshold half a pulse width after a fixed delay.
-* No cap is fitted on m. The fixed delay stands in for the part of the divider
-* path that the replica below cannot copy (the cml2cmos chain, which settles
-* its bias within a few clock cycles and would idle at its threshold when
-* driven once per reference period), so it is kept as short as the sources
-* and the trim load allow.
+* end. The sensor sees the end of the pulse late, so at every corner m crosses
+* before the second source turns on and ref_late follows the pulse start. The
+* width loads of the stand-in make up the half width.
 XMI2   m      ak     vss    vss  sg13_lv_nmos w=1u    l=0.13u
-XMI3   ia     vss    vdd    vdd  sg13_lv_pmos w=6u    l=0.13u
-XMI4   m      ak     ia     vdd  sg13_lv_pmos w=6u    l=0.13u
-XMI5   ib     ak     vdd    vdd  sg13_lv_pmos w=6u    l=0.13u
-XMI6   m      s1n    ib     vdd  sg13_lv_pmos w=6u    l=0.13u
+XMI3   ia     vss    vdd    vdd  sg13_lv_pmos w=9u    l=0.13u      $ short ramp, room for the stand-in
+XMI4   m      ak     ia     vdd  sg13_lv_pmos w=9u    l=0.13u
+XMI5   ib     ak     vdd    vdd  sg13_lv_pmos w=9u    l=0.13u      $ copy of XMI3
+XMI6   m      s1n    ib     vdd  sg13_lv_pmos w=9u    l=0.13u      $ copy of XMI4
 
 * ------------------------------------------------------------------------------
 * Trim
 * ------------------------------------------------------------------------------
 
 * The trim loads the ramp on m, so one step scales with the ramp over corners.
+* The unit gives 1.9 ps at ss, the largest step that still leaves 1 ps.
 XMT0   k0     t0     m      vss  sg13_lv_nmos w=0.6u  l=0.13u ng=4 $ one unit
-XMC0   vss    k0     vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=4
+XMC0   vss    k0     vss    vss  sg13_lv_nmos w=0.65u l=0.13u ng=4
 XMT1   k1     t1     m      vss  sg13_lv_nmos w=1.2u  l=0.13u ng=8
-XMC1   vss    k1     vss    vss  sg13_lv_nmos w=1.2u  l=0.13u ng=8
+XMC1   vss    k1     vss    vss  sg13_lv_nmos w=1.3u  l=0.13u ng=8
 XMT2   k2     t2     m      vss  sg13_lv_nmos w=2.4u  l=0.13u ng=16
-XMC2   vss    k2     vss    vss  sg13_lv_nmos w=2.4u  l=0.13u ng=16
+XMC2   vss    k2     vss    vss  sg13_lv_nmos w=2.6u  l=0.13u ng=16
 XMT3   k3     t3     m      vss  sg13_lv_nmos w=4.8u  l=0.13u ng=32
-XMC3   vss    k3     vss    vss  sg13_lv_nmos w=4.8u  l=0.13u ng=32
+XMC3   vss    k3     vss    vss  sg13_lv_nmos w=5.2u  l=0.13u ng=32
 
-* centre edge, both senses for the replica input
-XMD1   r1     m      vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-XMD2   r1     m      vss    vss  sg13_lv_nmos w=2u    l=0.13u
-XMD3   ep     r1     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-XMD4   ep     r1     vss    vss  sg13_lv_nmos w=1u    l=0.13u
+* ------------------------------------------------------------------------------
+* Converter stand-in
+* ------------------------------------------------------------------------------
+
+* cml2cmos turns a sine into an edge, so its delay is mostly inverters on a
+* slow input and grows faster at ss than a sharp-edged gate. The centre edge
+* is therefore slowed by a silicide resistor and then squared by an inverter,
+* which scales about 1.48 to ss and 0.68 to ff, close to the converter.
+XMA1   mb     m      vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMA2   mb     m      vss    vss  sg13_lv_nmos w=4u    l=0.13u      $ falling edge drives XRA
+XRA    mb     x2     vss    rsil   w=1u    l=35.5u                 $ 250 ohm
+
+* The sensor trips earlier on the taller, wider pulses, so ref_late fell
+* 2.8 ps a width code behind the centre at tt. These loads add it back.
+XMW0   x2     w0     kw0    vss  sg13_lv_nmos w=2u    l=0.13u
+XCW0   kw0    vss    cap_cmim w=1.0u l=1.0u                        $ 1.7 fF
+XMW1   x2     w1     kw1    vss  sg13_lv_nmos w=4u    l=0.13u
+XCW1   kw1    vss    cap_cmim w=1.45u l=1.45u                      $ 3.4 fF, twice XCW0
+
+* The converter is about 24 ps slower in the high mode, because its coupling
+* high-pass leads the 2.25 GHz clock of the low mode by more.
+XMM    x2     mode_high km  vss  sg13_lv_nmos w=8u    l=0.13u
+XCM    km     vss    cap_cmim w=5.6u l=5.6u                        $ 48 fF, 25 ps at tt
+
+* both senses for the replica input
+XMD3   ep     x2     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMD4   ep     x2     vss    vss  sg13_lv_nmos w=1u    l=0.13u
+XMD1   r1     ep     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMD2   r1     ep     vss    vss  sg13_lv_nmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Replica bias
@@ -100,36 +122,27 @@ XCRB   rib    vss    cap_cmim  w=4u  l=4u
 * Divider path replica
 * ------------------------------------------------------------------------------
 
-* Each CML stage is a quarter-current copy of its original with four times the
-* load resistance and a quarter of the device widths, so it keeps the
-* original's swing at a quarter of the power. Each copy is loaded by the next
-* copy only, which sets the total delay at tt.
-
-* tank_buffer copy
-XRCP   ep     rgp    cap_cmim  w=3.5u  l=3.5u                      ; XCP, 18 fF
-XRCN   r1     rgn    cap_cmim  w=3.5u  l=3.5u                      ; XCN, one gate earlier than ep
-XRGP   rgp    rib    vss    rhigh  w=0.5u  l=40u                   ; XRGP, 108 k
-XRGN   rgn    rib    vss    rhigh  w=0.5u  l=40u                   ; XRGN
-XRBT   rtl    nb     vss    vss    sg13_lv_nmos  w=4.5u  l=0.26u   ; XMT, 225 uA
-XRB1   rbn    rgp    rtl    vss    sg13_lv_nmos  w=1.5u  l=0.2u    ; XM1
-XRB2   rbp    rgn    rtl    vss    sg13_lv_nmos  w=1.5u  l=0.2u    ; XM2
-XRBLP  vdd    rbp    vss    rppd   w=1u    l=15.2u                 ; XRLP, 4 k
-XRBLN  vdd    rbn    vss    rppd   w=1u    l=15.2u                 ; XRLN
+* Each CML stage is a half-current copy of its original with twice the load
+* resistance and half the device widths, so it keeps the original's swing.
+* Each copy is loaded by the next copy only. At half rather than a quarter of
+* the current the copies are about 20 ps faster, a delay that moves little
+* over corners, which makes room for the stand-in's steeper scaling. No
+* tank_buffer copy is fitted, because ep and r1 drive the coupling pair.
 
 * cml_div2 input stage copy
 XRVT   vdd    rgb    vss    rhigh  w=0.5u  l=24u                   ; XRT
 XRVB   rgb    vss    vss    rhigh  w=0.5u  l=88u                   ; XRB
-XRXP   rbp    rxg    cap_cmim  w=2.5u  l=2.5u                      ; XCP, 9 fF
-XRXN   rbn    rxh    cap_cmim  w=2.5u  l=2.5u                      ; XCN
+XRXP   ep     rxg    cap_cmim  w=2.5u  l=2.5u                      ; XCP, 9 fF
+XRXN   r1     rxh    cap_cmim  w=2.5u  l=2.5u                      ; XCN, one gate later than ep
 XRXRP  rxg    rgb    vss    rhigh  w=0.5u  l=28u                   ; XRP, 76 k
 XRXRN  rxh    rgb    vss    rhigh  w=0.5u  l=28u                   ; XRN
-XRXT   rsi    nb     vss    vss    sg13_lv_nmos  w=4u    l=0.26u   ; XTI, 200 uA
-XRXS   rsa    vdd    rsi    vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; XSA
-XRXA1  rxn    rxg    rsa    vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; XA1
-XRXA2  rxp    rxh    rsa    vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; XA2
-XRXC   vdd    rxt    vss    rppd   w=1u    l=1.8u                  ; XRC
-XRXLP  rxt    rxp    vss    rppd   w=1u    l=12u                   ; XRLP, 3.2 k
-XRXLN  rxt    rxn    vss    rppd   w=1u    l=12u                   ; XRLN
+XRXT   rsi    nb     vss    vss    sg13_lv_nmos  w=8u    l=0.26u   ; XTI, 400 uA
+XRXS   rsa    vdd    rsi    vss    sg13_lv_nmos  w=3u    l=0.13u   ; XSA
+XRXA1  rxn    rxg    rsa    vss    sg13_lv_nmos  w=3u    l=0.13u   ; XA1
+XRXA2  rxp    rxh    rsa    vss    sg13_lv_nmos  w=3u    l=0.13u   ; XA2
+XRXC   vdd    rxt    vss    rppd   w=1u    l=0.9u                  ; XRC
+XRXLP  rxt    rxp    vss    rppd   w=1u    l=6u                    ; XRLP, 1.6 k
+XRXLN  rxt    rxn    vss    rppd   w=1u    l=6u                    ; XRLN
 XRXKP  vss    rxp    vss    vss    sg13_lv_nmos  w=2u    l=0.13u   ; master clock gate, MC1
 XRXKN  vss    rxn    vss    vss    sg13_lv_nmos  w=2u    l=0.13u   ; MC2
 
@@ -146,15 +159,15 @@ XRDLP  vdd    rdp    vss    rhigh  w=0.5u  l=4.4u                  ; 12 k, 0.6 V
 XRDLN  vdd    rdn    vss    rhigh  w=0.5u  l=4.4u
 
 * cml_div2 slave latch copy
-XRLT   rst    nb     vss    vss    sg13_lv_nmos  w=2.5u  l=0.26u   ; ST, 125 uA
-XRLC1  rsc1   rxp    rst    vss    sg13_lv_nmos  w=2u    l=0.13u   ; SC1
-XRLC2  rsc2   rxn    rst    vss    sg13_lv_nmos  w=2u    l=0.13u   ; SC2
-XRLD1  rhn    rdp    rsc1   vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; SD1
-XRLD2  rhp    rdn    rsc1   vss    sg13_lv_nmos  w=1.5u  l=0.13u   ; SD2
-XRLX1  rhn    rhp    rsc2   vss    sg13_lv_nmos  w=2.25u l=0.13u   ; SX1
-XRLX2  rhp    rhn    rsc2   vss    sg13_lv_nmos  w=2.25u l=0.13u   ; SX2
-XRLLP  vdd    rhp    vss    rppd   w=1u    l=18.4u                 ; SRP, 4.8 k
-XRLLN  vdd    rhn    vss    rppd   w=1u    l=18.4u                 ; SRN
+XRLT   rst    nb     vss    vss    sg13_lv_nmos  w=5u    l=0.26u   ; ST, 250 uA
+XRLC1  rsc1   rxp    rst    vss    sg13_lv_nmos  w=4u    l=0.13u   ; SC1
+XRLC2  rsc2   rxn    rst    vss    sg13_lv_nmos  w=4u    l=0.13u   ; SC2
+XRLD1  rhn    rdp    rsc1   vss    sg13_lv_nmos  w=3u    l=0.13u   ; SD1
+XRLD2  rhp    rdn    rsc1   vss    sg13_lv_nmos  w=3u    l=0.13u   ; SD2
+XRLX1  rhn    rhp    rsc2   vss    sg13_lv_nmos  w=4.5u  l=0.13u   ; SX1
+XRLX2  rhp    rhn    rsc2   vss    sg13_lv_nmos  w=4.5u  l=0.13u   ; SX2
+XRLLP  vdd    rhp    vss    rppd   w=1u    l=9.2u                  ; SRP, 2.4 k
+XRLLN  vdd    rhn    vss    rppd   w=1u    l=9.2u                  ; SRN
 
 * to CMOS, a comparator with a mirror load in place of cml2cmos
 XRH1   rd1    rhp    rct    vss  sg13_lv_nmos w=3u     l=0.13u
@@ -174,8 +187,8 @@ XRKP   vdd    rck    vdd    vdd  sg13_lv_pmos w=11u   l=0.13u
 * Retimer output stage copy. yr stands for yf, which is high at a rising
 * div_clk edge, and lets q recharge once ref_clk is low.
 XRF8   rq     yr     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      ; XPF8
-XRF9   rq     rck    rdf    vss  sg13_lv_nmos w=0.5u  l=0.13u      ; XNF9
-XRF10  rdf    yr     vss    vss  sg13_lv_nmos w=0.5u  l=0.13u      ; XNF10
+XRF9   rq     rck    rdf    vss  sg13_lv_nmos w=1u    l=0.13u      ; XNF9 at twice the width, shortens the copy
+XRF10  rdf    yr     vss    vss  sg13_lv_nmos w=1u    l=0.13u      ; XNF10, as XRF9
 XMO1   ref_late rq   vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      ; XPO
 XMO2   ref_late rq   vss    vss  sg13_lv_nmos w=1u    l=0.13u      ; XNO
 

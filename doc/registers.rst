@@ -44,7 +44,7 @@ Address Name        Bits   Reset   Function
 0x5     SKEW_LOW    4:0    0       start code of the port 2 skew, low mode
 0x6     SKEW_HIGH   4:0    0       start code of the port 2 skew, high mode
 0x7     GAIN_FAST   7:0    0xC3    PLL step: bits 7:4 proportional step, 3:0 shift
-0x8     GAIN_SLOW   7:0    0x06    tracking: bits 7:4 proportional step, 3:0 shift
+0x8     GAIN_SLOW   7:0    0x07    tracking: bits 7:4 proportional step, 3:0 shift
 0x9     HANDOFF     5:0    30      fine codes in one coarse step
 0xA     WAIT        7:0    7       clk_ctl cycles from ring start to the sense step
 ======= =========== ====== ======= ==================================================
@@ -65,7 +65,9 @@ The drift filter adds 2^-shift of a fine code to its integral path for each
 bbpd decision, and the proportional step moves the fine code by that many
 codes in the direction of the decision. The drift bandwidth of the tracking
 gear must stay at or below the 200 kHz of the specification, so GAIN_SLOW
-should only be raised with the model's drift figure at hand.
+should only be raised with the model's drift figure at hand. At the reset
+shift of 7 the integral path follows at most 0.49 fine code a microsecond
+(about 40 ppm a microsecond in the high mode).
 
 3 Status outputs
 ================

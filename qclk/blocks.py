@@ -64,6 +64,45 @@ def ring_frequency(crossings, minimum=8):
     return 0.5 / half
 
 
+def frequency_track(crossings, start, stop, window):
+    """Frequency in consecutive windows of crossings, laid back from stop to start.
+
+    Returns (mean crossing time of each window, frequencies), earliest first.
+    """
+    crossings = _times(crossings, "crossings", 8)
+    window = _positive(window, "window")
+    count = int((stop - start) / window + 1e-9)
+    if count < 1:
+        raise MeasurementError(f"no whole window of {window:g} s from {start:g} to {stop:g} s")
+    centres, frequencies = [], []
+    for index in range(count, 0, -1):
+        low = stop - index * window
+        inside = crossings[(crossings >= low) & (crossings < low + window)]
+        frequencies.append(ring_frequency(inside))
+        centres.append(float(np.mean(inside)))
+    return np.array(centres), np.array(frequencies)
+
+
+def climb(crossings, reference, times, window=3e-9):
+    """Frequency change of a free-running ring at each of times, in Hz.
+
+    The change is taken against the ring's frequency over reference (start,
+    stop) and read from windows of crossings up to the last, interpolated in
+    time. The last window's centre must reach the last time.
+    """
+    crossings = _times(crossings, "crossings", 8)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise MeasurementError("times must be a finite 1-D array")
+    start, stop = reference
+    base = ring_frequency(crossings[(crossings >= start) & (crossings <= stop)])
+    if crossings[-1] - window / 2 < times.max():
+        raise MeasurementError(f"the crossings stop at {crossings[-1]:g} s, too early for a "
+                               f"window around {times.max():g} s")
+    centres, frequencies = frequency_track(crossings, start, crossings[-1], window)
+    return np.interp(times, centres, frequencies) - base
+
+
 def port2_offset(first, second, minimum=8):
     """Median time from each port 1 crossing to the nearest port 2 crossing."""
     first = _times(first, "port 1 crossings", minimum)
@@ -198,6 +237,22 @@ def delay_modulo(edges, crossings, half):
         raise MeasurementError("divided edges do not hold one place against the crossings")
     mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
     return float((mean / (2 * math.pi)) % 1.0 * half)
+
+
+def smallest_swing(t, v, period, start):
+    """Smallest peak-to-peak swing over any whole period of v from start on."""
+    t, v = measure._waveform(t, v)
+    period = _positive(period, "period")
+    count = int((t[-1] - start) // period)
+    if start < t[0] or count < 1:
+        raise MeasurementError(f"no whole period of {period:g} s after {start:g} s")
+    swings = []
+    for index in range(count):
+        keep = (t >= start + index * period) & (t <= start + (index + 1) * period)
+        if np.count_nonzero(keep) < 3:
+            raise MeasurementError("too few points in a period to read its swing")
+        swings.append(float(np.ptp(v[keep])))
+    return min(swings)
 
 
 def wrap(value, span):

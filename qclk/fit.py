@@ -98,21 +98,27 @@ def model_params(points, beta, corner, mode_high=True):
                                port2_offset=0.0, skew_zero=0.0)
 
 
-def model_moves(params, steps, periods, detuning, width, settle=200):
+def model_moves(params, steps, periods, detuning, width, settle=200, climb=None):
     """Edge moves of the model through a sequence of reference steps.
 
     The ring is held in lock for settle periods first. steps holds (period,
     size) pairs, each delaying every reference edge from that period on by
-    size. Moves are taken against the settled crossing, and a positive move
-    is a later crossing, so the model's phase error, which counts the ring
-    ahead as positive, enters with its sign turned.
+    size. climb, if given, holds the ring's own frequency change (Hz) in each
+    period against the settling ones. Moves are taken against the settled
+    crossing, and a positive move is a later crossing, so the model's phase
+    error, which counts the ring ahead as positive, enters with its sign
+    turned.
     """
+    climb = np.zeros(periods) if climb is None else np.asarray(climb, dtype=float)
+    if climb.shape != (periods,) or not np.all(np.isfinite(climb)):
+        raise MeasurementError(f"the climb needs {periods} finite values, one a period")
     params = dataclasses.replace(params, ring_jitter=0.0, bbpd_noise=0.0)
     other = model.Params.default(not params.mode_high)
     plant = model.Plant(*((params, other) if params.mode_high else (other, params)), seed=1)
     coarse, fine = params.codes_for(params.ratio * params.fref)
     controls = model.locked_controls(params, width, coarse, fine, ports=2)
-    plant.detuning = params.ratio * params.fref - params.frequency(coarse, fine) + detuning
+    centre = params.ratio * params.fref - params.frequency(coarse, fine) + detuning
+    plant.detuning = centre
     plant.step(controls)
     plant.rotation = 1
     for _ in range(settle):
@@ -122,6 +128,7 @@ def model_moves(params, steps, periods, detuning, width, settle=200):
         for at, size in steps:
             if at == period:
                 plant.shift_reference(size)
+        plant.detuning = centre + climb[period]
         errors.append(plant.step(controls).phase_error)
     return -(np.array(errors) - settled)
 
@@ -173,13 +180,13 @@ def _window(moves, window):
     return moves, first, stop
 
 
-def fit_beta(moves, steps, window, points, corner, detuning, width):
+def fit_beta(moves, steps, window, points, corner, detuning, width, climb=None):
     """Beta at which the model best matches moves inside window (first, stop)."""
     moves, first, stop = _window(moves, window)
     costs = []
     for beta in BETA_GRID:
         params = model_params(points, float(beta), corner)
-        response = model_moves(params, steps, moves.size, detuning, width)
+        response = model_moves(params, steps, moves.size, detuning, width, climb=climb)
         costs.append(float(np.sum((response[first:stop] - moves[first:stop]) ** 2)))
     best = int(np.argmin(costs))
     if best in (0, BETA_GRID.size - 1):
@@ -187,7 +194,7 @@ def fit_beta(moves, steps, window, points, corner, detuning, width):
     return float(BETA_GRID[best])
 
 
-def model_error_pct(moves, steps, window, params, detuning, width):
+def model_error_pct(moves, steps, window, params, detuning, width, climb=None):
     """Largest difference of model and measured moves inside window, in % of the step.
 
     Returns the figure and the model's moves over the whole sequence.
@@ -196,6 +203,6 @@ def model_error_pct(moves, steps, window, params, detuning, width):
     sizes = [abs(size) for _, size in steps]
     if not sizes or min(sizes) == 0 or not all(math.isfinite(size) for size in sizes):
         raise MeasurementError("the steps must be finite, non-zero times")
-    response = model_moves(params, steps, moves.size, detuning, width)
+    response = model_moves(params, steps, moves.size, detuning, width, climb=climb)
     difference = np.max(np.abs(response[first:stop] - moves[first:stop]))
     return float(100 * difference / max(sizes)), response

@@ -20,7 +20,7 @@ MINIMUM_CYCLES = 4
 # ref_clk drives pulse_gen and the real ref_delay at its middle trim, whose
 # output sees a bbpd clock pin and wire.
 REFERENCE_LOAD = ("XLd ref_clk 0 cparasitic c=5f\n"
-                  "Xrd ref_clk w0 w1 0 0 0 vdl ref_late vdl 0 ref_delay\n"
+                  "Xrd ref_clk w0 w1 0 0 0 vdl vdl ref_late vdl 0 ref_delay\n"
                   "XLl ref_late 0 cparasitic c=5f\n")
 
 

@@ -64,9 +64,10 @@ module qclk_drift #(
     // ring phase follows a frequency error within the injection bandwidth
     // (over 10 MHz), so the drift loop is first order and needs no
     // proportional step. Taking one fine step of error as a full decision,
-    // its bandwidth is 62.5 MHz * 2^-shift / 2pi. That is 155 kHz at the slow
-    // default shift of 6 and 311 kHz at 5, so the slow shift must stay at 6
-    // or more to meet the specification's 200 kHz.
+    // its bandwidth is 62.5 MHz * 2^-shift / 2pi, 78 kHz at the slow default
+    // shift of 7. The model reads up to about 1.3 times that where injection
+    // is weak, and shift 6 came out just above the specification's 200 kHz
+    // in the low mode at ss, so the slow shift must stay at 7 or more.
     logic [3:0] shift;
     logic [3:0] proportional;
 

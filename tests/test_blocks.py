@@ -225,6 +225,23 @@ def test_least_margin_under_a_max(values, expected):
     assert blocks.least_margin(values, high=200)[0] == expected
 
 
+@pytest.mark.parametrize("low", [0.2, 1.0])
+def test_smallest_swing_finds_the_weak_period(low):
+    t = np.arange(0.0, 4e-9, 1e-12)
+    weak = (t > 2e-9) & (t < 3e-9)
+    v = 0.6 + np.where(weak, 0.5 * low, 0.6) * np.sin(2 * math.pi * 1e9 * t)
+    found = blocks.smallest_swing(t, v, 1e-9, 0.0)
+    assert found == pytest.approx(min(1.2, low), rel=0.01)
+
+
+def test_smallest_swing_needs_a_whole_period():
+    t = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        blocks.smallest_swing(t, np.sin(t * 1e10), 2e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        blocks.smallest_swing(t, np.full(t.size, np.nan), 0.1e-9, 0.0)
+
+
 def test_least_margin_refuses_nan_and_empty():
     with pytest.raises(MeasurementError):
         blocks.least_margin(dict(high=float("nan")), high=200)
@@ -286,3 +303,44 @@ def test_a_failed_fit_is_listed_not_taken():
                                             free=F0))
     assert table[2][0] is None and len(failures) == 1
     assert table[1][0] == pytest.approx(0.3, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Start-up climb of the free-running ring
+# ------------------------------------------------------------------------------
+
+def ramp_crossings(rate, stop=50e-9, frequency=F0):
+    """Crossings of a ring whose frequency is frequency (1 + rate t)."""
+    count = int(2 * frequency * stop * (1 + abs(rate) * stop))
+    half_cycles = np.arange(1, count) / 2
+    # phase f (t + rate t^2 / 2) reaches each half cycle
+    t = (-1 + np.sqrt(1 + 2 * rate * half_cycles / frequency)) / rate
+    return t[t < stop]
+
+
+@pytest.mark.parametrize("rate", [4e3, -4e3])
+def test_climb_of_a_linear_ramp(rate):
+    crossings = ramp_crossings(rate)
+    times = np.array([9e-9, 25e-9, 44e-9])
+    found = blocks.climb(crossings, (4e-9, 7e-9), times)
+    assert found == pytest.approx(F0 * rate * (times - 5.5e-9), rel=0.02)
+
+
+def test_climb_of_a_steady_ring_is_zero():
+    crossings = 1e-9 + HALF * np.arange(600)
+    assert np.allclose(blocks.climb(crossings, (4e-9, 7e-9), [20e-9, 40e-9]), 0.0, atol=1.0)
+
+
+def test_climb_needs_crossings_up_to_the_last_time():
+    crossings = ramp_crossings(4e3, stop=30e-9)
+    with pytest.raises(MeasurementError):
+        blocks.climb(crossings, (4e-9, 7e-9), [20e-9, 40e-9])
+    with pytest.raises(MeasurementError):
+        blocks.climb(crossings, (4e-9, 7e-9), [np.nan])
+
+
+def test_frequency_track_of_a_ramp_rises_window_by_window():
+    centres, frequencies = blocks.frequency_track(ramp_crossings(4e3), 4e-9, 46e-9, 3e-9)
+    assert centres.size == 14 and centres[-1] == pytest.approx(44.5e-9, abs=0.1e-9)
+    assert np.all(np.diff(frequencies) > 0)
+    assert frequencies[0] == pytest.approx(F0 * (1 + 4e3 * 5.5e-9), rel=1e-6)

@@ -162,3 +162,46 @@ def test_ring_beta_outside_its_range_fails():
     flat = np.zeros(10)
     with pytest.raises(MeasurementError, match="edge of its range"):
         fit.fit_ring_beta(flat, STEPS, (1, 10), 6.0e9)
+
+
+# ------------------------------------------------------------------------------
+# The ring's own climb in the model
+# ------------------------------------------------------------------------------
+
+def test_no_climb_leaves_the_moves_alone():
+    params = fit.model_params(POINTS, 0.3, "tt")
+    assert np.array_equal(fit.model_moves(params, STEPS, 10, 1e6, 2, climb=np.zeros(10)),
+                          fit.model_moves(params, STEPS, 10, 1e6, 2))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_rising_climb_moves_the_edge_early(sign):
+    params = fit.model_params(POINTS, 0.3, "tt")
+    plain = fit.model_moves(params, STEPS, 10, 0.0, 2)
+    climbed = fit.model_moves(params, STEPS, 10, 0.0, 2, climb=sign * np.linspace(0, 2e6, 10))
+    # a faster ring crosses earlier, so its edge moves against the climb
+    assert np.sign(climbed[-1] - plain[-1]) == -sign
+
+
+def test_a_steady_climb_is_held_at_its_static_offset():
+    # 2 MHz more from period 0 on: the edge settles climb/(fref f beta) early
+    params = fit.model_params(POINTS, 0.3, "tt")
+    moves = fit.model_moves(params, [(0, 0.0)], 80, 0.0, 2, climb=np.full(80, 2e6))
+    frequency = params.frequency(*params.codes_for(params.ratio * params.fref))
+    assert moves[-1] == pytest.approx(-2e6 / 250e6 / frequency / 0.3, rel=0.02)
+
+
+def test_beta_fit_recovers_the_model_with_a_climb():
+    climb = np.linspace(0, 3e6, 10)
+    params = fit.model_params(POINTS, 0.3, "tt")
+    moves = fit.model_moves(params, STEPS, 10, 1e6, 2, climb=climb)
+    assert fit.fit_beta(moves, STEPS, (1, 5), POINTS, "tt", 1e6, 2, climb=climb) == \
+        pytest.approx(0.3, abs=0.003)
+
+
+def test_a_garbled_climb_fails():
+    params = fit.model_params(POINTS, 0.3, "tt")
+    with pytest.raises(MeasurementError):
+        fit.model_moves(params, STEPS, 10, 0.0, 2, climb=np.zeros(9))
+    with pytest.raises(MeasurementError):
+        fit.model_moves(params, STEPS, 10, 0.0, 2, climb=np.full(10, np.nan))

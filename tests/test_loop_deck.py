@@ -108,13 +108,20 @@ def test_pin_sources_without_enable_keep_injection_off(bench):
         assert re.search(rf"^vpin_{name}\s+{name}\s+0 \{{0\}}$", text, re.M)
 
 
-@pytest.mark.parametrize("offset, code", [(24.6e-12, 12), (-24.6e-12, -13), (0.0, 0),
-                                          (1.0e-9, 15), (-1.0e-9, -16)])
-def test_skew_code_centres_port_2_on_its_crossing(bench, offset, code):
-    word = bench.skew_code(offset)
+@pytest.mark.parametrize("offset, step, code", [(-32.1e-12, 3.3e-12, -10), (-32.1e-12, 4.1e-12, -8),
+                                                (24.6e-12, 3.3e-12, 8), (0.0, 3.3e-12, 0),
+                                                (-1.0e-9, 2.6e-12, -16), (1.0e-9, 2.6e-12, 15)])
+def test_skew_code_centres_port_2_on_its_crossing(bench, offset, step, code):
+    limit = 1 << (bench.SKEW_BITS - 1)
+    shifts = {c: c * step - 0.4e-12 for c in range(-limit, limit)}
+    word = bench.skew_code(offset, shifts)
     signed = word - (1 << bench.SKEW_BITS) if word >> (bench.SKEW_BITS - 1) else word
-    if bench.SKEW_BITS == 5:
-        assert signed == code
+    assert signed == code
+
+
+def test_skew_code_needs_shifts(bench):
+    with pytest.raises(bench.MeasurementError):
+        bench.skew_code(-32e-12, {})
 
 
 def reference_rises(text):

@@ -275,3 +275,36 @@ def test_pin_levels_of_a_negative_skew():
     assert [levels[f"f{bit}"] for bit in range(6)] == [0, 0, 0, 0, 1, 1]
     with pytest.raises(SimulationError):
         bench.pin_levels(pins, "high", 29, 48, 16, 1)
+
+
+# ------------------------------------------------------------------------------
+# Preset search
+# ------------------------------------------------------------------------------
+
+def synthetic_ring(coarse, fine):
+    """Ring whose 1/f^2 is linear in the bank, 6.0 GHz at coarse 31, fine 30."""
+    steps = 31 * 45 + 30
+    per_step = (1 / 5.85e9 ** 2 - 1 / 6.15e9 ** 2) / (63 * 46)
+    x = 1 / 6.0e9 ** 2 + (coarse * 45 + fine - steps) * per_step
+    return 1 / math.sqrt(x)
+
+
+def test_preset_finds_the_band_with_short_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def run_point(corner, mode, coarse, fine, folder, stop, settle, steps_per_cycle):
+        calls.append((stop, settle, steps_per_cycle))
+        return synthetic_ring(coarse, fine)
+
+    monkeypatch.setattr(bench.qvco, "run_point", run_point)
+    coarse, fine, frequency = bench.preset("tt", "high", 6.0e9, tmp_path)
+    assert (coarse, fine) == (31, 30)
+    assert frequency == pytest.approx(6.0e9, rel=1e-6)
+    assert set(calls) == {(bench.PRESET_STOP, bench.PRESET_SETTLE, bench.STEPS_PER_CYCLE)}
+
+
+def test_preset_outside_every_band_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.qvco, "run_point",
+                        lambda corner, mode, coarse, fine, folder, **_: synthetic_ring(coarse, fine))
+    with pytest.raises(bench.qvco.CodeError):
+        bench.preset("tt", "high", 7.0e9, tmp_path)

@@ -230,10 +230,10 @@ module tb_ctrl;
         check("idle_until_start", !idle_osc_en && !idle_bias_en,
               $sformatf("osc_en %b bias_en %b", idle_osc_en, idle_bias_en));
 
-        // Slow gear tracking, where 512 decisions of q = 1 raise fine by 8
+        // Slow gear at the reset shift of 7, where 512 decisions of q = 1 raise fine by 4
         fine_start = warm_fine;
         repeat (512) @(negedge clk_ctl);
-        check("warm_tracks", warm_fine == fine_start + 8 && warm_coarse == 6'd21
+        check("warm_tracks", warm_fine == fine_start + 4 && warm_coarse == 6'd21
               && warm_drops == 0 && warm_trim == 4'd11 && warm_skew2 == 5'd20,
               $sformatf("fine %0d from %0d, coarse %0d, %0d enable drops",
                         warm_fine, fine_start, warm_coarse, warm_drops));

@@ -222,20 +222,22 @@ from the reading and V1 to V5 from the reviewer.
        every corner.
      - Benches ``spur`` and ``spur_low`` print the in-lock error of the four
        outputs cycle by cycle (rows quadrature_lock_high and
-       quadrature_lock_low). Open: 11.8° (tt, high), 18.6° (ss, high), 3.75°
-       (ff, high) and 36.4° (tt, low), set by the pulse's energy and the
-       converters (V2).
+       quadrature_lock_low). Open: 7.40° at tt in the high mode
+       (runs/injection/spur_tt_a), 18.6° (ss, high), 3.75° (ff, high) and
+       36.4° (tt, low), set by the pulse's energy and the converters (V2).
    * - L3
      - At ss cml2cmos gave 0.47 to 0.67 V at 6 GHz, so the loop had no CMOS
        clock at ss, and the converters' phase spread was 3.3° σ over 10
        seeds.
      - high
-     - Open. Five converters with a CML front end and its own bias were
-       tried, and none beat the first cut on every figure (doc/failures.rst,
-       section 3).
+     - Open. An NMOS input pair with its own bias now leads the AC-coupled
+       inverters, which meets the step rows at tt and ff within 1.97 mW. No
+       static CMOS design tried gives full swing at ss within 2 mW (Design
+       failures, section 3).
      - Converter bench (swing, step, amplitude dip, power and 10 mismatch
-       samples) and the quad bench at every corner. At ss the swing is 0.108
-       of vdd at 6 GHz, and the pair spread is 6.3° σ at tt.
+       samples) and the quad bench at every corner. At ss the swing is 0.148
+       of vdd at 6 GHz and 0.477 at 4.5 GHz (runs/converter/v6_ss), and the
+       pair spread is 7.31° σ at tt (runs/converter/v6_tt).
    * - L4
      - cml_div2 did not divide at ff, 125 °C and 1.14 V at 6 GHz, nor at ss
        and 4.5 GHz with 0.3 V at the port.
@@ -250,11 +252,16 @@ from the reading and V1 to V5 from the reviewer.
        divided edge was set only by a trim preset and moved with the corner.
      - high
      - A replica of the divider path behind the ref_delay detector, with a
-       trim step of 1.9 ps. Open at ss and ff, where the detector's stand-in
-       for the converter does not track.
-     - Bench ``ref_delay`` (row ref_delay_skew): 0.96 ps after trim at tt,
-       17.2 ps at ss and 13.5 ps at ff. The blocks bench prints the skew at
-       every corner and width code.
+       stand-in for the converter (an edge slowed by rsil and squared), a
+       MIM switched in by mode_high, width-coded loads and a trim step of
+       1.1 ps (ff) to 1.9 ps (ss). Open at three of the four corner
+       crossings.
+     - Bench ``ref_delay`` (row ref_delay_skew): 0.73 ps (tt), 0.91 ps (ss)
+       and 0.52 ps (ff) after trim (runs/ref_delay/v6_tt, v6_ss, v6_ff).
+       At the crossings 31.6 ps remain at ss with bcs passives and 23.0 ps at
+       ff with wcs passives, and at ss and −40 °C the bench stops
+       (runs/ref_delay/crossings). The blocks bench prints the skew of the
+       high mode at every corner and width code.
    * - L6
      - bbpd was an arbiter of edge order, not the sampling flop that the
        specification asks for.
@@ -273,9 +280,12 @@ from the reading and V1 to V5 from the reviewer.
        reference periods on transistors with a 20 ps step of each sign, and a
        settling run on a behavioural ring and divider fitted at the corner.
        The whole run is ``make loop CORNER=...``, and its probe runs the
-       logic.
-     - Loop bench at tt, ss and ff, 13 to 15 CPU minutes a corner. Whole
-       run at tt, start error 33.3 ps for an aim of 30 ps.
+       logic. The check run takes its skew code from the measured shift of
+       every code at the corner.
+     - Loop bench at tt, ss and ff, locked at each (runs/model/loop_tt2,
+       loop_ss2, loop_ff), 19 to 24 CPU minutes a corner with the skew
+       timing and climb runs. Whole run at tt, start error 33.3 ps for an
+       aim of 30 ps.
    * - L8
      - Block benches were decks built as Python strings.
      - medium
@@ -297,15 +307,19 @@ from the reading and V1 to V5 from the reviewer.
      - medium
      - Smaller width steps with the NOR kept as the timing element: 42.8 to
        54.1 ps at tt and 33.0 to 40.3 ps at ff. Open: 59.2 to 77.1 ps at ss,
-       and the widest code gives −33.0 dBc at tt.
-     - Bench ``pulse`` (rows pulse_width_min and pulse_width_max) and the
-       spur bench at width code 3.
+       and the widest code gives −33.0 dBc at tt. A stronger gate drive held
+       30.4 to 59.4 ps at every corner but lowered β at code 1 from 0.275 to
+       0.209 (tt, high), so it was not kept.
+     - Bench ``pulse`` (rows pulse_width_min and pulse_width_max,
+       runs/injection/pulse_tt_base, and pulse_tt_g, pulse_ss_g and
+       pulse_ff_g for the stronger drive) and the spur bench at width code
+       3.
    * - L11
      - As S2.
      - high
      - k 0.135 and Cc/C 0.33, which keep 4:3 at one bank setting and give
        4.0° (low) and 0.67° (high) for 1 % on T2 at the ports.
-     - Candidate runs in doc/failures.rst (section 1, item 8). The quad bench
+     - Candidate runs in Design failures, section 1, item 8. The quad bench
        holds the low mode in rows of its own (quadrature_low_mismatch,
        quadrature_low_corners, quadrature_t2_low).
    * - L12
@@ -323,10 +337,13 @@ from the reading and V1 to V5 from the reviewer.
      - high
      - The QVCO bench and the loop's preset sweep load the ring exactly as
        circuits/qclk.sp does (bias, resting pulse_gen, tank buffers,
-       converters, divider and dummies).
+       converters, divider and dummies). The ring's own climb after start,
+       about 4 ppm/ns, is run beside the check run and given to the model.
      - Loop bench figures free_loop_ghz, free_qvco_ghz and free_offset_ppm:
-       +33, −28 and −119 ppm at tt, ss and ff, read 4 to 7 ns after
-       start.
+       −24.5, −14.8 and −90.6 ppm at tt, ss and ff (runs/model/loop_tt2,
+       loop_ss2, loop_ff), read 4 to 7 ns after start. The climb is
+       150 ppm at tt and 158 ppm at ss from 6 to 45 ns
+       (runs/model/drift_tt, drift_ss).
    * - V1
      - The port 2 pulse moved in steps of about 8.2 ps while port 2 crosses
        24.6 ps (high) and 22.8 ps (low) from port 1, which left up to
@@ -335,18 +352,25 @@ from the reading and V1 to V5 from the reviewer.
      - A 5-bit ramp skew over at least ±36 ps, set at each lock against the
        bbpd with port 2 alone. Open: the step is 2.6 ps (ff) to 4.6 ps (ss),
        over 2 ps.
-     - Bench ``pulse`` (rows pulse_skew_range and pulse_skew_step). The blocks
-       bench prints the port 2 residual at the best code, 0.4 to 1.8 ps.
+     - Bench ``pulse`` (rows pulse_skew_range and pulse_skew_step), 3.48 ps
+       at tt (runs/injection/pulse_tt_base). The blocks bench prints the
+       port 2 residual at the best code, 0.46 to 1.31 ps over the corners
+       (runs/drift/blocks_tt, blocks_ss, blocks_ff). At ss the loop's code
+       −8 moves the port 2 pulse by −33.5 ps against port 2's crossing at
+       −32.7 ps (runs/model/loop_ss2).
    * - V2
      - Injecting T1 alone excites the other rotation sense in every period.
        A behavioural ring at β ≈ 0.31 gave 3.4° (high) and 3.6° (low) of peak
        error with no detuning, and about 6° at +200 ppm.
      - high
      - Measured. All four ports injected gave 32.2° against 9.1°, and the
-       zero-drift code moved the error by under 1°. Open: narrower gate
-       pulses and less AM-to-PM in the converters.
+       zero-drift code moved the error by under 1°. At width code 1 both
+       pulses sit within 0.5 ps of their crossings and port 1 dips 3 %. A
+       narrower pulse lowered the spur only as far as it lowered β. Open: a pulse that takes less energy for the same
+       correction, and less AM-to-PM in the converters.
      - Spur bench candidate runs at tt, width 0, and benches ``spur`` and
-       ``spur_low``.
+       ``spur_low`` (runs/injection/spur_tt_base, spur_tt_a and
+       spur_tt_g).
    * - V3
      - At 27.9° per 1 % of T1/T2 mismatch the low-mode quadrature budget does
        not close (MIM mismatch 2.5° at 3σ, 1 fF of layout asymmetry about
@@ -354,21 +378,29 @@ from the reading and V1 to V5 from the reviewer.
        before layout and in-lock terms.
      - high
      - As L11. Each converter is held to 0.45° σ on the converter bench
-       (open: 6.3° σ).
-     - Quad bench rows quadrature_t2_high and quadrature_t2_low (2.05° and
-       0.54° at the outputs at tt) and the 10 mismatch samples.
+       (open: 7.31° σ between the two converters of a port, against 0.64°,
+       runs/converter/v6_tt).
+     - Quad bench rows quadrature_t2_high and quadrature_t2_low, 2.44° and
+       0.548° at the outputs at tt with the 30 ns deck and the earlier
+       converter (runs/drift/quad_new_tt), and the 10 mismatch samples.
    * - V4
      - Biased dummy divider inputs on three ports would add about 7 mW.
      - medium
      - One biased dummy (port 3) and passive loads on ports 2 and 4, as
-       built. The power is measured again after the converter rework.
-     - Loop bench check run: 29.64 mW at tt. Converters 1.54 mW each, tank
-       buffers 1.08 mW each against 0.9.
+       built. The power was measured again after the converter rework.
+     - Loop bench check run: 30.49 mW at tt (runs/converter/v6_loop_tt).
+       Converters 1.97 mW each (runs/converter/v6_tt), tank buffers 1.08 mW
+       each against 0.9.
    * - V5
      - The benches with their samples and faults add to about 280
        CPU-minutes.
      - medium
      - Spur runs of at most 10 reference cycles after settling, quad runs of
-       about 3 minutes, faults on the shortest benches.
-     - CI time in the README. Open: the spur benches take 14 to 18 CPU
-       minutes a mode and corner, and the quad bench about 6.5 a run.
+       about 3 minutes, faults on the shortest benches. The spur bench's
+       preset runs stop at 11 ns and it warms up for 7 periods, and the quad
+       bench runs 30 ns a mode with a step of 1/30.41 of the period.
+     - CI time in the README. Open: the spur bench took 18.3 CPU minutes at
+       tt in the high mode on a loaded machine, against 20.6 before
+       (runs/injection/spur_tt_g, spur_tt_base). The quad bench's nominal
+       run took 3 min 37 s on a loaded machine (runs/drift/quad_new_tt), and
+       the loop bench 19 to 24 CPU minutes a corner.

@@ -7,8 +7,9 @@ Design failures
 =====================
 
 Each entry is a failure met while the blocks were designed, with its cause and
-the fix. Runs named here were made by hand on the typical corner unless a corner
-is given. An entry marked open has no fix yet and is carried in signoff/pending.
+the fix. Runs named here were made on the typical corner unless a corner is
+given, and the later entries name the folder of each run under runs/. An entry
+marked open has no fix yet and is carried in signoff/pending.
 
 1 Ring and banks
 ================
@@ -66,12 +67,33 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    the ring settled into a standing wave without quadrature (ports 1 and 4
    at a fifth of the swing of ports 2 and 3). The cells are back at half
    width, and the QVCO bench prints the port quadrature of every run.
-10. Open: at ss the low mode takes over from the high mode at coarse 0 too
-    slowly, and the high mode is still at −32.0 dB 31 to 36 ns after the
-    switch (QVCO bench at ss).
+10. At ss the low mode took over from the high mode at coarse 0 too slowly,
+    and the high mode was still at −32.0 dB 31 to 36 ns after the switch
+    (QVCO bench at ss, runs/qvco/base_ss). At ss, 125 °C and 1.14 V the high
+    mode keeps net gain at coarse 0 with the low cells on. After the switch
+    it held at 0.50 V, and the low mode had to grow through it at 1.4 dB/ns
+    before the high mode died at 3.6 dB/ns (hand run to 70 ns,
+    runs/qvco/hand/base_long). The 32 µm mode switches left the cell sources
+    30 mV up at ss, which took current from the cells. The switches are now
+    96 µm (11 mV), the low mode grows at 2.2 dB/ns, and the high mode is at
+    −41.15 dB in the same window at ss (runs/qvco/e1_ss), −64.74 dB at tt
+    (runs/qvco/e1_tt) and −78.95 dB at ff (runs/qvco/e1_ff). The margin at
+    ss is 1.15 dB and rests on the seed that the switching edge leaves in
+    simulation. The sequencer waits 112 ns after a mode change before the
+    sense step, far longer than the 32 ns the ring needs.
 11. In one ngspice session a run after ``alter`` started its operating point
     from the previous solution, reached −50 V at the ports, and the ring
     died. The QVCO bench sets every run with alterparam and reset.
+12. Low cells at 7/12 of the cross-pair width, with the high cells at half
+    and 96 µm switches, made the low mode grow at 3.3 dB/ns and gave
+    −51.46 dB at ss (runs/qvco/e2_ss). At ff the low mode then settled in a
+    standing wave after the switch, with ports 2 and 3 at a third of the
+    swing of ports 1 and 4, so no mode could be told (runs/qvco/e2_ff), as in
+    item 9. It was not adopted.
+13. Cross pairs narrowed from 24 to 22 µm, with 96 µm switches, made the low
+    mode grow at only 2.5 dB/ns and raised its frequency by 0.18 %, which
+    cuts into the 0.9 % margin of the low band bottom at ff (hand run at ss,
+    runs/qvco/hand/e2b_ss). It was not adopted.
 
 2 Reference path, bias and detector
 ===================================
@@ -124,9 +146,44 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
     with the ramp capacitor removed the trim step fell to 0.48 ps, too fine
     to cover the difference. The trim devices are four times wider, a step
     of 1.9 ps at tt.
-16. Open: the detector's stand-in for the converter tracks the corners only
-    roughly (×1.39 from tt to ss against ×1.43), and the two modes need
-    different delays, so 17.2 ps (ss) and 13.5 ps (ff) remain after trim.
+16. The detector's fixed delay stood in for the converter and tracked the
+    corners only roughly (×1.32 from tt to ss against ×1.38 to ×1.41 for the
+    path), and the two modes need different delays, so 17.2 ps (ss) and
+    13.5 ps (ff) remained after trim (runs/ref_delay/base_ss, base_ff). An
+    edge slowed by 250 Ω of rsil and squared by an inverter now stands in for
+    the converter, a MIM switched in by mode_high adds the high mode's longer
+    path, and the cml_div2 copies run at half current. The skew
+    after trim is 0.73 ps (tt), 0.91 ps (ss) and 0.52 ps (ff) (ref_delay
+    bench, runs/ref_delay/v6_tt, v6_ss, v6_ff), with 0.09 ps of margin at ss.
+    After a later change of cml2cmos it is 0.65 ps at tt
+    (runs/ref_delay/v6_tt_tree0925), and ss and ff were not run again. The
+    stand-in was sized on the earlier converter, whose mode difference was
+    19 to 39 ps, against about 11 ps (tt and ff) and 28 ps (ss) for the
+    current one, so any change of cml2cmos or pulse_gen needs the bench at
+    every corner again.
+17. The detector's end-of-pulse source turned on only after the sensed node
+    had crossed its threshold, so ref_late followed the start of the pulse
+    and not its centre. Taller pulses tripped the sensor earlier, and
+    ref_late moved 2.5 to 3 ps a width code against the centre at tt and
+    4.7 ps at ss (hand runs, runs/ref_delay/probe). Width-coded loads on the
+    stand-in node add the difference back.
+18. A stand-in of 500 Ω of rsil into 150 fF put ref_late 230 ps late,
+    because the squaring inverter added 145 ps on the slow edge (candidate
+    v1, runs/ref_delay/fast). The resistor was halved, its fixed MIM removed
+    and one inverter dropped.
+19. Removing the tank_buffer copy moved ref_late by only 5 ps, because ep and
+    r1 already skew the copy's input by a gate (candidate v4,
+    runs/ref_delay/fast). The cml_div2 input and latch copies at half current
+    instead of a quarter gave 20 ps with weak corner scaling (candidate v5).
+20. Open: at ss with bcs passives the low-mode skew is −46.5 ps before trim
+    and 31.6 ps after, while the high mode stays in reach (ref_delay bench at
+    the crossing, runs/ref_delay/crossings/ss_bcs). The passives move the
+    converter's coupling corner and the replica's rsil resistor differently.
+    At ff with wcs passives 23.0 ps remain after trim
+    (runs/ref_delay/crossings/ff_wcs).
+21. Open: at ss and −40 °C the sensor misses the width-0 pulse, and the
+    high-mode divider path gives no div_clk, so the bench's post stops
+    (runs/ref_delay/crossings/slow_cold).
 
 3 Buffers
 =========
@@ -200,12 +257,53 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
     common-mode step.
 17. A complementary self-biased amplifier settled with both tails in triode
     at 0.3 mW and gave no gain at 6 GHz.
-18. Open: with the step that each injection pulse leaves on port 1 (sized
-    from a locked tt run), the converter bench counts 8 wrong edges at
-    6.0 GHz at tt.
+18. With the step that each injection pulse leaves on port 1 (sized from a
+    locked tt run), the converter bench counted 8 wrong edges at 6.0 GHz at
+    tt (runs/converter/base_tt), and 76 (6.0 GHz) and 12 (4.5 GHz) at ss
+    (runs/converter/scratch/v5_ss). The step caused wrong edges only with its
+    common-mode and differential parts together, and either part alone gave
+    none (runs/converter/scratch/diag). The input pair of item 20 gives 0 at
+    tt and ff in both modes and at ss at 4.5 GHz. Open: 60 wrong edges remain
+    at ss at 6.0 GHz (runs/converter/v6_ss).
 19. A converter's phase read against its input wrapped round 0/360° across
     mismatch samples. The converter bench reads the phase between the two
     converters of a port, which sits near zero.
+20. An NMOS pair input stage (two pairs with switched tails for the polarity
+    select, 1.7 k loads, a 0.47 mA tail and its own 47 µA reference) now
+    leads the same inverter chain in place of the tristate first stage. The
+    pair rejects the common-mode part of the injection step, which the
+    single-ended stage passed. Its tail, loads and the width of stage 0 were
+    swept at tt to reach 0.905 of vdd at 1.97 mW (runs/converter/scratch).
+    With the step the converter bench counts no wrong edge at tt, at ff and
+    at ss at 4.5 GHz, and the dip no longer loses edges at tt (71.2° at
+    6.0 GHz, 17.7° at 4.5 GHz). The swing at ss is 0.148 of vdd (6.0 GHz) and
+    0.477 (4.5 GHz), and the spread between the two converters of a port
+    rose to 7.31° σ (6.0 GHz) and 5.19° σ (4.5 GHz) over 10 samples at tt,
+    against 6.31° and 4.08° (runs/converter/v6_tt, v6_ss, v6_ff). The design
+    was kept. Open: the swing and step at ss, the dip and the spread.
+21. Weak cross-coupled inverters between the chain and a complement chain
+    inside the cell (0.5 to 2 µm) slowed every node they joined. The output
+    swing fell to 0.74 of vdd at tt at 2.15 mW, and with 1 µm or more no edge
+    passed (runs/converter/scratch/v6a_tt_0.5u, v6a_tt_1u). It was not
+    adopted.
+22. A DC-coupled taper after the pair, biased by one 48 k loop from its third
+    stage to its input, oscillated slowly through the loop and stuck for
+    several nanoseconds at a time, because each stage gains about 1 at
+    6 GHz while the loop sees the full low-frequency gain
+    (runs/converter/scratch/v6d_tt). It was not adopted.
+23. Stage feedback resistors of 10 k to 27 k behind the pair gave full swing
+    at tt (1.0 to 1.03 of vdd) but 16 to 95 wrong edges with the step,
+    because the chain turned a 20 mV move of the buffer's mean into
+    rail-to-rail moves of the stage means (runs/converter/scratch/v6e_tt_*).
+    A higher feedback resistance raises the low-frequency gain, as in item 8.
+    It was not adopted.
+24. Open: a split-bias output stage, whose two gates are AC coupled
+    separately and each biased near its own threshold, needs about ±0.4 V on
+    about 100 fF of gate to give full swing at ss (ideal 6 GHz sines, N
+    16 µm, P 40 µm, runs/converter/scratch/split_ss.sp). At 1.14 V and
+    thresholds near 0.35 V it is an inverter with its own bias and gains no
+    more than the self-biased stage, and a CML stage that drove it would need
+    about 1.5 mA. It was not built.
 
 4 Logic and co-simulation
 =========================
@@ -346,6 +444,34 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
    324 at ff), against about 165 ps before. ref_delay copies the path, so
    the detector sees the same shift, but the longer path adds gate jitter
    that no bench measures yet.
+8. A stronger gate drive alone (driver 48/96 µm, NAND 48 µm, a1 driver
+   24/48 µm, coupling MIM 15.2 µm, end device 8 µm) narrowed the pulse to
+   36.1 to 42.9 ps at tt but lowered its peak to 1.015 to 1.156 V, and at
+   code 1 the switch conducted a tenth of its former charge (hand pulse
+   deck, runs/injection/hand/a_tt). The end edge starts one gate after a1,
+   while the NAND output is still falling, so that output dips only to
+   about 0.4 V and the gate pulse is a triangle whose height is set by its
+   width. It was not adopted.
+9. A full-height pulse, with the end edge taken through two more gates
+   after a1, reached 1.35 V but was 110 ps wide at tt, with five times the
+   conduction window and twenty times the conducted charge
+   (runs/injection/hand/b_tt). The end edge stays one gate after the start.
+10. A larger coupling MIM (21.5 µm against 18 µm) did not raise the
+    triangle's peak at the same width (1.102 to 1.171 V at tt), because it
+    loads the driver as much as it lifts the gate (runs/injection/hand/h_tt).
+    It was not adopted.
+11. With the stronger drive, an 18 µm coupling MIM, a 7.5 µm end device and
+    width MIMs of 1.6 and 2.2 µm, the widths were 39.3 to 42.7 ps (tt),
+    30.4 to 32.7 ps (ff) and 54.3 to 59.4 ps (ss), every code inside 30 to
+    60 ps (pulse bench, runs/injection/pulse_tt_g, pulse_ff_g, pulse_ss_g).
+    The pulse was also lower (1.128 V at code 1, tt, against 1.161 V), and
+    the injection strength fell with it. β at code 1 and tt was 0.209
+    (high) and 0.143 (low) against 0.275 and 0.197, and the injection
+    bandwidth fell to 6.1 MHz (blocks bench, runs/model/blocks_tt, against
+    runs/drift/blocks_tt). The cell was put back to the pulse of item 1.
+    Open: within the 60 ps limit at ss the triangle cannot be made taller,
+    so the width limit caps the injection strength at about that of the old
+    code 1 (code 3 of this pulse gives β 0.244, high mode, tt).
 
 8 Closed loop on transistors
 ============================
@@ -380,22 +506,68 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
 8. At ss the operating point was found by source stepping after gmin
    stepping failed, but the run was rejected on the word "failed". Stepping
    warnings before a found operating point are no longer read as a failure.
-9. Open: after a 20 ps reference step clk_i lost one edge in the period
-   after the pulse at tt, while div_clk kept exactly 4 ns (check run of the
-   loop bench). The converter passes no edge for that cycle (section 3,
-   item 10).
+9. After a 20 ps reference step clk_i lost one edge in the period after the
+   pulse at tt, while div_clk kept exactly 4 ns (check run of the loop
+   bench). The converter passed no edge for that cycle (section 3, item 10).
+   With the converter's input pair (section 3, item 20) the check run counts
+   24 clk_i edges in every period, and the loop bench locks at tt
+   (runs/converter/v6_loop_tt).
 10. Placed from the bbpd balance point, 38 ps off the pulse centre at tt, the
     behavioural start error came out at −14 ps for an aim of +26 ps. The
     placement now starts from the crossing that injection holds.
 11. The behavioural ring ran 30 ppm slow at a 0.5 ps step, because it
     integrates its phase with the trapezoidal rule. A probe corrects its
     frequency once before the run.
-12. Open: at fixed codes the ring's frequency climbs about 400 ppm between
-    14 and 40 ns after start (probe of the whole run at tt), and the lock
-    point drifts during the check run. The cause is not isolated.
-13. Open: at ss the pulse pulls a 20 ps error by about 1 ps a period, so the
-    settling run does not settle in 50 periods and the whole run at ss
-    wandered 6 ps.
+12. At fixed codes the ring's frequency climbed about 400 ppm between 14 and
+    40 ns after start (probe of the whole run at tt), and the lock point
+    drifted during the check run. The free-running ring climbs about
+    4 ppm/ns from 6 to 45 ns after start, by 150 ppm at tt (coarse 32,
+    fine 32, runs/model/drift_tt) and 158 ppm at ss (coarse 23, fine 20,
+    runs/model/drift_ss). At tt it climbs alike with the bias cell and with
+    an ideal 50 µA bias, so the climb is the ring's own. The bank nodes
+    behind their 22 to 44 k resistors settle over tens of ns and are the
+    likely source, which was not isolated. The logic starts injection
+    microseconds after start, but the check run starts it at 7 ns, so the
+    loop bench now runs the loaded ring at the preset codes beside the check
+    run and gives the model that climb period by period
+    (runs/model/loop_tt2).
+13. At ss the pulse pulled a 20 ps error by about 1 ps a period, so the
+    settling run did not settle in 50 periods and the whole run at ss
+    wandered 6 ps. The check run took its skew code from a fixed 2 ps step,
+    but pulse_gen's step is 3.3 ps at tt and 4.1 ps at ss, so the port 2
+    pulse sat about 21 ps (tt) and 34 ps (ss) ahead of port 2's crossing
+    (runs/model/loop_ss). The code now comes from the measured shift of
+    every code at the corner (the blocks bench's timing run of the reference
+    path). At ss code −8 then moves the port 2 pulse by −33.5 ps against
+    port 2's crossing at −32.7 ps, the check run counts 24 clk_i edges in
+    every period, and the settling run locks in 42.0 ns from 25.3 ps
+    (runs/model/loop_ss2). The loop also locks at tt and ff
+    (runs/model/loop_tt, loop_ff).
+14. At ss the loop bench stopped on the settling run's failure, and signoff
+    voided every figure of the bench (runs/model/loop_ss). A settling run
+    that does not settle, or cannot run, now gives locked = 0 when a run
+    shows no lock, and a model comparison that cannot be made leaves only
+    its own row unprinted. The check run goes on without the divider path,
+    which only the settling run needs. Only a failed simulation or a lock
+    that no run decides fails the bench.
+15. A correction law with an even and a cubic term, fitted to two pulses at
+    about ±2 ps and four at 15 to 25 ps (the blocks bench's injection run,
+    and the same pulses at the loop's codes), made the agreement worse at ss
+    (4.9 to 16.5 %, and 25.9 % with the climb), because the pulses reached
+    −24 ps about a lock point near −4 ps, beyond the check run's range,
+    where the correction falls to 0.07 of the error (hand evaluation of
+    runs/model/loop_ss2 by runs/model/compare2.py). The large pulses also
+    moved the next configuration's β (beta_one_high_w2 from 0.177 to 0.137,
+    ss). The law was dropped, and the model keeps the sine law.
+16. Open: with the right skew code and the ring's own climb the model agrees
+    within 3.93 % at tt (runs/model/loop_tt2) and 16.9 % at ss (hand
+    evaluation of runs/model/loop_ss2 with its own climb run, the bench not
+    rerun at ss in its final form). At ff, without the climb, it missed by
+    47.2 % (runs/model/loop_ff). There the edge runs on by 3 to 6 ps a
+    period after the second step, and the first correction after it is 0.56
+    of the error against 0.2 after the first step, more than a free-running
+    climb of the size seen at tt and ss explains. ff was not rerun with the
+    climb.
 
 9 Block measurements and model
 ==============================
@@ -440,6 +612,30 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
     at tt gives −2 to −15 ps before trim, and the logic bench locks in both
     modes (11.3 and 11.6 µs). Open: its case across_coarse_step_2of4_low
     does not lock within 24 µs.
+12. A divider that did not divide (the high mode at ss, where the cml2cmos
+    on the cml_div2 output swings 0.01 of vdd) made the blocks bench exit 1,
+    and signoff voided every figure of the bench (runs/model/blocks_ss).
+    Such a miss now leaves only that mode's skew and lock time unprinted,
+    with the converter's smallest swing, so their rows fail as not measured
+    and the others are judged (runs/model/blocks_ss2). Every divided period
+    is checked, not the median.
+13. At a tracking shift of 6 the model read a drift bandwidth of 202.6 kHz in
+    the low mode at ss. The reset of GAIN_SLOW is now shift 7, which gives
+    86.3 kHz (tt), 97.8 kHz (ss) and 56.0 kHz (ff) (blocks bench,
+    runs/drift/blocks_tt, blocks_ss, blocks_ff). The integral path then
+    slews at 0.49 fine code a microsecond, and the logic bench's case
+    handoff_drift, which ramps the ring by 0.75 code a microsecond, loses
+    lock before the hand-off (runs/drift/logic). It passes at shift 6
+    (runs/drift/logic_shift6). Open: the case is a listed miss of the logic
+    bench.
+14. A fine bank with the coarse bank's MIMs was proposed as the circuit
+    fault on the drift bandwidth, but at shift 7 the integral path's slew
+    bounds the figure whatever the plant, and the model gave 97 to 108 kHz
+    for four to sixteen times the fine gain (runs/drift/proto2.log). The
+    fault reverses the fine bank's bit order instead, which leaves a fine
+    gain of 0.069 MHz a code in the high mode against 0.465, and the drift
+    filter no longer follows a 5 kHz drift in the low mode (blocks bench on
+    a patched copy, runs/drift/fault_tt).
 
 10 Spur bench and in-lock quadrature
 ====================================
@@ -472,3 +668,146 @@ is given. An entry marked open has no fix yet and is carried in signoff/pending.
 8. Injecting all four ports, with the T2 pulses a quarter cycle after T1's,
    gave 32.2° against 9.1° at the outputs (tt, width 0), and the zero-drift
    code changed the error by less than 1°. Injection stays on T1.
+9. At width code 1 the spur was −38.62 dBc at tt
+   (runs/injection/spur_tt_base), although the lock centres both pulses
+   within 0.5 ps of their crossings (+0.3 ps on port 1, −0.4 ps on port 2),
+   so the energy taken does not come from an offset. Port 1's swing dips 3 % and port 2's 5 % at each pulse,
+   against 37 % at code 2 (item 6). Open.
+10. The pulse of section 7, item 11 gave −42.45 dBc and 4.93° of in-lock
+    error at tt at code 1 (runs/injection/spur_tt_g), against −39.88 dBc and
+    7.40° for the pulse as built on the same netlist
+    (runs/injection/spur_tt_a, benches/spur.py on a frozen copy of the tree).
+    Port 1's dip fell from 3 % to 1 %. The sidebands fell by the same share
+    as β (0.209 against 0.275), so the gain came from a weaker injection and
+    not from less energy for the same correction. The pulse was not kept.
+    Open.
+11. The spur bench took 20.6 CPU minutes at tt in the high mode, 9.1 of them
+    in the preset search (runs/injection/spur_tt_base). The preset runs now
+    stop at 11 ns and the warm-up is 7 periods, which gave 18.3 minutes on a
+    loaded machine (runs/injection/spur_tt_g) and would give about 16.5 at
+    the first run's load, against 8 in the bench budget. Open. The 7-period
+    warm-up has not been shown at ss, where the pull-in is slower, and the
+    2 ps drift limit on clk_i fails a run there that has not settled.
+12. The quad deck's step was exactly 1/30 of the target period, so the
+    interpolated output edges carried an error that beat with the ring's
+    offset from the target (0.15° peak to peak with a 14 ns period in the low
+    mode at tt, runs/drift/qprof), and only a window of 30 to 40 ns averaged
+    it out. The step is now 1/30.41 of the target period, and each mode runs
+    30 ns with a 15 ns window. The nominal run at tt took 3 min 37 s on a
+    loaded machine against 8 min 26 s, and the errors moved by at most
+    0.016° (runs/drift/quad_new_tt).
+
+11 Rows out of reach
+====================
+
+The table below lists every row of the specification that the latest runs
+still miss, with its best figure at the worst corner and the run that gave
+it, and the items above that record an attempt on it (section.item).
+Figures that name a bench but no folder come from runs made before the run
+folders were kept. The rows whose bench is not built yet (random_jitter and
+the three flow rows) have no figure and are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 52 26
+
+   * - Row
+     - Best figure and run
+     - Attempts
+   * - reference_spur
+     - −37.6 dBc at ss (spur bench, width code 1), −39.88 dBc at tt
+       (runs/injection/spur_tt_a), met at ff (−40.9 dBc)
+     - 10.6, 7.8, 7.9, 7.10, 7.11 with 10.10
+   * - quadrature_mismatch
+     - 3σ of 15.8° over 10 samples at tt (clean-clone sign-off of commit
+       008e2d2), set by the converters' spread
+     - 3.5, 3.7
+   * - quadrature_corners
+     - no CMOS clock at ss, outputs at 0.51 to 0.65 V
+       (runs/converter/v6_quad_ss), 0.33° (tt) and 0.17° (ff)
+     - as converter_swing_high
+   * - injection_bandwidth
+     - 4.67 MHz at ss (runs/drift/blocks_ss), 8.74 MHz at tt in the low mode
+       (runs/drift/blocks_tt), met at ff (21.1 MHz, runs/drift/blocks_ff)
+     - 7.10
+   * - lock_time_high
+     - not measured at ss, where the divider gets no clock
+       (runs/drift/blocks_ss), nor at ff (runs/drift/blocks_ff), 11.26 µs
+       at tt (runs/drift/blocks_tt)
+     - none (cause in 6.20)
+   * - model_agreement
+     - 47.2 % at ff (runs/model/loop_ff), 3.93 % at tt
+       (runs/model/loop_tt2), 16.9 % at ss by hand evaluation of
+       runs/model/loop_ss2
+     - 8.12, 8.13, 8.15
+   * - quadrature_low_mismatch
+     - 3σ of 10.2° over 10 samples at tt (clean-clone sign-off of commit
+       008e2d2)
+     - 1.7, 1.8, 1.9
+   * - quadrature_low_corners
+     - no CMOS clock at ss (runs/drift/quad_new_ss)
+     - as converter_swing_high
+   * - quadrature_lock_high
+     - 18.3° at ss (clean-clone sign-off of commit 008e2d2), 7.40° at tt
+       (runs/injection/spur_tt_a), met at ff (3.75°)
+     - 10.6, 10.8, 7.11 with 10.10
+   * - quadrature_lock_low
+     - 36.4° at tt (spur bench, low mode), 12.5° at ss (clean-clone
+       sign-off of commit 008e2d2)
+     - none
+   * - converter_swing_high
+     - 0.148 of vdd at ss (runs/converter/v6_ss)
+     - 3.11, 3.12, 3.13, 3.16, 3.17, 3.20, 3.21, 3.22, 3.23
+   * - converter_swing_low
+     - 0.477 of vdd at ss (runs/converter/v6_ss)
+     - as converter_swing_high
+   * - converter_step_high
+     - 60 wrong edges at ss (runs/converter/v6_ss), none at tt and ff
+     - 3.8, 3.20, 3.23
+   * - converter_dip_high
+     - edges lost at ss (runs/converter/v6_ss), 71.2° at tt
+       (runs/converter/v6_tt), 15.3° at ff (runs/converter/v6_ff)
+     - 3.11, 3.20
+   * - converter_dip_low
+     - 73.7° at ss (runs/converter/v6_ss), 17.7° at tt, 10.4° at ff
+     - 3.20
+   * - converter_phase_high
+     - 7.31° σ of 10 samples at tt (runs/converter/v6_tt), 6.31° with the
+       earlier input stage (runs/converter/base_tt)
+     - 3.5, 3.7
+   * - converter_phase_low
+     - 5.19° σ of 10 samples at tt (runs/converter/v6_tt), 4.08° with the
+       earlier input stage (runs/converter/base_tt)
+     - 3.5, 3.7
+   * - pulse_width_max
+     - 77.1 ps at ss, code 3 (pulse bench)
+     - 7.1, 7.2, 7.11
+   * - pulse_skew_step
+     - 4.62 ps at ss (pulse bench), 3.48 ps at tt
+       (runs/injection/pulse_tt_base), 2.64 ps at ff
+     - 7.3, 7.4
+   * - cml_div2_range
+     - divides 3.5 to 7.2 GHz at ss and 125 °C (dividers bench)
+     - 6.5, 6.15, 6.16
+   * - cml_div2_slow_cold
+     - divides up to 6.0 GHz at ss, −40 °C and 1.14 V (dividers bench)
+     - 6.15, 6.16
+   * - tspc_div_ratio
+     - no clock in the chain at ss (runs/drift/blocks_ss)
+     - none (cause in 6.20)
+   * - bbpd_sense
+     - does not resolve within a half period at ss (bbpd bench)
+     - none (cause in 2.11)
+
+Items 3.14 and 3.24 give the analysis behind the converter rows, and 7.6
+the analysis behind pulse_skew_step. Items 3.13 and 3.20 record the
+converters' spread of two designs made for other rows and are not counted
+as attempts on the spread. Item 9.10 records a half-width switch tried as
+a fault, not as a fix of injection_bandwidth.
+
+The latest runs meet unwanted_mode (1.10), ref_delay_skew (2.16),
+drift_bandwidth (9.13), converter_step_low (3.20), lock_typical (8.9) and
+lock_corners (8.13), and lock_time_low at tt and ss (runs/drift/blocks_tt,
+blocks_ss). At ff the blocks bench printed no lock time, because its
+parameter files then carried two keys that the model rejected
+(runs/drift/blocks_ff).

@@ -565,17 +565,49 @@ def lock_time(mode, params_path, folder):
     result = subprocess.run([sys.executable, str(script), "--lock-time", "--mode", mode,
                              "--params", str(params_path)], cwd=ROOT, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / f"lock_{mode}.log").write_text(result.stdout)
-    if result.returncode != 0 and "no lock" in result.stdout:
-        print(f"blocks: lock_{mode}_us not printed: the logic bench did not lock"
-              f" ({result.stdout.strip().splitlines()[-1]})", file=sys.stderr)
+    log = folder / f"lock_{mode}.log"
+    log.write_text(result.stdout)
+    return lock_figure(mode, result.returncode, result.stdout, log)
+
+
+def lock_figure(mode, returncode, text, log):
+    """The lock time that a logic bench run printed, or None for a lost lock.
+
+    A run without lock gives its own length, which is printed as the lock
+    time with a note that it is a lower bound.
+    """
+    if returncode != 0 and "no lock" in text:
+        print(f"blocks: lock_{mode}_us not printed: the lock was not held"
+              f" ({text.strip().splitlines()[-1]})", file=sys.stderr)
         return None
-    if result.returncode != 0:
-        raise SimulationError(f"logic bench for the {mode} mode failed, see {folder}/lock_{mode}.log")
-    values = spice.measures(result.stdout)
-    if "lock_us" not in values:
-        raise MeasurementError(f"logic bench printed no lock_us for the {mode} mode")
+    if returncode != 0:
+        raise SimulationError(f"logic bench for the {mode} mode failed, see {log}")
+    values = spice.measures(text)
+    if len(set(values) & {"lock_us", "no_lock_us"}) != 1:
+        raise MeasurementError(f"logic bench printed neither lock_us nor no_lock_us alone "
+                               f"for the {mode} mode, see {log}")
+    if "no_lock_us" in values:
+        print(f"blocks: lock_{mode}_us = {values['no_lock_us']:g} is a lower bound, the length "
+              f"of a logic bench run that did not lock, see {log}", file=sys.stderr)
+        return values["no_lock_us"]
     return values["lock_us"]
+
+
+def drift_figure(mode, params, gain, width):
+    """Drift filter bandwidth in kHz, or None if the filter does not follow.
+
+    A filter that fails to follow a drift at the low end of the search, or
+    still follows it at the high end, has no bandwidth inside the search.
+    That is a finding on the circuit's parameters, so its reason is printed
+    and the figure is left out, which fails the row.
+    """
+    try:
+        return model.drift_bandwidth(params, gain & 15, gain >> 4, width=width) / 1e3
+    except model.ModelError as error:
+        if not re.search(r"\btracks? a drift at\b", str(error)):
+            raise
+        print(f"blocks: drift_bw_{mode}_khz not printed: {error}", file=sys.stderr)
+        return None
 
 
 # ------------------------------------------------------------------------------
@@ -697,10 +729,12 @@ def main():
             # The filter's bandwidth is taken with the skew trimmed out; whether
             # the trim reaches it is shown by the skew figures.
             trimmed = dataclasses.replace(params[mode], late_skew=[0.0] * 4)
-            drift[mode] = model.drift_bandwidth(trimmed, gain & 15, gain >> 4, width=width) / 1e3
-            figures[f"drift_bw_{mode}_khz"] = drift[mode]
+            value = drift_figure(mode, trimmed, gain, width)
+            if value is not None:
+                drift[mode] = figures[f"drift_bw_{mode}_khz"] = value
         if len(params) == len(MODES):
             figures["injection_bw_mhz"] = blocks.least_margin(bandwidths, low=10, high=25)[1]
+        if len(drift) == len(MODES):
             figures["drift_bw_khz"] = blocks.least_margin(drift, high=200)[1]
         for mode in sorted(whole, key=list(MODES).index):
             value = lock_time(mode, folder / mode / f"params_{mode}.json", folder)

@@ -160,16 +160,33 @@ def bench(folder):
 
 
 def lock_time(folder, mode, params):
-    """Lock time from por_n release with the given Params file, in us."""
+    """The lock time line for the given Params file, from por_n release."""
     if params and not Path(params).is_file():
         raise BenchError(f"no Params file {params}")
     entries = run_cases(folder, mode, ["lock_time"], params)
     if len(entries) != 1 or entries[0]["name"] != "lock_time":
         raise BenchError("the lock time case gave no single result")
-    entry = entries[0]
-    if not entry["passed"]:
+    return lock_line(entries[0])
+
+
+def lock_line(entry):
+    """lock_us of a held lock, or no_lock_us, the length of a run without lock.
+
+    The lock time of a run that never locked exceeds the run, so its length
+    is a lower bound and is printed under a name of its own. A lock that was
+    lost again, or a case stopped by an error, gives no figure.
+    """
+    figures = entry.get("figures") or {}
+    if entry["passed"]:
+        if "lock_us" not in figures:
+            raise BenchError(f"the lock time case passed without a lock time: {entry['detail']}")
+        return f"lock_us = {figures['lock_us']:.3f}"
+    if "lock_us" in figures:
         raise BenchError(f"no lock: {entry['detail']}")
-    return entry["figures"]["lock_us"]
+    unlocked = re.match(r"no lock in (\d+(?:\.\d+)?) us, ", entry["detail"])
+    if not unlocked:
+        raise BenchError(f"the lock time case stopped: {entry['detail']}")
+    return f"no_lock_us = {float(unlocked.group(1)):.3f}"
 
 
 def main():
@@ -189,7 +206,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         if arguments.lock_time:
-            print(f"lock_us = {lock_time(folder, arguments.mode, arguments.params):.3f}")
+            print(lock_time(folder, arguments.mode, arguments.params))
         else:
             bench(folder)
     except BenchError as error:

@@ -5,6 +5,7 @@
 
 import argparse
 import importlib.util
+import math
 import os
 import resource
 import re
@@ -56,6 +57,10 @@ MAX_STEP        = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
 PRESET_STOP     = 11e-9
 PRESET_SETTLE   = 6e-9
 PRESET_WORKERS  = 2
+# The climb run reads only the change of the ring's frequency against its own
+# start, so it runs at half the steps a cycle. At ff this moved the ring by
+# -0.6 %, but its climb by at most 8 of 100 to 225 ppm.
+CLIMB_STEPS     = 20
 FIRST_EDGE      = 2e-9
 EARLIEST_EDGE   = 0.2e-9
 OUTPUT_LOAD     = "50f"
@@ -112,6 +117,12 @@ POR_START_V     = 0.4
 PRESET_WIDTH    = 2
 PRESET_TRIM     = 8
 SKEW_CODE       = {3: -4, 5: -12}
+
+# Mean step of the skew code up to the code the check run takes, 2.4 ps at ff
+# and 4.2 ps at ss, widened to the spread of single steps. The check run
+# measures only the codes that these steps can put nearest the port 2 offset,
+# and one more on each side.
+SKEW_STEPS      = (2.2e-12, 4.7e-12)
 
 SERIAL = {"csb": "vdd", "sclk": "0", "sdi": "0"}
 
@@ -260,22 +271,55 @@ def skew_code(port2_offset, shifts):
     """Skew code word whose measured port 2 pulse shift lies nearest the port 2 offset.
 
     shifts maps each skew code to the port 2 pulse shift that pulse_gen gives.
+    A nearest code at the end of the measured codes, short of the end of the
+    code range, fails, since an unmeasured code could lie nearer.
     """
     code, _ = blocks.residual_offset(port2_offset, shifts)
+    if window_edge(code, shifts):
+        raise MeasurementError(f"skew code {code} is the nearest, but it ends the measured codes "
+                               f"{min(shifts)} to {max(shifts)}")
     return code & ((1 << SKEW_BITS) - 1)
 
 
+def window_edge(code, shifts):
+    """Whether code ends the measured codes short of the end of the code range."""
+    limit = 1 << (SKEW_BITS - 1)
+    return (code == min(shifts) > -limit) or (code == max(shifts) < limit - 1)
+
+
+def skew_window(port2_offset):
+    """Skew codes whose shift can lie nearest the port 2 offset at any corner."""
+    if not math.isfinite(port2_offset):
+        raise MeasurementError(f"the port 2 offset is {port2_offset}")
+    limit = 1 << (SKEW_BITS - 1)
+    low, high = sorted(port2_offset / step for step in SKEW_STEPS)
+    first = min(max(math.floor(low) - 1, -limit), limit - 1)
+    last = min(max(math.ceil(high) + 1, -limit), limit - 1)
+    return range(first, last + 1)
+
+
 def skew_shifts(folder, corner, port2_offset):
-    """Port 2 pulse shift of every skew code on the side of the offset, at the corner.
+    """Port 2 pulse shift of the skew codes around the offset, at the corner.
 
     The step of the skew code spreads about 1.7:1 over the corners, so the
     shifts come from the blocks bench's timing run of the reference path.
     """
+    def measured(codes):
+        rows = [dict(width=PRESET_WIDTH, skew=0, trim=PRESET_TRIM, label="warm")]
+        rows += [dict(width=PRESET_WIDTH, skew=code, trim=PRESET_TRIM, label="skew")
+                 for code in codes]
+        return BLOCKS.timing_run(corner, Path(folder), PRESET_WIDTH, rows, "skew")["shifts"]
+
+    shifts = measured(skew_window(port2_offset))
+    code, _ = blocks.residual_offset(port2_offset, shifts)
+    if not window_edge(code, shifts):
+        return shifts
+
+    # a step outside SKEW_STEPS, so every code on the side of the offset
     limit = 1 << (SKEW_BITS - 1)
-    codes = range(-limit, 1) if port2_offset < 0 else range(0, limit)
-    rows = [dict(width=PRESET_WIDTH, skew=0, trim=PRESET_TRIM, label="warm")]
-    rows += [dict(width=PRESET_WIDTH, skew=code, trim=PRESET_TRIM, label="skew") for code in codes]
-    return BLOCKS.timing_run(corner, Path(folder), PRESET_WIDTH, rows, "skew")["shifts"]
+    print(f"loop: skew code {code} ends the measured codes, so every code on its side is "
+          f"measured", file=sys.stderr)
+    return measured(range(-limit, 1) if port2_offset < 0 else range(0, limit))
 
 
 def reset_levels(coarse, fine, skew=None):
@@ -665,7 +709,7 @@ def climb_run(folder, corner, coarse, fine, stop):
     model is given the climb that this run measures, to meet the same ring.
     """
     deck = qvco.loaded_deck(corner, "high", coarse, fine, stop=stop, raw="climb.raw",
-                            steps_per_cycle=STEPS_PER_CYCLE, title=f"QVCO climb, {corner}")
+                            steps_per_cycle=CLIMB_STEPS, title=f"QVCO climb, {corner}")
     spice.run(deck, folder, "climb")
     waves = spice.read_raw(Path(folder) / "climb.raw")
     if waves["time"][-1] < 0.99 * stop:

@@ -195,14 +195,26 @@ def main():
     print(f"unwanted_db = {worst_unwanted:.2f}")
     print(f"port_quadrature_deg = {worst_quadrature:.2f}")
 
+    # A ring that does not settle in one mode at a carry gives uneven
+    # crossings. That fails band_overlap alone, so the reason is printed and
+    # the other figures are still read.
     smallest = math.inf
+    unread = []
     for mode in ("high", "low"):
-        for lower, share, fine_ppm, per_coarse, top in carry_overlaps(folder, mode):
+        try:
+            rows = carry_overlaps(folder, mode)
+        except MeasurementError as error:
+            unread.append(f"{mode} mode carries: {error}")
+            continue
+        for lower, share, fine_ppm, per_coarse, top in rows:
             print(f"{mode} carry {lower} to {lower + 1}: band top {top / 1e9:.5f} GHz, "
                   f"overlap {100 * share:.1f} % of the fine range, fine step {fine_ppm:.1f} ppm, "
                   f"fine range {per_coarse:.2f} coarse steps")
             smallest = min(smallest, share)
-    print(f"overlap_pct = {100 * smallest:.2f}")
+    if unread:
+        print(f"qvco_post: overlap_pct not printed: {'; '.join(unread)}", file=sys.stderr)
+    else:
+        print(f"overlap_pct = {100 * smallest:.2f}")
 
     (value, device), count = stress(folder)
     print(f"largest voltage on {device} of {count} thin-oxide devices")

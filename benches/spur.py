@@ -35,6 +35,8 @@ FIRST_EDGE      = 1e-9
 
 # The loop runs at 40 steps a cycle of 6 GHz, and codes found at one step size
 # hold only at that step, so every run here uses the same step in both modes.
+# At 30 steps a cycle the spur read 0.42 dB lower at tt, so the step was not
+# made coarser.
 STEPS_PER_CYCLE = 40
 MAX_STEP        = 1 / (6.0e9 * STEPS_PER_CYCLE)
 
@@ -70,10 +72,10 @@ WARMUP_PERIODS  = 7
 RECORD_PERIODS  = 8
 SETTLE_LIMIT    = 2e-12
 
-# Preset search on the QVCO bench's deck. Its runs stop at 11 ns and read the
-# frequency from 6 ns, shorter than the QVCO bench's own, because the free run
-# below fits the fine code again on this deck and the preset only has to find
-# the coarse band.
+# Band search on the QVCO bench's deck. Its runs stop at 11 ns and read the
+# frequency from 6 ns, shorter than the QVCO bench's own, and only the coarse
+# band is searched, because the free run below fits the fine code again on
+# this deck.
 PRESET_STOP     = 11e-9
 PRESET_SETTLE   = 6e-9
 
@@ -98,6 +100,8 @@ def _subckt_lines(text, name):
     lines = netlist._logical_lines(text)
     body, inside, ports = [], False, None
     for line in lines:
+        # ngspice also ends a line at a '$' that follows a blank
+        line = re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and words[1].lower() == name:
@@ -369,6 +373,7 @@ def skew_for(header, cells_text, folder, offset, width, vdd):
 
 # Fine codes in one coarse step, from the design ratio of 1.4 steps a range
 FINE_PER_COARSE = 45
+MID_FINE        = 32
 TUNE_TRIES      = 3
 
 
@@ -438,7 +443,7 @@ def tune(header, cells, top, pins, mode, coarse, fine, folder):
     if early.size < 8:
         raise MeasurementError("too few port 1 crossings at start-up")
     half, origin = np.polyfit(np.round((early - early[0]) / np.median(np.diff(early))), early, 1)
-    return dict(fine=chosen, expected=expected, target=target, port2=port2,
+    return dict(fine=chosen, codes=codes, expected=expected, target=target, port2=port2,
                 half=float(half), origin=float(origin))
 
 
@@ -518,31 +523,72 @@ def corner_vdd(header):
     return float(match.group(1))
 
 
+def band_search(measure_one, target):
+    """Coarse band of target and a first fine code, from runs at mid fine.
+
+    measure_one(coarse, fine) returns a frequency. The free run fits the fine
+    code again on the spur deck, so only the band is searched here, and the
+    fine code comes from the bank's design slope. Returns (coarse, fine,
+    frequency at mid fine).
+    """
+    target = qvco._checked(target)
+    top, bottom = (qvco._checked(measure_one(code, code)) for code in (0, 63))
+    if not top > bottom:
+        raise qvco.CodeError(f"frequency does not fall with code ({top:.6g} Hz at 0, "
+                             f"{bottom:.6g} Hz at 63)")
+    if not bottom <= target <= top:
+        raise qvco.CodeError(f"target {target:.6g} Hz lies outside {bottom:.6g} to {top:.6g} Hz")
+
+    # 1/f^2 per fine code, with a coarse step of FINE_PER_COARSE fine codes
+    per_fine = (1 / bottom ** 2 - 1 / top ** 2) / (63 * (FINE_PER_COARSE + 1))
+    x_target = 1 / target ** 2
+    coarse = round(((x_target - 1 / top ** 2) / per_fine - MID_FINE) / FINE_PER_COARSE)
+    coarse = min(max(coarse, 0), 63)
+    tried = {}
+    for _ in range(3):
+        frequency = qvco._checked(measure_one(coarse, MID_FINE))
+        tried[coarse] = frequency
+        move = round((x_target - 1 / frequency ** 2) / per_fine / FINE_PER_COARSE)
+        following = min(max(coarse + move, 0), 63)
+        if following == coarse or following in tried:
+            break
+        coarse = following
+    frequency = tried[coarse]
+    fine = MID_FINE + round((x_target - 1 / frequency ** 2) / per_fine)
+    return coarse, min(max(fine, 0), 63), frequency
+
+
 def preset(corner, mode, target, folder):
-    """Codes nearest target from short runs of the QVCO bench's deck."""
+    """Band of target from short runs of the QVCO bench's deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    def measure_many(pairs):
-        return [qvco.run_point(corner, mode, coarse, fine,
-                               folder / f"{mode}_{corner}_c{coarse:02d}_f{fine:02d}",
-                               stop=PRESET_STOP, settle=PRESET_SETTLE,
-                               steps_per_cycle=STEPS_PER_CYCLE)
-                for coarse, fine in pairs]
+    def measure_one(coarse, fine):
+        return qvco.run_point(corner, mode, coarse, fine,
+                              folder / f"{mode}_{corner}_c{coarse:02d}_f{fine:02d}",
+                              stop=PRESET_STOP, settle=PRESET_SETTLE,
+                              steps_per_cycle=STEPS_PER_CYCLE)
 
-    return qvco.choose_codes(measure_many, target)
+    return band_search(measure_one, target)
 
 
 def run_mode(mode, corner, folder, header, cells, top, pins, width, vdd):
     target = RATIO[mode] * REF_HZ
     coarse, fine, frequency = preset(corner, mode, target, folder / f"preset_{mode}")
-    print(f"spur: {mode} preset coarse {coarse}, fine {fine}, {frequency / 1e9:.6f} GHz in the "
-          "QVCO bench", file=sys.stderr)
+    print(f"spur: {mode} preset coarse {coarse} ({frequency / 1e9:.6f} GHz at fine {MID_FINE} in "
+          f"the QVCO bench), first fine {fine}", file=sys.stderr)
     # The QVCO bench's ring is not loaded exactly as here, so its coarse code
-    # may miss by a step.
+    # may miss by a step. A fine code outside the three measured ones is
+    # measured again around itself, so that the chosen code is interpolated.
     for attempt in range(TUNE_TRIES):
         try:
             free = tune(header, cells, top, pins, mode, coarse, fine, folder)
+            measured = min(free["codes"]) <= free["fine"] <= max(free["codes"])
+            if not measured and attempt < TUNE_TRIES - 1:
+                fine = free["fine"]
+                print(f"spur: fine {fine} lies outside the measured codes, measuring around it",
+                      file=sys.stderr)
+                continue
             break
         except OutsideBand as error:
             if attempt == TUNE_TRIES - 1:

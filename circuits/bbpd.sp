@@ -13,13 +13,13 @@
 * twice the gates on ci. The later d edge keeps the sense use (clk_q sampled
 * on clk_i at 6 GHz) from deciding after the falling edge of clk_q. The
 * offset it adds to the phase detector is trimmed with the rest of the skew.
-XMB1   db     d      vdd    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 $ 3:1 puts the threshold near vdd/2
-XMB2   db     d      vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMB1   db     d      vdd    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 $ 2:1, a quick db fall keeps di wide at ss
+XMB2   db     d      vss    vss  sg13_lv_nmos w=3u    l=0.13u ng=2
 XMB3   di     db     vdd    vdd  sg13_lv_pmos w=8u    l=0.13u ng=2 $ as the clock side
 XMB4   di     db     vss    vss  sg13_lv_nmos w=4u    l=0.13u ng=2
 
 XMB5   cb     clk    vdd    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 $ MB1
-XMB6   cb     clk    vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=2 $ MB2
+XMB6   cb     clk    vss    vss  sg13_lv_nmos w=3u    l=0.13u ng=2 $ MB2
 XMB7   ci     cb     vdd    vdd  sg13_lv_pmos w=8u    l=0.13u ng=2 $ MB3
 XMB8   ci     cb     vss    vss  sg13_lv_nmos w=4u    l=0.13u ng=2 $ MB4
 
@@ -43,8 +43,8 @@ XCR    ref    vss    cap_cmim w=6u l=6u                             $ 55 fF agai
 * wins, so q = 1 when d came first. di is a full CMOS edge, so the reference
 * level moves the decision little.
 XMS0   tail   ci     vss    vss  sg13_lv_nmos w=8u    l=0.13u ng=4 $ fast turn-on sets the aperture
-XMS1   xa     di     tail   vss  sg13_lv_nmos w=4u    l=0.13u ng=2
-XMS2   xb     ref    tail   vss  sg13_lv_nmos w=4u    l=0.13u ng=2 $ MS1
+XMS1   xa     di     tail   vss  sg13_lv_nmos w=6u    l=0.13u ng=3 $ ref side resolves in time at ss
+XMS2   xb     ref    tail   vss  sg13_lv_nmos w=6u    l=0.13u ng=3 $ MS1
 XMS3   sa     sb     xa     vss  sg13_lv_nmos w=3u    l=0.13u ng=2 $ wide for regeneration at 6 GHz
 XMS4   sb     sa     xb     vss  sg13_lv_nmos w=3u    l=0.13u ng=2 $ MS3
 XMS5   sa     sb     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
@@ -53,8 +53,8 @@ XMS6   sb     sa     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      $ MS5
 * precharge of outputs and inner nodes, sized for the sense use at 6 GHz
 XMP1   sa     ci     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      $ output node
 XMP2   sb     ci     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u      $ MP1
-XMP3   xa     ci     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      $ inner node, lighter load
-XMP4   xb     ci     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u      $ MP3
+XMP3   xa     ci     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u      $ inner node, light load on xa
+XMP4   xb     ci     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u      $ MP3
 
 * ------------------------------------------------------------------------------
 * SR latch and output

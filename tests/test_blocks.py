@@ -344,3 +344,61 @@ def test_frequency_track_of_a_ramp_rises_window_by_window():
     assert centres.size == 14 and centres[-1] == pytest.approx(44.5e-9, abs=0.1e-9)
     assert np.all(np.diff(frequencies) > 0)
     assert frequencies[0] == pytest.approx(F0 * (1 + 4e3 * 5.5e-9), rel=1e-6)
+
+
+def test_lock_figure_of_a_lock_and_of_a_run_without_lock(tmp_path, capsys):
+    module = bench()
+    log = tmp_path / "lock_low.log"
+    assert module.lock_figure("low", 0, "lock_us = 13.560\n", log) == pytest.approx(13.56)
+    assert capsys.readouterr().err == ""
+    assert module.lock_figure("low", 0, "no_lock_us = 24.000\n", log) == pytest.approx(24.0)
+    assert "lower bound" in capsys.readouterr().err
+
+
+def test_lock_figure_of_a_lost_lock_is_left_out(tmp_path, capsys):
+    module = bench()
+    text = "logic: no lock: lock at 12.10 us, held 4 us: False\n"
+    assert module.lock_figure("high", 1, text, tmp_path / "lock_high.log") is None
+    assert "not printed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("returncode, text", [
+    (1, "logic: the lock time case stopped: ModelError: bad\n"),
+    (0, ""),
+    (0, "lock_us = fast\n"),
+    (0, "lock_us = 13.5\nno_lock_us = 24.000\n"),
+])
+def test_lock_figure_refuses_a_failed_or_garbled_run(tmp_path, returncode, text):
+    module = bench()
+    with pytest.raises((module.SimulationError, module.MeasurementError)):
+        module.lock_figure("high", returncode, text, tmp_path / "lock_high.log")
+
+
+def test_drift_figure_leaves_out_a_filter_that_does_not_follow(monkeypatch, capsys):
+    module = bench()
+    calls = []
+
+    def bandwidth(params, shift, proportional, width):
+        calls.append((shift, proportional, width))
+        return 86.3e3
+    monkeypatch.setattr(module.model, "drift_bandwidth", bandwidth)
+    assert module.drift_figure("low", None, 0x27, 1) == pytest.approx(86.3)
+    assert calls == [(7, 2, 1)]
+
+    for reason in ("the filter does not track a drift at 5000 Hz",
+                   "the filter still tracks a drift at 5e+06 Hz"):
+        def refused(params, shift, proportional, width, reason=reason):
+            raise module.model.ModelError(reason)
+        monkeypatch.setattr(module.model, "drift_bandwidth", refused)
+        assert module.drift_figure("low", None, 0x07, 1) is None
+        assert "drift_bw_low_khz not printed" in capsys.readouterr().err
+
+
+def test_drift_figure_passes_on_other_model_errors(monkeypatch):
+    module = bench()
+
+    def broken(params, shift, proportional, width):
+        raise module.model.ModelError("fine = 64 lies outside 0 to 63")
+    monkeypatch.setattr(module.model, "drift_bandwidth", broken)
+    with pytest.raises(module.model.ModelError):
+        module.drift_figure("high", None, 0x07, 1)

@@ -99,3 +99,33 @@ def test_lock_time_refuses_a_garbled_params_file(tmp_path):
                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
     assert result.returncode != 0
     assert "lock_us" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Lock time line
+# ------------------------------------------------------------------------------
+
+def entry(passed, detail, **figures):
+    return {"name": "lock_time", "passed": passed, "detail": detail, "figures": figures}
+
+
+def test_lock_line_of_a_held_lock(bench):
+    line = bench.lock_line(entry(True, "lock at 13.56 us, codes 30/41", lock_us=13.56, locked=True))
+    assert line == "lock_us = 13.560"
+
+
+@pytest.mark.parametrize("length", [24, 8])
+def test_lock_line_of_a_run_without_lock_gives_its_length(bench, length):
+    line = bench.lock_line(entry(False, f"no lock in {length} us, state 5, err 0, codes 32/5"))
+    assert line == f"no_lock_us = {length:.3f}"
+
+
+@pytest.mark.parametrize("case", [
+    entry(False, "lock at 12.10 us, codes 30/41, held 4 us: False", lock_us=12.1, locked=False),
+    entry(False, "ModelError: fine = 64 lies outside 0 to 63"),
+    entry(False, "no lock after 24 us"),
+    entry(True, "lock at 13.56 us"),
+])
+def test_lock_line_refuses_a_lost_lock_an_error_or_a_garbled_entry(bench, case):
+    with pytest.raises(bench.BenchError):
+        bench.lock_line(case)

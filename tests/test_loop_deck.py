@@ -124,6 +124,33 @@ def test_skew_code_needs_shifts(bench):
         bench.skew_code(-32e-12, {})
 
 
+@pytest.mark.parametrize("offset, step", [(-32.1e-12, 2.4e-12), (-32.1e-12, 4.2e-12),
+                                          (24.6e-12, 2.4e-12), (24.6e-12, 4.2e-12)])
+def test_skew_window_holds_the_nearest_code_inside(bench, offset, step):
+    limit = 1 << (bench.SKEW_BITS - 1)
+    every = {c: c * step for c in range(-limit, limit)}
+    window = list(bench.skew_window(offset))
+    assert len(window) < limit
+    word = bench.skew_code(offset, {c: every[c] for c in window})
+    assert word == bench.skew_code(offset, every)
+    assert min(window) < round(offset / step) < max(window)
+
+
+def test_skew_window_keeps_the_code_range(bench):
+    limit = 1 << (bench.SKEW_BITS - 1)
+    assert list(bench.skew_window(-1.0e-9)) == [-limit]
+    assert list(bench.skew_window(1.0e-9)) == [limit - 1]
+    with pytest.raises(bench.MeasurementError):
+        bench.skew_window(float("nan"))
+
+
+@pytest.mark.parametrize("codes, offset", [(range(-12, -5), -45e-12), (range(-16, -9), -20e-12)])
+def test_nearest_code_at_the_end_of_the_window_fails(bench, codes, offset):
+    shifts = {c: c * 3.3e-12 for c in codes}
+    with pytest.raises(bench.MeasurementError):
+        bench.skew_code(offset, shifts)
+
+
 def reference_rises(text):
     """50 % times of the rising ramps of a reference PWL."""
     body = " ".join(line.lstrip("+ ") for line in text.splitlines() if not line.startswith("Rref"))
@@ -186,3 +213,24 @@ def test_behavioural_defaults_read_the_deck(bench):
     assert values["vdd"] == pytest.approx(1.2)
     assert values["tpulse"] == pytest.approx(331e-12)
     assert values["finegain"] == pytest.approx(-0.5e6)
+
+
+@pytest.mark.parametrize("step, calls", [(3.3e-12, 1), (8.0e-12, 2)])
+def test_skew_shifts_widen_when_the_nearest_code_ends_the_window(bench, monkeypatch, step, calls):
+    runs = []
+
+    def timing_run(corner, folder, width, rows, name):
+        codes = [row["skew"] for row in rows if row["label"] == "skew"]
+        runs.append(codes)
+        return {"shifts": {code: code * step for code in codes}}
+
+    monkeypatch.setattr(bench.BLOCKS, "timing_run", timing_run)
+    shifts = bench.skew_shifts(Path("unused"), "tt", -32e-12)
+    limit = 1 << (bench.SKEW_BITS - 1)
+    assert len(runs) == calls
+    assert runs[0] == list(bench.skew_window(-32e-12))
+    if calls == 2:
+        assert runs[1] == list(range(-limit, 1))
+    word = bench.skew_code(-32e-12, shifts)
+    signed = word - (1 << bench.SKEW_BITS) if word >> (bench.SKEW_BITS - 1) else word
+    assert signed == round(-32e-12 / step)

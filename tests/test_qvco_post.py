@@ -123,3 +123,25 @@ def test_a_ring_in_neither_pattern_reads_as_unwanted():
         waves[f"v(p{port}n)"] = 0.6 - half
     assert post.running_mode(waves, 2e-9) is None
     assert post.start_figures(waves, "low")[1] == 0.0
+
+
+@pytest.mark.parametrize("broken", ["high", "low"])
+def test_uneven_carries_leave_out_the_overlap_alone(monkeypatch, capsys, tmp_path, broken):
+    def carries(folder, mode):
+        if mode == broken:
+            raise MeasurementError("crossings are not evenly spaced")
+        return [(1, 0.25, 100.0, 1.4, 6.8e9)]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setattr(post, "start_run", lambda folder, name, mode: (6.0e9, -3.0, 0.5))
+    monkeypatch.setattr(post, "carry_overlaps", carries)
+    monkeypatch.setattr(post, "stress", lambda folder: ((1.30, "xm1 in run"), 4))
+    post.main()
+    out, err = capsys.readouterr()
+    assert "unwanted_db = -3.00" in out and "stress_v = 1.3000" in out
+    assert "overlap_pct" not in out
+    assert f"{broken} mode carries: crossings are not evenly spaced" in err
+
+    monkeypatch.setattr(post, "carry_overlaps", lambda folder, mode: [(1, 0.25, 100.0, 1.4, 6.8e9)])
+    post.main()
+    assert "overlap_pct = 25.00" in capsys.readouterr().out

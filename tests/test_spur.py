@@ -247,6 +247,13 @@ def test_gate_width_through_the_hierarchy():
     assert bench.gate_width(cells, "freq_counter", "q") == pytest.approx(0.0)
 
 
+def test_gate_width_reads_past_a_dollar_comment():
+    cells = CELLS.replace("w=2u l=0.13u", "w=2u l=0.13u $ sized as the 2 um leaf").replace(
+        "w=4u l=0.13u", "w=4u l=0.13u    $ 2:1")
+    assert bench.gate_width(cells, "leaf", "a") == pytest.approx(6.0)
+    assert bench.gate_width(cells, "counter", "in") == pytest.approx(12.0)
+
+
 # ------------------------------------------------------------------------------
 # Start of the lock run
 # ------------------------------------------------------------------------------
@@ -293,14 +300,34 @@ def test_preset_finds_the_band_with_short_runs(monkeypatch, tmp_path):
     calls = []
 
     def run_point(corner, mode, coarse, fine, folder, stop, settle, steps_per_cycle):
-        calls.append((stop, settle, steps_per_cycle))
+        calls.append((coarse, fine, stop, settle, steps_per_cycle))
         return synthetic_ring(coarse, fine)
 
     monkeypatch.setattr(bench.qvco, "run_point", run_point)
     coarse, fine, frequency = bench.preset("tt", "high", 6.0e9, tmp_path)
     assert (coarse, fine) == (31, 30)
-    assert frequency == pytest.approx(6.0e9, rel=1e-6)
-    assert set(calls) == {(bench.PRESET_STOP, bench.PRESET_SETTLE, bench.STEPS_PER_CYCLE)}
+    assert frequency == pytest.approx(synthetic_ring(31, 32), rel=1e-9)
+    assert [call[:2] for call in calls] == [(0, 0), (63, 63), (31, 32)]
+    assert {call[2:] for call in calls} == {(bench.PRESET_STOP, bench.PRESET_SETTLE,
+                                            bench.STEPS_PER_CYCLE)}
+
+
+def test_band_search_moves_a_band_off_the_design_slope():
+    # coarse steps 20 % wider than the design ratio puts the first guess high
+    def ring(coarse, fine):
+        return synthetic_ring(0, 0) if (coarse, fine) == (0, 0) else \
+            synthetic_ring(0, 0) / math.sqrt(1 + (coarse * 54 + fine) / (63 * 55) * 0.1)
+
+    target = ring(20, 40)
+    coarse, fine, _ = bench.band_search(ring, target)
+    assert coarse in (20, 21)
+    assert abs(coarse * 54 + fine - (20 * 54 + 40)) <= 3
+
+
+def test_band_search_in_either_direction():
+    low, _, _ = bench.band_search(synthetic_ring, synthetic_ring(12, 20))
+    high, _, _ = bench.band_search(synthetic_ring, synthetic_ring(50, 20))
+    assert (low, high) == (12, 50)
 
 
 def test_preset_outside_every_band_fails(monkeypatch, tmp_path):
@@ -308,3 +335,10 @@ def test_preset_outside_every_band_fails(monkeypatch, tmp_path):
                         lambda corner, mode, coarse, fine, folder, **_: synthetic_ring(coarse, fine))
     with pytest.raises(bench.qvco.CodeError):
         bench.preset("tt", "high", 7.0e9, tmp_path)
+
+
+def test_band_search_garbled_frequency_fails():
+    with pytest.raises(bench.qvco.CodeError):
+        bench.band_search(lambda coarse, fine: float("nan"), 6.0e9)
+    with pytest.raises(bench.qvco.CodeError):
+        bench.band_search(lambda coarse, fine: 6.0e9 + coarse, 6.0e9)

@@ -222,9 +222,10 @@ from the reading and V1 to V5 from the reviewer.
        every corner.
      - Benches ``spur`` and ``spur_low`` print the in-lock error of the four
        outputs cycle by cycle (rows quadrature_lock_high and
-       quadrature_lock_low). Open: 7.40° at tt in the high mode
-       (runs/injection/spur_tt_a), 18.6° (ss, high), 3.75° (ff, high) and
-       36.4° (tt, low), set by the pulse's energy and the converters (V2).
+       quadrature_lock_low). Open: 7.53° at tt and 11.91° at ss in the high
+       mode (runs/benchtime/new_tt_high, new_ss_high), 3.75° (ff, high) and
+       5.57° (tt, low, runs/benchtime/new_tt_low), set by the pulse's
+       energy and the converters (V2).
    * - L3
      - At ss cml2cmos gave 0.47 to 0.67 V at 6 GHz, so the loop had no CMOS
        clock at ss, and the converters' phase spread was 3.3° σ over 10
@@ -242,11 +243,18 @@ from the reading and V1 to V5 from the reviewer.
      - cml_div2 did not divide at ff, 125 °C and 1.14 V at 6 GHz, nor at ss
        and 4.5 GHz with 0.3 V at the port.
      - high
-     - Wider hold pairs, larger latch tails and mux current. Open at ss above
-       7.2 GHz (125 °C) and 6.0 GHz (−40 °C).
+     - Wider hold pairs, larger latch tails and mux current. Open at ss,
+       where the cell misses 7.2 and 7.5 GHz at 125 °C and divides only up
+       to 6.0 GHz at −40 °C. A clock stage between the mux and the latch
+       clock pairs meets the range at ss, tt and ff, but it was not
+       adopted, because ref_delay's divider replica copies the present
+       input stage and needs the clock stage and a ref_delay run at every
+       corner first (Design failures, section 6, item 22).
      - Dividers bench at every corner (row cml_div2_range) and at the two
        crossings (rows cml_div2_slow_cold and cml_div2_fast_hot), from 0.3 V
-       at the port.
+       at the port: runs/divider/base_ss for the cell in the tree, and
+       runs/divider/a1_ss, a1_ff and a1_tt (tt deck run outside signoff)
+       for the clock stage, which reaches 7.2 GHz at −40 °C.
    * - L5
      - ref_delay had no divider replica, so the skew of ref_late against the
        divided edge was set only by a trim preset and moved with the corner.
@@ -267,10 +275,16 @@ from the reading and V1 to V5 from the reviewer.
        specification asks for.
      - medium
      - bbpd is a sense-amplifier flop with an SR latch, used for the phase
-       and the sense detector. Open: the sense use at 6 GHz does not resolve
-       at ss.
+       and the sense detector. Wider NMOS in the first inverters and a wider
+       input pair let the sense use resolve at 6 GHz at every corner. Open:
+       at ss and −40 °C the sense run settles late, and the latch does not follow a change
+       of input order from 0 to 1 (Design failures, section 2, items 25 and
+       26).
      - Bench ``bbpd`` at every corner, both input orders (rows bbpd_resolved,
-       bbpd_order, bbpd_hysteresis and bbpd_sense).
+       bbpd_order, bbpd_hysteresis and bbpd_sense), bbpd_sense met
+       (runs/sense/a1_tt, a1_ss, a1_ff), and at the crossings
+       (runs/sense/crossings). No bench yet runs the latch into the
+       opposite order.
    * - L7
      - One loop corner took about 31 minutes alone, and a clean-clone CI took
        74 minutes. The start error fell to 6.1 ps at ff, because the probe
@@ -283,9 +297,13 @@ from the reading and V1 to V5 from the reviewer.
        logic. The check run takes its skew code from the measured shift of
        every code at the corner.
      - Loop bench at tt, ss and ff, locked at each (runs/model/loop_tt2,
-       loop_ss2, loop_ff), 19 to 24 CPU minutes a corner with the skew
-       timing and climb runs. Whole run at tt, start error 33.3 ps for an
-       aim of 30 ps.
+       runs/agreement/loop_ss, loop_ff and loop_ff2). With the climb run at
+       20 steps a cycle and the skew timing run near the port 2 offset the
+       bench took 17.6 CPU minutes at ss and 19.2 at ff
+       (runs/agreement/loop_ss, loop_ff2), against 26.5 before at ff on a
+       more loaded machine (runs/agreement/loop_ff). Open against the
+       15 minutes of the budget. Whole run at tt, start error 33.3 ps for
+       an aim of 30 ps.
    * - L8
      - Block benches were decks built as Python strings.
      - medium
@@ -397,10 +415,13 @@ from the reading and V1 to V5 from the reviewer.
      - medium
      - Spur runs of at most 10 reference cycles after settling, quad runs of
        about 3 minutes, faults on the shortest benches. The spur bench's
-       preset runs stop at 11 ns and it warms up for 7 periods, and the quad
-       bench runs 30 ns a mode with a step of 1/30.41 of the period.
-     - CI time in the README. Open: the spur bench took 18.3 CPU minutes at
-       tt in the high mode on a loaded machine, against 20.6 before
-       (runs/injection/spur_tt_g, spur_tt_base). The quad bench's nominal
-       run took 3 min 37 s on a loaded machine (runs/drift/quad_new_tt), and
-       the loop bench 19 to 24 CPU minutes a corner.
+       preset search only finds the band in three runs, and it warms up for
+       7 periods. The quad bench runs 30 ns a mode with a step of 1/30.41
+       of the period.
+     - CI time in the README. Open: the spur bench took 11.6 CPU minutes at
+       tt and 11.1 at ss in the high mode and 12.6 at tt in the low mode,
+       against 18.2 before at tt (runs/benchtime/new_tt_high, new_ss_high,
+       new_tt_low, before_tt_high) and 8 in the budget. The quad bench's
+       nominal run took 3 min 37 s on a loaded machine
+       (runs/drift/quad_new_tt), and the loop bench 17.6 to 19.2 CPU
+       minutes a corner (runs/agreement/loop_ss, loop_ff2).

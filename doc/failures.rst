@@ -94,6 +94,14 @@ marked open has no fix yet and is carried in signoff/pending.
     mode grow at only 2.5 dB/ns and raised its frequency by 0.18 %, which
     cuts into the 0.9 % margin of the low band bottom at ff (hand run at ss,
     runs/qvco/hand/e2b_ss). It was not adopted.
+14. Open: at ss and −40 °C the unwanted mode stood at −18.4 dB against the
+    −40 dB limit (QVCO bench at the slow and cold crossing,
+    runs/crossings/slow_cold). The bench met every row at the other three
+    crossings. The cells saved with the QVCO runs at all four crossings hold
+    the cml_div2 and cml_div2_load with the clock stage of section 6,
+    item 22, which was in the working tree while the crossings ran and was
+    not kept, so the ring's buffers drove a divider load that differs from
+    the tree's. The cause has not been looked for.
 
 2 Reference path, bias and detector
 ===================================
@@ -122,9 +130,10 @@ marked open has no fix yet and is carried in signoff/pending.
 10. A NAND latch on the sense-amplifier outputs loaded them according to its
     state and moved the threshold by 2 ps with the previous decision. Dummy
     NAND inputs now equalise the load.
-11. Open: as the sense detector at 6 GHz (clk_q sampled on clk_i) the
-    sense-amplifier flop does not resolve within a half period at ss, at
-    125 °C or at −40 °C (bbpd bench). It resolves at tt and ff.
+11. As the sense detector at 6 GHz (clk_q sampled on clk_i) the
+    sense-amplifier flop did not resolve within a half period at ss, at
+    125 °C or at −40 °C (bbpd bench). It resolved at tt and ff. Item 22
+    gives the cause and the fix.
 12. The ref_delay detector alone put ref_late about 270 ps after the pulse
     centre, against a divider path of 478 ps at tt, 665 ps at ss and 352 ps
     at ff (port crossing to div_clk, high mode), so the skew fell anywhere in
@@ -184,6 +193,50 @@ marked open has no fix yet and is carried in signoff/pending.
 21. Open: at ss and −40 °C the sensor misses the width-0 pulse, and the
     high-mode divider path gives no div_clk, so the bench's post stops
     (runs/ref_delay/crossings/slow_cold).
+22. The sense detector of item 11 lost the 6 GHz edges in its input
+    inverters, not in the sense amplifier (2 sense errors at ss,
+    runs/sense/base_ss). The first inverter (6/2 µm) pulled its output down
+    through 2 µm of NMOS into 12 µm of gate, so di stayed high for only
+    47 ps at ss and fell 12 ps after ci rose (hand runs, runs/sense/hand).
+    d is valid for only about a quarter period after the clock edge,
+    because clk_q changes a quarter period after clk_i, so a longer
+    evaluation or a divided sampling clock cannot help. With 3 µm NMOS in
+    both first inverters, a 6 µm input pair and 0.5 µm inner precharge
+    devices, di stays high for 73 ps and falls 41 ps after ci, and the sense
+    row is met at tt, ss and ff with no unresolved or misordered run (bbpd
+    bench, runs/sense/a1_tt, a1_ss, a1_ff). The phase detector's threshold
+    moved by −0.4 to −1.6 ps. The ref_delay and blocks benches have not been
+    run with this cell. The gate width on each input pin grew from 8 to
+    9 µm.
+23. A 120 fF reference capacitor in place of 55 fF held the reference
+    through the kicks of the first cycles and let the −40 °C run settle,
+    but at ss the stiffer reference beat d in one of the two sense runs (1
+    sense error, bbpd bench, runs/sense/a2_ss). The kicks lower the
+    reference in steady state, and that decision depends on it. It was not
+    adopted.
+24. A faster NAND latch (1.5 µm set devices, 0.3 µm feedback PMOS, 1 µm
+    NMOS, with matching dummies) followed a change of input order at tt, but
+    at ss its heavier load on the amplifier outputs lost one of the two
+    sense runs (1 sense error, bbpd bench, runs/sense/a3_ss). It was not
+    adopted.
+25. Open: at ss and −40 °C the sense run with Q behind I starts with the
+    NAND latch near its metastable point (both outputs at 0.54 V), and q
+    settles only about 1.6 ns into the run, after the bench's window opens
+    at 1.5 ns (1 sense error, bbpd bench at the crossings,
+    runs/sense/crossings). At ss with bcs passives the two thresholds fall
+    in neighbouring 1 ps bins, so the hysteresis reads 1.01 ps against the
+    1 ps limit, and a 0.25 ps sweep of the same deck puts them 0.25 ps
+    apart (runs/sense/fine_ss_bcs). The bbpd runs of runs/crossings were made on
+    the cell before item 22 and missed the sense row at those two crossings.
+26. Open: the sense latch does not follow a change of input order from 0 to
+    1 at 6 GHz at tt and ss, nor at 4.5 GHz at ss (hand runs that settle
+    one order for 2.5 ns and then move clk_q by half a period,
+    runs/sense/hand). The amplifier decides right after the swap, but its
+    short low pulses lift the latch node to only about 0.48 V and the latch
+    falls back. The cell before item 22 did not follow at tt either. In the
+    product the sense flop runs through ring start-up, so a sense step after
+    a mode change can read a stale level. The bbpd bench starts every sense
+    run from a fresh operating point and does not show this.
 
 3 Buffers
 =========
@@ -410,10 +463,78 @@ marked open has no fix yet and is carried in signoff/pending.
     A 1 GΩ shunt on every node of the bench (option rshunt) fixed it.
 19. The first divided period after start-up can be one input period short,
     so the divider check starts at 5 ns.
-20. Open: at ss and −40 °C the converter on the cml_div2 output gives only
-    0.22 to 0.89 V at 2.25 GHz, so tspc_div and freq_counter get no clock in
+20. At ss and −40 °C the converter on the cml_div2 output gave only
+    0.22 to 0.89 V at 2.25 GHz, so tspc_div and freq_counter got no clock in
     the chain there. On a clean clock both work at every corner and
-    crossing (tspc_counter bench).
+    crossing (tspc_counter bench). These figures came from the earlier
+    converter, and item 23 replaces them.
+21. The chain's miss at ss in section 9, item 12, where the converter on
+    the cml_div2 output swung 0.01 of vdd, came from blocks runs on the
+    converter with the inverter input (runs/drift/blocks_ss,
+    runs/model/blocks_ss2). With the pair input of section 3, item 20, the
+    converter's output swings −0.01 to 1.15 V at ss and 125 °C from 3.5 to
+    7.5 GHz at the port, and tspc_div divides by 24 and 18 wherever
+    cml_div2 divides (dividers bench, runs/divider/base_ss). The blocks
+    bench's high-mode divider run starts from zero and reads div_clk from
+    5 ns. From zero its 50 µA source charges the tail gate line of cml_div2
+    (the diode and 36 times its width of mirror gates) for about 7 ns at ss,
+    and the cell stays balanced until 7 to 8 ns. From 8 ns it divides by
+    23.98 (hand runs of that deck on the current cells,
+    runs/divider/hand/blocks_divider_ss, blocks_divider_ss_ib). Open for
+    the bench, whose 5 ns settle is shorter than the divider's start,
+    although the blocks bench at ss on the same cells printed both lock
+    times (runs/fault/clean_ss).
+22. At ss and 125 °C cml_div2 ran free near 3.3 to 3.5 GHz and missed 7.2
+    and 7.5 GHz, which is also the one miss of tspc_div_ratio at ss
+    (dividers bench, runs/divider/base_ss). Its tails were starved, with the
+    mux tail at 0.08 V and the latch tails at 0.12 V (1.34 mA against about
+    2.0 mA), and the latch gates saw only ±0.13 V of clock from ±0.07 V at
+    the mux gates. Wider tail switches with a 0.85 vdd input bias raised the
+    mux current but pushed the latch tails to 0.08 V. Without the top drop
+    and with 0.59 k mux loads the tails rose to 0.15 V, but the clock stayed
+    at ±0.13 V, and larger input MIMs or wider mux pairs did not raise it.
+    Hold pairs of 7 µm or latch loads of 1.0 k then divided at 7.5 GHz at
+    ss, but at ff, 125 °C and 1.14 V the cell passed 3.5 GHz straight
+    through, where its clock was ±0.23 V (hand runs, runs/divider/hand).
+    A clock stage between the mux and the latch clock pairs (400 µA tail,
+    6 µm pair, 1.2 k loads), mux loads straight to vdd and 7 µm hold pairs
+    (candidate a1) divided from 3.5 to 7.5 GHz at ss with no miss of
+    tspc_div (runs/divider/a1_ss), met every row at ff and at ff with
+    1.14 V at −40 °C and 125 °C (runs/divider/a1_ff), and met the divider
+    rows in the bench's tt deck run by hand, outside signoff
+    (runs/divider/a1_tt). It drew 2.08 mW at ss against 1.56 mW, 2.36 mW at
+    tt and 3.04 mW at ff, 125 °C and 1.14 V.
+
+    Candidate a1 was measured and not adopted. ref_delay's divider replica
+    copies the cml_div2 input stage with its top drop and the master clock
+    gates on the mux output, so with a1 the replica would no longer match a
+    divider path that is one CML stage longer. The replica needs a copy of
+    the clock stage, and the ref_delay bench a run at every corner, before
+    a1 can go in. The added delay was not measured. The tree keeps the
+    earlier cml_div2, and the a1 netlist is kept in
+    runs/divider/adopt_later/cml_div2_a1.spice. Open. Runs made while a1
+    was in the working tree carry it in their saved cells: the loop bench's
+    runs/agreement/loop_ff2, the spur benches' runs/benchtime/new_ss_high
+    and new_tt_low, and the QVCO runs of runs/crossings at all four
+    crossings (with cml_div2_load also in the converter runs at ss with bcs
+    and ff with wcs).
+23. Open: at ss and −40 °C the bias cell gives 31.4 µA on the divider's
+    bias line instead of 50 µA (55.5 µA at 125 °C), so cml_div2 draws
+    0.89 mA, swings only ±0.23 to ±0.26 V at 5.4 and 6.0 GHz, and divides
+    only up to 6.0 GHz with 1.14 V. The converter on its output then gives
+    0.25 to 0.88 V (5.4 GHz) and 0.36 to 0.76 V (6.0 GHz), so tspc_div gets
+    no clock at 5.4, 6.0 and 7.2 GHz (dividers bench at the crossing,
+    runs/divider/base_ss, with hand operating points in runs/divider/hand).
+    At 4.5 GHz the chain divides. The clock stage of item 22 reaches
+    7.2 GHz there, and tspc_div still misses three points
+    (runs/divider/a1_ss).
+24. Open: at ss with bcs passives the dividers bench's post stopped on bit
+    4 of freq_counter, which sat at 0.656 V, in the nominal and the 125 °C
+    sets, after it had read cml_div2 and tspc_div dividing at 5.4 GHz
+    (runs/crossings/ss_bcs). In the −40 °C set of that crossing cml_div2
+    divided from 3.5 to 7.5 GHz, and tspc_div missed 4 points with a count
+    error of 24. These dividers runs used the cml_div2 of the tree. The
+    cause of the mid-level bit has not been looked for.
 
 7 Injection path
 ================
@@ -472,6 +593,14 @@ marked open has no fix yet and is carried in signoff/pending.
     Open: within the 60 ps limit at ss the triangle cannot be made taller,
     so the width limit caps the injection strength at about that of the old
     code 1 (code 3 of this pulse gives β 0.244, high mode, tt).
+12. Open: at ss and −40 °C the pulse bench found no operating point
+    (gmin and source stepping failed and the transient operating point
+    stopped on "timestep too small"), so pulse_width_min and the other
+    pulse rows were not measured at that crossing
+    (runs/crossings/slow_cold). The pulse rows were read at the other three
+    crossings. No remedy has been tried. The pulse deck does not carry the
+    1 GΩ node shunt that mended the divider deck at the same crossing
+    (section 6, item 18).
 
 8 Closed loop on transistors
 ============================
@@ -568,6 +697,57 @@ marked open has no fix yet and is carried in signoff/pending.
     of the error against 0.2 after the first step, more than a free-running
     climb of the size seen at tt and ss explains. ff was not rerun with the
     climb.
+17. In its final form at ss, with the skew code of item 13 and the ring's
+    own climb (+173 ppm), the loop bench gives an agreement of 16.21 % and
+    locks (24 clk_i edges in every period, settling in 42.0 ns from
+    25.6 ps, runs/agreement/loop_ss). Without the climb the same track
+    gives 4.5 % (hand evaluation with runs/model/compare4.py). At ss the
+    transistor edge after the second step shrinks by close to 0.8 a period
+    and shows no drift of the lock point, while at tt the climb takes the
+    error from 11.5 % to 4.0 % (runs/model/loop_tt2). Open: why the climb
+    that fits tt overstates ss, where the row is met with the least margin.
+18. At ff the model missed by 47.2 % in item 16 (runs/model/loop_ff). That
+    run had the triangle gate pulse of section 7, item 11 in pulse_gen, and
+    the miss was first read as that pulse plus the missing climb. Hand
+    evaluations of its track gave 28.0 % with the climb, and 14.5 % with
+    the climb and the committed pulse_gen put back
+    (runs/agreement/oldff_pulse, runs/agreement/compare_track.py). The
+    bench on the current circuits, with the climb, then agreed within
+    8.07 % (runs/agreement/loop_ff), but a second run on the same codes and
+    skew code ran on again and missed with 22.73 % against the 20 % limit
+    (runs/agreement/loop_ff2), so that reading was wrong. The runs whose
+    edge runs on by 3 to 6 ps a period after the second step
+    (runs/model/loop_ff and runs/agreement/loop_ff2) have div_clk rising
+    2.93 ns after the reference edge, and in them about 1 mA of supply
+    current fades away from 23 ns on while the ring runs up to 700 ppm
+    faster between pulses. The pulse and ref_late timing stay put, but the
+    ring's bias line ib0 sags by 7 mV, the divider's ib5 by 6 mV, and port
+    1's buffer swing falls by 11 % (runs/agreement/ff2_probe). The runs
+    that do not run on (runs/agreement/loop_ff and oldff_pulse) have
+    div_clk at 1.25 ns and a flat supply current. The divider's start state
+    is free in the check run, so the model's figure at ff is 8.07 or
+    22.73 % by that state. The loop_tt2 and loop_ss runs are in the late
+    state and show the same fading current, which the ring's climb in the
+    model partly absorbs. runs/agreement/loop_ff2 carries the cml_div2 of
+    section 6, item 22, which the tree does not keep, and runs/model/loop_ff
+    the tree's cml_div2. Open: why the bias moves in one divider state and
+    not the other has not been run, and the check run does not yet start
+    the divider in a named state.
+19. The skew timing and climb runs of items 12 and 13 brought the loop
+    bench to 26.5 CPU minutes at ff on a loaded machine
+    (runs/agreement/loop_ff), against 15 in the bench budget. The climb run
+    now runs at 20 steps a cycle, which moves the climb, read against the
+    run's own start, by 3.8 to 7.8 ppm of 100 to 225 ppm and the model's
+    error on loop_ff's track by 0.4 points (hand runs,
+    runs/agreement/climb_step20). The skew timing run measures only the
+    codes that the mean step can put nearest the port 2 offset and one
+    more on each side (12 codes instead of 17 at ff), and every code on
+    that side when the nearest code ends the window. The chosen code was
+    the same in every run (−13 at ff, −8 at ss). The two runs took 0.7 and
+    1.9 minutes wall at ff, against 1.4 and 5.3, and the bench 19.2 CPU
+    minutes at ff and 17.6 at ss (runs/agreement/loop_ff2, loop_ss). Open:
+    the preset sweep and the check run, which were not changed, make up
+    the rest.
 
 9 Block measurements and model
 ==============================
@@ -636,6 +816,34 @@ marked open has no fix yet and is carried in signoff/pending.
     gain of 0.069 MHz a code in the high mode against 0.465, and the drift
     filter no longer follows a 5 kHz drift in the low mode (blocks bench on
     a patched copy, runs/drift/fault_tt).
+15. That fault could not be set against drift_bandwidth. The row is a
+    maximum and its measurement swings the ring by one fine code, so a
+    weaker bank lowers the figure, and in the low mode the model's filter
+    did not follow at 5 kHz, which stopped the blocks bench, a crash rather
+    than a catch (runs/drift/fault_tt). The fault is now set against
+    lock_time_low. The logic around the model of the patched copy does not
+    lock within the logic bench's 24 µs in either mode and ends in the
+    PLL step's second gear, so the blocks bench prints that length as the
+    lock time, a lower bound, and says so. The clean copy locks in 13.56 µs
+    (tt), 15.22 µs (ss) and 14.97 µs (ff) in the low mode
+    (runs/fault/clean_tt, clean_ss, clean_ff), and the patched copy reads
+    24 µs at each corner (runs/fault/fault_tt, fault_ss, fault_ff). A drift
+    filter with no bandwidth inside the search now leaves its figure out
+    with the reason instead of stopping the bench. The signoff faults check
+    itself has not been run with this fault. On those parameters a fine
+    gain of 0.8 to 1.1 times its own still locks at tt, but the lock time
+    moves by up to 3 µs for 5 % of fine gain (ff, low mode), so a small
+    shift of the ring can take the row near its limit (model runs,
+    runs/fault/scan_clean.log).
+16. With the mode-polarity fault the QVCO bench's post read 0 dB of
+    unwanted mode and then stopped on the uneven crossings of the low-mode
+    carry runs, so signoff voided every row, a crash rather than a catch
+    (runs/fault/qvco_fault_tt). A mode whose carries cannot be read now
+    leaves band_overlap out with the reason. On the patched copy the bench
+    then missed unwanted_mode with 0 dB and low_band_bottom with
+    5.386 GHz, the low mode running at the high mode's frequency
+    (runs/fault/qvco_fault_tt2), against −64.74 dB on the clean ring at tt
+    (runs/qvco/e1_tt).
 
 10 Spur bench and in-lock quadrature
 ====================================
@@ -685,9 +893,19 @@ marked open has no fix yet and is carried in signoff/pending.
     in the preset search (runs/injection/spur_tt_base). The preset runs now
     stop at 11 ns and the warm-up is 7 periods, which gave 18.3 minutes on a
     loaded machine (runs/injection/spur_tt_g) and would give about 16.5 at
-    the first run's load, against 8 in the bench budget. Open. The 7-period
-    warm-up has not been shown at ss, where the pull-in is slower, and the
-    2 ps drift limit on clk_i fails a run there that has not settled.
+    the first run's load, against 8 in the bench budget. The preset search
+    now only finds the band (three QVCO-deck runs instead of seven), and the
+    free run fits the fine code, and is run again around the code it fits
+    when that code lies outside its three measured codes. The bench took
+    11.6 CPU minutes at tt and 11.1 at ss in the high mode and 12.6 at tt in
+    the low mode (runs/benchtime/new_tt_high, new_ss_high, new_tt_low),
+    against 18.2 before (runs/benchtime/before_tt_high), and the band search
+    chose the same codes at tt. Open against the 8 minutes of the budget. At
+    ss the 7-period warm-up leaves clk_i moving 0.45 ps over the record, so
+    it has settled there in the high mode, and the low mode at ss and ff
+    were not run. The bbpd of section 2, item 22 is in every later run of
+    runs/benchtime, and new_ss_high and new_tt_low also carry the cml_div2
+    of section 6, item 22, which the tree does not keep.
 12. The quad deck's step was exactly 1/30 of the target period, so the
     interpolated output edges carried an error that beat with the ring's
     offset from the target (0.15° peak to peak with a 14 ns period in the low
@@ -696,6 +914,22 @@ marked open has no fix yet and is carried in signoff/pending.
     30 ns with a 15 ns window. The nominal run at tt took 3 min 37 s on a
     loaded machine against 8 min 26 s, and the errors moved by at most
     0.016° (runs/drift/quad_new_tt).
+13. A step of 30 a cycle instead of 40 cut the spur bench at tt to 770 CPU
+    seconds with the short band search, but the spur read 0.42 dB lower
+    (−39.51 against −39.09 dBc, runs/benchtime/s30_tt_high against
+    runs/benchtime/new_tt_high on the same netlist), more than the 0.3 dB
+    allowed, and the in-lock error moved 0.05°. The ring's band moved from
+    coarse 31, fine 25 to coarse 30, fine 54 with the step. The step stays
+    at 40 a cycle.
+14. In the low mode the QVCO bench's deck runs about 4.4 MHz slower than
+    the spur deck at tt (16 fine codes), so the fine code from the band
+    search missed, the chosen code (47) lay outside the measured 23, 31 and
+    39, and the free run was repeated around it (runs/benchtime/new_tt_low).
+    The seven-run search, aiming at 4.5 GHz on the QVCO deck, would have
+    started the free run near the same code and taken the fine code from
+    8 codes outside its measured span (inferred from the QVCO-deck
+    frequency, not run). A wider free-run span that would cover the offset
+    in one run has not been tried.
 
 11 Rows out of reach
 ====================
@@ -715,8 +949,8 @@ the three flow rows) have no figure and are left out.
      - Best figure and run
      - Attempts
    * - reference_spur
-     - −37.6 dBc at ss (spur bench, width code 1), −39.88 dBc at tt
-       (runs/injection/spur_tt_a), met at ff (−40.9 dBc)
+     - −38.01 dBc at ss (runs/benchtime/new_ss_high), −39.09 dBc at tt
+       (runs/benchtime/new_tt_high), met at ff (−40.9 dBc)
      - 10.6, 7.8, 7.9, 7.10, 7.11 with 10.10
    * - quadrature_mismatch
      - 3σ of 15.8° over 10 samples at tt (clean-clone sign-off of commit
@@ -724,22 +958,12 @@ the three flow rows) have no figure and are left out.
      - 3.5, 3.7
    * - quadrature_corners
      - no CMOS clock at ss, outputs at 0.51 to 0.65 V
-       (runs/converter/v6_quad_ss), 0.33° (tt) and 0.17° (ff)
+       (runs/converter/v6_quad_ss)
      - as converter_swing_high
    * - injection_bandwidth
-     - 4.67 MHz at ss (runs/drift/blocks_ss), 8.74 MHz at tt in the low mode
-       (runs/drift/blocks_tt), met at ff (21.1 MHz, runs/drift/blocks_ff)
+     - 4.67 MHz at ss (runs/fault/clean_ss), 8.92 MHz at tt in the low mode
+       (runs/fault/clean_tt), met at ff (21.55 MHz, runs/fault/clean_ff)
      - 7.10
-   * - lock_time_high
-     - not measured at ss, where the divider gets no clock
-       (runs/drift/blocks_ss), nor at ff (runs/drift/blocks_ff), 11.26 µs
-       at tt (runs/drift/blocks_tt)
-     - none (cause in 6.20)
-   * - model_agreement
-     - 47.2 % at ff (runs/model/loop_ff), 3.93 % at tt
-       (runs/model/loop_tt2), 16.9 % at ss by hand evaluation of
-       runs/model/loop_ss2
-     - 8.12, 8.13, 8.15
    * - quadrature_low_mismatch
      - 3σ of 10.2° over 10 samples at tt (clean-clone sign-off of commit
        008e2d2)
@@ -748,12 +972,13 @@ the three flow rows) have no figure and are left out.
      - no CMOS clock at ss (runs/drift/quad_new_ss)
      - as converter_swing_high
    * - quadrature_lock_high
-     - 18.3° at ss (clean-clone sign-off of commit 008e2d2), 7.40° at tt
-       (runs/injection/spur_tt_a), met at ff (3.75°)
+     - 11.91° at ss (runs/benchtime/new_ss_high), 7.53° at tt
+       (runs/benchtime/new_tt_high), met at ff (3.75°)
      - 10.6, 10.8, 7.11 with 10.10
    * - quadrature_lock_low
-     - 36.4° at tt (spur bench, low mode), 12.5° at ss (clean-clone
-       sign-off of commit 008e2d2)
+     - 5.57° at tt (runs/benchtime/new_tt_low), 12.5° at ss on the circuits
+       of commit 008e2d2 (clean-clone sign-off), the low mode at ss not run
+       again
      - none
    * - converter_swing_high
      - 0.148 of vdd at ss (runs/converter/v6_ss)
@@ -787,27 +1012,38 @@ the three flow rows) have no figure and are left out.
        (runs/injection/pulse_tt_base), 2.64 ps at ff
      - 7.3, 7.4
    * - cml_div2_range
-     - divides 3.5 to 7.2 GHz at ss and 125 °C (dividers bench)
-     - 6.5, 6.15, 6.16
+     - misses 7.2 and 7.5 GHz at ss and 125 °C (runs/divider/base_ss),
+       met by the clock stage that is not adopted (runs/divider/a1_ss,
+       a1_ff, a1_tt)
+     - 6.5, 6.15, 6.16, 6.22
    * - cml_div2_slow_cold
-     - divides up to 6.0 GHz at ss, −40 °C and 1.14 V (dividers bench)
-     - 6.15, 6.16
+     - divides up to 6.0 GHz at ss, −40 °C and 1.14 V
+       (runs/divider/base_ss), up to 7.2 GHz with the clock stage
+       (runs/divider/a1_ss)
+     - 6.15, 6.16, 6.22 (cause in 6.23)
    * - tspc_div_ratio
-     - no clock in the chain at ss (runs/drift/blocks_ss)
-     - none (cause in 6.20)
-   * - bbpd_sense
-     - does not resolve within a half period at ss (bbpd bench)
-     - none (cause in 2.11)
+     - misses 7.2 GHz at ss in the chain, where cml_div2 misses
+       (runs/divider/base_ss), met with the clock stage
+       (runs/divider/a1_ss)
+     - 6.22 (cause in 6.21 and 6.22)
 
 Items 3.14 and 3.24 give the analysis behind the converter rows, and 7.6
 the analysis behind pulse_skew_step. Items 3.13 and 3.20 record the
 converters' spread of two designs made for other rows and are not counted
 as attempts on the spread. Item 9.10 records a half-width switch tried as
-a fault, not as a fix of injection_bandwidth.
+a fault, not as a fix of injection_bandwidth. The runs new_ss_high and
+new_tt_low in runs/benchtime were made with the clock stage of 6.22 in the
+cells, which the tree does not keep.
 
-The latest runs meet unwanted_mode (1.10), ref_delay_skew (2.16),
-drift_bandwidth (9.13), converter_step_low (3.20), lock_typical (8.9) and
-lock_corners (8.13), and lock_time_low at tt and ss (runs/drift/blocks_tt,
-blocks_ss). At ff the blocks bench printed no lock time, because its
-parameter files then carried two keys that the model rejected
-(runs/drift/blocks_ff).
+The latest runs meet unwanted_mode (1.10) and ref_delay_skew (2.16) at every
+corner, and both miss at crossings (1.14, 2.20 and 2.21). ref_delay has not
+been run with the bbpd of 2.22. They also meet converter_step_low (3.20),
+lock_typical (8.9), lock_corners at ss and ff (runs/agreement/loop_ss,
+loop_ff and loop_ff2) and bbpd_sense at tt, ss and ff (2.22), which misses
+at one crossing (2.25). On the bbpd before 2.22 the blocks bench meets
+drift_bandwidth (84.1, 97.8 and 56.2 kHz), lock_time_low (13.56, 15.22 and
+14.97 µs) and lock_time_high (12.66, 13.94 and 14.46 µs) at tt, ss and ff
+(runs/fault/clean_tt, clean_ss and clean_ff). model_agreement is met at tt
+(3.93 %, runs/model/loop_tt2) and ss (16.21 %, runs/agreement/loop_ss). At
+ff it was met in runs/agreement/loop_ff (8.07 %) and missed in
+runs/agreement/loop_ff2 (22.73 %), by the divider's start state (8.18).

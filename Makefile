@@ -55,7 +55,7 @@ signoff: build
 # Hand runs
 # ------------------------------------------------------------------------------
 
-# The whole transistor run of one corner, about 40 CPU minutes. CI runs the
+# The whole transistor run of one corner, about 48 CPU minutes. CI runs the
 # two-run form of the same bench instead.
 CORNER ?= tt
 

@@ -39,76 +39,93 @@ and the logic `qclk_ctrl` (rtl/).
 
 ## 2 Results
 
-The table holds every row of the specification, with the figure of the run
-named beside it. Every figure comes from the schematic. A row that is not met
-stands in `signoff/pending` with its reason.
+The table holds every row of the specification with its figure at each
+corner, all from the sign-off of one clean-clone `.ci/run` on commit ed27e09
+(2026-12-21, started 11:04 UTC, schematic, run "CI"), except where a row
+names another run. A row that is not met stands in `signoff/pending` with
+its reason. Margins are against the limit at the worst corner.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| High band bottom, every corner | ≤ 5.85 GHz | 5.373 (tt), 5.169 (ss), 5.592 GHz (ff) | qvco |
-| High band top, every corner | ≥ 6.15 GHz | 6.884 (tt), 6.707 (ss), 7.056 GHz (ff) | qvco |
-| Low band bottom, every corner | ≤ 4.3875 GHz | 4.153 (tt), 3.982 (ss), 4.347 GHz (ff) | qvco |
-| Low band top, every corner | ≥ 4.6125 GHz | 4.847 (tt), 4.670 (ss), 5.041 GHz (ff) | qvco |
-| Band overlap | ≥ 10 % | 19.1 (tt), 18.05 (ss), 21.6 % (ff) | qvco |
-| Unwanted mode | ≤ −40 dB | −63.3 (tt), **−32.0 (ss, missed)**, −78.1 dB (ff) | qvco |
-| Random jitter, ss | ≤ 1.5 ps rms | not measured, no noise bench yet | none |
-| Reference spur, high mode | ≤ −40 dBc | **−37.7 (tt, missed)**, **−37.6 (ss, missed)**, −40.9 dBc (ff) | spur |
-| Quadrature under mismatch, high | ≤ 4°, 3σ of 10 | **20.2° over 9 samples (missed)** | quad mismatch |
-| Quadrature at the corners, high | ≤ 4° | 0.33° (tt), **no clock at ss (missed)**, 0.17° (ff) | quad |
-| Injection bandwidth | 10 to 25 MHz | **8.7 (tt, low mode, missed)**, **4.5 (ss, missed)**, 13.8 MHz (ff) | blocks |
-| Drift filter bandwidth | ≤ 200 kHz | 174.7 (tt), **202.6 (ss, missed)**, 120.6 kHz (ff) | blocks |
-| Lock time, high mode | ≤ 20 µs | 11.3 µs (tt) | blocks tt with replica |
-| Lock time, low mode | ≤ 20 µs | 11.6 µs (tt) | blocks tt with replica |
-| Lock on transistors, tt | locked | **not locked** in the two-run form: the check run lost one clk_i edge after the +20 ps step; the settling run locked in 46 ns from 25.6 ps. The whole transistor run locked (below) | loop, whole tt |
-| Lock on transistors, every corner | locked | **tt and ss not locked**, ff locked | loop |
-| Power, tt, high mode | ≤ 32 mW | 29.64 mW | loop |
-| Model against transistors | ≤ 20 % | **22.5 (tt), 30.7 (ss), 28.7 % (ff), missed** | loop |
-| Logic bench, lock high and low | locked | locked in both modes, one listed miss of 41 cases | logic |
-| Logic bench, no band | err = 1 | err = 1 for targets 1 to 3 % beyond either end | logic |
-| Logic reset | 0 unknown outputs | 0 | logic |
-| Flow slack and routing | no negative slack, no violation | not built yet | none |
+| Row | Limit | tt | ss | ff | Margin |
+|---|---|---|---|---|---|
+| High band bottom | ≤ 5.85 GHz | 5.371 | 5.167 | 5.590 | 0.26 GHz |
+| High band top | ≥ 6.15 GHz | 6.881 | 6.705 | 7.053 | 0.55 GHz |
+| Low band bottom | ≤ 4.3875 GHz | 4.154 | 3.983 | 4.348 | 0.04 GHz |
+| Low band top | ≥ 4.6125 GHz | 4.848 | 4.671 | 5.044 | 0.06 GHz |
+| Band overlap | ≥ 10 % | 19.2 | 18.15 | 21.1 | 8.2 % |
+| Unwanted mode | ≤ −40 dB | −64.7 | −41.1 | −79.0 | 1.1 dB |
+| Random jitter, ss | ≤ 1.5 ps rms | | not measured | | no noise bench yet |
+| Reference spur, high mode | ≤ −40 dBc | −39.09 | **−37.99** | −40.66 | **missed** |
+| Quadrature under mismatch, high | ≤ 4°, 3σ of 10 at tt | **21.49°** | | | **missed** |
+| Quadrature at the corners, high | ≤ 4° | | **no CMOS clock** | | **not measured at ss** |
+| Injection bandwidth | 10 to 25 MHz | **8.94** | **4.67** | 21.55 | **missed** (low mode) |
+| Drift filter bandwidth | ≤ 200 kHz | 84.1 | 97.8 | 56.3 | 102 kHz |
+| Lock time, high mode (model) | ≤ 20 µs | 12.66 | 13.82 | 14.46 | 5.5 µs |
+| Lock time, low mode (model) | ≤ 20 µs | 13.56 | 15.22 | 14.97 | 4.8 µs |
+| Lock on transistors, tt | locked | locked | | | met |
+| Lock on transistors, every corner | locked | locked | locked | locked | met |
+| Power, tt, high mode | ≤ 32 mW | 30.81 | | | 1.19 mW |
+| Model against transistors | ≤ 20 % | 4.27 | 16.21 | **22.87** | **missed** |
+| Logic bench, lock high and low | locked | locked | | | met |
+| Logic bench, no band | err = 1 | err = 1 | | | met |
+| Logic reset | 0 unknown outputs | 0 | | | met |
+| Flow slack and routing | no negative slack, no violation | | | | not built yet |
 
-The runs are these, all on 2026-12-21 with `set num_threads=1`, on the
-schematic, at the corners of `signoff/qclk.limits.toml`. "qvco" is
-`signoff sim signoff/qclk.toml qvco --corner C` (04:14 to 04:48 UTC). "spur"
-is `benches/spur.py` at tt and ss and the spur bench under `signoff sim` at
-ff (03:25 to 04:18, circuits of that time, width code 1). "quad" and "quad
-mismatch" are `signoff sim ... quad` at the corners and with 10 samples at
-tt, of which 9 ran (04:00 to 04:50). "blocks" is `signoff sim ... blocks`
-(04:07 to 04:51), and "blocks tt with replica" the same at tt at 05:11 with
-ref_delay's divider replica. "loop" is `benches/loop.py --corner C` in its
-two-run form (03:21 to 03:46, circuits of that time). "logic" is
-`benches/logic.py`, the command of bench logic, at 05:22 with the model's
-defaults from the blocks run with the replica. The circuits changed between these runs, so the figures are not
-one set.
-
-The sign-off of a clean-clone `.ci/run` on commit 008e2d2 (2026-12-21, started
-05:24 UTC, 67 minutes in all on 8 cores, over the aim of 60, and SIGNOFF
-OPEN) gave the same verdict on every
-row, with these worst figures: unwanted mode −31.97 dB (ss), reference spur
-−37.43 dBc (ss), quadrature under mismatch 15.8° (high) and 10.2° (low) at
-3σ of 10 samples, in-lock quadrature 18.3° (high) and 12.5° (low) at ss,
-power 27.62 mW (tt), and the band rows 5.592, 6.707, 4.347 and 4.670 GHz with
-18.05 % of overlap. At ss the blocks and loop benches stopped with an error
-(no figure), which is a failure of those rows.
+The lock and power rows come from the loop bench in the specification's
+two-run form (a behavioural settling run and ten reference periods on
+transistors), the lock times and bandwidths from the model with the blocks
+bench's parameters of the same corner, and the rest from the block benches
+named in `signoff/qclk.toml`. The rows took 2885 s. The spec check of that
+run failed, so its verdict is SIGNOFF FAIL, because two missed rows,
+model_agreement at ff and ref_delay_skew at ss and ff (1.5 and 1.42 ps
+against 1 ps), were not on the pending list. Both were added to
+`signoff/pending` after that run, and no whole `.ci/run` has been made since.
+The faults check of that run (three faults, each row at every corner) had
+not finished when this was written.
 
 The project's own rows (device stress, pulse width and skew, dividers,
 converters, detector, ref_delay, the low-mode and in-lock quadrature) are in
-`signoff/qclk.toml`, and those not met are in `signoff/pending`.
+`signoff/qclk.toml`, and those not met are in `signoff/pending`. In the same
+run the low-mode quadrature under mismatch was 14.89° (3σ of 10 samples),
+the in-lock quadrature 7.53°, 11.98° and 3.86° (high, tt, ss, ff) and 5.59°,
+12.4° and 7.37° (low), the converters swung 0.148 of vdd at ss and 6.0 GHz
+and spread 7.31° σ between the two of a port, and the T1/T2 sensitivity was
+1.89° (high) and 2.06° (low) for 1 % of mismatch.
+
+Each block's shortest bench ran once at the corner crossings with
+`make crossings` (benches/crossings.py, one crossing a process, 09:30 to
+10:45 UTC on 2026-12-21, schematic). The table gives what each bench showed.
+The circuits changed while these runs went on, so they are not one set. The
+bbpd runs used the detector before its input-stage change, and the qvco runs
+and the converter runs with the passives against the transistors carried a
+cml_div2_load with a clock stage that the tree does not keep. The bbpd was
+run again at the crossings after its change (sense: met at fast and hot and
+with wcs passives, one miss at slow and cold, hysteresis 1.01 ps with bcs
+passives).
+
+| Bench | Slow and cold (ss, −40 °C) | Fast and hot, 1.14 V (ff, 125 °C) | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|
+| pulse | no operating point | skew step 2.79 ps | width 72.8 ps, skew step 3.20 ps | skew step 3.81 ps |
+| bbpd | sense, 1 miss | met | sense, 2 misses | met |
+| tspc_counter | met | met | met | met |
+| ref_delay | no divided edge | met (0.71 ps) | skew 31.6 ps | skew 23.0 ps |
+| dividers | cml_div2 and tspc_div miss, counter 24 off | met | post stops (bit 4 at 0.656 V) | cml_div2 misses 1 point |
+| converter | 9 of 10 samples stop (too few edges) | dip 26.9°, 2.41 mW, phase 6.8° σ | 3 of 10 samples stop | dip 23.9°, 2.94 mW, phase 5.4° σ |
+| qvco | unwanted mode −18.4 dB | met | met | met |
 
 The lock transient below comes from run "whole tt": `make loop` on a fresh
-clone of commit 74eb915 (the circuits of this version) with an empty HOME, on
-2026-12-21, 54 minutes with the sign-off running beside it. The whole
-transistor loop with the logic in d_cosim locked from a start error of
-+36.0 ps, settled in 41.7 ns at fine code 30 and coarse code 31, and drew
-29.13 mW.
+clone of commit ed27e09 (the commit of the CI run above) with an empty
+HOME, on 2026-12-21, 54 minutes with the sign-off running beside it. The
+whole transistor loop with the logic in d_cosim locked from a start error of
++34.3 ps, settled in 37.7 ns at fine code 26 and coarse code 31, and drew
+32.00 mW over the whole run, against 30.81 mW in the sign-off's check run,
+which leaves no margin to the 32 mW of the power row.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 ## 3 Running
 
 The whole closed loop on transistors at one corner (tt unless CORNER is
-given), about 40 CPU minutes, which writes doc/plots/lock_transient.png at tt:
+given), about 48 CPU minutes, which writes doc/plots/lock_transient.png at tt:
 
     make loop
 
@@ -141,18 +158,21 @@ The candidates and their figures are in doc/failures.rst, section 1.
 
 The main open faults are these.
 
-- The converters (cml2cmos) give no CMOS clock at ss, spread 6.3° σ between
-  the two of a port, and turn the port's amplitude dip after each injection
-  pulse into phase. They set the quadrature rows, most of the in-lock error
-  and the lost edge of the loop's check run at tt.
-- ref_delay's replica of the divider path holds ref_late to 0.96 ps of the
-  divided edge after trim at tt, but 17.2 ps (ss) and 13.5 ps (ff) remain,
-  which the loop holds as a frequency error.
-- Each injection pulse takes too much energy out of the tank, which sets the
-  reference spur and the ports' in-lock error, while the low mode needs a
-  wider pulse to reach 10 MHz of injection bandwidth.
-- At ss the low mode takes over from the high mode too slowly after a mode
-  switch at coarse 0.
+- The converters (cml2cmos) give no CMOS clock at ss (0.148 of vdd at
+  6.0 GHz), spread 7.3° σ between the two of a port, and turn the port's
+  amplitude dip after each injection pulse into phase. They set the
+  quadrature rows and most of the in-lock error. Six designs were tried
+  (doc/failures.rst, section 3).
+- Each injection pulse takes too much energy out of the tank for the
+  strength it gives, which sets the reference spur (about −39 dBc at tt)
+  and holds the injection bandwidth at 8.9 MHz (tt) and 4.7 MHz (ss) in the
+  low mode at width code 1.
+- At ss cml_div2 misses 7.2 and 7.5 GHz. A clock stage ahead of its latches
+  meets the range at ss, tt and ff, but it lengthens the divider path that
+  ref_delay's replica copies, so it is kept aside until the replica follows.
+- At the crossings, the unwanted mode reaches −18.4 dB at slow and cold, the
+  pulse deck finds no operating point at slow and cold, and ref_delay keeps
+  23 to 32 ps of skew with the passives against the transistors.
 
 The design review of the plan and of the first loop, with the cover of each
 finding, is in doc/design_review.rst, the design failures met so far in

@@ -79,8 +79,9 @@ run failed, so its verdict is SIGNOFF FAIL, because two missed rows,
 model_agreement at ff and ref_delay_skew at ss and ff (1.5 and 1.42 ps
 against 1 ps), were not on the pending list. Both were added to
 `signoff/pending` after that run, and no whole `.ci/run` has been made since.
-The faults check of that run (three faults, each row at every corner) had
-not finished when this was written.
+The faults check of that run passed (3 of 3 faults caught, 1507 s). The
+whole `.ci/run` took 4504 s (75 minutes on 8 cores, over the aim of 60) and
+ended with exit status 2 from `make signoff`.
 
 The project's own rows (device stress, pulse width and skew, dividers,
 converters, detector, ref_delay, the low-mode and in-lock quadrature) are in

@@ -110,6 +110,14 @@ OP_OPTIONS      = [".option method=trap gminsteps=0", ".option method=trap"]
 POR_NODE        = "xqclk.xbias.timer"
 POR_START_V     = 0.4
 
+# The check run has no logic, so its timer starts settled at the rail, where
+# it stands long before the logic enables injection. Started at POR_START_V
+# it reached the rail 20 to 30 ns in at ff, inside the check periods, and the
+# bias core's PMOS gate line rose by 10 mV as the timer's source device left
+# saturation. Every bias current then sagged for tens of ns, and the ring ran
+# faster between pulses than in the climb run, whose timer starts settled.
+POR_SETTLED     = "{vdd}"
+
 # Register presets besides the codes: pulse width, high-mode skew of the
 # port 2 pulse for sense 0 (port 2 crosses about 25 ps before port 1, by the
 # width of the skew code) and the ref_delay trim. The check run sets the skew
@@ -366,8 +374,12 @@ def ruled(title):
     return f"\n{rule}\n* {title}\n{rule}\n\n"
 
 
-def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=OP_OPTIONS[0]):
-    """The transistor loop deck. pins holds the logic, or sources in its place."""
+def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=OP_OPTIONS[0],
+              timer=POR_START_V):
+    """The transistor loop deck. pins holds the logic, or sources in its place.
+
+    timer is the start level of the power-on timer, a voltage or an expression.
+    """
     kick = re.sub(r"\b(p\d[pn])\b", r"xqclk.\1", injection.kick("high", 1))
     parts = [f"{title}\n",
              "* " + "=" * 78 + "\n",
@@ -389,7 +401,7 @@ def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=
              "* A decaying burst in the high-mode pattern starts the ring in the sense\n"
              "* where I leads Q. Port voltages by .ic would seed both senses.\n",
              kick,
-             f".ic v({POR_NODE})={POR_START_V}\n",
+             f".ic v({POR_NODE})={timer}\n",
              ruled("Logic"),
              pins,
              ruled("Run"),
@@ -641,7 +653,7 @@ def check_run(folder, corner, coarse, fine):
     run_deck(lambda option: loop_text(header, cells, pins, reference, probe_stop, "probe.raw",
                                       PROBE_VECTORS + ["v(xqclk.p2p)", "v(xqclk.p2n)",
                                                        "v(xqclk.half)"],
-                                      f"qclk check probe, {corner}", option),
+                                      f"qclk check probe, {corner}", option, POR_SETTLED),
              folder, "probe")
     raw = spice.read_raw(folder / "probe.raw")
     run = probe_run(raw, vdd, CHECK_GUARD)
@@ -679,7 +691,8 @@ def check_run(folder, corner, coarse, fine):
     with ThreadPoolExecutor(max_workers=1) as pool:
         ring = pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop)
         run_deck(lambda option: loop_text(header, cells, pins, reference, stop, RAW,
-                                          VECTORS + CHECK_VECTORS, f"qclk check, {corner}", option),
+                                          VECTORS + CHECK_VECTORS, f"qclk check, {corner}", option,
+                                          POR_SETTLED),
                  folder, "check")
         try:
             crossings, failure = ring.result(), None

@@ -234,3 +234,34 @@ def test_skew_shifts_widen_when_the_nearest_code_ends_the_window(bench, monkeypa
     word = bench.skew_code(-32e-12, shifts)
     signed = word - (1 << bench.SKEW_BITS) if word >> (bench.SKEW_BITS - 1) else word
     assert signed == round(-32e-12 / step)
+
+
+class Stop(Exception):
+    pass
+
+
+def timer_start(text):
+    found = re.findall(r"^\.ic v\(xqclk\.xbias\.timer\)=(\S+)$", text, re.M)
+    assert len(found) == 1
+    return found[0]
+
+
+def test_whole_run_deck_starts_the_timer_low(bench):
+    text = bench.loop_text(".param vdd=1.2\n", "", "", "", 10e-9, "loop.raw", ["v(ref_in)"], "title")
+    assert float(timer_start(text)) == pytest.approx(bench.POR_START_V)
+
+
+def test_check_decks_start_the_timer_at_the_rail(bench, monkeypatch):
+    decks = []
+
+    def run_deck(build, folder, name):
+        decks.append(build(bench.OP_OPTIONS[0]))
+        raise Stop
+
+    monkeypatch.setattr(bench.spice, "corner_header", lambda corner: ".param vdd=1.26\n")
+    monkeypatch.setattr(bench.spice, "cell_netlist", lambda leaves: "")
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    with pytest.raises(Stop):
+        bench.check_run(Path("unused"), "ff", 41, 15)
+    assert timer_start(decks[0]) == "{vdd}"
+    assert "qclk check probe, ff" in decks[0]

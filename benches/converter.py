@@ -40,6 +40,16 @@ def cycle_swing(t, v, marks):
     return float(min(swings))
 
 
+def cycle_mean(t, v, marks):
+    """Mean of v over the whole cycles from the first to the last mark."""
+    t, v = measure._waveform(t, v)
+    marks = np.sort(np.asarray(marks, dtype=float))
+    if marks.size < 2:
+        raise MeasurementError("a mean needs at least one whole cycle")
+    t, v = measure._window(t, v, marks[0], marks[-1])
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
 def wrong_edges(edges, port_edges):
     """Dropped or extra output edges against the port's cycles.
 
@@ -88,9 +98,18 @@ def mode_figures(steady, stepped, dipped, mode, vdd):
     port_fall = measure.crossings(t, steady["v(pp)"] - steady["v(pn)"], 0.0, "fall", START)
     if port_rise.size < 8:
         raise MeasurementError(f"only {port_rise.size} port cycles in the window")
+    # The converters are AC coupled, so they switch where the buffer's output
+    # crosses its own mean. The buffer's offset moves the zero crossings of a
+    # rise and a fall apart, which would read as a spread of the converters
+    # even with ideal ones. Their phase is therefore read against the
+    # crossings about the mean, and the zero crossings give the pair figure
+    # of the whole port for comparison.
     buffer = steady["v(bp)"] - steady["v(bn)"]
-    buffer_edges = {"clk": measure.crossings(t, buffer, 0.0, "rise", START),
-                    "clkb": measure.crossings(t, buffer, 0.0, "fall", START)}
+    centred = buffer - cycle_mean(t, buffer, port_rise)
+    buffer_edges = {"clk": measure.crossings(t, centred, 0.0, "rise", START),
+                    "clkb": measure.crossings(t, centred, 0.0, "fall", START)}
+    zero_edges = {"clk": measure.crossings(t, buffer, 0.0, "rise", START),
+                  "clkb": measure.crossings(t, buffer, 0.0, "fall", START)}
     swing = min(cycle_swing(t, steady[f"v({name})"], port_rise) for name in ("clk", "clkb"))
     figures = [(f"{mode}_swing_frac", swing / vdd)]
 
@@ -98,15 +117,17 @@ def mode_figures(steady, stepped, dipped, mode, vdd):
     # path behind the port. The pair figures compare the two converters of the
     # port, which should match, so they sit near zero where no wrap can split
     # the samples.
-    lags, paths = {}, {}
+    lags, zeros, paths = {}, {}, {}
     for name, reference in (("clk", port_rise), ("clkb", port_fall)):
         edges = measure.crossings(t, steady[f"v({name})"], 0.5 * vdd, "rise", START)
         if wrong_edges(edges, port_rise) == 0:
             lags[name] = quad.lag_degrees(buffer_edges[name], edges)
+            zeros[name] = quad.lag_degrees(zero_edges[name], edges)
             paths[name] = quad.lag_degrees(reference, edges)
             figures.append((f"{mode}_{name}_lag_deg", lags[name]))
     if len(lags) == 2:
         figures.append((f"{mode}_pair_deg", quad.wrap_degrees(lags["clk"] - lags["clkb"])))
+        figures.append((f"{mode}_pair_zero_deg", quad.wrap_degrees(zeros["clk"] - zeros["clkb"])))
         figures.append((f"{mode}_path_pair_deg", quad.wrap_degrees(paths["clk"] - paths["clkb"])))
     figures.append((f"{mode}_power_mw", measure.mean_power(t, -steady["i(vconv)"], vdd, START) / 2 * 1e3))
 

@@ -15,10 +15,10 @@ XPS    swapb  swap   vdd    vdd    sg13_lv_pmos  w=1u    l=0.13u      ; static
 * Bias
 * ------------------------------------------------------------------------------
 
-XRB    vdd    nbias  vss    rhigh  w=0.5u  l=5u                       ; 13.7 k, about 47 uA
-XMD    nbias  nbias  vss    vss    sg13_lv_nmos  w=1u   l=0.26u       ; reference diode
-XRT    vdd    gbias  vss    rhigh  w=0.5u  l=2u                       ; 5.4 k
-XRU    gbias  vss    vss    rhigh  w=0.5u  l=10u                      ; 27 k, gbias at 0.83 vdd
+XRB    vdd    nbias  vss    rhigh  w=0.5u  l=10.5u                    ; 28 k, about 23 uA
+XMD    nbias  nbias  vss    vss    sg13_lv_nmos  w=0.5u l=0.26u       ; reference diode, 20:1 to the tail
+XRT    vdd    gbias  vss    rhigh  w=0.5u  l=6u                       ; 16 k, 12 uA
+XRU    gbias  vss    vss    rhigh  w=0.5u  l=30u                      ; 81 k, gbias at 0.83 vdd
 XCB    gbias  vss    cap_cmim  w=6u  l=6u                             ; 55 fF, holds gbias
 
 * ------------------------------------------------------------------------------
@@ -41,7 +41,7 @@ XMA1   y      xp     sa     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; swap = 0
 XMA2   yb     xn     sa     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; copy of XMA1
 XMB1   y      xn     sb     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; swap = 1 pair, copy of XMA1
 XMB2   yb     xp     sb     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2 ; copy of XMA1
-XTA    sa     ga     vss    vss    sg13_lv_nmos  w=10u  l=0.26u  ng=2 ; 0.47 mA tail, 10:1
+XTA    sa     ga     vss    vss    sg13_lv_nmos  w=10u  l=0.26u  ng=2 ; 0.47 mA tail
 XTB    sb     gb     vss    vss    sg13_lv_nmos  w=10u  l=0.26u  ng=2 ; copy of XTA
 
 XGA    nbias  swapb  ga     vss    sg13_lv_nmos  w=1u   l=0.13u       ; static
@@ -83,16 +83,21 @@ XP2    c      a2     vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u  ng=2 ; twice XN
 
 XC3    c      a3     cap_cmim  w=16u  l=16u                           ; 380 fF
 XRF3   a3     d      vss    rhigh  w=0.5u  l=1.7u                     ; copy of XRF0
-XN3    d      a3     vss    vss    sg13_lv_nmos  w=5u   l=0.13u  ng=2 ; drives the output gates
-XP3    d      a3     vdd    vdd    sg13_lv_pmos  w=10u  l=0.13u  ng=2 ; twice XN3
+XN3    d      a3     vss    vss    sg13_lv_nmos  w=6u   l=0.13u  ng=2 ; drives the output gates through XC4
+XP3    d      a3     vdd    vdd    sg13_lv_pmos  w=12u  l=0.13u  ng=2 ; twice XN3
 
 * ------------------------------------------------------------------------------
 * Output driver
 * ------------------------------------------------------------------------------
 
-* DC coupled, because d already swings about 0.6 V around the threshold and
-* this stage only squares it up for the 50 fF load.
-XN4    out    d      vss    vss    sg13_lv_nmos  w=10u  l=0.13u  ng=4 ; 50 fF at 6 GHz
-XP4    out    d      vdd    vdd    sg13_lv_pmos  w=20u  l=0.13u  ng=4 ; twice XN4
+* AC coupled and biased at its own threshold like the stages ahead of it. DC
+* coupled, the driver's threshold sat a few mV away from the mean that XRF3
+* sets on d, and with d swinging only about 0.65 V that offset moved the output
+* edge by about 1 ps sigma under mismatch. XRF4 is 27 k, because 4.7 k across
+* the driver loaded a4 and cost about 0.02 of vdd in output swing.
+XC4    d      a4     cap_cmim  w=16u  l=16u                           ; 380 fF, 0.9 of d at the driver gates
+XRF4   a4     out    vss    rhigh  w=1u  l=20u                        ; 27 k, area for 1 % matching
+XN4    out    a4     vss    vss    sg13_lv_nmos  w=10u  l=0.13u  ng=4 ; 50 fF at 6 GHz
+XP4    out    a4     vdd    vdd    sg13_lv_pmos  w=20u  l=0.13u  ng=4 ; twice XN4
 
 .ends cml2cmos

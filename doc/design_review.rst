@@ -237,8 +237,10 @@ from the reading and V1 to V5 from the reviewer.
        failures, section 3).
      - Converter bench (swing, step, amplitude dip, power and 10 mismatch
        samples) and the quad bench at every corner. At ss the swing is 0.148
-       of vdd at 6 GHz and 0.477 at 4.5 GHz (runs/converter/v6_ss), and the
-       pair spread is 7.31° σ at tt (runs/converter/v6_tt).
+       of vdd at 6 GHz and 0.477 at 4.5 GHz (runs/converter/v6_ss). With
+       the seventh design's AC-coupled driver the pair spread is 3.83° σ at
+       tt, read against the buffer's crossings about its mean (7.31° σ for
+       the sixth on the raw crossings, runs/converter7/v7_tt, base_tt).
    * - L4
      - cml_div2 did not divide at ff, 125 °C and 1.14 V at 6 GHz, nor at ss
        and 4.5 GHz with 0.3 V at the port.
@@ -264,8 +266,9 @@ from the reading and V1 to V5 from the reviewer.
        MIM switched in by mode_high, width-coded loads and a trim step of
        1.1 ps (ff) to 1.9 ps (ss). Open at three of the four corner
        crossings.
-     - Bench ``ref_delay`` (row ref_delay_skew): 0.73 ps (tt), 0.91 ps (ss)
-       and 0.52 ps (ff) after trim (runs/ref_delay/v6_tt, v6_ss, v6_ff).
+     - Bench ``ref_delay`` (row ref_delay_skew): 0.55 ps (tt), 0.94 ps (ss)
+       and 0.53 ps (ff) after trim with five trim units always on
+       (runs/refdelay/a3_tt, a3_ss, a3_ff).
        At the crossings 31.6 ps remain at ss with bcs passives and 23.0 ps at
        ff with wcs passives, and at ss and −40 °C the bench stops
        (runs/ref_delay/crossings). The blocks bench prints the skew of the
@@ -396,8 +399,8 @@ from the reading and V1 to V5 from the reviewer.
        before layout and in-lock terms.
      - high
      - As L11. Each converter is held to 0.45° σ on the converter bench
-       (open: 7.31° σ between the two converters of a port, against 0.64°,
-       runs/converter/v6_tt).
+       (open: 3.83° σ between the two converters of a port, against 0.64°,
+       runs/converter7/v7_tt).
      - Quad bench rows quadrature_t2_high and quadrature_t2_low, 2.44° and
        0.548° at the outputs at tt with the 30 ns deck and the earlier
        converter (runs/drift/quad_new_tt), and the 10 mismatch samples.

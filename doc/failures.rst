@@ -237,6 +237,24 @@ marked open has no fix yet and is carried in signoff/pending.
     product the sense flop runs through ring start-up, so a sense step after
     a mode change can read a stale level. The bbpd bench starts every sense
     run from a fresh operating point and does not show this.
+27. After the converter and detector changes of items 22 and section 3,
+    item 20, ref_late came early at every corner and in both modes. The low
+    mode sat 6.1 to 7.8 trim steps below the middle code and the high mode
+    at ff 8.3 steps, past the end of the trim range, so the skew after trim
+    was 0.64 ps (tt), 1.50 ps (ss) and 1.42 ps (ff) against 1 ps
+    (runs/refdelay/base_tt, base_ss, base_ff). The low-mode error scaled
+    with the trim step, a delay of the ramp on m. Five trim units are now
+    always on (XMT4, XMC4), which moves both modes by about 1.3 steps a unit,
+    and XCM was cut from 48 to 36 fF. Every skew then lies within about
+    four steps of the middle code, and the skew after trim is 0.55 ps (tt),
+    0.94 ps (ss) and 0.53 ps (ff) (runs/refdelay/a3_tt, a3_ss, a3_ff). Four
+    units gave 0.72, 0.77 and 0.37 ps with less room at the ends of the
+    range (runs/refdelay/a2_*), and eight put the tt high mode past the end
+    (hand runs, runs/refdelay/hand/a1_*). At ss the figure is half the
+    trim step (1.884 ps), the most that a skew inside the range can leave.
+    XCM adds 17, 31 and 9 ps in the high mode at tt, ss and ff, where the
+    divider path needs 11, 29 and 11 ps, so the mode delay is placed inside
+    the range rather than matched.
 
 3 Buffers
 =========
@@ -357,6 +375,36 @@ marked open has no fix yet and is carried in signoff/pending.
     thresholds near 0.35 V it is an inverter with its own bias and gains no
     more than the self-biased stage, and a CML stage that drove it would need
     about 1.5 mA. It was not built.
+25. The converter bench read each converter's phase against the raw zero
+    crossings of its tank buffer's output. The converters are AC coupled and
+    switch at the crossings of that output about its own mean, so the
+    buffer's offset appeared as converter spread: 2.2° σ a pair with every
+    converter device free of mismatch (copies of the buffer and both
+    converters in one hand run, mismatch kept on chosen devices,
+    runs/converter7/scratch). The pair figure now reads each converter
+    against the buffer's crossings about its mean over whole cycles, and the
+    raw reading is still printed (high_pair_zero_deg, low_pair_zero_deg).
+    The limit is unchanged.
+26. In the sixth design the DC-coupled output driver and its predriver gave
+    about 3.3° σ of the pair spread and the self-biased stages 0 to 2 about
+    1.9° σ, while the input pair gave 0.19° σ, because the stage after it is
+    AC coupled too (same hand runs). The seventh design AC couples the driver
+    through 380 fF and biases it through 27 k, with a 6 and 12 µm predriver,
+    and trims the bias to keep 1.98 mW. The pair spread fell from 7.31° and
+    5.19° σ to 3.83° (6.0 GHz) and 3.43° σ (4.5 GHz) at tt (4.07° and 3.56°
+    on the raw reading), against 0.64° σ (runs/converter7/base_tt, v7_tt).
+    Swing at ss (0.150 of vdd), the wrong edges at ss and the dip rows are
+    as before (runs/converter7/v7_ss, v7_ff). A PMOS input pair with a
+    pseudo-differential decision stage gave no edges, cross-coupled
+    inverters without an input pair gave 0.60 of vdd, and dropping a stage,
+    a smaller tail, a longer driver and matched feedback resistors all lost
+    swing (hand runs at tt, runs/converter7/scratch). Six of the quad
+    bench's ten samples at tt on the seventh design read 5.0 to 8.7° (high)
+    and 3.9 to 7.3° (low), against 21.49° and 14.89° for 3σ before, and the
+    run was stopped there (runs/converter7/v7_quad_tt). Open: each
+    self-biased stage gains about 1 at 6 GHz with edges of half a period,
+    so 1 to 2 % of strength mismatch between its N and P moves an edge by
+    about 1°, and faster edges need more current than 2 mW.
 
 4 Logic and co-simulation
 =========================
@@ -601,6 +649,20 @@ marked open has no fix yet and is carried in signoff/pending.
     crossings. No remedy has been tried. The pulse deck does not carry the
     1 GΩ node shunt that mended the divider deck at the same crossing
     (section 6, item 18).
+13. A width code of its own for each mode (two fields in the width register,
+    the low mode at code 2) met injection_bandwidth in the low mode at tt
+    (12.60 MHz) and ff (17.15 MHz), but not at ss (8.30 MHz), and the high
+    mode at code 1 gives only 7.89 MHz at ss, a miss that the earlier
+    least-margin figure hid (blocks bench, runs/injection/blocks_w2_tt,
+    blocks_w2_ss, blocks_w2_ff). At code 3 the low mode reached 10.87 MHz
+    at ss, but the model did not lock within 24 µs, because port 1 alone
+    injects with β = 0.032 there and the trim ran to its end
+    (runs/injection/blocks_w3_ss). Code 2 also made the logic bench's low
+    lock case end its trim at 3 against the model's 4.2
+    (runs/injection/logic_w2), and raised the in-lock low-mode quadrature
+    from 5.59° to 8.57° (tt) and from 12.4° to 19.86° (ss)
+    (runs/injection/spur_low_w2_tt, spur_low_w2_ss). The change was not
+    adopted, and the tree keeps one width code for both modes.
 
 8 Closed loop on transistors
 ============================
@@ -748,6 +810,25 @@ marked open has no fix yet and is carried in signoff/pending.
     minutes at ff and 17.6 at ss (runs/agreement/loop_ff2, loop_ss). Open:
     the preset sweep and the check run, which were not changed, make up
     the rest.
+20. The supply current that faded in the check run of item 18 came from the
+    bias cell's power-on timer. The check run started it at 0.4 V by .ic,
+    as the whole run with the logic needs, and it reached the rail 20 to
+    30 ns in, inside the check periods. The bias core's PMOS gate line then
+    rose by 10 mV, ib0 sagged by 6.7 mV and ib5 by 5.3 mV, and the QVCO drew
+    about 0.5 mA less (a supply probe on each block in a hand copy of the
+    check deck at ff, runs/agreement/split_ff). Every block not fed from a
+    bias line drew a flat current. The check run and its probe now start
+    the timer at the rail, where it stands long before the logic enables
+    injection, and the supply current stays flat at every corner. With the
+    timer settled the divider's start state no longer matters (a hand run
+    with div_clk at 1.25 ns tracks within 0.1 ps, runs/agreement/state_ff).
+    The loop bench gives 7.96 % at ff, 13.74 % at tt and 22.16 % at ss
+    (runs/agreement/timer_ff, timer_tt, timer_ss), and power at tt is
+    31.97 mW against 30.81 mW read in the sag. The ring's climb, which the
+    model took from tt and ss runs with the sag in them, now overstates the
+    drift: without it a hand evaluation of the same tracks gives 7.82 %,
+    6.60 % and 10.57 % (runs/agreement/compare.py). Open: the model keeps
+    the climb, because two runs are too few to choose on.
 
 9 Block measurements and model
 ==============================

@@ -925,6 +925,18 @@ marked open has no fix yet and is carried in signoff/pending.
     5.386 GHz, the low mode running at the high mode's frequency
     (runs/fault/qvco_fault_tt2), against −64.74 dB on the clean ring at tt
     (runs/qvco/e1_tt).
+17. The clean-clone sign-off took 75 minutes, 48 of them the rows and 25 the
+    faults. The faults check starts after every other check and gives each
+    of the three faults two cores, so a fault on a three-corner bench ran
+    in two rounds (qvco about 2 × 11 and blocks 2 × 12.5 minutes; signoff's
+    sources read, runs/benchtime). Each of those two faults is now judged
+    on a row of its own at tt on the same figure (unwanted_mode_typical,
+    lock_time_low_typical), which shares the spec check's run, and the
+    project's sections run longest first. The faults check then took 648 s
+    and the whole `.ci/run` 61 minutes, one over the aim (clean-clone CI of
+    89b8f30). The rows still took 2879 s. A split of the QVCO bench would
+    halve the mode-polarity fault's run, but the locked rows read both the
+    overlap and the unwanted mode from the one bench, qvco. Open.
 
 10 Spur bench and in-lock quadrature
 ====================================
@@ -1034,57 +1046,60 @@ the three flow rows) have no figure and are left out.
        (runs/benchtime/new_tt_high), met at ff (−40.9 dBc)
      - 10.6, 7.8, 7.9, 7.10, 7.11 with 10.10
    * - quadrature_mismatch
-     - 3σ of 15.8° over 10 samples at tt (clean-clone sign-off of commit
-       008e2d2), set by the converters' spread
-     - 3.5, 3.7
+     - 3σ of 10.88° over 10 samples at tt on the seventh converter
+       (clean-clone CI of 89b8f30), set by the converters' spread
+     - 3.5, 3.7, 3.26
    * - quadrature_corners
      - no CMOS clock at ss, outputs at 0.51 to 0.65 V
        (runs/converter/v6_quad_ss)
      - as converter_swing_high
    * - injection_bandwidth
      - 4.67 MHz at ss (runs/fault/clean_ss), 8.92 MHz at tt in the low mode
-       (runs/fault/clean_tt), met at ff (21.55 MHz, runs/fault/clean_ff)
-     - 7.10
+       (runs/fault/clean_tt), met at ff (21.55 MHz, runs/fault/clean_ff);
+       the high mode gives 7.89 MHz at ss (runs/injection/blocks_w2_ss)
+     - 7.10, 7.13
    * - quadrature_low_mismatch
      - 3σ of 10.2° over 10 samples at tt (clean-clone sign-off of commit
-       008e2d2)
-     - 1.7, 1.8, 1.9
+       008e2d2), 10.50° on the seventh converter (clean-clone CI of 89b8f30)
+     - 1.7, 1.8, 1.9, 3.26
    * - quadrature_low_corners
      - no CMOS clock at ss (runs/drift/quad_new_ss)
      - as converter_swing_high
    * - quadrature_lock_high
-     - 11.91° at ss (runs/benchtime/new_ss_high), 7.53° at tt
-       (runs/benchtime/new_tt_high), met at ff (3.75°)
+     - 9.83° at ss and 7.8° at tt, met at ff (3.91°) on the seventh
+       converter (clean-clone CI of 89b8f30)
      - 10.6, 10.8, 7.11 with 10.10
    * - quadrature_lock_low
-     - 5.57° at tt (runs/benchtime/new_tt_low), 12.5° at ss on the circuits
-       of commit 008e2d2 (clean-clone sign-off), the low mode at ss not run
-       again
+     - 11.18° at ss, 5.42° at tt and 7.38° at ff on the seventh converter
+       (clean-clone CI of 89b8f30)
      - none
    * - converter_swing_high
-     - 0.148 of vdd at ss (runs/converter/v6_ss)
+     - 0.150 of vdd at ss (runs/converter7/v7_ss), 0.148 before
+       (runs/converter/v6_ss)
      - 3.11, 3.12, 3.13, 3.16, 3.17, 3.20, 3.21, 3.22, 3.23
    * - converter_swing_low
-     - 0.477 of vdd at ss (runs/converter/v6_ss)
+     - 0.491 of vdd at ss (runs/converter7/v7_ss)
      - as converter_swing_high
    * - converter_step_high
-     - 60 wrong edges at ss (runs/converter/v6_ss), none at tt and ff
+     - 56 wrong edges at ss (runs/converter7/v7_ss), none at tt and ff
      - 3.8, 3.20, 3.23
    * - converter_dip_high
-     - edges lost at ss (runs/converter/v6_ss), 71.2° at tt
-       (runs/converter/v6_tt), 15.3° at ff (runs/converter/v6_ff)
+     - edges lost at ss, 61.2° at tt and 15.7° at ff
+       (runs/converter7/v7_ss, v7_tt, v7_ff)
      - 3.11, 3.20
    * - converter_dip_low
-     - 73.7° at ss (runs/converter/v6_ss), 17.7° at tt, 10.4° at ff
+     - 61.0° at ss, 17.9° at tt, 10.55° at ff (runs/converter7/v7_ss,
+       v7_tt, v7_ff)
      - 3.20
    * - converter_phase_high
-     - 7.31° σ of 10 samples at tt (runs/converter/v6_tt), 6.31° with the
-       earlier input stage (runs/converter/base_tt)
-     - 3.5, 3.7
+     - 3.83° σ of 10 samples at tt against the buffer's mean crossings
+       (runs/converter7/v7_tt), 7.31° on the raw crossings before
+       (runs/converter/v6_tt)
+     - 3.5, 3.7, 3.26
    * - converter_phase_low
-     - 5.19° σ of 10 samples at tt (runs/converter/v6_tt), 4.08° with the
-       earlier input stage (runs/converter/base_tt)
-     - 3.5, 3.7
+     - 3.43° σ of 10 samples at tt (runs/converter7/v7_tt), 5.19° on the
+       raw crossings before (runs/converter/v6_tt)
+     - 3.5, 3.7, 3.26
    * - pulse_width_max
      - 77.1 ps at ss, code 3 (pulse bench)
      - 7.1, 7.2, 7.11
@@ -1107,6 +1122,11 @@ the three flow rows) have no figure and are left out.
        (runs/divider/base_ss), met with the clock stage
        (runs/divider/a1_ss)
      - 6.22 (cause in 6.21 and 6.22)
+   * - model_agreement
+     - 22.15 % at ss (runs/hand/loop_ss, runs/agreement/timer_ss), met at
+       tt (13.74 %, runs/hand/loop_tt) and ff (7.96 %,
+       runs/agreement/timer_ff)
+     - 8.7, 8.12, 8.13, 8.15, 8.20
 
 Items 3.14 and 3.24 give the analysis behind the converter rows, and 7.6
 the analysis behind pulse_skew_step. Items 3.13 and 3.20 record the
@@ -1116,15 +1136,16 @@ a fault, not as a fix of injection_bandwidth. The runs new_ss_high and
 new_tt_low in runs/benchtime were made with the clock stage of 6.22 in the
 cells, which the tree does not keep.
 
-The latest runs meet unwanted_mode (1.10) and ref_delay_skew (2.16) at every
-corner, and both miss at crossings (1.14, 2.20 and 2.21). ref_delay has not
-been run with the bbpd of 2.22. They also meet converter_step_low (3.20),
+The latest runs meet unwanted_mode (1.10) and ref_delay_skew (2.27, with
+0.43, 0.92 and 0.54 ps at tt, ss and ff on the seventh converter in
+runs/hand/ref_delay_tt, ref_delay_ss and ref_delay_ff) at every corner, and
+both miss at crossings (1.14, 2.20 and 2.21). They also meet converter_step_low (3.20),
 lock_typical (8.9), lock_corners at ss and ff (runs/agreement/loop_ss,
 loop_ff and loop_ff2) and bbpd_sense at tt, ss and ff (2.22), which misses
 at one crossing (2.25). On the bbpd before 2.22 the blocks bench meets
 drift_bandwidth (84.1, 97.8 and 56.2 kHz), lock_time_low (13.56, 15.22 and
 14.97 µs) and lock_time_high (12.66, 13.94 and 14.46 µs) at tt, ss and ff
-(runs/fault/clean_tt, clean_ss and clean_ff). model_agreement is met at tt
-(3.93 %, runs/model/loop_tt2) and ss (16.21 %, runs/agreement/loop_ss). At
-ff it was met in runs/agreement/loop_ff (8.07 %) and missed in
-runs/agreement/loop_ff2 (22.73 %), by the divider's start state (8.18).
+(runs/fault/clean_tt, clean_ss and clean_ff), and on the current cells
+lock_time_high (14.33 µs) and lock_time_low (15.35 µs) at ss
+(runs/hand/blocks_ss). The loop bench with the timer settled meets
+lock_typical, lock_corners and power (31.98 mW at tt, runs/hand/loop_tt).

@@ -40,8 +40,8 @@ and the logic `qclk_ctrl` (rtl/).
 ## 2 Results
 
 The table holds every row of the specification with its figure at each
-corner, all from the sign-off of one clean-clone `.ci/run` on commit ed27e09
-(2026-12-21, started 11:04 UTC, schematic, run "CI"), except where a row
+corner, all from the sign-off of one clean-clone `.ci/run` on commit 89b8f30
+(2026-12-21, started 16:07 UTC, schematic, run "CI"), except where a row
 names another run. A row that is not met stands in `signoff/pending` with
 its reason. Margins are against the limit at the worst corner.
 
@@ -54,17 +54,17 @@ its reason. Margins are against the limit at the worst corner.
 | Band overlap | ≥ 10 % | 19.2 | 18.15 | 21.1 | 8.2 % |
 | Unwanted mode | ≤ −40 dB | −64.7 | −41.1 | −79.0 | 1.1 dB |
 | Random jitter, ss | ≤ 1.5 ps rms | | not measured | | no noise bench yet |
-| Reference spur, high mode | ≤ −40 dBc | −39.09 | **−37.99** | −40.66 | **missed** |
-| Quadrature under mismatch, high | ≤ 4°, 3σ of 10 at tt | **21.49°** | | | **missed** |
+| Reference spur, high mode | ≤ −40 dBc | −39.11 | **−37.75** | −40.65 | **missed** |
+| Quadrature under mismatch, high | ≤ 4°, 3σ of 10 at tt | **10.88°** | | | **missed** |
 | Quadrature at the corners, high | ≤ 4° | | **no CMOS clock** | | **not measured at ss** |
-| Injection bandwidth | 10 to 25 MHz | **8.94** | **4.67** | 21.55 | **missed** (low mode) |
+| Injection bandwidth | 10 to 25 MHz | **8.94** | **4.67** | 21.55 | **missed** (low mode, and the high mode at ss) |
 | Drift filter bandwidth | ≤ 200 kHz | 84.1 | 97.8 | 56.3 | 102 kHz |
-| Lock time, high mode (model) | ≤ 20 µs | 12.66 | 13.82 | 14.46 | 5.5 µs |
-| Lock time, low mode (model) | ≤ 20 µs | 13.56 | 15.22 | 14.97 | 4.8 µs |
+| Lock time, high mode (model) | ≤ 20 µs | 13.30 | 14.33 | 14.09 | 5.7 µs |
+| Lock time, low mode (model) | ≤ 20 µs | 13.82 | 15.35 | 14.97 | 4.6 µs |
 | Lock on transistors, tt | locked | locked | | | met |
 | Lock on transistors, every corner | locked | locked | locked | locked | met |
-| Power, tt, high mode | ≤ 32 mW | 30.81 | | | 1.19 mW |
-| Model against transistors | ≤ 20 % | 4.27 | 16.21 | **22.87** | **missed** |
+| Power, tt, high mode | ≤ 32 mW | 31.98 | | | 0.02 mW |
+| Model against transistors | ≤ 20 % | 13.74 | **22.15** | 7.72 | **missed** |
 | Logic bench, lock high and low | locked | locked | | | met |
 | Logic bench, no band | err = 1 | err = 1 | | | met |
 | Logic reset | 0 unknown outputs | 0 | | | met |
@@ -74,28 +74,28 @@ The lock and power rows come from the loop bench in the specification's
 two-run form (a behavioural settling run and ten reference periods on
 transistors), the lock times and bandwidths from the model with the blocks
 bench's parameters of the same corner, and the rest from the block benches
-named in `signoff/qclk.toml`. The rows took 2885 s. The spec check of that
-run failed, so its verdict is SIGNOFF FAIL, because two missed rows,
-model_agreement at ff and ref_delay_skew at ss and ff (1.5 and 1.42 ps
-against 1 ps), were not on the pending list. Both were added to
-`signoff/pending` after that run, and no whole `.ci/run` has been made since.
-The faults check of that run passed (3 of 3 faults caught, 1507 s). The
-whole `.ci/run` took 4504 s (75 minutes on 8 cores, over the aim of 60) and
-ended with exit status 2 from `make signoff`.
+named in `signoff/qclk.toml`. The rows took 2879 s, and every row that
+failed is on `signoff/pending`, so the spec check is OPEN. The faults check
+passed (3 of 3 faults caught, 648 s, each judged on its row at tt). The
+verdict is SIGNOFF OPEN, and `.ci/run` ended with exit status 0 after
+61 minutes (3666 s) on 8 cores, one minute over the aim of 60.
 
 The project's own rows (device stress, pulse width and skew, dividers,
 converters, detector, ref_delay, the low-mode and in-lock quadrature) are in
 `signoff/qclk.toml`, and those not met are in `signoff/pending`. In the same
-run the low-mode quadrature under mismatch was 14.89° (3σ of 10 samples),
-the in-lock quadrature 7.53°, 11.98° and 3.86° (high, tt, ss, ff) and 5.59°,
-12.4° and 7.37° (low), the converters swung 0.148 of vdd at ss and 6.0 GHz
-and spread 7.31° σ between the two of a port, and the T1/T2 sensitivity was
-1.89° (high) and 2.06° (low) for 1 % of mismatch.
+run the low-mode quadrature under mismatch was 10.50° (3σ of 10 samples),
+the in-lock quadrature 7.8°, 9.83° and 3.91° (high, tt, ss, ff) and 5.42°,
+11.18° and 7.38° (low), the converters swung 0.150 of vdd at ss and 6.0 GHz
+and spread 3.83° σ between the two of a port, ref_delay left 0.43, 0.92 and
+0.54 ps of skew after trim, and the T1/T2 sensitivity was 1.79° (high) and
+1.97° (low) for 1 % of mismatch.
 
 Each block's shortest bench ran once at the corner crossings with
 `make crossings` (benches/crossings.py, one crossing a process, 09:30 to
 10:45 UTC on 2026-12-21, schematic). The table gives what each bench showed.
-The circuits changed while these runs went on, so they are not one set. The
+The circuits changed while these runs went on, so they are not one set,
+and every run predates the seventh converter and the ref_delay trim of
+commit 89b8f30. The
 bbpd runs used the detector before its input-stage change, and the qvco runs
 and the converter runs with the passives against the transistors carried a
 cml_div2_load with a clock stage that the tree does not keep. The bbpd was
@@ -114,12 +114,14 @@ passives).
 | qvco | unwanted mode −18.4 dB | met | met | met |
 
 The lock transient below comes from run "whole tt": `make loop` on a fresh
-clone of commit ed27e09 (the commit of the CI run above) with an empty
-HOME, on 2026-12-21, 54 minutes with the sign-off running beside it. The
-whole transistor loop with the logic in d_cosim locked from a start error of
+clone of commit ed27e09 with an empty HOME, on 2026-12-21, 54 minutes with
+the sign-off running beside it. That commit had the sixth converter and the
+earlier ref_delay trim, and the run was not repeated on 89b8f30. The whole
+transistor loop with the logic in d_cosim locked from a start error of
 +34.3 ps, settled in 37.7 ns at fine code 26 and coarse code 31, and drew
-32.00 mW over the whole run, against 30.81 mW in the sign-off's check run,
-which leaves no margin to the 32 mW of the power row.
+32.00 mW over the whole run. The check run of the sign-off above now starts
+the power-on timer settled and reads 31.98 mW, where earlier check runs read
+30.81 mW while the bias sagged (Design failures, section 8, item 20).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

@@ -405,6 +405,19 @@ marked open has no fix yet and is carried in signoff/pending.
     self-biased stage gains about 1 at 6 GHz with edges of half a period,
     so 1 to 2 % of strength mismatch between its N and P moves an edge by
     about 1°, and faster edges need more current than 2 mW.
+27. The dip rows follow the chain's envelope gain. Each stage gains only 1.2
+    to 1.7 at 6 GHz but 4 to 5 at the frequencies of the dip's envelope, so
+    the mean shift of each stage grows along the chain: the edge moved 8°
+    at the buffer output, 18° at the input of stage 3, 33° at d and 60° at
+    the output (hand runs of the bench's dip case at tt, runs/dip/probe).
+    Pair loads of 2.5 k with a 96 fF XC3 (variant A) gave 49.2° at tt, and
+    with XRF4 at 9 k as well (variant B) 42.9°, but both took the tt swing
+    at 6 GHz below its row (0.891 and 0.889 of vdd), and at ss the dip still
+    lost edges (runs/dip/varA_tt, varB_tt, varA_ss, varB_ss). A 40 % wider
+    pair tail gave 41.0° and 0.966 of vdd at 2.29 mW, over the 2 mW budget.
+    The tank buffer alone moves its crossing by 8.4° (rise) during the dip,
+    so a converter that copied it exactly would still miss the 1° row.
+    Neither variant was adopted.
 
 4 Logic and co-simulation
 =========================
@@ -558,9 +571,9 @@ marked open has no fix yet and is carried in signoff/pending.
     gates on the mux output, so with a1 the replica would no longer match a
     divider path that is one CML stage longer. The replica needs a copy of
     the clock stage, and the ref_delay bench a run at every corner, before
-    a1 can go in. The added delay was not measured. The tree keeps the
-    earlier cml_div2, and the a1 netlist is kept in
-    runs/divider/adopt_later/cml_div2_a1.spice. Open. Runs made while a1
+    a1 can go in. The tree keeps the earlier cml_div2. The a1 netlist
+    was kept in runs/divider/adopt_later/cml_div2_a1.spice, which was later
+    lost, and item 25 builds it again and measures the added delay. Open. Runs made while a1
     was in the working tree carry it in their saved cells: the loop bench's
     runs/agreement/loop_ff2, the spur benches' runs/benchtime/new_ss_high
     and new_tt_low, and the QVCO runs of runs/crossings at all four
@@ -583,6 +596,17 @@ marked open has no fix yet and is carried in signoff/pending.
     divided from 3.5 to 7.5 GHz, and tspc_div missed 4 points with a count
     error of 24. These dividers runs used the cml_div2 of the tree. The
     cause of the mid-level bit has not been looked for.
+25. The netlist of candidate a1 (item 22) was not kept with the runs, so a1
+    was built again from the description in item 22: a clock stage of a
+    400 µA tail, a 6 µm pair and 1.2 k loads between the mux and the latch
+    clock pairs, mux loads straight to vdd and 7 µm hold pairs. At ss it
+    divided from 3.5 to 7.5 GHz with no miss of tspc_div and a count error
+    of 1 at 2.08 mW, and at tt it met every row at 2.36 mW. At ss, −40 °C
+    and 1.14 V it reached 7.2 GHz and missed 7.5 GHz, with three misses of
+    tspc_div (runs/div/a1_ss, a1_tt, netlist in runs/div/cml_div2_a1.sp).
+    The clock stage delays the divided edge by 11.7 ps at ss and 11.9 ps at
+    tt from an ideal drive (hand deck, runs/div/delay), which ref_delay's
+    replica would have to copy. It was not adopted. ff was not run.
 
 7 Injection path
 ================
@@ -663,6 +687,18 @@ marked open has no fix yet and is carried in signoff/pending.
     from 5.59° to 8.57° (tt) and from 12.4° to 19.86° (ss)
     (runs/injection/spur_low_w2_tt, spur_low_w2_ss). The change was not
     adopted, and the tree keeps one width code for both modes.
+14. At ss the gate pulse is a low triangle, so the switch has little drive at
+    its peak (items 8 to 11). The pulse is coupled through a MIM onto the
+    rest level, so a rest level of 1/2 instead of 2/5 of vdd (six equal
+    rhigh units in place of five) raised the gate peak from 1.14 to 1.23 V
+    at ss. The blocks bench at ss then gave 12.96 MHz (high) and 10.27 MHz
+    (low) against 7.89 and 4.67, which meets injection_bandwidth there,
+    with drift bandwidth 88.3 and 82.8 kHz and lock times 13.82 and
+    17.14 µs (runs/inj/rest_half_ss, netlist in
+    runs/inj/inj_switch_rest_half.sp). The ring moved by −0.03 %. It was
+    not adopted: tt and ff, where the row read 21.55 MHz and may now pass
+    25 MHz, the QVCO, pulse, spur, ref_delay and logic benches were not
+    run, and the resting switch sits 0.1 vdd closer to a port's low swing.
 
 8 Closed loop on transistors
 ============================
@@ -1056,8 +1092,9 @@ the three flow rows) have no figure and are left out.
    * - injection_bandwidth
      - 4.67 MHz at ss (runs/fault/clean_ss), 8.92 MHz at tt in the low mode
        (runs/fault/clean_tt), met at ff (21.55 MHz, runs/fault/clean_ff);
-       the high mode gives 7.89 MHz at ss (runs/injection/blocks_w2_ss)
-     - 7.10, 7.13
+       the high mode gives 7.89 MHz at ss (runs/injection/blocks_w2_ss);
+       met at ss with a higher gate rest level, not adopted (7.14)
+     - 7.10, 7.13, 7.14
    * - quadrature_low_mismatch
      - 3σ of 10.2° over 10 samples at tt (clean-clone sign-off of commit
        008e2d2), 10.50° on the seventh converter (clean-clone CI of 89b8f30)
@@ -1085,12 +1122,14 @@ the three flow rows) have no figure and are left out.
      - 3.8, 3.20, 3.23
    * - converter_dip_high
      - edges lost at ss, 61.2° at tt and 15.7° at ff
-       (runs/converter7/v7_ss, v7_tt, v7_ff)
-     - 3.11, 3.20
+       (runs/converter7/v7_ss, v7_tt, v7_ff), 42.9° at tt in variant B
+       with the swing lost (runs/dip/varB_tt)
+     - 3.11, 3.20, 3.27
    * - converter_dip_low
-     - 61.0° at ss, 17.9° at tt, 10.55° at ff (runs/converter7/v7_ss,
+     - 40.4° at ss with the swing lost at tt (variant B, runs/dip/varB_ss),
+       61.0° at ss, 17.9° at tt, 10.55° at ff (runs/converter7/v7_ss,
        v7_tt, v7_ff)
-     - 3.20
+     - 3.20, 3.27
    * - converter_phase_high
      - 3.83° σ of 10 samples at tt against the buffer's mean crossings
        (runs/converter7/v7_tt), 7.31° on the raw crossings before
@@ -1110,18 +1149,18 @@ the three flow rows) have no figure and are left out.
    * - cml_div2_range
      - misses 7.2 and 7.5 GHz at ss and 125 °C (runs/divider/base_ss),
        met by the clock stage that is not adopted (runs/divider/a1_ss,
-       a1_ff, a1_tt)
-     - 6.5, 6.15, 6.16, 6.22
+       a1_ff, a1_tt, and the rebuilt a1 in runs/div/a1_ss)
+     - 6.5, 6.15, 6.16, 6.22, 6.25
    * - cml_div2_slow_cold
      - divides up to 6.0 GHz at ss, −40 °C and 1.14 V
        (runs/divider/base_ss), up to 7.2 GHz with the clock stage
-       (runs/divider/a1_ss)
-     - 6.15, 6.16, 6.22 (cause in 6.23)
+       (runs/divider/a1_ss, runs/div/a1_ss)
+     - 6.15, 6.16, 6.22, 6.25 (cause in 6.23)
    * - tspc_div_ratio
      - misses 7.2 GHz at ss in the chain, where cml_div2 misses
        (runs/divider/base_ss), met with the clock stage
-       (runs/divider/a1_ss)
-     - 6.22 (cause in 6.21 and 6.22)
+       (runs/divider/a1_ss, runs/div/a1_ss)
+     - 6.22, 6.25 (cause in 6.21 and 6.22)
    * - model_agreement
      - 22.15 % at ss (runs/hand/loop_ss, runs/agreement/timer_ss), met at
        tt (13.74 %, runs/hand/loop_tt) and ff (7.96 %,

@@ -414,9 +414,10 @@ marked open has no fix yet and is carried in signoff/pending.
     with XRF4 at 9 k as well (variant B) 42.9°, but both took the tt swing
     at 6 GHz below its row (0.891 and 0.889 of vdd), and at ss the dip still
     lost edges (runs/dip/varA_tt, varB_tt, varA_ss, varB_ss). A 40 % wider
-    pair tail gave 41.0° and 0.966 of vdd at 2.29 mW, over the 2 mW budget.
-    The tank buffer alone moves its crossing by 8.4° (rise) during the dip,
-    so a converter that copied it exactly would still miss the 1° row.
+    pair tail gave 41.0° and 0.966 of vdd at 2.29 mW, over the 2 mW budget
+    (hand runs under runs/dip, not kept in a folder of their own). The tank
+    buffer alone moves its crossing by 8.4° (rise) during the dip
+    (runs/dip/probe2), so a converter that copied it exactly would still miss the 1° row.
     Neither variant was adopted.
 
 4 Logic and co-simulation
@@ -962,7 +963,7 @@ marked open has no fix yet and is carried in signoff/pending.
     (runs/fault/qvco_fault_tt2), against −64.74 dB on the clean ring at tt
     (runs/qvco/e1_tt).
 17. The clean-clone sign-off took 75 minutes, 48 of them the rows and 25 the
-    faults. The faults check starts after every other check and gives each
+    faults (clean-clone CI of ed27e09). The faults check starts after every other check and gives each
     of the three faults two cores, so a fault on a three-corner bench ran
     in two rounds (qvco about 2 × 11 and blocks 2 × 12.5 minutes; signoff's
     sources read, runs/benchtime). Each of those two faults is now judged

@@ -255,6 +255,22 @@ marked open has no fix yet and is carried in signoff/pending.
     XCM adds 17, 31 and 9 ps in the high mode at tt, ss and ff, where the
     divider path needs 11, 29 and 11 ps, so the mode delay is placed inside
     the range rather than matched.
+28. Open: the bbpd_swap bench shows the miss of item 26 at two corners. With
+    one order held for 16 cycles and then reversed over 4 cycles without a
+    reset, the sense flop goes from 1 to 0 within 3 to 5 clk_i cycles at
+    every corner. From 0 to 1 it stays at 0 at 6.0 GHz at tt and ss and at
+    4.5 GHz at ss, and follows within 4 to 7 cycles in the other three runs
+    (1 miss at tt, 2 at ss, none at ff, runs/sense/swap_tt, swap_ss,
+    swap_ff). At tt the amplifier
+    decides 1 after the reversal, but the low pulse on sa (78 ps below
+    vdd/2, down to 0.21 V) lifts qi only to 0.49 V, and 0.39 V at ss and
+    4.5 GHz. qib stays at vdd, and once sa is precharged ML3 and ML4 pull qi
+    back, so qib holds the old state. At ss and 6 GHz the amplifier itself
+    repeats the old decision. In the 79 ps that ci is low there, MP2 lifts
+    sb, the line that fell in the cycle before, only to 0.81 V while sa
+    stands at 1.30 V, so sb falls first again (hand run, runs/sense/hand_ss).
+    With a watch of 600 cycles in place of 48, q did not move at tt or ss
+    (hand runs, runs/sense/long_tt, long_ss).
 
 3 Buffers
 =========

@@ -15,7 +15,7 @@ module qclk_ctrl #(
     parameter logic [4:0] PRESET_SKEW_HIGH = 5'd0,
     parameter logic [7:0] PRESET_GAIN_FAST = 8'hC3,
     parameter logic [7:0] PRESET_GAIN_SLOW = 8'h07,
-    parameter logic [5:0] PRESET_HANDOFF   = 6'd30,
+    parameter logic [5:0] PRESET_HANDOFF   = 6'd48,
     parameter logic [7:0] PRESET_WAIT      = 8'd7,
     parameter logic       PRESET_RUNNING   = 1'b0
 ) (
@@ -127,6 +127,19 @@ module qclk_ctrl #(
         .handoff       (handoff),
         .settle_wait   (settle_wait)
     );
+
+    // --------------------------------------------------------------------------
+    // Sense synchroniser
+    // --------------------------------------------------------------------------
+
+    logic [1:0] sense_sync;
+
+    always_ff @(posedge clk_ctl or negedge reset_n) begin
+        if (!reset_n)
+            sense_sync <= 2'b00;
+        else
+            sense_sync <= {sense_sync[0], sense};
+    end
 
     // --------------------------------------------------------------------------
     // Divided edges a cycle
@@ -260,11 +273,12 @@ module qclk_ctrl #(
         .preset_trim   (preset_trim),
         .skew_low      (skew_low),
         .skew_high     (skew_high),
+        .handoff       (handoff),
         .decision      (decision),
         .integral      (integral),
         .coarse        (coarse),
         .fine          (fine),
-        .sense         (sense),
+        .sense         (sense_sync[1]),
         .edges         (edges),
         .count         (count),
         .ref_lost      (lost_seen),

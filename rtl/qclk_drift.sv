@@ -44,9 +44,10 @@ module qclk_drift #(
     // Decision
     // --------------------------------------------------------------------------
 
-    // bbpd settles half a reference period before this edge, so one flop
-    // samples it. q = 1 means the ring runs fast, and a higher fine code
-    // (more capacitance) slows it.
+    // One flop only, unlike the other inputs. bbpd is clocked by ref_late
+    // and settles half a reference period before this edge, so it is never
+    // sampled while it moves. q = 1 means the ring runs fast, and a higher
+    // fine code (more capacitance) slows it.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             decision <= 1'b0;
@@ -82,6 +83,7 @@ module qclk_drift #(
     // Integral path and hand-off
     // --------------------------------------------------------------------------
 
+    logic             slow;
     logic [WIDTH:0]   step;
     logic [WIDTH:0]   raised;
     logic [WIDTH:0]   lowered;
@@ -89,24 +91,30 @@ module qclk_drift #(
     logic [WIDTH-1:0] integral_next;
     logic [5:0]       coarse_next;
 
+    assign slow       = !gear_fast && !gear_settle;
     assign step       = ((WIDTH + 1)'(1) << FRACTION) >> shift;
     assign raised     = {1'b0, integral} + step;
     assign lowered    = {1'b0, integral} - step;
     assign shift_back = {1'b0, handoff, {FRACTION{1'b0}}};
 
-    // A step past either end of the fine range moves the coarse code one
-    // step the same way and lands the fine code the hand-off register back
-    // from where it would have gone (64 - handoff or handoff - 1). A zero
-    // hand-off register, or a coarse code at its own end, clamps instead.
-    logic carry;
-    logic borrow;
-    logic hand_up;
-    logic hand_down;
+    // A step past either end of the fine range in the slow gear moves the
+    // coarse code one step the same way and lands the fine code the hand-off
+    // register back from where it would have gone (64 - handoff or
+    // handoff - 1), so a step back needs 64 - handoff codes of travel. The
+    // PLL step gears, a zero hand-off register, a coarse code at its own end
+    // and the hold after a hand-off all clamp instead.
+    localparam logic [7:0] HANDOFF_HOLD = 8'd255;
+
+    logic [7:0] hold;
+    logic       carry;
+    logic       borrow;
+    logic       hand_up;
+    logic       hand_down;
 
     assign carry     = raised[WIDTH];
     assign borrow    = lowered[WIDTH];
-    assign hand_up   = decision && carry && coarse != 6'd63 && handoff != 6'd0;
-    assign hand_down = !decision && borrow && coarse != 6'd0 && handoff != 6'd0;
+    assign hand_up   = slow && hold == 8'd0 && decision && carry && coarse != 6'd63 && handoff != 6'd0;
+    assign hand_down = slow && hold == 8'd0 && !decision && borrow && coarse != 6'd0 && handoff != 6'd0;
 
     assign integral_next = hand_up   ? WIDTH'(raised - shift_back)
                          : hand_down ? WIDTH'(lowered + shift_back)
@@ -118,6 +126,27 @@ module qclk_drift #(
                        :             coarse;
 
     // --------------------------------------------------------------------------
+    // Base code with hysteresis
+    // --------------------------------------------------------------------------
+
+    // In the slow gear the base code follows the integral only once the
+    // integral lies a quarter code outside the base code's own span, so
+    // that the fine code stops toggling inside the injection bandwidth.
+    localparam logic [WIDTH:0] QUARTER = (WIDTH + 1)'(1) << (FRACTION - 2);
+
+    logic [5:0]     held;
+    logic [5:0]     base_next;
+    logic [WIDTH:0] held_floor;
+    logic [WIDTH:0] held_ceiling;
+    logic           outside;
+
+    assign held_floor   = {1'b0, held, {FRACTION{1'b0}}};
+    assign held_ceiling = {1'b0, held, {FRACTION{1'b0}}} + ((WIDTH + 1)'(1) << FRACTION) + QUARTER;
+    assign outside      = {1'b0, integral_next} + QUARTER < held_floor
+                       || {1'b0, integral_next} >= held_ceiling;
+    assign base_next    = (!slow || outside) ? integral_next[WIDTH-1:FRACTION] : held;
+
+    // --------------------------------------------------------------------------
     // Proportional step and output codes
     // --------------------------------------------------------------------------
 
@@ -125,7 +154,7 @@ module qclk_drift #(
     logic signed [7:0] target;
     logic [5:0]        fine_next;
 
-    assign base      = $signed({2'b00, integral_next[WIDTH-1:FRACTION]});
+    assign base      = $signed({2'b00, base_next});
     assign target    = decision ? base + $signed({4'b0000, proportional})
                                 : base - $signed({4'b0000, proportional});
     assign fine_next = (target < 0)  ? 6'd0
@@ -140,16 +169,25 @@ module qclk_drift #(
             integral <= {PRESET_FINE, 1'b1, {(FRACTION - 1){1'b0}}};
             coarse   <= PRESET_COARSE;
             fine     <= PRESET_FINE;
+            held     <= PRESET_FINE;
+            hold     <= 8'd0;
         end else if (load) begin
             integral <= {preset_fine, 1'b1, {(FRACTION - 1){1'b0}}};
             coarse   <= preset_coarse;
             fine     <= preset_fine;
+            held     <= preset_fine;
+            hold     <= 8'd0;
         end else if (freeze) begin
             fine     <= integral[WIDTH-1:FRACTION];
+            held     <= integral[WIDTH-1:FRACTION];
         end else if (enable) begin
             integral <= integral_next;
             coarse   <= coarse_next;
             fine     <= fine_next;
+            held     <= base_next;
+            hold     <= (hand_up || hand_down) ? HANDOFF_HOLD
+                      : hold != 8'd0           ? hold - 8'd1
+                      :                          hold;
         end
     end
 

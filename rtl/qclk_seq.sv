@@ -25,6 +25,7 @@ module qclk_seq #(
     input  logic [3:0]  preset_trim,
     input  logic [4:0]  skew_low,
     input  logic [4:0]  skew_high,
+    input  logic [5:0]  handoff,
 
     input  logic        decision,
     input  logic [20:0] integral,
@@ -123,6 +124,8 @@ module qclk_seq #(
     logic [4:0]  skew_preset;
     logic [4:0]  skew_start;
     logic        codes_at_end;
+    logic        fine_top;
+    logic        fine_bottom;
 
     assign target       = mode_high ? TARGET_HIGH : TARGET_LOW;
     assign tolerance    = target >> 8;
@@ -131,6 +134,10 @@ module qclk_seq #(
                         : skew_preset == 5'b10000  ? 5'b01111
                         :                            5'd0 - skew_preset;
     assign codes_at_end = (coarse == 6'd63 && fine == 6'd63) || (coarse == 6'd0 && fine == 6'd0);
+
+    // integral path held at a fine end by one-sided decisions
+    assign fine_top     = decision && integral[20:15] == 6'd63;
+    assign fine_bottom  = !decision && integral[20:15] == 6'd0;
 
     function automatic logic [11:0] distance(input logic [11:0] sum, input logic [11:0] aim);
         return (sum > aim) ? sum - aim : aim - sum;
@@ -145,6 +152,10 @@ module qclk_seq #(
     logic [6:0]  transitions;
     logic [5:0]  tries;
     logic        pinned;
+    logic        top_pinned;
+    logic        bottom_pinned;
+    logic        recentred;
+    logic        mode_step;
     logic [20:0] integral_low;
     logic [20:0] integral_high;
     logic [10:0] fine_sum;
@@ -191,6 +202,19 @@ module qclk_seq #(
     assign fast           = sum_next > target;
     assign trial_distance = distance(sum_next, target);
     assign spread         = integral_high - integral_low;
+
+    // A PLL step window spent at a fine end re-centres once: one coarse
+    // step the way the decisions push, and the fine code moved back by the
+    // hand-off register.
+    logic       recentre_up;
+    logic       recentre_down;
+    logic [5:0] recentre_coarse;
+    logic [5:0] recentre_fine;
+
+    assign recentre_up     = !recentred && handoff != 6'd0 && coarse != 6'd63 && top_pinned && fine_top;
+    assign recentre_down   = !recentred && handoff != 6'd0 && coarse != 6'd0 && bottom_pinned && fine_bottom;
+    assign recentre_coarse = recentre_up ? coarse + 6'd1 : coarse - 6'd1;
+    assign recentre_fine   = recentre_up ? 6'd63 - handoff : handoff;
 
     // mean of the 32 fine codes of an acquisition window, rounded
     logic [10:0] fine_rounded;
@@ -241,6 +265,10 @@ module qclk_seq #(
             transitions   <= 7'd0;
             tries         <= 6'd0;
             pinned        <= 1'b1;
+            top_pinned    <= 1'b1;
+            bottom_pinned <= 1'b1;
+            recentred     <= 1'b0;
+            mode_step     <= 1'b0;
             integral_low  <= 21'd0;
             integral_high <= 21'd0;
             fine_sum      <= 11'd0;
@@ -270,6 +298,7 @@ module qclk_seq #(
             if (!start) begin
                 state         <= IDLE;
                 mode_high     <= mode_request;
+                mode_step     <= 1'b0;
                 bias_en       <= 1'b0;
                 osc_en        <= 1'b0;
                 inj_en1       <= 1'b0;
@@ -288,12 +317,32 @@ module qclk_seq #(
                 lock          <= 1'b0;
                 err           <= ERR_NONE;
 
+            // A mode change turns injection off one cycle ahead of the new
+            // mode, so that the ring never injects in the new mode on the
+            // old codes. The preset codes reach the bank on the next edge,
+            // together with the mode.
+            end else if (mode_high != mode_request && !mode_step) begin
+                mode_step     <= 1'b1;
+                inj_en1       <= 1'b0;
+                inj_en2       <= 1'b0;
+                cnt_gate      <= 1'b0;
+                cnt_clr       <= 1'b1;
+                filter_load   <= 1'b1;
+                load_coarse   <= preset_coarse;
+                load_fine     <= preset_fine;
+                filter_enable <= 1'b0;
+                filter_freeze <= 1'b0;
+                gear_fast     <= 1'b0;
+                gear_settle   <= 1'b0;
+                lock          <= 1'b0;
+
             // reference lost, mode change or control write: back to the wait
             // ahead of the sense step, with injection off
-            end else if (ref_lost || restart || mode_high != mode_request || state == IDLE) begin
+            end else if (ref_lost || restart || mode_step || state == IDLE) begin
                 state         <= WAIT;
                 timer         <= 8'd1;
                 mode_high     <= mode_request;
+                mode_step     <= 1'b0;
                 bias_en       <= 1'b1;
                 osc_en        <= 1'b1;
                 inj_en1       <= 1'b0;
@@ -345,6 +394,7 @@ module qclk_seq #(
                                 err   <= ERR_NO_RING;
                             end else begin
                                 state         <= SEARCH;
+                                recentred     <= 1'b0;
                                 search_code   <= 6'd0;
                                 search_bit    <= 3'd5;
                                 search_final  <= 1'b0;
@@ -417,27 +467,38 @@ module qclk_seq #(
                         gear_fast     <= 1'b1;
                         gear_settle   <= 1'b0;
                         if (filter_load) begin
-                            timer       <= 8'd0;
-                            transitions <= 7'd0;
-                            tries       <= 6'd0;
-                            pinned      <= 1'b1;
-                            fine_sum    <= 11'd0;
-                            mixed_before <= 1'b0;
+                            timer         <= 8'd0;
+                            transitions   <= 7'd0;
+                            tries         <= 6'd0;
+                            pinned        <= 1'b1;
+                            top_pinned    <= 1'b1;
+                            bottom_pinned <= 1'b1;
+                            fine_sum      <= 11'd0;
+                            mixed_before  <= 1'b0;
                         end else begin
-                            timer       <= timer + 8'd1;
-                            transitions <= transitions + {6'd0, decision != last_decision};
-                            pinned      <= pinned && codes_at_end;
-                            fine_sum    <= fine_sum + {5'd0, fine};
+                            timer         <= timer + 8'd1;
+                            transitions   <= transitions + {6'd0, decision != last_decision};
+                            pinned        <= pinned && codes_at_end;
+                            top_pinned    <= top_pinned && fine_top;
+                            bottom_pinned <= bottom_pinned && fine_bottom;
+                            fine_sum      <= fine_sum + {5'd0, fine};
                             if (timer == ACQUIRE_WINDOW) begin
-                                timer       <= 8'd0;
-                                transitions <= 7'd0;
-                                pinned      <= 1'b1;
-                                fine_sum    <= 11'd0;
-                                tries       <= tries + 6'd1;
-                                mixed_before <= transitions >= MIXED;
+                                timer         <= 8'd0;
+                                transitions   <= 7'd0;
+                                pinned        <= 1'b1;
+                                top_pinned    <= 1'b1;
+                                bottom_pinned <= 1'b1;
+                                fine_sum      <= 11'd0;
+                                tries         <= tries + 6'd1;
+                                mixed_before  <= transitions >= MIXED;
                                 if (pinned && codes_at_end) begin
                                     state <= FAIL;
                                     err   <= ERR_NO_BAND;
+                                end else if (recentre_up || recentre_down) begin
+                                    recentred   <= 1'b1;
+                                    filter_load <= 1'b1;
+                                    load_coarse <= recentre_coarse;
+                                    load_fine   <= recentre_fine;
                                 end else if ((transitions >= MIXED && mixed_before)
                                              || tries == ACQUIRE_TRIES - 6'd1) begin
                                     state       <= SETTLE;
@@ -459,10 +520,14 @@ module qclk_seq #(
                         timer         <= timer + 8'd1;
                         transitions   <= transitions + {6'd0, decision != last_decision};
                         pinned        <= pinned && codes_at_end;
+                        top_pinned    <= top_pinned && fine_top;
+                        bottom_pinned <= bottom_pinned && fine_bottom;
                         if (filter_load) begin
                             timer         <= 8'd0;
                             transitions   <= 7'd0;
                             pinned        <= 1'b1;
+                            top_pinned    <= 1'b1;
+                            bottom_pinned <= 1'b1;
                             integral_low  <= {load_fine, 1'b1, 14'd0};
                             integral_high <= {load_fine, 1'b1, 14'd0};
                         end else if (integral < integral_low)
@@ -473,12 +538,20 @@ module qclk_seq #(
                             timer         <= 8'd0;
                             transitions   <= 7'd0;
                             pinned        <= 1'b1;
+                            top_pinned    <= 1'b1;
+                            bottom_pinned <= 1'b1;
                             tries         <= tries + 6'd1;
                             integral_low  <= integral;
                             integral_high <= integral;
                             if (pinned && codes_at_end) begin
                                 state <= FAIL;
                                 err   <= ERR_NO_BAND;
+                            end else if (recentre_up || recentre_down) begin
+                                state       <= ACQUIRE;
+                                recentred   <= 1'b1;
+                                filter_load <= 1'b1;
+                                load_coarse <= recentre_coarse;
+                                load_fine   <= recentre_fine;
                             end else if ((transitions >= MIXED && spread < ONE_CODE)
                                          || tries == SETTLE_TRIES - 6'd1) begin
                                 state         <= TRIM;

@@ -173,6 +173,7 @@ module tb_ctrl;
     longint warm_inj_rise;
     longint warm_inj_fall;
     longint warm_mode_edge;
+    longint warm_fine_edge;
     int     warm_drops = 0;
     int     warm_inj_drops = 0;
 
@@ -183,6 +184,7 @@ module tb_ctrl;
     always @(posedge warm_inj_en1)      warm_inj_rise  = $time / PERIOD;
     always @(negedge warm_inj_en1)      warm_inj_fall  = $time / PERIOD;
     always @(warm_mode_high)            warm_mode_edge = $time / PERIOD;
+    always @(warm_fine)                 warm_fine_edge = $time / PERIOD;
     always @(negedge warm_osc_en)       warm_drops++;
     always @(negedge warm_bias_en)      warm_drops++;
     always @(negedge warm_inj_en1)      warm_inj_drops++;
@@ -240,16 +242,19 @@ module tb_ctrl;
         check("warm_injection_holds", warm_inj_drops == 0 && warm_inj_en1 && warm_inj_en2,
               $sformatf("injection fell %0d times", warm_inj_drops));
 
-        // A mode change drops injection in the same cycle and starts over
-        // from the wait ahead of the sense step.
+        // A mode change drops injection one cycle ahead of the mode, loads
+        // the preset codes on the mode's own edge and starts over from the
+        // wait ahead of the sense step.
         write(4'h0, 8'h01);
-        repeat (2) @(negedge clk_ctl);
-        check("mode_change_drops_injection", !warm_mode_high && warm_inj_fall == warm_mode_edge
+        repeat (3) @(negedge clk_ctl);
+        check("mode_change_drops_injection", !warm_mode_high && warm_inj_fall + 1 == warm_mode_edge
               && !warm_inj_en2 && warm_osc_en,
               $sformatf("mode_high %b, inj_en1 fell at cycle %0d, mode changed at %0d",
                         warm_mode_high, warm_inj_fall, warm_mode_edge));
-        check("mode_change_reloads", warm_coarse == 6'd21 && warm_fine == 6'd40,
-              $sformatf("coarse %0d fine %0d", warm_coarse, warm_fine));
+        check("mode_change_reloads", warm_coarse == 6'd21 && warm_fine == 6'd40
+              && warm_fine_edge == warm_mode_edge && (warm.sequencer.state == 4'd1 || warm.sequencer.state == 4'd2),
+              $sformatf("coarse %0d fine %0d, fine moved at cycle %0d and mode at %0d, state %0d",
+                        warm_coarse, warm_fine, warm_fine_edge, warm_mode_edge, warm.sequencer.state));
         check("skew_low_mode", skew2 == 5'd9, $sformatf("skew2 %0d, expected 9", skew2));
 
         // Clearing the start bit turns everything off and clears the error

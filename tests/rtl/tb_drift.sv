@@ -88,6 +88,13 @@ module tb_drift;
     int coarse_before;
     int fine_before;
     bit handed;
+    int changes;
+    int fine_steps[2];
+    int handoffs;
+    int last_handoff;
+    int closest;
+    int cycle;
+    int seed;
 
     initial begin
         repeat (2) @(negedge clk);
@@ -262,6 +269,128 @@ module tb_drift;
               $sformatf("fine %0d and %0d, integral code %0d, expected 20", fine_high, fine,
                         integral[20:15]));
         freeze = 1'b0;
+        gain_slow = 8'h06;
+        settle();
+
+        // Slow-gear hysteresis at shift 5: from 20.5 the base code rises
+        // once the integral reaches 21.25 and falls once it drops below 20.75.
+        gain_slow = 8'h05;
+        start_from(6'd10, 6'd20);
+        fine_before = fine;
+        while (fine == 20 && integral < 21'd720896) begin
+            fine_before = integral;
+            decide(1'b1, 1);
+        end
+        check("hysteresis_rise", fine == 21 && integral == 21'd696320 && fine_before == 695296,
+              $sformatf("fine %0d at integral %0d from %0d, expected 21 at 696320 (21.25) from 695296",
+                        fine, integral, fine_before));
+        while (fine == 21 && integral > 21'd655360) begin
+            fine_before = integral;
+            decide(1'b0, 1);
+        end
+        check("hysteresis_fall", fine == 20 && integral == 21'd678912 && fine_before == 679936,
+              $sformatf("fine %0d at integral %0d from %0d, expected 20 at 678912 from 679936 (20.75)",
+                        fine, integral, fine_before));
+        settle();
+
+        // An integral that alternates across a code boundary (20.875 and
+        // 21.0 at shift 3) leaves the slow-gear code still, while the fast
+        // and settling gears follow its integer part.
+        for (int gear = 0; gear < 3; gear++) begin
+            gain_slow   = 8'h03;
+            gain_fast   = 8'h03;
+            gear_fast   = gear == 1;
+            gear_settle = gear == 2;
+            start_from(6'd10, 6'd20);
+            while (integral < (gear == 2 ? 21'd684032 : 21'd679936))
+                decide(1'b1, 1);
+            changes = 0;
+            repeat (64) begin
+                fine_before = fine;
+                decide(1'b1, 1);
+                changes += fine != fine_before;
+                fine_before = fine;
+                decide(1'b0, 1);
+                changes += fine != fine_before;
+            end
+            if (gear == 0)
+                check("hysteresis_holds_dither", changes == 0 && fine == 20,
+                      $sformatf("%0d code changes in 128 decisions, fine %0d, expected none at 20",
+                                changes, fine));
+            else
+                check(gear == 1 ? "fast_gear_follows" : "settle_gear_follows", changes >= 120,
+                      $sformatf("%0d code changes in 128 decisions, expected at least 120", changes));
+            settle();
+        end
+        gear_fast   = 1'b0;
+        gear_settle = 1'b0;
+        gain_fast   = 8'h02;
+
+        // The PLL step gears clamp at a fine end and never hand off
+        handoff = 6'd48;
+        for (int gear = 1; gear < 3; gear++) begin
+            gear_fast   = gear == 1;
+            gear_settle = gear == 2;
+            start_from(6'd10, 6'd62);
+            decide(1'b1, 200);
+            check(gear == 1 ? "fast_gear_clamps" : "settle_gear_clamps",
+                  coarse == 6'd10 && fine == 6'd63 && integral == 21'h1FFFFF,
+                  $sformatf("coarse %0d fine %0d integral %0h, expected 10, 63 and 1fffff",
+                            coarse, fine, integral));
+            settle();
+        end
+        gear_fast   = 1'b0;
+        gear_settle = 1'b0;
+
+        // After a hand-off the integral clamps for 256 cycles, so even at
+        // shift 0 (one code a decision) the coarse code cannot step back.
+        gain_slow = 8'h00;
+        start_from(6'd10, 6'd62);
+        bbpd  = 1'b1;
+        cycle = 0;
+        while (coarse == 6'd10 && cycle < 16) begin
+            @(negedge clk);
+            cycle++;
+        end
+        fine_before = fine;
+        bbpd        = 1'b0;
+        fine_low    = 63;
+        cycle       = 0;
+        while (coarse == 6'd11 && cycle < 1000) begin
+            @(negedge clk);
+            cycle++;
+            if (coarse == 6'd11 && fine < fine_low)
+                fine_low = fine;
+        end
+        check("handoff_hold", fine_before == 16 && fine_low == 0 && coarse == 6'd10 && cycle == 256,
+              $sformatf("fine %0d after the hand-off, down to %0d, coarse %0d after %0d cycles, %s",
+                        fine_before, fine_low, coarse, cycle, "expected 16, 0 and 10 after 256"));
+        settle();
+
+        // Random decisions at shift 0 with a hand-off register of 60, which
+        // lands 4 codes from the other end: hand-offs come at least 256
+        // cycles apart.
+        gain_slow = 8'h00;
+        handoff   = 6'd60;
+        seed      = 7;
+        start_from(6'd30, 6'd32);
+        handoffs     = 0;
+        last_handoff = -100000;
+        closest      = 100000;
+        for (cycle = 0; cycle < 20000; cycle++) begin
+            coarse_before = coarse;
+            decide($random(seed) & 1, 1);
+            if (coarse != coarse_before) begin
+                handoffs++;
+                if (cycle - last_handoff < closest)
+                    closest = cycle - last_handoff;
+                last_handoff = cycle;
+            end
+        end
+        check("handoff_spacing", handoffs >= 10 && closest >= 256,
+              $sformatf("%0d hand-offs, the closest %0d cycles apart, expected 10 or more at least 256 apart",
+                        handoffs, closest));
+        handoff   = 6'd30;
         gain_slow = 8'h06;
         settle();
 

@@ -154,6 +154,8 @@ module qclk_seq #(
     logic        pinned;
     logic        top_pinned;
     logic        bottom_pinned;
+    logic        top_before;
+    logic        bottom_before;
     logic        recentred;
     logic        mode_step;
     logic [20:0] integral_low;
@@ -203,16 +205,20 @@ module qclk_seq #(
     assign trial_distance = distance(sum_next, target);
     assign spread         = integral_high - integral_low;
 
-    // A PLL step window spent at a fine end re-centres once: one coarse
-    // step the way the decisions push, and the fine code moved back by the
-    // hand-off register.
+    // Two PLL step windows in a row spent at a fine end re-centre once: one
+    // coarse step the way the decisions push, and the fine code moved back
+    // by the hand-off register. A single window is not enough, because the
+    // integral path overshoots to an end for a window or so from a start
+    // far from the zero-drift code.
     logic       recentre_up;
     logic       recentre_down;
     logic [5:0] recentre_coarse;
     logic [5:0] recentre_fine;
 
-    assign recentre_up     = !recentred && handoff != 6'd0 && coarse != 6'd63 && top_pinned && fine_top;
-    assign recentre_down   = !recentred && handoff != 6'd0 && coarse != 6'd0 && bottom_pinned && fine_bottom;
+    assign recentre_up     = !recentred && handoff != 6'd0 && coarse != 6'd63
+                             && top_before && top_pinned && fine_top;
+    assign recentre_down   = !recentred && handoff != 6'd0 && coarse != 6'd0
+                             && bottom_before && bottom_pinned && fine_bottom;
     assign recentre_coarse = recentre_up ? coarse + 6'd1 : coarse - 6'd1;
     assign recentre_fine   = recentre_up ? 6'd63 - handoff : handoff;
 
@@ -267,6 +273,8 @@ module qclk_seq #(
             pinned        <= 1'b1;
             top_pinned    <= 1'b1;
             bottom_pinned <= 1'b1;
+            top_before    <= 1'b0;
+            bottom_before <= 1'b0;
             recentred     <= 1'b0;
             mode_step     <= 1'b0;
             integral_low  <= 21'd0;
@@ -473,6 +481,8 @@ module qclk_seq #(
                             pinned        <= 1'b1;
                             top_pinned    <= 1'b1;
                             bottom_pinned <= 1'b1;
+                            top_before    <= 1'b0;
+                            bottom_before <= 1'b0;
                             fine_sum      <= 11'd0;
                             mixed_before  <= 1'b0;
                         end else begin
@@ -488,6 +498,8 @@ module qclk_seq #(
                                 pinned        <= 1'b1;
                                 top_pinned    <= 1'b1;
                                 bottom_pinned <= 1'b1;
+                                top_before    <= top_pinned && fine_top;
+                                bottom_before <= bottom_pinned && fine_bottom;
                                 fine_sum      <= 11'd0;
                                 tries         <= tries + 6'd1;
                                 mixed_before  <= transitions >= MIXED;
@@ -528,6 +540,8 @@ module qclk_seq #(
                             pinned        <= 1'b1;
                             top_pinned    <= 1'b1;
                             bottom_pinned <= 1'b1;
+                            top_before    <= 1'b0;
+                            bottom_before <= 1'b0;
                             integral_low  <= {load_fine, 1'b1, 14'd0};
                             integral_high <= {load_fine, 1'b1, 14'd0};
                         end else if (integral < integral_low)
@@ -540,6 +554,8 @@ module qclk_seq #(
                             pinned        <= 1'b1;
                             top_pinned    <= 1'b1;
                             bottom_pinned <= 1'b1;
+                            top_before    <= top_pinned && fine_top;
+                            bottom_before <= bottom_pinned && fine_bottom;
                             tries         <= tries + 6'd1;
                             integral_low  <= integral;
                             integral_high <= integral;

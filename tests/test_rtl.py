@@ -17,10 +17,11 @@ CASES = ROOT / "tests" / "cases"
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in ("qclk_ctrl", "qclk_regs", "qclk_seq", "qclk_drift")]
 
 BENCH_SOURCES = {
-    "tb_drift": [ROOT / "rtl" / "qclk_drift.sv"],
-    "tb_regs":  [ROOT / "rtl" / "qclk_regs.sv"],
-    "tb_ctrl":  SOURCES,
-    "tb_reset": SOURCES,
+    "tb_drift":   [ROOT / "rtl" / "qclk_drift.sv"],
+    "tb_regs":    [ROOT / "rtl" / "qclk_regs.sv"],
+    "tb_ctrl":    SOURCES,
+    "tb_acquire": SOURCES,
+    "tb_reset":   SOURCES,
 }
 
 SMOKE_PRESETS = {

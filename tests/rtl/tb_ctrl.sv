@@ -194,6 +194,7 @@ module tb_ctrl;
     // --------------------------------------------------------------------------
 
     int fine_start;
+    logic [0:1] sense_steps;
 
     initial begin
         #1000 por_n = 1'b0;
@@ -252,7 +253,8 @@ module tb_ctrl;
               $sformatf("mode_high %b, inj_en1 fell at cycle %0d, mode changed at %0d",
                         warm_mode_high, warm_inj_fall, warm_mode_edge));
         check("mode_change_reloads", warm_coarse == 6'd21 && warm_fine == 6'd40
-              && warm_fine_edge == warm_mode_edge && (warm.sequencer.state == 4'd1 || warm.sequencer.state == 4'd2),
+              && warm_fine_edge == warm_mode_edge
+              && (warm.sequencer.state == 4'd1 || warm.sequencer.state == 4'd2),
               $sformatf("coarse %0d fine %0d, fine moved at cycle %0d and mode at %0d, state %0d",
                         warm_coarse, warm_fine, warm_fine_edge, warm_mode_edge, warm.sequencer.state));
         check("skew_low_mode", skew2 == 5'd9, $sformatf("skew2 %0d, expected 9", skew2));
@@ -275,6 +277,18 @@ module tb_ctrl;
               $sformatf("err %0d %0d cycles after osc_en, expected 8", err, err_time - osc_rise));
         check("restart_with_new_presets", coarse == 6'd12 && fine == 6'd50,
               $sformatf("coarse %0d fine %0d, expected 12 and 50", coarse, fine));
+
+        // sense reaches the sequencer through two flops
+        sense = 1'b0;
+        @(negedge clk_ctl);
+        sense = 1'b1;
+        @(negedge clk_ctl);
+        sense_steps[0] = dut.sequencer.sense;
+        @(negedge clk_ctl);
+        sense_steps[1] = dut.sequencer.sense;
+        check("sense_two_flops", sense_steps == 2'b01,
+              $sformatf("sequencer sense %b one cycle and %b two cycles after a rise, expected 0 then 1",
+                        sense_steps[0], sense_steps[1]));
 
         finish_bench();
     end

@@ -34,7 +34,8 @@ build: $(VENV) rtl
 # Tests
 # ------------------------------------------------------------------------------
 
-test: build
+# Synthesis with its latch check runs ahead of the tests.
+test: build rtl-synth
 	$(PYTHON) -m pytest -q
 
 # ------------------------------------------------------------------------------

@@ -451,6 +451,30 @@ marked open has no fix yet and is carried in signoff/pending.
    cycle. Injection now starts one cycle after the freeze.
 10. A skew walk that started on the wrong side of the port 2 crossing ended
     saturated, with the fine code 5 codes off. The walk now starts at 0.
+11. HANDOFF reset to 30 fine codes a coarse step, where the blocks bench
+    measures about 48 at tt, so every hand-off landed about 18 codes off.
+    The reset value is now 48.
+12. The PLL step could carry the integral past a fine end and hand the
+    coarse code back and forth, and a target half-way across a coarse step
+    locked only after 23.03 µs (high) and not within 24 µs (low) in
+    runs/logic/bench0. Hand-offs now happen in the tracking gear only, the
+    PLL step clamps at the fine ends, and the same targets lock after
+    15.40 µs and 15.99 µs (runs/logic/bench2).
+13. The tracking fine code was the integer part of the integral, so in lock
+    it toggled on a large share of the 62.5 MHz updates, inside the
+    injection bandwidth. The base code now holds until the integral lies a
+    quarter code outside it.
+14. Injection, mode and the preset codes changed on three different edges
+    at a mode change, so for one cycle the ring injected in the new mode on
+    the old codes. Injection now drops one cycle ahead, and the mode and
+    the codes change together on the next edge.
+15. The sense input reached the sequencer without a synchroniser. It now
+    passes two flops.
+16. A re-centre of the PLL step after one window at a fine end also fired
+    on the integral path's overshoot from a start far from the zero-drift
+    code. With 52 fine codes a step and a target 0.6 step below a code,
+    tb_acquire moved the codes from 19 (zero-drift fine code 52.8) to
+    20/0. The re-centre now needs two such windows in a row.
 
 5 Behavioural loop
 ==================

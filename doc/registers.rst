@@ -45,7 +45,7 @@ Address Name        Bits   Reset   Function
 0x6     SKEW_HIGH   4:0    0       start code of the port 2 skew, high mode
 0x7     GAIN_FAST   7:0    0xC3    PLL step: bits 7:4 proportional step, 3:0 shift
 0x8     GAIN_SLOW   7:0    0x07    tracking: bits 7:4 proportional step, 3:0 shift
-0x9     HANDOFF     5:0    30      fine codes in one coarse step
+0x9     HANDOFF     5:0    48      fine codes in one coarse step
 0xA     WAIT        7:0    7       clk_ctl cycles from ring start to the sense step
 ======= =========== ====== ======= ==================================================
 
@@ -68,6 +68,19 @@ gear must stay at or below the 200 kHz of the specification, so GAIN_SLOW
 should only be raised with the model's drift figure at hand. At the reset
 shift of 7 the integral path follows at most 0.49 fine code a microsecond
 (about 40 ppm a microsecond in the high mode).
+
+In the tracking gear the fine code carries hysteresis. Its base code F
+follows the integer part of the integral I only when I falls below
+F − 1/4 or reaches F + 1 + 1/4 (in fine codes, 1/4 being 2^13 of the 15
+fraction bits), so an integral that wanders across a code boundary leaves
+the code still. The PLL step gears use the integer part of I directly. In
+every gear the fine code is the base code plus or minus the proportional
+step, clamped to 0 to 63.
+
+The reset value of HANDOFF is the fine codes a coarse step that the blocks
+bench measures at tt (48.2 in the high mode and 48.6 in the low mode, 44 to
+52 over the corners). The register should be rewritten if the measured
+ratio of a part lies more than a few codes away.
 
 3 Status outputs
 ================
@@ -107,8 +120,9 @@ sequencer takes these steps.
    leads Q. A step with no divided edge ends with err = 3.
 3. Binary search of the coarse code, one 512 ns gated count a trial (128
    reference periods), with a last count of the neighbour of the result. The
-   nearer of the two is kept. A result more than 1/256 of the target count
-   away ends with err = 1.
+   nearer of the two is kept, so the target lies within half a coarse step
+   and one count (about a quarter step) of the kept code. A result more than
+   1/256 of the target count away ends with err = 1.
 4. PLL step with injection off. The GAIN_FAST gear runs until two 32-cycle
    windows in a row each hold at least four changes of decision. The mean
    fine code of the second window then loads the integral path, and a gear
@@ -122,10 +136,31 @@ sequencer takes these steps.
    mode's SKEW register (negated when iq_swap is set).
 7. Both ports inject, and the drift filter tracks in the GAIN_SLOW gear. At
    either end of the fine range it steps the coarse code and moves the fine
-   code back by HANDOFF.
+   code back by HANDOFF (to 64 − HANDOFF after a step up, HANDOFF − 1 after
+   a step down), so a step back needs 64 − HANDOFF codes of travel. For
+   256 cycles after a hand-off the integral clamps at the fine ends instead,
+   so two hand-offs are always at least 4.1 µs apart.
 
-A mode change turns injection off and restarts at step 1 without turning the
-ring off.
+Hand-offs happen in the tracking gear only. In the PLL step the integral
+clamps at the fine ends. If both of two 32-cycle windows in a row of the
+PLL step hold the integral at one fine end with every decision pushing
+outwards, the step re-centres once: the coarse code moves one step that way,
+the fine code moves back by HANDOFF (to 63 − HANDOFF or to HANDOFF), and the
+fast gear starts again. A single such window is not enough, because the
+integral path overshoots to an end for about a window from a start far from
+the zero-drift code. A zero HANDOFF register turns both the hand-off and the
+re-centre off.
+
+A mode change turns injection off on one clk_ctl edge, then sets the new
+mode and the preset codes together on the next, and restarts at step 1
+without turning the ring off. A write to CONTROL that clears the start bit
+turns the ring off at once, mode included.
+
+The sense input passes two flops before the sequencer reads it, and the
+top bit of the counter two flops before its falls are counted. The lower
+count bits are read three cycles after the gate closes, when they are
+still. bbpd passes one flop only, because it changes on ref_late, half a
+reference period ahead of the clk_ctl edge that samples it.
 
 5 Verification
 ==============

@@ -184,12 +184,14 @@ def test_cosim_smoke(corner, tmp_path):
 
     # The slow-gear shift of 1 moves the integral half a fine step a decision
     # from 56.5. 25 decisions of q = 1 carry past 63 on the 15th, which hands
-    # off to coarse 39 and fine 34, and end at 39.0. The alternating window
-    # moves it between 39.5 and 39.0, and 18 decisions of q = 0 end at 30.0.
+    # off to coarse 39 and fine 34, and end at 39.0, where the hysteresis
+    # still holds the code at 38. The alternating window moves the integral
+    # between 39.5 and 39.0, which lifts the code to 39 and holds it there,
+    # and 18 decisions of q = 0 end at 30.0.
     code("coarse_reset", 38)
     code("fine_reset", 56)
     code("coarse_up", 39)
-    code("fine_up", 39)
+    code("fine_up", 38)
     for index in range(1, 5):
         code(f"fine_hold_{index}", 39)
     code("coarse_down", 39)

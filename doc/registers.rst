@@ -77,10 +77,9 @@ the code still. The PLL step gears use the integer part of I directly. In
 every gear the fine code is the base code plus or minus the proportional
 step, clamped to 0 to 63.
 
-The reset value of HANDOFF is the fine codes a coarse step that the blocks
-bench measures at tt (48.2 in the high mode and 48.6 in the low mode, 44 to
-52 over the corners). The register should be rewritten if the measured
-ratio of a part lies more than a few codes away.
+The reset value of HANDOFF is the number of fine codes in a coarse step
+that the blocks bench measures at tt, rounded. The register should be
+rewritten if the measured ratio of a part lies more than a few codes away.
 
 3 Status outputs
 ================
@@ -121,8 +120,8 @@ sequencer takes these steps.
 3. Binary search of the coarse code, one 512 ns gated count a trial (128
    reference periods), with a last count of the neighbour of the result. The
    nearer of the two is kept, so the target lies within half a coarse step
-   and one count (about a quarter step) of the kept code. A result more than
-   1/256 of the target count away ends with err = 1.
+   and one count of the kept code. A result more than 1/256 of the target
+   count away ends with err = 1.
 4. PLL step with injection off. The GAIN_FAST gear runs until two 32-cycle
    windows in a row each hold at least four changes of decision. The mean
    fine code of the second window then loads the integral path, and a gear

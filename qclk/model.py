@@ -127,6 +127,19 @@ class Params:
     def fine_per_coarse(self):
         return self._plane[1] / self._plane[2]
 
+    def with_fine_per_coarse(self, ratio):
+        """The same ring with the fine gain scaled to ratio fine codes a
+        coarse step, its frequency at codes 32/32 kept."""
+        if not ratio > 0:
+            raise ModelError(f"fine codes a coarse step must be positive, not {ratio}")
+        base, per_coarse, per_fine = self._plane
+        scaled = per_coarse / ratio
+        base += (per_fine - scaled) * 32
+        points = [[coarse, fine, 1.0 / math.sqrt(base + per_coarse * coarse + scaled * fine)]
+                  for coarse, fine in ((32, 32), (32, 48), (40, 32))]
+        return dataclasses.replace(self, tuning=points,
+                                   source=f"{self.source}, fine gain scaled to {ratio:g} codes a coarse step")
+
     def codes_for(self, frequency):
         """Nearest codes to a frequency, fine kept near the middle."""
         base, per_coarse, per_fine = self._plane
@@ -269,12 +282,19 @@ class Plant:
     nearest zero crossing (positive when the ring has already crossed), so
     either crossing of a cycle can lock. The divided clock rises where phi
     passes state + flip/2 + j*N, and bbpd samples it at ref_late.
+
+    Either mode's parameters may be None for a run that stays in the other
+    mode; starting the ring in that mode is then an error.
     """
 
     def __init__(self, params_high, params_low, seed=1):
-        if not params_high.mode_high or params_low.mode_high:
+        if params_high is None and params_low is None:
+            raise ModelError("a plant needs the parameters of at least one mode")
+        if (params_high is not None and not params_high.mode_high) or (
+                params_low is not None and params_low.mode_high):
             raise ModelError("give the high-mode parameters first, then the low-mode ones")
         self.params = {True: params_high, False: params_low}
+        self.fref = (params_high or params_low).fref
         self.random = np.random.default_rng(seed)
         self.detuning = 0.0
         self.reference_shift = 0.0
@@ -302,6 +322,8 @@ class Plant:
         self.divider_state = (crossing - 0.5 * self.flip) % RATIO[self.mode_high]
 
     def _start(self, mode_high):
+        if self.params[mode_high] is None:
+            raise ModelError(f"no parameters for the {'high' if mode_high else 'low'} mode")
         self.mode_high = mode_high
         self.running = True
         self.phi = float(self.random.uniform(0.0, 1.0))
@@ -310,7 +332,7 @@ class Plant:
 
     def step(self, controls):
         _check_controls(controls)
-        period = 1.0 / self.params[True].fref
+        period = 1.0 / self.fref
         mode_high = bool(controls.mode_high)
 
         # oscillator on, off or in a new mode
@@ -379,31 +401,98 @@ class Plant:
 # ------------------------------------------------------------------------------
 
 class DriftFilter:
-    """Integral path with a 15-bit fraction and a proportional step.
+    """Integral path with a 15-bit fraction, a proportional step and the
+    coarse hand-off, bit for bit as the logic computes them.
 
     A decision of 1 (ring fast) adds 2^-shift of a fine code and steps the
-    fine code up by the proportional step. Codes clamp at the ends; the
-    coarse hand-off is left out, since the figures here stay inside one band.
+    fine code up by the proportional step. gear picks the gains: "slow" the
+    tracking gains given here, "fast" the PLL step's, "settle" a fixed shift
+    of 4 with a one-code step. Only the slow gear hands off to the next
+    coarse code at a fine end (a hand-off register of 0 never does), and a
+    hand-off holds off the next one for HANDOFF_HOLD updates; the other
+    gears saturate. In the slow gear the base code keeps its value until the
+    integral lies a quarter code beyond its span (below F - 1/4 or at
+    F + 5/4 and above).
     """
 
     FRACTION = 15
+    WIDTH = 6 + FRACTION
+    QUARTER = 1 << (FRACTION - 2)
+    HANDOFF_HOLD = 255
+    SETTLE_SHIFT = 4
+    SETTLE_PROPORTIONAL = 1
 
-    def __init__(self, fine, shift, proportional=0):
-        self.integral = (fine << self.FRACTION) | (1 << (self.FRACTION - 1))
+    def __init__(self, fine, shift, proportional=0, coarse=32, handoff=0, fast_shift=3,
+                 fast_proportional=12, gear="slow"):
         self.shift = shift
         self.proportional = proportional
+        self.fast_shift = fast_shift
+        self.fast_proportional = fast_proportional
+        self.handoff = handoff
+        self.gear = gear
+        self.load(coarse, fine)
+
+    def load(self, coarse, fine):
+        self.integral = (fine << self.FRACTION) | (1 << (self.FRACTION - 1))
+        self.coarse = coarse
         self.fine = fine
+        self.held = fine
+        self.hold = 0
+
+    def freeze(self):
+        """Fine code to the integral's whole part, the proportional step dropped."""
+        self.fine = self.integral >> self.FRACTION
+        self.held = self.fine
+        return self.fine
+
+    def gains(self):
+        if self.gear == "settle":
+            return self.SETTLE_SHIFT, self.SETTLE_PROPORTIONAL
+        if self.gear == "fast":
+            return self.fast_shift, self.fast_proportional
+        if self.gear == "slow":
+            return self.shift, self.proportional
+        raise ModelError(f"no gear {self.gear!r}")
 
     def update(self, decision):
-        step = (1 << self.FRACTION) >> self.shift
-        top = ((CODE_MAX + 1) << self.FRACTION) - 1
-        if decision:
-            self.integral = min(self.integral + step, top)
+        shift, proportional = self.gains()
+        slow = self.gear == "slow"
+        span = 1 << self.WIDTH
+        step = (1 << self.FRACTION) >> shift
+        raised = self.integral + step
+        lowered = self.integral - step
+        back = self.handoff << self.FRACTION
+
+        # integral path and hand-off
+        free = slow and self.hold == 0 and self.handoff != 0
+        hand_up = free and decision and raised >= span and self.coarse != CODE_MAX
+        hand_down = free and not decision and lowered < 0 and self.coarse != 0
+        if hand_up:
+            integral = (raised - back) % span
+            self.coarse += 1
+        elif hand_down:
+            integral = (lowered + back) % span
+            self.coarse -= 1
+        elif decision:
+            integral = min(raised, span - 1)
         else:
-            self.integral = max(self.integral - step, 0)
-        base = self.integral >> self.FRACTION
-        target = base + self.proportional if decision else base - self.proportional
+            integral = max(lowered, 0)
+
+        # base code with hysteresis
+        floor = self.held << self.FRACTION
+        ceiling = floor + (1 << self.FRACTION) + self.QUARTER
+        outside = integral + self.QUARTER < floor or integral >= ceiling
+        base = integral >> self.FRACTION if (not slow or outside) else self.held
+
+        # proportional step
+        target = base + proportional if decision else base - proportional
+        self.integral = integral
+        self.held = base
         self.fine = min(max(target, 0), CODE_MAX)
+        if hand_up or hand_down:
+            self.hold = self.HANDOFF_HOLD
+        elif self.hold:
+            self.hold -= 1
         return self.fine
 
 
@@ -431,8 +520,7 @@ def _quiet(params):
 
 
 def _pair(params):
-    other = Params.default(not params.mode_high)
-    return (params, other) if params.mode_high else (other, params)
+    return (params, None) if params.mode_high else (None, params)
 
 
 def step_response(params, step, periods=12, width=1, ports=2, detuning=0.0, settle=200, seed=1):
@@ -456,31 +544,43 @@ def step_response(params, step, periods=12, width=1, ports=2, detuning=0.0, sett
     return np.array([plant.step(controls).phase_error for _ in range(periods)])
 
 
-def drift_tracking(params, shift, proportional, modulation, cycles=6, width=1, seed=1):
-    """Fine-code response to a sinusoidal drift of one fine code's peak.
-
-    The ring's free-running frequency is swung by one fine step at modulation
-    (Hz) while the filter runs on clk_ctl from the bbpd of a locked ring.
-    Returns the gain of the fine code's fundamental against the drift's.
-    """
+def _tracking_start(params, width, seed, offset=0.0):
+    """A plant held in lock at the band's middle codes, the ring's zero-drift
+    point offset fine codes above the fine code, its divided edge aligned."""
     plant = Plant(*_pair(params), seed=seed)
     coarse, fine = params.codes_for(params.ratio * params.fref)
     controls = locked_controls(params, width, coarse, fine)
-    centre = params.ratio * params.fref - params.frequency(coarse, fine)
     gain = params.fine_gain(coarse, fine)
+    centre = params.ratio * params.fref - params.frequency(coarse, fine) + offset * gain
+    plant.detuning = centre
     plant.step(controls)
     plant.rotation = 1
     for _ in range(200):
         plant.step(controls)
     plant.align_divider()
-    drift = DriftFilter(fine, shift, proportional)
+    return plant, controls, centre, gain
+
+
+def drift_tracking(params, shift, proportional, modulation, cycles=6, width=1, seed=1,
+                   drift_codes=1.0):
+    """Fine-code response to a sinusoidal drift of drift_codes fine codes' peak.
+
+    The ring's free-running frequency is swung by drift_codes fine steps at
+    modulation (Hz) while the filter runs in its slow gear on clk_ctl from
+    the bbpd of a locked ring. Returns the gain of the fine code's
+    fundamental against the drift's.
+    """
+    if not drift_codes > 0:
+        raise ModelError(f"a drift of {drift_codes} codes has no size")
+    plant, controls, centre, gain = _tracking_start(params, width, seed)
+    drift = DriftFilter(controls.fine, shift, proportional)
     updates = int(round(cycles * params.fref / CONTROL_DIVIDE / modulation))
     warm = 4 * updates // cycles
     codes = np.empty(updates)
     phases = 2 * math.pi * modulation * CONTROL_DIVIDE / params.fref * np.arange(-warm, updates)
     for index, phase in enumerate(phases):
         # ring drift in fine codes; a positive drift lowers the frequency
-        plant.detuning = centre + gain * math.sin(phase)
+        plant.detuning = centre + drift_codes * gain * math.sin(phase)
         for _ in range(CONTROL_DIVIDE):
             observation = plant.step(controls)
         controls.fine = drift.update(observation.bbpd)
@@ -488,23 +588,56 @@ def drift_tracking(params, shift, proportional, modulation, cycles=6, width=1, s
             codes[index - warm] = controls.fine
     reference = np.exp(-1j * phases[warm:])
     response = 2 * np.mean((codes - codes.mean()) * reference)
-    return abs(response)
+    return abs(response) / drift_codes
 
 
-def drift_bandwidth(params, shift, proportional=0, width=1, low=5e3, high=5e6, steps=14):
-    """Modulation frequency at which the fine code's tracking falls by 3 dB."""
+def drift_bandwidth(params, shift, proportional=0, width=1, drift_codes=1.0, low=5e3, high=5e6,
+                    steps=14):
+    """Modulation frequency at which the fine code's tracking of a drift of
+    drift_codes fine codes' peak falls by 3 dB."""
     target = 1 / math.sqrt(2)
-    if drift_tracking(params, shift, proportional, low, width=width) < target:
-        raise ModelError(f"the filter does not track a drift at {low:g} Hz")
-    if drift_tracking(params, shift, proportional, high, width=width) > target:
-        raise ModelError(f"the filter still tracks a drift at {high:g} Hz")
+
+    def tracks(modulation):
+        return drift_tracking(params, shift, proportional, modulation, width=width,
+                              drift_codes=drift_codes) >= target
+
+    if not tracks(low):
+        raise ModelError(f"the filter does not track a drift of {drift_codes:g} codes at {low:g} Hz")
+    if tracks(high):
+        raise ModelError(f"the filter still tracks a drift of {drift_codes:g} codes at {high:g} Hz")
     for _ in range(steps):
         middle = math.sqrt(low * high)
-        if drift_tracking(params, shift, proportional, middle, width=width) >= target:
+        if tracks(middle):
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def code_phase_error_ps(params, shift, width=1, proportional=0, updates=5000, warm=1000,
+                        offsets=(0.0, 0.25, 0.5, 0.75), seed=1):
+    """In-lock phase error (ps rms) that the fine code's movement leaves.
+
+    The ring runs without its own jitter, so the phase error moves only when
+    the fine code does, and the detector keeps its noise, which sets the
+    decisions. The zero-drift point sits at each of offsets (fine codes)
+    above a code in turn, and the result is the rms over all of them of the
+    error about each run's mean, a static error being trimmed out.
+    """
+    params = dataclasses.replace(params, ring_jitter=0.0)
+    squares = []
+    for index, offset in enumerate(offsets):
+        plant, controls, _, _ = _tracking_start(params, width, seed + index, offset)
+        drift = DriftFilter(controls.fine, shift, proportional)
+        errors = np.empty(updates * CONTROL_DIVIDE)
+        for update in range(warm + updates):
+            for step in range(CONTROL_DIVIDE):
+                observation = plant.step(controls)
+                if update >= warm:
+                    errors[(update - warm) * CONTROL_DIVIDE + step] = observation.phase_error
+            controls.fine = drift.update(observation.bbpd)
+        squares.append(float(np.var(errors)))
+    return math.sqrt(float(np.mean(squares))) * 1e12
 
 
 def lock_range_search(params, width, ports=2, periods=400, steps=16):

@@ -5,6 +5,10 @@
 import dataclasses
 import json
 import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +16,7 @@ import pytest
 from qclk import model
 from qclk.model import Controls, ModelError, Params, Plant
 
+ROOT = Path(__file__).resolve().parent.parent
 FREF = model.FREF_HZ
 PERIOD = 1 / FREF
 
@@ -165,13 +170,157 @@ def test_codes_out_of_range_are_refused():
 # Drift filter
 # ------------------------------------------------------------------------------
 
-def test_drift_filter_steps_after_half_then_whole_counts():
+def test_drift_filter_moves_a_quarter_code_past_its_span():
     drift = model.DriftFilter(30, shift=6)
-    codes = [drift.update(1) for _ in range(32 + 64)]
-    assert codes[30] == 30 and codes[31] == 31
-    assert codes[94] == 31 and codes[95] == 32
-    drift = model.DriftFilter(30, shift=6, proportional=2)
-    assert drift.update(0) == 28
+    codes = [drift.update(1) for _ in range(48 + 64)]
+    # 30.5 to 31.25 is 48 steps of 1/64, then one whole code to 32.25
+    assert codes[46] == 30 and codes[47] == 31
+    assert codes[110] == 31 and codes[111] == 32
+    codes = [drift.update(0) for _ in range(33)]
+    # back from 32.25 below 31.75 takes 33 steps
+    assert codes[31] == 32 and codes[32] == 31
+
+
+def test_drift_filter_fast_and_settle_gears_follow_the_integral():
+    drift = model.DriftFilter(30, shift=6, gear="fast", fast_shift=2, fast_proportional=5)
+    assert drift.update(1) == 35
+    assert drift.update(1) == 36          # 31.0 plus 5
+    assert drift.update(0) == 25          # 30.75 minus 5
+    drift.gear = "settle"
+    drift.load(10, 30)
+    codes = [drift.update(1) for _ in range(8)]
+    # shift 4 and a one-code step: 30.5 reaches 31 on the eighth step
+    assert codes[:7] == [31] * 7 and codes[7] == 32
+    assert drift.freeze() == 31 and drift.fine == 31
+
+
+def test_drift_filter_hands_off_in_the_slow_gear_only():
+    drift = model.DriftFilter(63, shift=2, coarse=20, handoff=48, gear="fast", fast_shift=2,
+                              fast_proportional=0)
+    for _ in range(10):
+        drift.update(1)
+    assert (drift.coarse, drift.fine, drift.integral) == (20, 63, (64 << 15) - 1)
+    drift.gear = "slow"
+    drift.update(1)
+    # a quarter step past the top lands at 64 - 48
+    assert (drift.coarse, drift.fine) == (21, 16)
+    assert drift.integral == (16 << 15) + (1 << 13) - 1
+    # the hold keeps the integral at the bottom for 255 updates after a hand-off
+    for _ in range(255):
+        drift.update(0)
+    assert (drift.coarse, drift.fine, drift.integral) == (21, 0, 0)
+    drift.update(0)
+    assert (drift.coarse, drift.fine) == (20, 47)
+    drift = model.DriftFilter(0, shift=2, coarse=0, handoff=48)
+    for _ in range(10):
+        drift.update(0)
+    assert (drift.coarse, drift.fine, drift.integral) == (0, 0, 0)
+
+
+def test_drift_filter_refuses_an_unknown_gear():
+    with pytest.raises(ModelError):
+        model.DriftFilter(30, shift=6, gear="neutral").update(1)
+
+
+# ------------------------------------------------------------------------------
+# Drift filter against the logic
+# ------------------------------------------------------------------------------
+
+def drift_stimulus(seed, cycles):
+    """Loads, gear changes, freezes, pauses and runs of decisions, one line a cycle."""
+    random = np.random.default_rng(seed)
+    lines = []
+    gear = (1, 0)
+    bias = 0.5
+    while len(lines) < cycles:
+        event = random.random()
+        if event < 0.02:
+            coarse = int(random.choice([0, 1, 20, 62, 63]))
+            fine = int(random.choice([0, 1, 5, 31, 32, 58, 62, 63]))
+            lines.append((1, coarse, fine, 0, 0, 0, 0, int(random.random() < 0.5)))
+            continue
+        if event < 0.03:
+            lines.append((0, 0, 0, 1, 0, 0, 0, int(random.random() < 0.5)))
+            continue
+        if event < 0.04:
+            lines.append((0, 0, 0, 0, 0, *gear, int(random.random() < 0.5)))
+            continue
+        if event < 0.08:
+            gear = [(1, 0), (0, 1), (0, 0), (0, 0)][int(random.integers(4))]
+        if event < 0.12:
+            bias = float(random.choice([0.0, 0.03, 0.5, 0.6, 0.97, 1.0]))
+        lines.append((0, 0, 0, 0, 1, *gear, int(random.random() < bias)))
+    return lines
+
+
+def replay_python(lines, gain_fast, gain_slow, handoff):
+    drift = model.DriftFilter(32, gain_slow & 15, gain_slow >> 4, coarse=32, handoff=handoff,
+                              fast_shift=gain_fast & 15, fast_proportional=gain_fast >> 4)
+    decision = 0
+    rows = []
+    for load, coarse, fine, freeze, enable, fast, settle, bbpd in lines:
+        if load:
+            drift.load(coarse, fine)
+        elif freeze:
+            drift.freeze()
+        elif enable:
+            drift.gear = "fast" if fast else "settle" if settle else "slow"
+            drift.update(decision)
+        decision = bbpd
+        rows.append((decision, drift.integral, drift.coarse, drift.fine))
+    return rows
+
+
+def replay_logic(tmp_path, lines, gain_fast, gain_slow, handoff):
+    for name in ("iverilog", "vvp"):
+        if shutil.which(name) is None:
+            pytest.fail(f"{name} is not on PATH")
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("".join(" ".join(str(value) for value in line) + "\n" for line in lines))
+    image = tmp_path / "drift_replay.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "drift_replay", "-o", str(image),
+                            str(ROOT / "tests/rtl/drift_replay.sv"), str(ROOT / "rtl/qclk_drift.sv")],
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert built.returncode == 0, built.stdout
+    ran = subprocess.run(["vvp", "-n", str(image), f"+stimulus={stimulus}", f"+gain_fast={gain_fast}",
+                          f"+gain_slow={gain_slow}", f"+handoff={handoff}"],
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+    assert ran.returncode == 0, ran.stdout
+    rows = []
+    for line in ran.stdout.splitlines():
+        if re.fullmatch(r"\d+ \d \d+ \d+ \d+", line):
+            cycle, *values = (int(value) for value in line.split())
+            assert cycle == len(rows)
+            rows.append(tuple(values))
+        elif not line.startswith(("END ", "VCD")) and "$finish" not in line:
+            pytest.fail(f"unexpected line from the replay bench: {line}")
+    assert f"END cycles={len(lines)}" in ran.stdout
+    return rows
+
+
+@pytest.mark.parametrize("gain_fast,gain_slow,handoff,seed", [
+    (0xC3, 0x07, 48, 1),
+    (0x52, 0x24, 30, 2),
+])
+def test_drift_filter_matches_the_logic_cycle_by_cycle(tmp_path, gain_fast, gain_slow, handoff, seed):
+    lines = drift_stimulus(seed, 20000)
+    logic = replay_logic(tmp_path, lines, gain_fast, gain_slow, handoff)
+    python = replay_python(lines, gain_fast, gain_slow, handoff)
+    assert len(logic) == len(python) == len(lines)
+    for cycle, (ours, theirs) in enumerate(zip(python, logic)):
+        assert ours == theirs, (f"cycle {cycle}: model (decision, integral, coarse, fine) = {ours}, "
+                                f"logic {theirs}, stimulus {lines[max(cycle - 3, 0):cycle + 1]}")
+    # the stimulus reaches hand-offs both ways and the held base code
+    coarse = [row[2] for row in logic]
+    assert any(later > earlier for earlier, later in zip(coarse, coarse[1:]) if later != 32)
+    assert any(later < earlier for earlier, later in zip(coarse, coarse[1:]))
+
+
+def test_replay_notices_a_changed_filter(tmp_path):
+    lines = drift_stimulus(3, 3000)
+    logic = replay_logic(tmp_path, lines, 0xC3, 0x07, 48)
+    python = replay_python(lines, 0xC3, 0x06, 48)
+    assert logic != python
 
 
 def trimmed(params):
@@ -193,9 +342,47 @@ def test_drift_bandwidth_halves_with_one_more_shift():
     assert faster / slower == pytest.approx(2.0, rel=0.35)
 
 
+def test_drift_tracking_is_read_against_the_drift_size():
+    params = trimmed(quiet())
+    assert model.drift_tracking(params, 6, 0, 10e3, cycles=3, drift_codes=2.0) == pytest.approx(1.0, abs=0.15)
+    with pytest.raises(ModelError):
+        model.drift_tracking(params, 6, 0, 10e3, drift_codes=0.0)
+
+
+def test_code_phase_error_is_half_a_code_step_of_lock_point():
+    params = trimmed(Params.default(True))
+    coarse, fine = params.codes_for(24 * FREF)
+    # lock point move of one fine code: the period's slip over beta
+    move = abs(params.fine_gain(coarse, fine)) * PERIOD / (24 * FREF) / params.beta_two[1] * 1e12
+    found = model.code_phase_error_ps(params, 7, updates=3000, warm=600)
+    assert 0.35 * move < found < 0.65 * move
+    # a filter too slow to leave its code leaves no error
+    assert model.code_phase_error_ps(params, 15, updates=1000, warm=100) < 1e-3
+
+
 # ------------------------------------------------------------------------------
 # Parameter files
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", [44, 52])
+def test_fine_gain_scaled_to_a_ratio(ratio):
+    params = Params.default(True)
+    scaled = params.with_fine_per_coarse(ratio)
+    assert scaled.fine_per_coarse() == pytest.approx(ratio, rel=1e-6)
+    assert scaled.frequency(32, 32) == pytest.approx(params.frequency(32, 32), rel=1e-9)
+    assert scaled.coarse_gain(20, 32) == pytest.approx(params.coarse_gain(20, 32), rel=1e-3)
+    assert scaled.fine_gain(32, 32) == pytest.approx(params.fine_gain(32, 32) * params.fine_per_coarse() / ratio,
+                                                     rel=1e-3)
+
+
+def test_plant_without_a_mode_refuses_to_start_it():
+    plant = Plant(Params.default(True), None)
+    plant.step(Controls(mode_high=True))
+    with pytest.raises(ModelError):
+        plant.step(Controls(mode_high=False))
+    with pytest.raises(ModelError):
+        Plant(None, None)
+
 
 def test_params_round_trip(tmp_path):
     params = Params.default(False)

@@ -14,19 +14,33 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from qclk.model import ModelError, Params  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("qclk_ctrl", "qclk_regs", "qclk_seq", "qclk_drift")]
 RESET_BENCH = ROOT / "tests" / "rtl" / "tb_reset.sv"
+PENDING = ROOT / "signoff" / "pending"
+PARAMS_DIR = BENCH
+MODES = {"high": True, "low": False}
 
 # Cases a mode runs, in order. The figures of the locked rows come from the
 # first two.
 CASES = {
     "high": ["lock_default", "beyond_band", "band_targets", "divider_states", "pll_step",
-             "handoff_drift", "drift_past_band", "missing_edge", "reference_stop", "mode_change",
-             "writes_during_search"],
+             "coarse_fractions", "handoff_drift", "drift_past_band", "missing_edge", "reference_stop",
+             "mode_change", "writes_during_search"],
     "low":  ["lock_default", "beyond_band", "band_targets", "divider_states", "pll_step",
-             "reference_stop"],
+             "coarse_fractions", "reference_stop"],
 }
+
+# Cases that depend on the block figures, run by the blocks bench with each
+# corner's own parameters
+BLOCK_CASES = ["lock_default", "band_targets", "pll_step", "coarse_fractions_own"]
+
+LOCK_RUN_US = 24.0
 
 
 class BenchError(Exception):
@@ -38,6 +52,42 @@ def tool(name):
     if path is None:
         raise BenchError(f"{name} is not on PATH")
     return path
+
+
+# ------------------------------------------------------------------------------
+# Parameter files and the pending list
+# ------------------------------------------------------------------------------
+
+def params_file(path, mode):
+    """A Params file of the mode, checked to load."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no parameter file {path}")
+    try:
+        params = Params.load(path)
+    except ModelError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if params.mode_high != MODES[mode]:
+        raise BenchError(f"{path} holds the other mode's parameters")
+    return path.resolve()
+
+
+def params_files(directory):
+    """params_high.json and params_low.json of a folder, both required."""
+    return {mode: params_file(Path(directory) / f"params_{mode}.json", mode) for mode in MODES}
+
+
+def listed_misses(path):
+    """Case names that the pending list holds as logic_case_NAME."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no pending list {path}")
+    names = set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("logic_case_"):
+            names.add(fields[0][len("logic_case_"):])
+    return names
 
 
 # ------------------------------------------------------------------------------
@@ -84,8 +134,9 @@ def completed(text, count):
     summary = re.findall(r"TESTS=(\d+) PASS=(\d+) FAIL=(\d+)", text)
     return len(summary) == 1 and int(summary[0][0]) == count and int(summary[0][2]) == 0
 
-def run_cases(folder, mode, cases, params=None):
-    """Builds the bench top for one mode and runs the named cases."""
+def run_cases(folder, mode, cases, params):
+    """Builds the bench top for one mode and runs the named cases with the
+    parameter files of params (mode to path; the mode under test at least)."""
     from cocotb_tools.runner import get_runner
 
     tool("iverilog")
@@ -106,8 +157,8 @@ def run_cases(folder, mode, cases, params=None):
         if path not in sys.path:
             sys.path.insert(0, path)
     environment = {"LOGIC_RESULTS": str(results)}
-    if params:
-        environment["LOGIC_PARAMS"] = str(Path(params).resolve())
+    for name, path in params.items():
+        environment[f"LOGIC_PARAMS_{name.upper()}"] = str(path)
     log = folder / f"cases_{mode}.log"
     runner.test(test_module="logic_cases", hdl_toplevel="tb_logic", build_dir=build,
                 test_dir=folder, testcase=cases, seed=1, extra_env=environment,
@@ -124,25 +175,46 @@ def run_cases(folder, mode, cases, params=None):
 # Main
 # ------------------------------------------------------------------------------
 
-def bench(folder):
-    unknown, reset_fails = reset_test(folder)
-    entries = {}
-    for mode, cases in CASES.items():
-        for entry in run_cases(folder, mode, cases):
-            name = entry["name"]
-            if name in entries:
-                raise BenchError(f"case {name} ran twice")
-            entries[name] = entry
-
-    misses = []
-    for line in reset_fails:
-        print(f"reset: {line}")
-        misses.append(line)
+def case_lines(entries, listed):
+    """Prints each case and returns its misses and the unlisted ones."""
+    misses, unlisted = [], []
     for name, entry in entries.items():
         verdict = "pass" if entry["passed"] else "MISS"
         print(f"case {name}: {verdict}, {entry['detail']}")
         if not entry["passed"]:
             misses.append(name)
+            if name not in listed:
+                unlisted.append(name)
+    return misses, unlisted
+
+
+def collect(runs):
+    entries = {}
+    for run in runs:
+        for entry in run:
+            name = entry["name"]
+            if name in entries:
+                raise BenchError(f"case {name} ran twice")
+            entries[name] = entry
+    return entries
+
+
+def miss_summary(misses, unlisted):
+    shown = [name if name in unlisted else f"{name} (listed)" for name in misses]
+    print(f"misses: {', '.join(shown) if shown else 'none'}")
+
+
+def bench(folder, params_dir, pending):
+    params = params_files(params_dir)
+    listed = listed_misses(pending)
+    unknown, reset_fails = reset_test(folder)
+    entries = collect(run_cases(folder, mode, cases, params) for mode, cases in CASES.items())
+
+    # A reset check that fails counts as a case of its own.
+    for line in reset_fails:
+        check = re.match(r"FAIL (\w+):", line).group(1)
+        entries = {f"reset_{check}": {"passed": False, "detail": line}, **entries}
+    misses, unlisted = case_lines(entries, listed)
 
     def passed(name):
         if name not in entries:
@@ -152,49 +224,74 @@ def bench(folder):
     beyond = [name for name in entries if name.startswith("beyond_")]
     if len(beyond) != 6 * len(CASES):
         raise BenchError(f"{len(beyond)} beyond-band cases ran, {6 * len(CASES)} expected")
-    print(f"misses: {', '.join(misses) if misses else 'none'}")
+    fractions = [name for name in entries if name.startswith("coarse_")]
+    expected = 2 * 3 * 2 * 4 * len(CASES)
+    if len(fractions) != expected:
+        raise BenchError(f"{len(fractions)} coarse-fraction cases ran, {expected} expected")
+    miss_summary(misses, unlisted)
     print(f"reset_unknown_outputs = {unknown}")
     print(f"lock_high = {passed('lock_high')}")
     print(f"lock_low = {passed('lock_low')}")
     print(f"no_band_error = {int(all(entries[name]['passed'] for name in beyond))}")
+    print(f"unlisted_misses = {len(unlisted)}")
+
+
+def block_cases(folder, mode, params, pending):
+    """The lock cases at one corner's parameters, for the blocks bench."""
+    listed = listed_misses(pending)
+    entries = collect([run_cases(folder, mode, BLOCK_CASES, {mode: params_file(params, mode)})])
+    if f"lock_{mode}" not in entries or not any(name.startswith("coarse_") for name in entries):
+        raise BenchError("the lock cases gave no lock or no coarse-fraction result")
+    misses, unlisted = case_lines(entries, listed)
+    miss_summary(misses, unlisted)
+    print(f"unlisted_misses = {len(unlisted)}")
 
 
 def lock_time(folder, mode, params):
-    """The lock time line for the given Params file, from por_n release."""
-    if params and not Path(params).is_file():
-        raise BenchError(f"no Params file {params}")
-    entries = run_cases(folder, mode, ["lock_time"], params)
-    if len(entries) != 1 or entries[0]["name"] != "lock_time":
-        raise BenchError("the lock time case gave no single result")
-    return lock_line(entries[0])
+    """One lock_case line a start of the sweep, then the largest lock time."""
+    path = params_file(params, mode)
+    entries = run_cases(folder, mode, ["lock_sweep"], {mode: path})
+    for line in sweep_lines(entries, 6 + Params.load(path).ratio):
+        print(line)
 
 
-def lock_line(entry):
-    """lock_us of a held lock, or no_lock_us, the length of a run without lock.
+def sweep_lines(entries, expected):
+    """lock_case lines and last lock_us, the largest, or no_lock_us, the run's
+    length, when any start did not lock."""
+    if len(entries) != expected:
+        raise BenchError(f"the lock-time sweep gave {len(entries)} starts, {expected} expected")
+    lines = [sweep_line(entry) for entry in entries]
+    times = [micros for _, micros in lines]
+    last = f"no_lock_us = {LOCK_RUN_US:.3f}" if None in times else f"lock_us = {max(times):.3f}"
+    return [line for line, _ in lines] + [last]
 
-    The lock time of a run that never locked exceeds the run, so its length
-    is a lower bound and is printed under a name of its own. A lock that was
-    lost again, or a case stopped by an error, gives no figure.
+
+def sweep_line(entry):
+    """The lock_case line of one start and its lock time, None without lock.
+
+    A start without a held lock reports none. A start stopped by an error
+    gives no figure and stops the bench.
     """
     figures = entry.get("figures") or {}
-    if entry["passed"]:
-        if "lock_us" not in figures:
-            raise BenchError(f"the lock time case passed without a lock time: {entry['detail']}")
-        return f"lock_us = {figures['lock_us']:.3f}"
-    if "lock_us" in figures:
-        raise BenchError(f"no lock: {entry['detail']}")
-    unlocked = re.match(r"no lock in (\d+(?:\.\d+)?) us, ", entry["detail"])
-    if not unlocked:
-        raise BenchError(f"the lock time case stopped: {entry['detail']}")
-    return f"no_lock_us = {float(unlocked.group(1)):.3f}"
+    if "lock_us" not in figures:
+        raise BenchError(f"the start {entry['name']} stopped: {entry['detail']}")
+    micros = figures["lock_us"]
+    if entry["passed"] != (micros is not None):
+        raise BenchError(f"the start {entry['name']} gave a garbled result: {entry['detail']}")
+    shown = "none" if micros is None else f"{micros:.3f}"
+    return f"lock_case {entry['name']} = {shown}", micros
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="logic bench around the z-domain model")
     parser.add_argument("--folder", help="work folder (default $SIGNOFF_DIR or a temporary one)")
-    parser.add_argument("--lock-time", action="store_true", help="print the lock time alone")
-    parser.add_argument("--mode", choices=["high", "low"], default="high")
-    parser.add_argument("--params", help="Params JSON of the mode, for --lock-time")
+    parser.add_argument("--lock-time", action="store_true", help="the lock-time sweep alone")
+    parser.add_argument("--cases", action="store_true", help="the lock cases alone")
+    parser.add_argument("--mode", choices=list(MODES), default="high")
+    parser.add_argument("--params", help="Params file of the mode, for --lock-time and --cases")
+    parser.add_argument("--params-dir", default=os.environ.get("LOGIC_PARAMS_DIR", str(PARAMS_DIR)),
+                        help="folder of params_high.json and params_low.json for the whole bench")
+    parser.add_argument("--pending", default=str(PENDING), help="pending list of the listed misses")
     arguments = parser.parse_args()
 
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
@@ -205,10 +302,16 @@ def main():
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        if arguments.lock_time and arguments.cases:
+            raise BenchError("give --lock-time or --cases, not both")
+        if (arguments.lock_time or arguments.cases) and not arguments.params:
+            raise BenchError("--lock-time and --cases need --params")
         if arguments.lock_time:
-            print(lock_time(folder, arguments.mode, arguments.params))
+            lock_time(folder, arguments.mode, arguments.params)
+        elif arguments.cases:
+            block_cases(folder, arguments.mode, arguments.params, arguments.pending)
         else:
-            bench(folder)
+            bench(folder, arguments.params_dir, arguments.pending)
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

@@ -284,7 +284,8 @@ class Plant:
     passes state + flip/2 + j*N, and bbpd samples it at ref_late.
 
     Either mode's parameters may be None for a run that stays in the other
-    mode; starting the ring in that mode is then an error.
+    mode; starting the ring in that mode is then an error. start_phase, if
+    set, is the ring phase (cycles) at each start in place of a random one.
     """
 
     def __init__(self, params_high, params_low, seed=1):
@@ -295,6 +296,7 @@ class Plant:
             raise ModelError("give the high-mode parameters first, then the low-mode ones")
         self.params = {True: params_high, False: params_low}
         self.fref = (params_high or params_low).fref
+        self.start_phase = None
         self.random = np.random.default_rng(seed)
         self.detuning = 0.0
         self.reference_shift = 0.0
@@ -327,6 +329,8 @@ class Plant:
         self.mode_high = mode_high
         self.running = True
         self.phi = float(self.random.uniform(0.0, 1.0))
+        if self.start_phase is not None:
+            self.phi = float(self.start_phase)
         self.rotation = 1 if self.random.random() < 0.5 else -1
         self.divider_state = int(self.random.integers(RATIO[mode_high]))
 

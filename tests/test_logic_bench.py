@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from qclk.model import Params
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -91,41 +93,109 @@ def test_completed(bench):
     assert not bench.completed("no summary", 3)
 
 
+def run_bench(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), *arguments], cwd=cwd,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+
+
 def test_lock_time_refuses_a_garbled_params_file(tmp_path):
     params = tmp_path / "params.json"
     params.write_text("{not json")
-    result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), "--lock-time", "--mode", "high",
-                             "--params", str(params), "--folder", str(tmp_path / "run")],
-                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+    result = run_bench("--lock-time", "--mode", "high", "--params", str(params), "--folder",
+                       str(tmp_path / "run"))
     assert result.returncode != 0
     assert "lock_us" not in result.stdout
 
 
+@pytest.mark.parametrize("option", ["--lock-time", "--cases"])
+def test_lock_time_and_cases_need_a_params_file(tmp_path, option):
+    result = run_bench(option, "--mode", "low", "--folder", str(tmp_path / "run"))
+    assert result.returncode != 0 and "--params" in result.stdout
+
+
+def test_a_params_file_of_the_other_mode_fails(tmp_path):
+    path = tmp_path / "params_low.json"
+    Params.default(False).save(path)
+    result = run_bench("--cases", "--mode", "high", "--params", str(path), "--folder", str(tmp_path / "run"))
+    assert result.returncode != 0 and "other mode" in result.stdout
+    assert "unlisted_misses" not in result.stdout
+
+
+def test_the_bench_fails_without_a_generated_params_file(tmp_path):
+    Params.default(True).save(tmp_path / "params_high.json")
+    result = run_bench("--params-dir", str(tmp_path), "--folder", str(tmp_path / "run"))
+    assert result.returncode != 0
+    assert "params_low.json" in result.stdout and "lock_high" not in result.stdout
+
+
 # ------------------------------------------------------------------------------
-# Lock time line
+# Parameter files and the pending list
 # ------------------------------------------------------------------------------
 
-def entry(passed, detail, **figures):
-    return {"name": "lock_time", "passed": passed, "detail": detail, "figures": figures}
-
-
-def test_lock_line_of_a_held_lock(bench):
-    line = bench.lock_line(entry(True, "lock at 13.56 us, codes 30/41", lock_us=13.56, locked=True))
-    assert line == "lock_us = 13.560"
-
-
-@pytest.mark.parametrize("length", [24, 8])
-def test_lock_line_of_a_run_without_lock_gives_its_length(bench, length):
-    line = bench.lock_line(entry(False, f"no lock in {length} us, state 5, err 0, codes 32/5"))
-    assert line == f"no_lock_us = {length:.3f}"
-
-
-@pytest.mark.parametrize("case", [
-    entry(False, "lock at 12.10 us, codes 30/41, held 4 us: False", lock_us=12.1, locked=False),
-    entry(False, "ModelError: fine = 64 lies outside 0 to 63"),
-    entry(False, "no lock after 24 us"),
-    entry(True, "lock at 13.56 us"),
-])
-def test_lock_line_refuses_a_lost_lock_an_error_or_a_garbled_entry(bench, case):
+def test_params_files_load_both_modes(bench, tmp_path):
+    Params.default(True).save(tmp_path / "params_high.json")
+    Params.default(False).save(tmp_path / "params_low.json")
+    found = bench.params_files(tmp_path)
+    assert found == {"high": tmp_path / "params_high.json", "low": tmp_path / "params_low.json"}
+    (tmp_path / "params_low.json").write_text('{"mode_high": false}')
     with pytest.raises(bench.BenchError):
-        bench.lock_line(case)
+        bench.params_files(tmp_path)
+    Params.default(True).save(tmp_path / "params_low.json")
+    with pytest.raises(bench.BenchError):
+        bench.params_files(tmp_path)
+
+
+def test_listed_misses(bench, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("qclk:spec:random_jitter   no noise bench\n"
+                       "logic_case_handoff_drift  ramp too fast\n\n"
+                       "logic_case_lock_low       reason\n"
+                       "bench_logic_case_x        not a case\n")
+    assert bench.listed_misses(pending) == {"handoff_drift", "lock_low"}
+    with pytest.raises(bench.BenchError):
+        bench.listed_misses(tmp_path / "missing")
+
+
+def test_case_lines_count_the_unlisted_misses(bench, capsys):
+    entries = {"lock_high": {"passed": True, "detail": "lock at 12 us"},
+               "handoff_drift": {"passed": False, "detail": "lock dropped"},
+               "missing_edge_high": {"passed": False, "detail": "err 0"}}
+    misses, unlisted = bench.case_lines(entries, {"handoff_drift", "lock_low"})
+    assert misses == ["handoff_drift", "missing_edge_high"]
+    assert unlisted == ["missing_edge_high"]
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["case lock_high: pass, lock at 12 us", "case handoff_drift: MISS, lock dropped",
+                       "case missing_edge_high: MISS, err 0"]
+    bench.miss_summary(misses, unlisted)
+    assert capsys.readouterr().out == "misses: handoff_drift (listed), missing_edge_high\n"
+
+
+# ------------------------------------------------------------------------------
+# Lock-time sweep
+# ------------------------------------------------------------------------------
+
+def start(name, micros, detail="lock"):
+    return {"name": name, "passed": micros is not None, "detail": detail, "figures": {"lock_us": micros}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_gives_the_largest_lock_time(bench, order):
+    entries = [start("target_0of4", 11.5), start("divider_state_3", 14.25), start("fast_edge", 9.0)][::order]
+    lines = bench.sweep_lines(entries, 3)
+    assert lines[-1] == "lock_us = 14.250"
+    assert "lock_case divider_state_3 = 14.250" in lines and len(lines) == 4
+
+
+def test_sweep_without_a_lock_gives_the_run_length(bench):
+    lines = bench.sweep_lines([start("target_0of4", 11.5), start("slow_edge", None, "no lock")], 2)
+    assert lines == ["lock_case target_0of4 = 11.500", "lock_case slow_edge = none", "no_lock_us = 24.000"]
+
+
+@pytest.mark.parametrize("entries,expected", [
+    ([{"name": "slow_edge", "passed": False, "detail": "ModelError: fine = 64", "figures": {}}], 1),
+    ([{"name": "slow_edge", "passed": True, "detail": "lock", "figures": {"lock_us": None}}], 1),
+    ([start("target_0of4", 11.5)], 2),
+])
+def test_sweep_refuses_an_error_a_garbled_start_or_a_missing_one(bench, entries, expected):
+    with pytest.raises(bench.BenchError):
+        bench.sweep_lines(entries, expected)

@@ -53,16 +53,37 @@ def mode_name(dut):
     return "high" if int(dut.MODE_HIGH.value) else "low"
 
 
+class BenchSetup(Exception):
+    """A fault of the bench's own setup, which stops the run."""
+
+
+LOADED = {}
+
+
 def parameters(mode_high):
-    """Params of the mode under test from LOGIC_PARAMS, defaults otherwise."""
-    path = os.environ.get("LOGIC_PARAMS")
-    high, low = Params.default(True), Params.default(False)
-    if path:
-        given = Params.load(path)
-        if given.mode_high != mode_high:
-            raise ModelError(f"{path} holds the other mode's parameters")
-        high, low = (given, low) if mode_high else (high, given)
-    return high, low
+    """Params of both modes from LOGIC_PARAMS_HIGH and LOGIC_PARAMS_LOW.
+
+    The mode under test must have a file; the other mode's may be left out
+    by a run that never changes mode, and is then None.
+    """
+    pair = []
+    for high, variable in ((True, "LOGIC_PARAMS_HIGH"), (False, "LOGIC_PARAMS_LOW")):
+        path = os.environ.get(variable)
+        if not path:
+            if high == mode_high:
+                raise BenchSetup(f"{variable} names no parameter file")
+            pair.append(None)
+            continue
+        if path not in LOADED:
+            try:
+                given = Params.load(path)
+            except (OSError, ModelError) as error:
+                raise BenchSetup(f"{path}: {error}") from None
+            if given.mode_high != high:
+                raise BenchSetup(f"{path} holds the other mode's parameters")
+            LOADED[path] = given
+        pair.append(LOADED[path])
+    return tuple(pair)
 
 
 # ------------------------------------------------------------------------------
@@ -72,10 +93,14 @@ def parameters(mode_high):
 class Loop:
     """The logic and the plant stepped one reference period at a time."""
 
-    def __init__(self, dut, seed=SEED):
+    def __init__(self, dut, seed=SEED, params=None, start_phase=None):
         self.dut = dut
         self.mode_high = bool(int(dut.MODE_HIGH.value))
-        self.plant = Plant(*parameters(self.mode_high), seed=seed)
+        pair = list(parameters(self.mode_high))
+        if params is not None:
+            pair[0 if self.mode_high else 1] = params
+        self.plant = Plant(*pair, seed=seed)
+        self.plant.start_phase = start_phase
         self.period = 0
         self.ref_running = True
         self.outputs = None
@@ -368,13 +393,15 @@ async def band_targets(dut):
 
 @cocotb.test()
 async def divider_states(dut):
-    """Every divider state and both crossings at the start of the PLL step."""
+    """Every divider state at the start of the PLL step, on the crossing that
+    the lock-time sweep does not take (that sweep runs the other one at
+    every corner)."""
     probe = Loop(dut)
     ratio = probe.params.ratio
     misses = []
     slowest = 0.0
     for state in range(ratio):
-        for crossing in (0, 1):
+        for crossing in (1 - state % 2,):
             loop = Loop(dut, seed=100 + 2 * state + crossing)
             await loop.reset()
             try:
@@ -392,7 +419,7 @@ async def divider_states(dut):
             except (UnknownOutput, ModelError) as error:
                 misses.append(f"{state}/{crossing}: {error}")
     record(Result(f"divider_states_{mode_name(dut)}", not misses,
-                  f"{2 * ratio - len(misses)} of {2 * ratio} starts locked, the slowest "
+                  f"{ratio - len(misses)} of {ratio} starts locked, the slowest "
                   f"{slowest:.2f} us from por_n"
                   + (": " + "; ".join(misses[:6]) if misses else "")))
 
@@ -605,12 +632,136 @@ async def writes_during_search(dut):
     await guarded("writes_during_search", body)
 
 
+# ------------------------------------------------------------------------------
+# Targets at fractions of a coarse step
+# ------------------------------------------------------------------------------
+
+FRACTIONS = (0.6, 0.8, 0.95)
+RATIOS = (44, 52)
+BASE_CODE = 20
+LOCK_LIMIT_US = 20.0
+
+# Ring phase at start, in quarters of one count of the window counter (two
+# ring cycles), so that each window opens at a different phase of the
+# counted clock
+WINDOW_PHASES = (0.0, 0.5, 1.0, 1.5)
+
+
+async def fraction_case(dut, name, params, offset, phase, seed):
+    """A target offset coarse steps from BASE_CODE: the codes at the end of
+    the PLL step, the frequency error when injection starts and the lock time.
+
+    The PLL step ends when port 1 starts injecting for the trim, so its
+    error must lie inside the lock range of port 1 alone.
+    """
+    loop = Loop(dut, seed, params=params, start_phase=phase)
+    aim = target(params)
+    loop.plant.detuning = aim - params.frequency(BASE_CODE + offset, 32)
+    await loop.reset()
+    entered = {}
+
+    def injecting():
+        entered.setdefault(loop.state(), (loop.period - loop.release, loop.outputs["coarse"]))
+        return loop.outputs["inj_en1"] == 1
+    if not await loop.run(LOCK_PERIODS, injecting):
+        out = loop.outputs
+        steps = ", ".join(f"state {state} at {period * PERIOD_PS * 1e-6:.2f} us (coarse {coarse})"
+                          for state, (period, coarse) in sorted(entered.items(), key=lambda item: item[1]))
+        return Result(name, False, f"injection never on in {LOCK_PERIODS * PERIOD_PS * 1e-6:.0f} us, "
+                      f"state {loop.state()}, err {out['err']}, codes {out['coarse']}/{out['fine']}; "
+                      f"{steps}")
+    out = loop.outputs
+    coarse, fine = out["coarse"], out["fine"]
+    error = params.frequency(coarse, fine) + loop.plant.detuning - aim
+    reach = params.lock_range(out["width"], ports=1)
+    left = LOCK_PERIODS - (loop.period - loop.release)
+    locked = await loop.run(left, lambda: loop.outputs["lock"] == 1)
+    micros = (loop.period - loop.release) * PERIOD_PS * 1e-6
+    passed = locked and micros <= LOCK_LIMIT_US and abs(error) <= reach and loop.outputs["err"] == 0
+    shown = f"{micros:.2f} us" if locked else "none"
+    return Result(name, passed,
+                  f"fine {fine} at coarse {coarse} after the PLL step, error at injection "
+                  f"{error / 1e6:+.3f} MHz (lock range {reach / 1e6:.3f}), lock {shown}",
+                  {"fine": fine, "coarse": coarse, "error_mhz": error / 1e6,
+                   "lock_us": micros if locked else None})
+
+
+async def fractions(dut, ratios, phases, seed_base):
+    """Every fraction above and below BASE_CODE at each ratio and window phase."""
+    base = Loop(dut).params
+    index = 0
+    for ratio in ratios:
+        params = base if ratio is None else base.with_fine_per_coarse(ratio)
+        label = "own" if ratio is None else f"{ratio}"
+        for side, sign in (("above", 1), ("below", -1)):
+            for fraction in FRACTIONS:
+                for number, phase in enumerate(phases):
+                    name = (f"coarse_{side}_{round(fraction * 100)}_ratio_{label}_phase_{number}"
+                            f"_{mode_name(dut)}")
+                    index += 1
+
+                    async def body(name=name, params=params, offset=sign * fraction, phase=phase,
+                                   seed=seed_base + index):
+                        return await fraction_case(dut, name, params, offset, phase, seed)
+                    await guarded(name, body)
+
+
 @cocotb.test()
-async def lock_time(dut):
-    """Lock time from por_n release, for the blocks bench. The lock must hold,
-    and the calibration is reported without being judged."""
-    async def body():
-        _, result = await lock_case(dut, "lock_time")
-        result.passed = bool(result.figures.get("locked"))
-        return result
-    await guarded("lock_time", body)
+async def coarse_fractions(dut):
+    """Targets 0.6, 0.8 and 0.95 of a coarse step either side of a code at
+    44 and 52 fine codes a coarse step, four window phases each."""
+    await fractions(dut, RATIOS, WINDOW_PHASES, 300)
+
+
+@cocotb.test()
+async def coarse_fractions_own(dut):
+    """The same targets at the parameters' own fine codes a coarse step."""
+    await fractions(dut, (None,), WINDOW_PHASES[::2], 400)
+
+
+# ------------------------------------------------------------------------------
+# Lock-time sweep
+# ------------------------------------------------------------------------------
+
+SWEEP_HOLD = 250          # periods the lock must hold
+
+
+@cocotb.test()
+async def lock_sweep(dut):
+    """Lock time from por_n release at four targets across a coarse step,
+    0.2 % inside both band edges and every divider state at the start of the
+    PLL step. A lock must hold SWEEP_HOLD periods to count."""
+    params = Loop(dut).params
+    aim = target(params)
+    starts = [(f"target_{quarter}of4", aim - params.frequency(BASE_CODE + quarter / 4, 32), None)
+              for quarter in range(4)]
+    starts.append(("slow_edge", aim * (1 - 0.002) - params.frequency(63, 32), None))
+    starts.append(("fast_edge", aim * (1 + 0.002) - params.frequency(0, 32), None))
+    starts += [(f"divider_state_{state}", 0.0, state) for state in range(params.ratio)]
+    for index, (name, detuning, state) in enumerate(starts):
+
+        async def body(name=name, detuning=detuning, state=state, seed=500 + index):
+            loop = Loop(dut, seed)
+            loop.plant.detuning = detuning
+            await loop.reset()
+            if state is not None:
+                entered = await loop.run(LOCK_PERIODS, lambda: loop.state() == STATE["ACQUIRE"])
+                if not entered:
+                    return Result(name, False, "no PLL step", {"lock_us": None})
+                loop.plant.divider_state = state
+                loop.plant.phi = math.floor(loop.plant.phi) + 0.5 * (state % 2) + 0.1
+            left = LOCK_PERIODS - (loop.period - loop.release)
+            locked = await loop.run(left, lambda: loop.outputs["lock"] == 1)
+            micros = (loop.period - loop.release) * PERIOD_PS * 1e-6
+            out = loop.outputs
+            if not locked:
+                return Result(name, False, f"no lock in {LOCK_PERIODS * PERIOD_PS * 1e-6:.0f} us, state "
+                              f"{loop.state()}, err {out['err']}, codes {out['coarse']}/{out['fine']}",
+                              {"lock_us": None})
+            lost = await loop.run(SWEEP_HOLD, lambda: loop.outputs["lock"] == 0)
+            if lost:
+                return Result(name, False, f"lock at {micros:.2f} us lost within "
+                              f"{SWEEP_HOLD * PERIOD_PS * 1e-3:.0f} ns", {"lock_us": None})
+            return Result(name, True, f"lock at {micros:.2f} us, codes {out['coarse']}/{out['fine']}",
+                          {"lock_us": micros})
+        await guarded(name, body)

@@ -596,26 +596,41 @@ def drift_tracking(params, shift, proportional, modulation, cycles=6, width=1, s
 
 
 def drift_bandwidth(params, shift, proportional=0, width=1, drift_codes=1.0, low=5e3, high=5e6,
-                    steps=14):
-    """Modulation frequency at which the fine code's tracking of a drift of
-    drift_codes fine codes' peak falls by 3 dB."""
+                    steps=8):
+    """Highest modulation frequency at which the fine code still tracks a
+    drift of drift_codes fine codes' peak within 3 dB.
+
+    Under the hysteresis the tracking is not monotonic in frequency, because
+    the code's own limit cycle locks to a drift near its rate, so the search
+    walks down from high in quarter octaves to the first frequency that is
+    tracked and then bisects the quarter octave above it.
+    """
     target = 1 / math.sqrt(2)
 
     def tracks(modulation):
         return drift_tracking(params, shift, proportional, modulation, width=width,
                               drift_codes=drift_codes) >= target
 
-    if not tracks(low):
-        raise ModelError(f"the filter does not track a drift of {drift_codes:g} codes at {low:g} Hz")
     if tracks(high):
         raise ModelError(f"the filter still tracks a drift of {drift_codes:g} codes at {high:g} Hz")
+    upper = high
+    while True:
+        lower = upper / 2 ** 0.25
+        if lower <= low:
+            lower = low
+            if not tracks(low):
+                raise ModelError(f"the filter does not track a drift of {drift_codes:g} codes at {low:g} Hz")
+            break
+        if tracks(lower):
+            break
+        upper = lower
     for _ in range(steps):
-        middle = math.sqrt(low * high)
+        middle = math.sqrt(lower * upper)
         if tracks(middle):
-            low = middle
+            lower = middle
         else:
-            high = middle
-    return math.sqrt(low * high)
+            upper = middle
+    return math.sqrt(lower * upper)
 
 
 def code_phase_error_ps(params, shift, width=1, proportional=0, updates=5000, warm=1000,

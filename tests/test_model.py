@@ -342,6 +342,26 @@ def test_drift_bandwidth_halves_with_one_more_shift():
     assert faster / slower == pytest.approx(2.0, rel=0.35)
 
 
+@pytest.mark.parametrize("bands,expected", [
+    ([(0, 150e3, 1.0)], 150e3),
+    ([(0, 50e3, 1.0), (50e3, 100e3, 0.5), (100e3, 300e3, 1.0)], 300e3),
+    ([(0, 300e3, 0.5), (300e3, 400e3, 0.9)], 400e3),
+])
+def test_drift_bandwidth_takes_the_highest_tracked_frequency(monkeypatch, bands, expected):
+    def tracking(params, shift, proportional, modulation, width=1, drift_codes=1.0):
+        return next((gain for start, end, gain in bands if start <= modulation < end), 0.0)
+    monkeypatch.setattr(model, "drift_tracking", tracking)
+    found = model.drift_bandwidth(None, 7, low=5e3, high=5e6, steps=10)
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("gain", [0.0, 1.0])
+def test_drift_bandwidth_outside_its_search_fails(monkeypatch, gain):
+    monkeypatch.setattr(model, "drift_tracking", lambda *args, **kwargs: gain)
+    with pytest.raises(ModelError):
+        model.drift_bandwidth(None, 7)
+
+
 def test_drift_tracking_is_read_against_the_drift_size():
     params = trimmed(quiet())
     assert model.drift_tracking(params, 6, 0, 10e3, cycles=3, drift_codes=2.0) == pytest.approx(1.0, abs=0.15)

@@ -209,9 +209,10 @@ class Loop:
         return False
 
     async def run_to_lock(self, periods):
+        """Steps until lock, or until FAIL, which holds until a control write."""
         start = self.period
-        locked = await self.run(periods, lambda: self.outputs["lock"] == 1)
-        return locked, (self.period - start) * PERIOD_PS * 1e-6
+        await self.run(periods, lambda: self.outputs["lock"] == 1 or self.state() == STATE["FAIL"])
+        return self.outputs["lock"] == 1, (self.period - start) * PERIOD_PS * 1e-6
 
     async def write(self, address, data, reserved=0):
         """One 16-bit frame at 8 MHz, run alongside the loop."""
@@ -291,7 +292,7 @@ async def lock_case(dut, name, seed=SEED, detuning=0.0):
     locked, micros = await loop.run_to_lock(LOCK_PERIODS)
     if not locked:
         out = loop.outputs
-        return loop, Result(name, False, f"no lock in {LOCK_PERIODS * PERIOD_PS * 1e-6:.0f} us, state "
+        return loop, Result(name, False, f"no lock after {micros:.2f} us, state "
                             f"{loop.state()}, err {out['err']}, codes {out['coarse']}/{out['fine']}")
     codes = (loop.outputs["coarse"], loop.outputs["fine"])
     errors = []
@@ -660,16 +661,16 @@ async def fraction_case(dut, name, params, offset, phase, seed):
     await loop.reset()
     entered = {}
 
+    # FAIL holds until a control write, so the run stops there.
     def injecting():
         entered.setdefault(loop.state(), (loop.period - loop.release, loop.outputs["coarse"]))
-        return loop.outputs["inj_en1"] == 1
-    if not await loop.run(LOCK_PERIODS, injecting):
+        return loop.outputs["inj_en1"] == 1 or loop.state() == STATE["FAIL"]
+    if not await loop.run(LOCK_PERIODS, injecting) or loop.outputs["inj_en1"] == 0:
         out = loop.outputs
-        steps = ", ".join(f"state {state} at {period * PERIOD_PS * 1e-6:.2f} us (coarse {coarse})"
-                          for state, (period, coarse) in sorted(entered.items(), key=lambda item: item[1]))
-        return Result(name, False, f"injection never on in {LOCK_PERIODS * PERIOD_PS * 1e-6:.0f} us, "
-                      f"state {loop.state()}, err {out['err']}, codes {out['coarse']}/{out['fine']}; "
-                      f"{steps}")
+        steps = " ".join(f"{state}:{period * PERIOD_PS * 1e-6:.2f}"
+                         for state, (period, _) in sorted(entered.items(), key=lambda item: item[1]))
+        return Result(name, False, f"injection never on, state {loop.state()}, err {out['err']}, "
+                      f"codes {out['coarse']}/{out['fine']}, state:us {steps}")
     out = loop.outputs
     coarse, fine = out["coarse"], out["fine"]
     error = params.frequency(coarse, fine) + loop.plant.detuning - aim
@@ -751,11 +752,12 @@ async def lock_sweep(dut):
                 loop.plant.divider_state = state
                 loop.plant.phi = math.floor(loop.plant.phi) + 0.5 * (state % 2) + 0.1
             left = LOCK_PERIODS - (loop.period - loop.release)
-            locked = await loop.run(left, lambda: loop.outputs["lock"] == 1)
+            await loop.run(left, lambda: loop.outputs["lock"] == 1 or loop.state() == STATE["FAIL"])
+            locked = loop.outputs["lock"] == 1
             micros = (loop.period - loop.release) * PERIOD_PS * 1e-6
             out = loop.outputs
             if not locked:
-                return Result(name, False, f"no lock in {LOCK_PERIODS * PERIOD_PS * 1e-6:.0f} us, state "
+                return Result(name, False, f"no lock after {micros:.2f} us, state "
                               f"{loop.state()}, err {out['err']}, codes {out['coarse']}/{out['fine']}",
                               {"lock_us": None})
             lost = await loop.run(SWEEP_HOLD, lambda: loop.outputs["lock"] == 0)

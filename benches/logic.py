@@ -212,8 +212,10 @@ def bench(folder, params_dir, pending):
 
     # A reset check that fails counts as a case of its own.
     for line in reset_fails:
-        check = re.match(r"FAIL (\w+):", line).group(1)
-        entries = {f"reset_{check}": {"passed": False, "detail": line}, **entries}
+        check = re.match(r"FAIL (\w+):", line)
+        if not check:
+            raise BenchError(f"unparsed reset bench line: {line}")
+        entries = {f"reset_{check.group(1)}": {"passed": False, "detail": line}, **entries}
     misses, unlisted = case_lines(entries, listed)
 
     def passed(name):

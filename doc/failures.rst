@@ -998,6 +998,39 @@ marked open has no fix yet and is carried in signoff/pending.
     89b8f30). The rows still took 2879 s. A split of the QVCO bench would
     halve the mode-polarity fault's run, but the locked rows read both the
     overlap and the unwanted mode from the one bench, qvco. Open.
+18. The lock-time rows came from one start, seed 1 at a target in the
+    middle of the band, while the logic bench's own targets half-way across
+    a coarse step locked only after 23.03 µs (high) and not within 24 µs
+    (low) (runs/logicbench/base). The bench's ``--lock-time`` now sweeps
+    four targets across a coarse step, both band edges (0.2 % inside) and
+    every divider state at the start of the PLL step, and prints the
+    largest. On the logic with the hysteresis and the re-centre, with the
+    recorded tt parameters, the sweep reads 14.39 µs (high, a start at the
+    slow band edge) and 18.44 µs (low, the target half-way across a coarse
+    step) (runs/logicbench/sweep3_high, sweep3_low).
+19. A case of the logic bench that missed changed none of its figures, so a
+    removed loss of lock passed. The bench now prints every case with its
+    verdict and ``unlisted_misses``, the misses without a
+    ``logic_case_NAME`` row in the pending list, which the row
+    logic_unlisted_misses holds at 0. With the search fault every case that
+    needs a lock misses (120 unlisted, runs/logicbench/fault2).
+20. The logic bench ran on parameters recorded from a blocks run that
+    predated the ref_delay, mode switch and detector changes. It now reads
+    benches/logic/params_high.json and params_low.json, which the blocks
+    bench writes at tt, and stops if either is missing.
+21. The model's drift filter left out the hand-off and the gears and had no
+    hysteresis. It now follows qclk_drift bit for bit, and a replay of
+    20000 cycles of mixed loads, gears, freezes and decisions through
+    both agrees on every cycle (tests/test_model.py).
+22. Open: with the hysteresis the fine code follows a drift of a quarter
+    code with a gain of 2.2 to 2.5 at 300 to 400 kHz (high mode, tt
+    parameters, shift 7), because its limit cycle between neighbouring
+    codes locks to the drift. Read as the highest frequency still tracked
+    within 3 dB, the drift bandwidth is 478 kHz (0.25 code), 460 kHz (0.5)
+    and 122 kHz (1 code) in the high mode and 523, 406 and 140 kHz in the
+    low mode, against 200 kHz. The code's movement leaves 0.52 ps rms
+    (high) and 0.45 ps rms (low) of phase error in lock
+    (runs/logicbench/model/figures2.log).
 
 10 Spur bench and in-lock quadrature
 ====================================

@@ -64,6 +64,17 @@ def test_fields_fill_the_bench_vector(cases):
     assert sum(width for _, width in cases.OUTPUT_FIELDS) == 35
 
 
+@pytest.mark.parametrize("offset,sign", [(-0.25, -1), (0.25, 1)])
+def test_frequency_error_at_a_code_off_the_target(cases, offset, sign):
+    params = Params.default(True)
+    aim = 24 * params.fref
+    # a ring set to aim at coarse 20 + offset, read at coarse 20; a lower code runs faster
+    detuning = aim - params.frequency(20 + offset, 32)
+    error = cases.frequency_error(params, 20, 32, detuning)
+    assert sign * error > 0
+    assert abs(error) == pytest.approx(0.25 * abs(params.coarse_gain(20, 32)), rel=0.01)
+
+
 # ------------------------------------------------------------------------------
 # Logs
 # ------------------------------------------------------------------------------

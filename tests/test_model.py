@@ -158,6 +158,15 @@ def test_oscillator_off_gives_no_edges():
     assert observation.div_edges == 0 and observation.phase_error == 0.0
 
 
+def test_start_phase_sets_the_ring_phase_at_start():
+    plant, coarse, fine = centred_plant(quiet(), 3.0e6)
+    plant.start_phase = 1.25
+    controls = Controls(coarse=coarse, fine=fine)
+    plant.step(controls)
+    frequency = 24 * FREF + 3.0e6
+    assert plant.phi == pytest.approx(1.25 + frequency * PERIOD, rel=1e-12)
+
+
 def test_codes_out_of_range_are_refused():
     plant, _, _ = centred_plant(quiet())
     with pytest.raises(ModelError):

@@ -277,6 +277,11 @@ def target(params):
     return params.ratio * params.fref
 
 
+def frequency_error(params, coarse, fine, detuning):
+    """Free-running ring less N times the reference, in Hz (positive: fast)."""
+    return params.frequency(coarse, fine) + detuning - target(params)
+
+
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
@@ -673,7 +678,7 @@ async def fraction_case(dut, name, params, offset, phase, seed):
                       f"codes {out['coarse']}/{out['fine']}, state:us {steps}")
     out = loop.outputs
     coarse, fine = out["coarse"], out["fine"]
-    error = params.frequency(coarse, fine) + loop.plant.detuning - aim
+    error = frequency_error(params, coarse, fine, loop.plant.detuning)
     reach = params.lock_range(out["width"], ports=1)
     left = LOCK_PERIODS - (loop.period - loop.release)
     locked = await loop.run(left, lambda: loop.outputs["lock"] == 1)

@@ -668,20 +668,19 @@ async def fraction_case(dut, name, params, offset, phase, seed):
 
     # FAIL holds until a control write, so the run stops there.
     def injecting():
-        entered.setdefault(loop.state(), (loop.period - loop.release, loop.outputs["coarse"]))
+        entered.setdefault(loop.state(), loop.period - loop.release)
         return loop.outputs["inj_en1"] == 1 or loop.state() == STATE["FAIL"]
     if not await loop.run(LOCK_PERIODS, injecting) or loop.outputs["inj_en1"] == 0:
         out = loop.outputs
         steps = " ".join(f"{state}:{period * PERIOD_PS * 1e-6:.2f}"
-                         for state, (period, _) in sorted(entered.items(), key=lambda item: item[1]))
+                         for state, period in sorted(entered.items(), key=lambda item: item[1]))
         return Result(name, False, f"injection never on, state {loop.state()}, err {out['err']}, "
                       f"codes {out['coarse']}/{out['fine']}, state:us {steps}")
     out = loop.outputs
     coarse, fine = out["coarse"], out["fine"]
     error = frequency_error(params, coarse, fine, loop.plant.detuning)
     reach = params.lock_range(out["width"], ports=1)
-    left = LOCK_PERIODS - (loop.period - loop.release)
-    locked = await loop.run(left, lambda: loop.outputs["lock"] == 1)
+    locked, _ = await loop.run_to_lock(LOCK_PERIODS - (loop.period - loop.release))
     micros = (loop.period - loop.release) * PERIOD_PS * 1e-6
     passed = locked and micros <= LOCK_LIMIT_US and abs(error) <= reach and loop.outputs["err"] == 0
     shown = f"{micros:.2f} us" if locked else "none"
@@ -701,7 +700,8 @@ async def fractions(dut, ratios, phases, seed_base):
         label = "own" if ratio is None else f"{ratio}"
         for side, sign in (("above", 1), ("below", -1)):
             for fraction in FRACTIONS:
-                for number, phase in enumerate(phases):
+                for phase in phases:
+                    number = WINDOW_PHASES.index(phase)
                     name = (f"coarse_{side}_{round(fraction * 100)}_ratio_{label}_phase_{number}"
                             f"_{mode_name(dut)}")
                     index += 1

@@ -17,12 +17,12 @@ from qclk.measure import MeasurementError  # noqa: E402
 # Runs of benches/qvco.sp
 # ------------------------------------------------------------------------------
 
-# start run, mode, and the band end it gives
+# start run, mode, the band end it gives, and that end at tt in GHz
 STARTS = [
-    ("start_high_unwanted_c0.raw",  "high", "high_fmax_ghz"),
-    ("start_high_switched_c63.raw", "high", "high_fmin_ghz"),
-    ("start_low_unwanted_c63.raw",  "low",  "low_fmin_ghz"),
-    ("start_low_switched_c0.raw",   "low",  "low_fmax_ghz"),
+    ("start_high_unwanted_c0.raw",  "high", "high_fmax_ghz", 6.881),
+    ("start_high_switched_c63.raw", "high", "high_fmin_ghz", 5.371),
+    ("start_low_unwanted_c63.raw",  "low",  "low_fmin_ghz",  4.154),
+    ("start_low_switched_c0.raw",   "low",  "low_fmax_ghz",  4.848),
 ]
 STRESS_RUNS = ["start_high_unwanted_c0.raw", "start_low_switched_c0.raw"]
 CARRIES = [1, 3, 7, 15, 31]
@@ -81,6 +81,17 @@ def port_quadrature(waves, start):
     return abs(abs(measure.lead_degrees(first, third)) - 90.0)
 
 
+def other_mode(frequency, expected_ghz):
+    """True for a run nearer the other mode's frequency than its own band end.
+
+    The modes sit 4:3 apart, so a ring in the other mode reads 0.75 (high)
+    or 1.33 (low) of the expected end. The split lies at the geometric mean,
+    about 15 % from either, where the corners move a band end by 4 % at most.
+    """
+    ratio = frequency / (1e9 * expected_ghz)
+    return abs(math.log(ratio)) > 0.5 * math.log(4 / 3)
+
+
 def start_figures(waves, mode, name="run"):
     """Frequency, worst unwanted level over the ports, and port quadrature error.
 
@@ -89,6 +100,10 @@ def start_figures(waves, mode, name="run"):
     """
     t = waves["time"]
     start = t[-1] - WINDOW
+    _, swing = qvco.port_levels(waves, start, port=1)
+    if swing < MINIMUM_SWING:
+        raise MeasurementError(f"{name}: the ring did not oscillate, port 1 swings "
+                               f"{swing:.3f} V")
     frequency = qvco.fitted_frequency(t, differential(waves, 1), start, t[-1])
     quadrature = port_quadrature(waves, start)
     running = running_mode(waves, start)
@@ -183,17 +198,34 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
 
+    # A band end read in the other mode sits 25 % low (high) or 33 % high
+    # (low) and could pass its row, so it is left out with the reason. A run
+    # that cannot be read leaves out the start figures as well.
     worst_unwanted = -math.inf
     worst_quadrature = 0.0
-    for name, mode, figure in STARTS:
-        frequency, level, quadrature = start_run(folder, name, mode)
+    failed = []
+    for name, mode, figure, expected in STARTS:
+        try:
+            frequency, level, quadrature = start_run(folder, name, mode)
+        except MeasurementError as error:
+            print(f"qvco_post: {figure} not printed: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
         print(f"{name}: {frequency / 1e9:.5f} GHz, unwanted mode {level:.1f} dB, "
               f"port 3 {quadrature:.1f} deg from quadrature")
-        print(f"{figure} = {frequency / 1e9:.5f}")
+        if other_mode(frequency, expected):
+            print(f"qvco_post: {figure} not printed: {name} runs at {frequency / 1e9:.5f} GHz "
+                  f"against about {expected} GHz, in the other mode", file=sys.stderr)
+        else:
+            print(f"{figure} = {frequency / 1e9:.5f}")
         worst_unwanted = max(worst_unwanted, level)
         worst_quadrature = max(worst_quadrature, quadrature)
-    print(f"unwanted_db = {worst_unwanted:.2f}")
-    print(f"port_quadrature_deg = {worst_quadrature:.2f}")
+    if failed:
+        print(f"qvco_post: unwanted_db and port_quadrature_deg not printed: "
+              f"{', '.join(failed)} unread", file=sys.stderr)
+    else:
+        print(f"unwanted_db = {worst_unwanted:.2f}")
+        print(f"port_quadrature_deg = {worst_quadrature:.2f}")
 
     # A ring that does not settle in one mode at a carry gives uneven
     # crossings. That fails band_overlap alone, so the reason is printed and

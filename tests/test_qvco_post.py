@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -145,3 +146,91 @@ def test_uneven_carries_leave_out_the_overlap_alone(monkeypatch, capsys, tmp_pat
     monkeypatch.setattr(post, "carry_overlaps", lambda folder, mode: [(1, 0.25, 100.0, 1.4, 6.8e9)])
     post.main()
     assert "overlap_pct = 25.00" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Band ends only from a ring in its own mode
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.mark.parametrize("frequency, expected, other", [
+    (6.881e9, 6.881, False), (6.50e9, 6.881, False), (7.30e9, 6.881, False),
+    (5.16e9, 6.881, True), (4.85e9, 4.848, False), (6.46e9, 4.848, True),
+    (4.70e9, 4.154, False), (5.54e9, 4.154, True), (4.03e9, 5.371, True)])
+def test_other_mode_is_read_against_the_run_own_band_end(frequency, expected, other):
+    assert post.other_mode(frequency, expected) is other
+
+
+def test_no_oscillation_record_fails_the_start_run():
+    with pytest.raises(MeasurementError, match="did not oscillate"):
+        post.start_run(CASES, "qvco_no_oscillation.raw", "high")
+
+
+def bench_with_records(monkeypatch, tmp_path, records):
+    """Runs main() with the named start runs read from tests/cases."""
+    def start_run(folder, name, mode):
+        if name in records:
+            return post.start_figures(post.read(CASES, records[name]), mode, name)
+        expected = {start[0]: start[3] for start in post.STARTS}[name]
+        return 1e9 * expected * 1.01, -50.0, 0.5
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setattr(post, "start_run", start_run)
+    monkeypatch.setattr(post, "carry_overlaps", lambda folder, mode: [(1, 0.25, 100.0, 1.4, 6.8e9)])
+    monkeypatch.setattr(post, "stress", lambda folder: ((1.30, "xm1 in run"), 4))
+    post.main()
+
+
+def test_wrong_mode_record_leaves_out_its_band_end(monkeypatch, capsys, tmp_path):
+    bench_with_records(monkeypatch, tmp_path, {"start_high_unwanted_c0.raw": "qvco_wrong_mode.raw"})
+    out, err = capsys.readouterr()
+    assert "high_fmax_ghz" not in out
+    reason = re.search(r"high_fmax_ghz not printed: start_high_unwanted_c0.raw runs at "
+                       r"(\S+) GHz against about 6.881 GHz, in the other mode", err)
+    assert float(reason.group(1)) == pytest.approx(5.16, rel=1e-4)
+    assert "high_fmin_ghz = 5.42471" in out and "low_fmax_ghz = 4.89648" in out
+    assert "low_fmin_ghz = 4.19554" in out
+
+    # the ring in the other mode also fails the unwanted mode
+    unwanted = float(out.split("unwanted_db = ")[1].split()[0])
+    assert unwanted > 40
+
+
+def test_wrong_mode_record_passes_as_the_low_mode_top(monkeypatch, capsys, tmp_path):
+    bench_with_records(monkeypatch, tmp_path, {"start_low_switched_c0.raw": "qvco_wrong_mode.raw"})
+    out, err = capsys.readouterr()
+    assert float(out.split("low_fmax_ghz = ")[1].split()[0]) == pytest.approx(5.16, rel=1e-4)
+    assert "not printed" not in err
+
+
+def test_wrong_mode_record_fails_as_the_low_mode_bottom(monkeypatch, capsys, tmp_path):
+    bench_with_records(monkeypatch, tmp_path, {"start_low_unwanted_c63.raw": "qvco_wrong_mode.raw"})
+    out, err = capsys.readouterr()
+    assert "low_fmin_ghz" not in out
+    assert re.search(r"start_low_unwanted_c63.raw runs at 5.1\d* GHz against about 4.154 GHz", err)
+
+
+def test_no_oscillation_record_leaves_out_its_band_end_and_the_start_figures(
+        monkeypatch, capsys, tmp_path):
+    bench_with_records(monkeypatch, tmp_path, {"start_low_switched_c0.raw": "qvco_no_oscillation.raw"})
+    out, err = capsys.readouterr()
+    assert "low_fmax_ghz" not in out and "unwanted_db" not in out
+    assert "port_quadrature_deg" not in out
+    assert "low_fmax_ghz not printed: start_low_switched_c0.raw: the ring did not oscillate" in err
+    assert "high_fmax_ghz = 6.94981" in out and "overlap_pct = 25.00" in out
+    assert "stress_v = 1.3000" in out
+
+
+@pytest.mark.parametrize("mode, running", [("high", 5.16e9), ("low", 6.46e9)])
+def test_synthetic_wrong_mode_run_leaves_out_the_band_end(monkeypatch, capsys, tmp_path, mode, running):
+    figure = {"high": "high_fmax_ghz", "low": "low_fmax_ghz"}[mode]
+    name = {"high": "start_high_unwanted_c0.raw", "low": "start_low_switched_c0.raw"}[mode]
+    wrong = "low" if mode == "high" else "high"
+    waves = ring(running, running * 1.3, -80, mode=wrong)
+    monkeypatch.setattr(post, "read", lambda folder, record: waves)
+    bench_with_records(monkeypatch, tmp_path, {name: name})
+    out, err = capsys.readouterr()
+    assert figure not in out
+    assert "in the other mode" in err

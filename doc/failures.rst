@@ -102,6 +102,29 @@ marked open has no fix yet and is carried in signoff/pending.
     item 22, which was in the working tree while the crossings ran and was
     not kept, so the ring's buffers drove a divider load that differs from
     the tree's. The cause has not been looked for.
+15. The free-running ring climbed about 4 ppm/ns after start (section 8,
+    item 12). The cause is the switch plates and divider taps of the coarse
+    banks. The two plates of each bit sit behind 44 k to the divider tap, and
+    the 100 k / 200 k divider adds 67 k, so their common mode settles through
+    about 89 k against 0.1 to 1.1 pF. The time constants are 3.5, 5.9, 10.5,
+    20, 39 and 94 ns for bits 0 to 5 at tt (coarse 32, runs/qvco/climb_tt)
+    and 4 to 81 ns at ss (coarse 23, runs/qvco/climb_ss). While the swing
+    builds, their average drops by up to 70 mV (the open bit 4 from 0.79 to
+    0.73 V at tt). As they return to their operating point, the junction
+    capacitance of the open switches falls and the ring climbs, with a time
+    constant of 41 ns at tt and 63 ns at ss, by about 240 ppm (tt) and
+    330 ppm (ss) in all. With the coarse-bank resistors ten times lower the
+    climb was gone (−6 to 0 ppm from 6 to 36 ns, runs/qvco/e1_coarse_fast_tt),
+    while ten times lower resistors in the fine banks and the injection gate
+    dividers left it unchanged (+131 ppm, runs/qvco/e2_others_fast_tt). A run
+    that starts these 72 nodes by .ic at twice their operating point less
+    their 4 to 6 ns average, read from a short first run, moved by 10 ppm from
+    14 to 36 ns at tt and by 4 ppm at ss (runs/qvco/e3_kick_ic_tt,
+    e3_kick_ic_ss). The banks were not changed, because time constants three
+    times shorter need a divider about ten times lower, about 1 mA more at
+    code 0, for which the power row has no room. The QVCO bench reads its
+    band ends 12 to 40 ns after start, up to about 250 ppm below the settled
+    ring, far inside every band row's margin.
 
 2 Reference path, bias and detector
 ===================================

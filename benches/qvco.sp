@@ -205,17 +205,21 @@ XLQB     clk_qb  0  cparasitic  c=50f
 set filetype=binary
 set burst = 2m
 
-* Steps a cycle: 40 where a band end is read, the step of the loop run, and
-* 25 for the carries, whose overlap is a difference of neighbouring bands, so
-* the trapezoidal shift (about 0.5 %) cancels in it to 1 % of a fine range.
-set steps_end = 40
+* Steps a cycle: 25 in the start runs, whose band ends the post script takes
+* back through the trapezoidal warp (0.53 % slow at 25 steps, 0.21 % at 40),
+* and 25 for the carries, whose overlap is a difference of neighbouring bands,
+* so the warp cancels in it to 1 % of a fine range. The low mode's takeover
+* from the high mode at code 0 runs at 40 steps, because at 25 it ends about
+* 1.5 dB higher at ss and the unwanted row has about 1 dB to spare there.
+set steps_end = 25
+set steps_takeover = 40
 set steps_carry = 25
 
 * Start runs, one at each end code of each mode: started in the unwanted
 * mode's own pattern, or in the other mode and switched at 4 ns. The low mode
-* takes longest to take over from the high mode, so its runs are longer. Each
-* run writes its last 5 ns, and the runs at code 0, where every bank switch
-* is open, write every node for the stress figure.
+* takes longest to take over from the high mode at code 0, so that run is the
+* longest. Each run writes its last 5 ns, and the runs at code 0, where every
+* bank switch is open, write every node for the stress figure.
 foreach run 1 2 3 4
   if $run = 1
     set name = high_unwanted_c0
@@ -244,13 +248,16 @@ foreach run 1 2 3 4
     set high = 0
     set code = 0
     set swap = 1
+    set steps = $steps_takeover
+  else
+    set steps = $steps_end
   end
   if $swap = 1
     let first = 1 - $high
     set first = "$&first"
     set tswitch = 4n
     if $high = 1
-      set stop = 24n
+      set stop = 20n
     else
       set stop = 40n
     end
@@ -260,12 +267,12 @@ foreach run 1 2 3 4
     if $high = 1
       set stop = 12n
     else
-      set stop = 20n
+      set stop = 16n
     end
   end
   let keep = $stop - 5n
   set keep = "$&keep"
-  let step = 1/($fnom*$steps_end)
+  let step = 1/($fnom*$steps)
   set step = "$&step"
 
   * Either way the burst is in the other mode's pattern.

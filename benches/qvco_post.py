@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from qclk import measure, qvco, spice  # noqa: E402
@@ -125,8 +127,27 @@ def start_figures(waves, mode, name="run"):
     return frequency, worst, quadrature
 
 
+def analog_frequency(frequency, step):
+    """Frequency of the ring itself from one read on trapezoidal steps.
+
+    The trapezoidal rule maps a ring at F to 2 pi F = (2/h) tan(pi f h), the
+    bilinear warp, so a ring read at 25 steps a cycle runs 0.53 % slow and at
+    40 steps 0.21 % slow.
+    """
+    angle = math.pi * frequency * step
+    if not 0 < angle < math.pi / 10:
+        raise MeasurementError(f"{1 / (frequency * step):.1f} steps a cycle are too few "
+                               f"to read a band end")
+    return math.tan(angle) / (math.pi * step)
+
+
 def start_run(folder, name, mode):
-    return start_figures(read(folder, name), mode, name)
+    """Start figures of a run, with its frequency taken back through the warp."""
+    waves = read(folder, name)
+    frequency, level, quadrature = start_figures(waves, mode, name)
+    t = waves["time"]
+    step = float(np.median(np.diff(t[t >= t[-1] - WINDOW])))
+    return analog_frequency(frequency, step), level, quadrature
 
 
 # ------------------------------------------------------------------------------

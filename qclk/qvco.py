@@ -582,6 +582,24 @@ def deck_devices(text, skip=()):
     return devices
 
 
+def sampled_peak(values):
+    """Largest value of a sampled waveform, with the peak between samples.
+
+    A parabola through the largest sample and its neighbours places the
+    peak, because at 25 samples a cycle the largest sample of a sine can sit
+    0.8 % of its amplitude below the crest.
+    """
+    values = np.asarray(values, dtype=float)
+    index = int(np.argmax(values))
+    peak = float(values[index])
+    if 0 < index < values.size - 1:
+        before, after = values[index - 1], values[index + 1]
+        curvature = 2 * peak - before - after
+        if curvature > 0:
+            peak += (after - before) ** 2 / (8 * curvature)
+    return peak
+
+
 def device_stress(waves, devices, start=None):
     """Largest voltage between any two terminals of each device after start.
 
@@ -603,7 +621,7 @@ def device_stress(waves, devices, start=None):
         stack = np.vstack(traces)
         if not np.all(np.isfinite(stack)):
             raise MeasurementError(f"terminal voltages of {path} hold NaN or infinite values")
-        values[path] = float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+        values[path] = sampled_peak(stack.max(axis=0) - stack.min(axis=0))
     if not values:
         raise MeasurementError("no devices to check")
     worst = max(values, key=values.get)

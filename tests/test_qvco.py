@@ -396,3 +396,18 @@ def test_loaded_deck_rejects_bad_codes_and_modes(monkeypatch):
         loaded(monkeypatch, fine=-1)
     with pytest.raises(CodeError):
         loaded(monkeypatch, mode="middle")
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.25, 0.5])
+def test_sampled_peak_finds_the_crest_between_samples(offset):
+    # 25 samples a cycle, the crest offset samples after a sample
+    phase = 2 * np.pi * (np.arange(100) - 40 - offset) / 25
+    wave = 0.8 + 0.5 * np.cos(phase)
+    assert qvco.sampled_peak(wave) == pytest.approx(1.3, abs=2e-4)
+    if offset == 0.5:
+        assert wave.max() < 1.3 - 3e-3
+
+
+def test_sampled_peak_at_the_record_edge_is_the_sample():
+    assert qvco.sampled_peak([1.2, 1.0, 0.5]) == 1.2
+    assert qvco.sampled_peak([0.5, 1.0, 1.2]) == 1.2

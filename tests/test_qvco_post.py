@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -234,3 +235,31 @@ def test_synthetic_wrong_mode_run_leaves_out_the_band_end(monkeypatch, capsys, t
     out, err = capsys.readouterr()
     assert figure not in out
     assert "in the other mode" in err
+
+
+# ------------------------------------------------------------------------------
+# Band ends taken back through the trapezoidal warp
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("steps, slow", [(25, 0.00525), (40, 0.00206)])
+def test_analog_frequency_undoes_the_trapezoidal_warp(steps, slow):
+    ring_hz = 6.0e9
+    step = 1 / (steps * ring_hz)
+    simulated = math.atan(math.pi * ring_hz * step) / (math.pi * step)
+    assert 1 - simulated / ring_hz == pytest.approx(slow, rel=0.01)
+    assert post.analog_frequency(simulated, step) == pytest.approx(ring_hz, rel=1e-9)
+
+
+def test_analog_frequency_refuses_a_coarse_record():
+    with pytest.raises(MeasurementError):
+        post.analog_frequency(6.0e9, 1 / (8 * 6.0e9))
+    with pytest.raises(MeasurementError):
+        post.analog_frequency(-6.0e9, 1e-12)
+
+
+def test_start_run_reads_the_step_of_its_record(monkeypatch):
+    waves = ring(4.5e9, 6.0e9, -60, stop=5e-9)
+    monkeypatch.setattr(post, "read", lambda folder, name: waves)
+    frequency = post.start_run(CASES, "start_low_switched_c0.raw", "low")[0]
+    angle = math.pi * 4.5e9 * 5e-12
+    assert frequency == pytest.approx(4.5e9 * math.tan(angle) / angle, rel=1e-5)

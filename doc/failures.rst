@@ -125,6 +125,34 @@ marked open has no fix yet and is carried in signoff/pending.
     code 0, for which the power row has no room. The QVCO bench reads its
     band ends 12 to 40 ns after start, up to about 250 ppm below the settled
     ring, far inside every band row's margin.
+16. The QVCO post script printed each band end whatever mode the ring ran
+    in. A ring left in the other mode reads 0.75 (high) or 1.33 (low) of the
+    band end and could pass the band rows. Each start run's frequency is now
+    compared with its band end at tt, and a run nearer the other mode (past
+    the geometric mean of the two, about 15 % away) or one whose port 1
+    swings less than 0.1 V leaves out its band end, with the reason on
+    stderr. The post test reads a wrong-mode and a no-oscillation record
+    from tests/cases.
+17. The QVCO bench took 14.6 CPU minutes at ss on a loaded machine
+    (runs/qvco/base_bench_ss) against its 20-minute time-out. The high
+    takeover now stops at 20 ns and the low kicked run at 16 ns, where the
+    unwanted mode stands at −47.9 and −54.3 dB at ss, and three start runs
+    step at 25 points a cycle. The trapezoidal rule reads a ring slow by its
+    bilinear warp, 0.53 % at 25 steps and 0.21 % at 40, so each band end is
+    now taken back through it. The corrected 25-step ends agree with the
+    corrected 40-step ends within 20 ppm at ss (runs/qvco/starts25_ss,
+    starts_ss), and the band ends read 0.2 % above the uncorrected 40-step
+    figures. The low mode's takeover at code 0 stays at 40 steps, because at
+    25 it ended at −39.66 dB against −41.14 dB at ss (starts25_ss). In a run
+    made beside the old one the bench took 13.6 CPU minutes at ss
+    (runs/qvco/bench_ss), with the overlap, unwanted mode and stress figures
+    unchanged. Open: the twenty carry runs take 60 % of the time at about
+    5 s a simulated ns and 5 s a run. At 20 and 16 steps a cycle a carry
+    pair took about as long (runs/qvco/carry_ss_s25, carry_ss_s20,
+    carry_ss_s16), because each step then needs more iterations, and reading
+    the carries 0.5 to 1 ns earlier raised the low mode's overlap by 0.6 to
+    2.7 points at ss, which would ease the band_overlap row, so neither was
+    taken.
 
 2 Reference path, bias and detector
 ===================================

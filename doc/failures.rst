@@ -141,18 +141,24 @@ marked open has no fix yet and is carried in signoff/pending.
     bilinear warp, 0.53 % at 25 steps and 0.21 % at 40, so each band end is
     now taken back through it. The corrected 25-step ends agree with the
     corrected 40-step ends within 20 ppm at ss (runs/qvco/starts25_ss,
-    starts_ss), and the band ends read 0.2 % above the uncorrected 40-step
-    figures. The low mode's takeover at code 0 stays at 40 steps, because at
+    starts_ss), and the band ends read 0.2 to 0.3 % above the uncorrected
+    40-step figures. The low mode's takeover at code 0 stays at 40 steps, because at
     25 it ended at −39.66 dB against −41.14 dB at ss (starts25_ss). In a run
     made beside the old one the bench took 13.6 CPU minutes at ss
     (runs/qvco/bench_ss), with the overlap, unwanted mode and stress figures
-    unchanged. Open: the twenty carry runs take 60 % of the time at about
-    5 s a simulated ns and 5 s a run. At 20 and 16 steps a cycle a carry
-    pair took about as long (runs/qvco/carry_ss_s25, carry_ss_s20,
-    carry_ss_s16), because each step then needs more iterations, and reading
-    the carries 0.5 to 1 ns earlier raised the low mode's overlap by 0.6 to
-    2.7 points at ss, which would ease the band_overlap row, so neither was
-    taken.
+    unchanged. At tt, on a machine loaded further, it reached its 20-minute
+    time-out after 18 of its 24 runs, and the last six carry runs were run by
+    hand (about 16 CPU minutes in all, runs/qvco/bench_tt). There the
+    shorter high takeover gives the worst start run, −52.75 dB against
+    −64.7 dB before. At ff a hand copy of the ss deck took 16.1 CPU minutes
+    and met every row, the low band bottom at 4.357 GHz (runs/qvco/bench_ff).
+    Open: the bench stays above half its time-out. The
+    twenty carry runs take 60 % of the time at about 5 s a simulated ns and
+    5 s a run. At 20 and 16 steps a cycle a carry pair took about as long
+    (runs/qvco/carry_ss_s25, carry_ss_s20, carry_ss_s16), because each step
+    then needs more iterations, and reading the carries 0.5 to 1 ns earlier
+    raised the low mode's overlap by 0.6 to 2.7 points at ss, which would
+    ease the band_overlap row, so neither was taken.
 
 2 Reference path, bias and detector
 ===================================

@@ -102,6 +102,63 @@ marked open has no fix yet and is carried in signoff/pending.
     item 22, which was in the working tree while the crossings ran and was
     not kept, so the ring's buffers drove a divider load that differs from
     the tree's. The cause has not been looked for.
+15. The free-running ring climbed about 4 ppm/ns after start (section 8,
+    item 12). The cause is the switch plates and divider taps of the coarse
+    banks. The two plates of each bit sit behind 44 k to the divider tap, and
+    the 100 k / 200 k divider adds 67 k, so their common mode settles through
+    about 89 k against 0.1 to 1.1 pF. The time constants are 3.5, 5.9, 10.5,
+    20, 39 and 94 ns for bits 0 to 5 at tt (coarse 32, runs/qvco/climb_tt)
+    and 4 to 81 ns at ss (coarse 23, runs/qvco/climb_ss). While the swing
+    builds, their average drops by up to 70 mV (the open bit 4 from 0.79 to
+    0.73 V at tt). As they return to their operating point, the junction
+    capacitance of the open switches falls and the ring climbs, with a time
+    constant of 41 ns at tt and 63 ns at ss, by about 240 ppm (tt) and
+    330 ppm (ss) in all. With the coarse-bank resistors ten times lower the
+    climb was gone (−6 to 0 ppm from 6 to 36 ns, runs/qvco/e1_coarse_fast_tt),
+    while ten times lower resistors in the fine banks and the injection gate
+    dividers left it unchanged (+131 ppm, runs/qvco/e2_others_fast_tt). A run
+    that starts these 72 nodes by .ic at twice their operating point less
+    their 4 to 6 ns average, read from a short first run, moved by 10 ppm from
+    14 to 36 ns at tt and by 4 ppm at ss (runs/qvco/e3_kick_ic_tt,
+    e3_kick_ic_ss). The banks were not changed, because time constants three
+    times shorter need a divider about ten times lower, about 1 mA more at
+    code 0, for which the power row has no room. The QVCO bench reads its
+    band ends 12 to 40 ns after start, up to about 250 ppm below the settled
+    ring, far inside every band row's margin.
+16. The QVCO post script printed each band end whatever mode the ring ran
+    in. A ring left in the other mode reads 0.75 (high) or 1.33 (low) of the
+    band end and could pass the band rows. Each start run's frequency is now
+    compared with its band end at tt, and a run nearer the other mode (past
+    the geometric mean of the two, about 15 % away) or one whose port 1
+    swings less than 0.1 V leaves out its band end, with the reason on
+    stderr. The post test reads a wrong-mode and a no-oscillation record
+    from tests/cases.
+17. The QVCO bench took 14.6 CPU minutes at ss on a loaded machine
+    (runs/qvco/base_bench_ss) against its 20-minute time-out. The high
+    takeover now stops at 20 ns and the low kicked run at 16 ns, where the
+    unwanted mode stands at −47.9 and −54.3 dB at ss, and three start runs
+    step at 25 points a cycle. The trapezoidal rule reads a ring slow by its
+    bilinear warp, 0.53 % at 25 steps and 0.21 % at 40, so each band end is
+    now taken back through it. The corrected 25-step ends agree with the
+    corrected 40-step ends within 20 ppm at ss (runs/qvco/starts25_ss,
+    starts_ss), and the band ends read 0.2 to 0.3 % above the uncorrected
+    40-step figures. The low mode's takeover at code 0 stays at 40 steps, because at
+    25 it ended at −39.66 dB against −41.14 dB at ss (starts25_ss). In a run
+    made beside the old one the bench took 13.6 CPU minutes at ss
+    (runs/qvco/bench_ss), with the overlap, unwanted mode and stress figures
+    unchanged. At tt, on a machine loaded further, it reached its 20-minute
+    time-out after 18 of its 24 runs, and the last six carry runs were run by
+    hand (about 16 CPU minutes in all, runs/qvco/bench_tt). There the
+    shorter high takeover gives the worst start run, −52.75 dB against
+    −64.7 dB before. At ff a hand copy of the ss deck took 16.1 CPU minutes
+    and met every row, the low band bottom at 4.357 GHz (runs/qvco/bench_ff).
+    Open: the bench stays above half its time-out. The
+    twenty carry runs take 60 % of the time at about 5 s a simulated ns and
+    5 s a run. At 20 and 16 steps a cycle a carry pair took about as long
+    (runs/qvco/carry_ss_s25, carry_ss_s20, carry_ss_s16), because each step
+    then needs more iterations, and reading the carries 0.5 to 1 ns earlier
+    raised the low mode's overlap by 0.6 to 2.7 points at ss, which would
+    ease the band_overlap row, so neither was taken.
 
 2 Reference path, bias and detector
 ===================================

@@ -155,6 +155,18 @@ def test_uneven_carries_leave_out_the_overlap_alone(monkeypatch, capsys, tmp_pat
 
 CASES = Path(__file__).resolve().parent / "cases"
 
+RECORDS_SPEC = importlib.util.spec_from_file_location("qvco_records", CASES / "qvco_records.py")
+records_module = importlib.util.module_from_spec(RECORDS_SPEC)
+RECORDS_SPEC.loader.exec_module(records_module)
+
+
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    """The wrong-mode and no-oscillation records, written by their generator."""
+    folder = tmp_path_factory.mktemp("qvco_records")
+    records_module.main(folder)
+    return folder
+
 
 @pytest.mark.parametrize("frequency, expected, other", [
     (6.881e9, 6.881, False), (6.50e9, 6.881, False), (7.30e9, 6.881, False),
@@ -164,16 +176,16 @@ def test_other_mode_is_read_against_the_run_own_band_end(frequency, expected, ot
     assert post.other_mode(frequency, expected) is other
 
 
-def test_no_oscillation_record_fails_the_start_run():
+def test_no_oscillation_record_fails_the_start_run(records):
     with pytest.raises(MeasurementError, match="did not oscillate"):
-        post.start_run(CASES, "qvco_no_oscillation.raw", "high")
+        post.start_run(records, "qvco_no_oscillation.raw", "high")
 
 
-def bench_with_records(monkeypatch, tmp_path, records):
-    """Runs main() with the named start runs read from tests/cases."""
-    def start_run(folder, name, mode):
+def bench_with_records(monkeypatch, tmp_path, records, folder=None):
+    """Runs main() with the named start runs read from the generated records."""
+    def start_run(run_folder, name, mode):
         if name in records:
-            return post.start_figures(post.read(CASES, records[name]), mode, name)
+            return post.start_figures(post.read(folder, records[name]), mode, name)
         expected = {start[0]: start[3] for start in post.STARTS}[name]
         return 1e9 * expected * 1.01, -50.0, 0.5
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -184,8 +196,8 @@ def bench_with_records(monkeypatch, tmp_path, records):
     post.main()
 
 
-def test_wrong_mode_record_leaves_out_its_band_end(monkeypatch, capsys, tmp_path):
-    bench_with_records(monkeypatch, tmp_path, {"start_high_unwanted_c0.raw": "qvco_wrong_mode.raw"})
+def test_wrong_mode_record_leaves_out_its_band_end(monkeypatch, capsys, tmp_path, records):
+    bench_with_records(monkeypatch, tmp_path, {"start_high_unwanted_c0.raw": "qvco_wrong_mode.raw"}, records)
     out, err = capsys.readouterr()
     assert "high_fmax_ghz" not in out
     reason = re.search(r"high_fmax_ghz not printed: start_high_unwanted_c0.raw runs at "
@@ -199,23 +211,23 @@ def test_wrong_mode_record_leaves_out_its_band_end(monkeypatch, capsys, tmp_path
     assert unwanted > 40
 
 
-def test_wrong_mode_record_passes_as_the_low_mode_top(monkeypatch, capsys, tmp_path):
-    bench_with_records(monkeypatch, tmp_path, {"start_low_switched_c0.raw": "qvco_wrong_mode.raw"})
+def test_wrong_mode_record_passes_as_the_low_mode_top(monkeypatch, capsys, tmp_path, records):
+    bench_with_records(monkeypatch, tmp_path, {"start_low_switched_c0.raw": "qvco_wrong_mode.raw"}, records)
     out, err = capsys.readouterr()
     assert float(out.split("low_fmax_ghz = ")[1].split()[0]) == pytest.approx(5.16, rel=1e-4)
     assert "not printed" not in err
 
 
-def test_wrong_mode_record_fails_as_the_low_mode_bottom(monkeypatch, capsys, tmp_path):
-    bench_with_records(monkeypatch, tmp_path, {"start_low_unwanted_c63.raw": "qvco_wrong_mode.raw"})
+def test_wrong_mode_record_fails_as_the_low_mode_bottom(monkeypatch, capsys, tmp_path, records):
+    bench_with_records(monkeypatch, tmp_path, {"start_low_unwanted_c63.raw": "qvco_wrong_mode.raw"}, records)
     out, err = capsys.readouterr()
     assert "low_fmin_ghz" not in out
     assert re.search(r"start_low_unwanted_c63.raw runs at 5.1\d* GHz against about 4.154 GHz", err)
 
 
 def test_no_oscillation_record_leaves_out_its_band_end_and_the_start_figures(
-        monkeypatch, capsys, tmp_path):
-    bench_with_records(monkeypatch, tmp_path, {"start_low_switched_c0.raw": "qvco_no_oscillation.raw"})
+        monkeypatch, capsys, tmp_path, records):
+    bench_with_records(monkeypatch, tmp_path, {"start_low_switched_c0.raw": "qvco_no_oscillation.raw"}, records)
     out, err = capsys.readouterr()
     assert "low_fmax_ghz" not in out and "unwanted_db" not in out
     assert "port_quadrature_deg" not in out

@@ -411,12 +411,13 @@ class DriftFilter:
     A decision of 1 (ring fast) adds 2^-shift of a fine code and steps the
     fine code up by the proportional step. gear picks the gains: "slow" the
     tracking gains given here, "fast" the PLL step's, "settle" a fixed shift
-    of 4 with a one-code step. Only the slow gear hands off to the next
-    coarse code at a fine end (a hand-off register of 0 never does), and a
-    hand-off holds off the next one for HANDOFF_HOLD updates; the other
-    gears saturate. In the slow gear the base code keeps its value until the
-    integral lies a quarter code beyond its span (below F - 1/4 or at
-    F + 5/4 and above).
+    of 4 with a one-code step. The slow gear runs at shift only while locked
+    is set, and ahead of lock at ACQUIRE_SHIFT or shift, whichever is
+    smaller. Only the slow gear hands off to the next coarse code at a fine
+    end (a hand-off register of 0 never does), and a hand-off holds off the
+    next one for HANDOFF_HOLD updates; the other gears saturate. In the slow
+    gear the base code keeps its value until the integral lies a quarter
+    code beyond its span (below F - 1/4 or at F + 5/4 and above).
     """
 
     FRACTION = 15
@@ -425,15 +426,17 @@ class DriftFilter:
     HANDOFF_HOLD = 255
     SETTLE_SHIFT = 4
     SETTLE_PROPORTIONAL = 1
+    ACQUIRE_SHIFT = 7
 
     def __init__(self, fine, shift, proportional=0, coarse=32, handoff=0, fast_shift=3,
-                 fast_proportional=12, gear="slow"):
+                 fast_proportional=12, gear="slow", locked=True):
         self.shift = shift
         self.proportional = proportional
         self.fast_shift = fast_shift
         self.fast_proportional = fast_proportional
         self.handoff = handoff
         self.gear = gear
+        self.locked = locked
         self.load(coarse, fine)
 
     def load(self, coarse, fine):
@@ -455,7 +458,8 @@ class DriftFilter:
         if self.gear == "fast":
             return self.fast_shift, self.fast_proportional
         if self.gear == "slow":
-            return self.shift, self.proportional
+            shift = self.shift if self.locked else min(self.shift, self.ACQUIRE_SHIFT)
+            return shift, self.proportional
         raise ModelError(f"no gear {self.gear!r}")
 
     def update(self, decision):
@@ -577,7 +581,7 @@ def drift_tracking(params, shift, proportional, modulation, cycles=6, width=1, s
     if not drift_codes > 0:
         raise ModelError(f"a drift of {drift_codes} codes has no size")
     plant, controls, centre, gain = _tracking_start(params, width, seed)
-    drift = DriftFilter(controls.fine, shift, proportional)
+    drift = DriftFilter(controls.fine, shift, proportional, locked=True)
     updates = int(round(cycles * params.fref / CONTROL_DIVIDE / modulation))
     warm = 4 * updates // cycles
     codes = np.empty(updates)
@@ -647,7 +651,7 @@ def code_phase_error_ps(params, shift, width=1, proportional=0, updates=5000, wa
     squares = []
     for index, offset in enumerate(offsets):
         plant, controls, _, _ = _tracking_start(params, width, seed + index, offset)
-        drift = DriftFilter(controls.fine, shift, proportional)
+        drift = DriftFilter(controls.fine, shift, proportional, locked=True)
         errors = np.empty(updates * CONTROL_DIVIDE)
         for update in range(warm + updates):
             for step in range(CONTROL_DIVIDE):

@@ -226,6 +226,22 @@ def test_drift_filter_hands_off_in_the_slow_gear_only():
     assert (drift.coarse, drift.fine, drift.integral) == (0, 0, 0)
 
 
+def test_drift_filter_takes_its_shift_once_locked():
+    drift = model.DriftFilter(20, shift=9, locked=False)
+    codes = [drift.update(1) for _ in range(128)]
+    # shift 7 ahead of lock: 20.5 to 21.5, past 21.25 on the 96th step
+    assert codes[94] == 20 and codes[95] == 21 and drift.integral == (21 << 15) + (1 << 14)
+    drift.locked = True
+    for _ in range(512):
+        drift.update(1)
+    assert drift.integral == (22 << 15) + (1 << 14) and drift.fine == 22
+    # a shift below 7 holds ahead of lock as well
+    drift = model.DriftFilter(20, shift=5, locked=False)
+    for _ in range(32):
+        drift.update(1)
+    assert drift.integral == (21 << 15) + (1 << 14)
+
+
 def test_drift_filter_refuses_an_unknown_gear():
     with pytest.raises(ModelError):
         model.DriftFilter(30, shift=6, gear="neutral").update(1)

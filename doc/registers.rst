@@ -44,7 +44,7 @@ Address Name        Bits   Reset   Function
 0x5     SKEW_LOW    4:0    0       start code of the port 2 skew, low mode
 0x6     SKEW_HIGH   4:0    0       start code of the port 2 skew, high mode
 0x7     GAIN_FAST   7:0    0xC3    PLL step: bits 7:4 proportional step, 3:0 shift
-0x8     GAIN_SLOW   7:0    0x07    tracking: bits 7:4 proportional step, 3:0 shift
+0x8     GAIN_SLOW   7:0    0x09    tracking: bits 7:4 proportional step, 3:0 shift
 0x9     HANDOFF     5:0    48      fine codes in one coarse step
 0xA     WAIT        7:0    7       clk_ctl cycles from ring start to the sense step
 ======= =========== ====== ======= ==================================================
@@ -63,11 +63,32 @@ ends at a false code.
 
 The drift filter adds 2^-shift of a fine code to its integral path for each
 bbpd decision, and the proportional step moves the fine code by that many
-codes in the direction of the decision. The drift bandwidth of the tracking
-gear must stay at or below the 200 kHz of the specification, so GAIN_SLOW
-should only be raised with the model's drift figure at hand. At the reset
-shift of 7 the integral path follows at most 0.49 fine code a microsecond
-(about 40 ppm a microsecond in the high mode).
+codes in the direction of the decision. The tracking gear runs at a shift of
+7 until lock is declared, or at GAIN_SLOW's shift if that is smaller, so
+that the error left by the PLL step, the trim and the skew walk settles
+quickly. Once lock
+is declared it runs at GAIN_SLOW's shift, and its drift bandwidth must then
+stay at or below the 200 kHz of the specification. The drift figure is the
+largest of the model's bandwidths for drifts of 0.25, 0.5 and 1 fine code.
+The smallest drift sets it, because the integral path slews through a
+quarter code four times sooner than through a whole one.
+
+The model's bandwidths at the recorded tt parameters are listed below for
+drifts of 0.25, 0.5 and 1 fine code (runs/logicbench/model/figures2.log for
+shift 7, runs/main/drift/s8.log and s9.log).
+
+===== ======================= =======================
+Shift High mode (kHz)         Low mode (kHz)
+===== ======================= =======================
+7     478, 460, 122           523, 406, 140
+8     630, 245, 60            298, 156, 70
+9     118, 117, 32            159, 57, 35
+===== ======================= =======================
+
+Shifts 7 and 8 exceed the limit at a quarter code, so GAIN_SLOW's shift
+should not be set below 9. Shifts above 9 have not been run in the model.
+At the reset shift of 9 the integral path follows at most 0.12 fine code a
+microsecond in lock (about 10 ppm a microsecond in the high mode).
 
 In the tracking gear the fine code carries hysteresis. Its base code F
 follows the integer part of the integral I only when I falls below
@@ -133,7 +154,8 @@ sequencer takes these steps.
    one side, the trim moves one code against it every 8 cycles.
 6. Port 2 injects alone and the skew is set the same way, starting from the
    mode's SKEW register (negated when iq_swap is set).
-7. Both ports inject, and the drift filter tracks in the GAIN_SLOW gear. At
+7. Both ports inject, and the drift filter tracks in the slow gear, at a
+   shift of 7 until lock is declared and at GAIN_SLOW's shift after. At
    either end of the fine range it steps the coarse code and moves the fine
    code back by HANDOFF (to 64 − HANDOFF after a step up, HANDOFF − 1 after
    a step down), so a step back needs 64 − HANDOFF codes of travel. For

@@ -21,7 +21,7 @@ module qclk_cosim #(
     parameter logic [4:0] PRESET_SKEW_LOW  = 5'd0,
     parameter logic [4:0] PRESET_SKEW_HIGH = 5'd0,
     parameter logic [7:0] PRESET_GAIN_FAST = 8'hC3,
-    parameter logic [7:0] PRESET_GAIN_SLOW = 8'h07,
+    parameter logic [7:0] PRESET_GAIN_SLOW = 8'h09,
     parameter logic [5:0] PRESET_HANDOFF   = 6'd48,
     parameter logic [7:0] PRESET_WAIT      = 8'd7,
     parameter logic       PRESET_RUNNING   = 1'b0

@@ -14,7 +14,7 @@ module qclk_ctrl #(
     parameter logic [4:0] PRESET_SKEW_LOW  = 5'd0,
     parameter logic [4:0] PRESET_SKEW_HIGH = 5'd0,
     parameter logic [7:0] PRESET_GAIN_FAST = 8'hC3,
-    parameter logic [7:0] PRESET_GAIN_SLOW = 8'h07,
+    parameter logic [7:0] PRESET_GAIN_SLOW = 8'h09,
     parameter logic [5:0] PRESET_HANDOFF   = 6'd48,
     parameter logic [7:0] PRESET_WAIT      = 8'd7,
     parameter logic       PRESET_RUNNING   = 1'b0
@@ -317,6 +317,7 @@ module qclk_ctrl #(
         .enable        (filter_enable),
         .gear_fast     (gear_fast),
         .gear_settle   (gear_settle),
+        .lock          (sequence_lock),
         .freeze        (filter_freeze),
         .bbpd          (bbpd),
         .preset_coarse (load_coarse),

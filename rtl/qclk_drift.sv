@@ -15,6 +15,7 @@ module qclk_drift #(
     input  logic        enable,
     input  logic        gear_fast,
     input  logic        gear_settle,
+    input  logic        lock,
     input  logic        freeze,
     input  logic        bbpd,
 
@@ -64,17 +65,27 @@ module qclk_drift #(
     // 2^-shift of a fine step (83 ppm) per decision. With injection on, the
     // ring phase follows a frequency error within the injection bandwidth
     // (over 10 MHz), so the drift loop is first order and needs no
-    // proportional step. Taking one fine step of error as a full decision,
-    // its bandwidth is 62.5 MHz * 2^-shift / 2pi, 78 kHz at the slow default
-    // shift of 7. The model reads up to about 1.3 times that where injection
-    // is weak, and shift 6 came out just above the specification's 200 kHz
-    // in the low mode at ss, so the slow shift must stay at 7 or more.
+    // proportional step. A drift smaller than a code is slewed through
+    // sooner than a whole one, so the smallest drift sets the bandwidth. At
+    // the recorded tt parameters the model reads 478, 460 and 122 kHz (high
+    // mode) and 523, 406 and 140 kHz (low mode) for drifts of 0.25, 0.5 and
+    // 1 code at shift 7, and 118, 117 and 32 kHz and 159, 57 and 35 kHz at
+    // shift 9, so the lock gear needs GAIN_SLOW's shift at 9 or more.
+    //
+    // Ahead of lock the slow gear runs at ACQUIRE_SHIFT instead, or at
+    // GAIN_SLOW's shift where that is smaller. The residual error after the
+    // PLL step, the trim and the skew walk then settles four times sooner
+    // than at shift 9, and the bandwidth only matters once locked.
+    localparam logic [3:0] ACQUIRE_SHIFT = 4'd7;
+
     logic [3:0] shift;
     logic [3:0] proportional;
+    logic [3:0] slow_shift;
 
+    assign slow_shift   = (lock || gain_slow[3:0] < ACQUIRE_SHIFT) ? gain_slow[3:0] : ACQUIRE_SHIFT;
     assign shift        = gear_settle ? SETTLE_SHIFT
                         : gear_fast   ? gain_fast[3:0]
-                        :               gain_slow[3:0];
+                        :               slow_shift;
     assign proportional = gear_settle ? SETTLE_PROPORTIONAL
                         : gear_fast   ? gain_fast[7:4]
                         :               gain_slow[7:4];

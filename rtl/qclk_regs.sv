@@ -14,7 +14,7 @@ module qclk_regs #(
     parameter logic [4:0] PRESET_SKEW_LOW  = 5'd0,
     parameter logic [4:0] PRESET_SKEW_HIGH = 5'd0,
     parameter logic [7:0] PRESET_GAIN_FAST = 8'hC3,
-    parameter logic [7:0] PRESET_GAIN_SLOW = 8'h07,    // shift 7, no proportional step
+    parameter logic [7:0] PRESET_GAIN_SLOW = 8'h09,    // shift 9 in lock, no proportional step
     parameter logic [5:0] PRESET_HANDOFF   = 6'd48,    // fine codes a coarse step, 44 to 52 over the corners
     parameter logic [7:0] PRESET_WAIT      = 8'd7      // 112 ns of free running before the sense step
 ) (

@@ -252,29 +252,32 @@ def test_drift_filter_refuses_an_unknown_gear():
 # ------------------------------------------------------------------------------
 
 def drift_stimulus(seed, cycles):
-    """Loads, gear changes, freezes, pauses and runs of decisions, one line a cycle."""
+    """Loads, gear and lock changes, freezes, pauses and runs of decisions, one line a cycle."""
     random = np.random.default_rng(seed)
     lines = []
     gear = (1, 0)
+    lock = 0
     bias = 0.5
     while len(lines) < cycles:
         event = random.random()
         if event < 0.02:
             coarse = int(random.choice([0, 1, 20, 62, 63]))
             fine = int(random.choice([0, 1, 5, 31, 32, 58, 62, 63]))
-            lines.append((1, coarse, fine, 0, 0, 0, 0, int(random.random() < 0.5)))
+            lines.append((1, coarse, fine, 0, 0, 0, 0, lock, int(random.random() < 0.5)))
             continue
         if event < 0.03:
-            lines.append((0, 0, 0, 1, 0, 0, 0, int(random.random() < 0.5)))
+            lines.append((0, 0, 0, 1, 0, 0, 0, lock, int(random.random() < 0.5)))
             continue
         if event < 0.04:
-            lines.append((0, 0, 0, 0, 0, *gear, int(random.random() < 0.5)))
+            lines.append((0, 0, 0, 0, 0, *gear, lock, int(random.random() < 0.5)))
             continue
         if event < 0.08:
             gear = [(1, 0), (0, 1), (0, 0), (0, 0)][int(random.integers(4))]
         if event < 0.12:
             bias = float(random.choice([0.0, 0.03, 0.5, 0.6, 0.97, 1.0]))
-        lines.append((0, 0, 0, 0, 1, *gear, int(random.random() < bias)))
+        elif event < 0.125:
+            lock = 1 - lock
+        lines.append((0, 0, 0, 0, 1, *gear, lock, int(random.random() < bias)))
     return lines
 
 
@@ -283,13 +286,14 @@ def replay_python(lines, gain_fast, gain_slow, handoff):
                               fast_shift=gain_fast & 15, fast_proportional=gain_fast >> 4)
     decision = 0
     rows = []
-    for load, coarse, fine, freeze, enable, fast, settle, bbpd in lines:
+    for load, coarse, fine, freeze, enable, fast, settle, lock, bbpd in lines:
         if load:
             drift.load(coarse, fine)
         elif freeze:
             drift.freeze()
         elif enable:
             drift.gear = "fast" if fast else "settle" if settle else "slow"
+            drift.locked = bool(lock)
             drift.update(decision)
         decision = bbpd
         rows.append((decision, drift.integral, drift.coarse, drift.fine))
@@ -324,8 +328,9 @@ def replay_logic(tmp_path, lines, gain_fast, gain_slow, handoff):
 
 
 @pytest.mark.parametrize("gain_fast,gain_slow,handoff,seed", [
-    (0xC3, 0x07, 48, 1),
+    (0xC3, 0x09, 48, 1),
     (0x52, 0x24, 30, 2),
+    (0x83, 0x1B, 40, 3),
 ])
 def test_drift_filter_matches_the_logic_cycle_by_cycle(tmp_path, gain_fast, gain_slow, handoff, seed):
     lines = drift_stimulus(seed, 20000)
@@ -335,7 +340,9 @@ def test_drift_filter_matches_the_logic_cycle_by_cycle(tmp_path, gain_fast, gain
     for cycle, (ours, theirs) in enumerate(zip(python, logic)):
         assert ours == theirs, (f"cycle {cycle}: model (decision, integral, coarse, fine) = {ours}, "
                                 f"logic {theirs}, stimulus {lines[max(cycle - 3, 0):cycle + 1]}")
-    # the stimulus reaches hand-offs both ways and the held base code
+    # the slow gear runs in both lock states, hand-offs come both ways
+    slow = {line[7] for line in lines if line[4] and not (line[0] or line[3] or line[5] or line[6])}
+    assert slow == {0, 1}
     coarse = [row[2] for row in logic]
     assert any(later > earlier for earlier, later in zip(coarse, coarse[1:]) if later != 32)
     assert any(later < earlier for earlier, later in zip(coarse, coarse[1:]))
@@ -343,9 +350,10 @@ def test_drift_filter_matches_the_logic_cycle_by_cycle(tmp_path, gain_fast, gain
 
 def test_replay_notices_a_changed_filter(tmp_path):
     lines = drift_stimulus(3, 3000)
-    logic = replay_logic(tmp_path, lines, 0xC3, 0x07, 48)
-    python = replay_python(lines, 0xC3, 0x06, 48)
-    assert logic != python
+    logic = replay_logic(tmp_path, lines, 0xC3, 0x09, 48)
+    assert replay_python(lines, 0xC3, 0x08, 48) != logic
+    # a model that ignores the lock input
+    assert replay_python([line[:7] + (1, line[8]) for line in lines], 0xC3, 0x09, 48) != logic
 
 
 def trimmed(params):

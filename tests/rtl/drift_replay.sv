@@ -14,6 +14,7 @@ module drift_replay;
     logic        enable = 1'b0;
     logic        gear_fast = 1'b0;
     logic        gear_settle = 1'b0;
+    logic        lock = 1'b0;
     logic        freeze = 1'b0;
     logic        bbpd = 1'b0;
     logic [5:0]  preset_coarse = 6'd32;
@@ -35,6 +36,7 @@ module drift_replay;
         .enable        (enable),
         .gear_fast     (gear_fast),
         .gear_settle   (gear_settle),
+        .lock          (lock),
         .freeze        (freeze),
         .bbpd          (bbpd),
         .preset_coarse (preset_coarse),
@@ -53,13 +55,13 @@ module drift_replay;
     // --------------------------------------------------------------------------
 
     // One stimulus line a cycle: load, preset coarse, preset fine, freeze,
-    // enable, fast gear, settle gear, bbpd. Inputs change on the falling
+    // enable, fast gear, settle gear, lock, bbpd. Inputs change on the falling
     // edge, and the outputs are printed just after the rising edge.
     string path;
     int    file;
     int    fields;
     int    cycle;
-    int    values[8];
+    int    values[9];
 
     initial begin
         if (!$value$plusargs("stimulus=%s", path)
@@ -79,9 +81,9 @@ module drift_replay;
         cycle = 0;
         forever begin
             @(negedge clk);
-            fields = $fscanf(file, "%d %d %d %d %d %d %d %d\n", values[0], values[1], values[2],
-                             values[3], values[4], values[5], values[6], values[7]);
-            if (fields != 8)
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d\n", values[0], values[1], values[2],
+                             values[3], values[4], values[5], values[6], values[7], values[8]);
+            if (fields != 9)
                 break;
             load          = values[0][0];
             preset_coarse = values[1][5:0];
@@ -90,7 +92,8 @@ module drift_replay;
             enable        = values[4][0];
             gear_fast     = values[5][0];
             gear_settle   = values[6][0];
-            bbpd          = values[7][0];
+            lock          = values[7][0];
+            bbpd          = values[8][0];
             @(posedge clk);
             #1;
             $display("%0d %0d %0d %0d %0d", cycle, decision, integral, coarse, fine);

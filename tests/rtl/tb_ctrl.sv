@@ -48,6 +48,7 @@ module tb_ctrl;
     logic       warm_inj_en2;
     logic [4:0] warm_skew2;
     logic [3:0] warm_trim;
+    logic       warm_lock;
 
     always #(PERIOD / 2) clk_ctl = ~clk_ctl;
 
@@ -155,7 +156,7 @@ module tb_ctrl;
         .div_flip  (),
         .cnt_gate  (),
         .cnt_clr   (),
-        .lock      (),
+        .lock      (warm_lock),
         .err       ()
     );
 
@@ -233,13 +234,31 @@ module tb_ctrl;
         check("idle_until_start", !idle_osc_en && !idle_bias_en,
               $sformatf("osc_en %b bias_en %b", idle_osc_en, idle_bias_en));
 
-        // Slow gear at the reset shift of 7, where 512 decisions of q = 1 raise fine by 4
+        // A one-sided bbpd holds lock off, so the slow gear runs at the
+        // acquisition shift of 7, where 512 decisions of q = 1 raise fine by 4.
         fine_start = warm_fine;
         repeat (512) @(negedge clk_ctl);
-        check("warm_tracks", warm_fine == fine_start + 4 && warm_coarse == 6'd21
+        check("warm_tracks", warm_fine == fine_start + 4 && warm_coarse == 6'd21 && !warm_lock
               && warm_drops == 0 && warm_trim == 4'd11 && warm_skew2 == 5'd20,
-              $sformatf("fine %0d from %0d, coarse %0d, %0d enable drops",
-                        warm_fine, fine_start, warm_coarse, warm_drops));
+              $sformatf("fine %0d from %0d, coarse %0d, lock %b, %0d enable drops",
+                        warm_fine, fine_start, warm_coarse, warm_lock, warm_drops));
+
+        // Alternating decisions lock it and leave the code still. In lock
+        // the GAIN_SLOW reset shift of 9 needs 2048 decisions of q = 1 to
+        // raise fine by 4.
+        fine_start = warm_fine;
+        repeat (80) begin
+            bbpd = 1'b0;
+            @(negedge clk_ctl);
+            bbpd = 1'b1;
+            @(negedge clk_ctl);
+        end
+        check("warm_locks", warm_lock && warm_fine == fine_start,
+              $sformatf("lock %b, fine %0d from %0d", warm_lock, warm_fine, fine_start));
+        repeat (2048) @(negedge clk_ctl);
+        check("warm_tracks_in_lock", warm_lock && warm_fine == fine_start + 4 && warm_coarse == 6'd21,
+              $sformatf("lock %b, fine %0d from %0d, coarse %0d", warm_lock, warm_fine, fine_start,
+                        warm_coarse));
         check("warm_injection_holds", warm_inj_drops == 0 && warm_inj_en1 && warm_inj_en2,
               $sformatf("injection fell %0d times", warm_inj_drops));
 

@@ -16,6 +16,7 @@ module tb_drift;
     logic       enable = 1'b0;
     logic       gear_fast = 1'b0;
     logic       gear_settle = 1'b0;
+    logic       lock = 1'b0;
     logic       freeze = 1'b0;
     logic       bbpd = 1'b0;
     logic [5:0] preset_coarse = 6'd10;
@@ -37,6 +38,7 @@ module tb_drift;
         .enable        (enable),
         .gear_fast     (gear_fast),
         .gear_settle   (gear_settle),
+        .lock          (lock),
         .freeze        (freeze),
         .bbpd          (bbpd),
         .preset_coarse (preset_coarse),
@@ -115,6 +117,31 @@ module tb_drift;
         @(negedge clk);
         check("ramp_down_slow", fine == 6'd12 && coarse == 6'd10,
               $sformatf("fine %0d coarse %0d, expected 12 and 10", fine, coarse));
+
+        // Lock gear with a GAIN_SLOW shift of 9: shift 7 ahead of lock, where
+        // 512 decisions move 4 fine steps from 20.5, and shift 9 in lock,
+        // where the next 512 move one.
+        gain_slow = 8'h09;
+        start_from(6'd10, 6'd20);
+        decide(1'b1, 512);
+        fine_before = fine;
+        lock = 1'b1;
+        decide(1'b1, 512);
+        enable = 1'b0;
+        @(negedge clk);
+        check("lock_gear", fine_before == 24 && fine == 25 && coarse == 6'd10,
+              $sformatf("fine %0d ahead of lock and %0d in lock, expected 24 and 25", fine_before, fine));
+        lock = 1'b0;
+
+        // A GAIN_SLOW shift below 7 also runs ahead of lock
+        gain_slow = 8'h05;
+        start_from(6'd10, 6'd20);
+        decide(1'b1, 256);
+        enable = 1'b0;
+        @(negedge clk);
+        check("acquire_gear_smaller_shift", fine == 28,
+              $sformatf("fine %0d, expected 28", fine));
+        gain_slow = 8'h06;
 
         // Fast gear at shift 2, where 64 decisions move 16 fine steps
         gear_fast = 1'b1;

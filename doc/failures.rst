@@ -491,6 +491,24 @@ marked open has no fix yet and is carried in signoff/pending.
     code. With 52 fine codes a step and a target 0.6 step below a code,
     tb_acquire moved the codes from 19 (zero-drift fine code 52.8) to
     20/0. The re-centre now needs two such windows in a row.
+17. The drift bandwidth was read at one fine code of drift, but a quarter
+    code is slewed through sooner, and under the hysteresis the code's
+    limit cycle locks to a drift near its rate (section 9, item 22). At the
+    recorded tt parameters the model reads 478, 460 and 122 kHz (high mode)
+    and 523, 406 and 140 kHz (low mode) at 0.25, 0.5 and 1 code with shift 7
+    (runs/logicbench/model/figures2.log), 630, 245 and 60 kHz and 298, 156
+    and 70 kHz with shift 8 (runs/main/drift/s8.log), and 118, 117 and
+    32 kHz and 159, 57 and 35 kHz with shift 9 (runs/main/drift/s9.log),
+    against 200 kHz. A GAIN_SLOW reset of shift 9 alone slowed the lock
+    cases of the logic bench, with 22 unlisted misses and locks up to
+    23 µs (runs/main/logic9). The slow gear now runs at shift 7 until lock
+    is declared and at GAIN_SLOW's shift, reset 9, once locked. On the
+    stand-in parameters every lock time of the logic bench is unchanged
+    (runs/lockgear/gear against runs/lockgear/base). In lock the integral
+    path slews at 0.12 fine code a microsecond, so drift_past_band_high,
+    which ramps the ring by 0.75 code a microsecond, now loses lock on the
+    edge count at codes 63/47 before both codes reach their end, and
+    handoff_drift still misses.
 
 5 Behavioural loop
 ==================

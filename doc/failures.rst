@@ -1040,7 +1040,8 @@ marked open has no fix yet and is carried in signoff/pending.
     handoff_drift, which ramps the ring by 0.75 code a microsecond, loses
     lock before the hand-off (runs/drift/logic). It passes at shift 6
     (runs/drift/logic_shift6). Open: the case is a listed miss of the logic
-    bench.
+    bench, and since the lock gear of section 4, item 17, the slow gear
+    tracks at shift 9 once locked.
 14. A fine bank with the coarse bank's MIMs was proposed as the circuit
     fault on the drift bandwidth, but at shift 7 the integral path's slew
     bounds the figure whatever the plant, and the model gave 97 to 108 kHz
@@ -1113,7 +1114,7 @@ marked open has no fix yet and is carried in signoff/pending.
     hysteresis. It now follows qclk_drift bit for bit, and a replay of
     20000 cycles of mixed loads, gears, freezes and decisions through
     both agrees on every cycle (tests/test_model.py).
-22. Open: with the hysteresis the fine code follows a drift of a quarter
+22. With the hysteresis the fine code followed a drift of a quarter
     code with a gain of 2.2 to 2.5 at 300 to 400 kHz (high mode, tt
     parameters, shift 7), because its limit cycle between neighbouring
     codes locks to the drift. Read as the highest frequency still tracked
@@ -1121,7 +1122,8 @@ marked open has no fix yet and is carried in signoff/pending.
     and 122 kHz (1 code) in the high mode and 523, 406 and 140 kHz in the
     low mode, against 200 kHz. The code's movement leaves 0.52 ps rms
     (high) and 0.45 ps rms (low) of phase error in lock
-    (runs/logicbench/model/figures2.log).
+    (runs/logicbench/model/figures2.log). Fixed by the lock gear of
+    section 4, item 17, which tracks at shift 9 once lock is declared.
 
 10 Spur bench and in-lock quadrature
 ====================================

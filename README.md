@@ -161,10 +161,10 @@ The candidates and their figures are in doc/failures.rst, section 1.
 
 The main open faults are these.
 
-- The converters (cml2cmos) give no CMOS clock at ss (0.148 of vdd at
-  6.0 GHz), spread 7.3° σ between the two of a port, and turn the port's
+- The converters (cml2cmos) give no CMOS clock at ss (0.150 of vdd at
+  6.0 GHz), spread 3.83° σ between the two of a port, and turn the port's
   amplitude dip after each injection pulse into phase. They set the
-  quadrature rows and most of the in-lock error. Six designs were tried
+  quadrature rows and most of the in-lock error. Seven designs were tried
   (doc/failures.rst, section 3).
 - Each injection pulse takes too much energy out of the tank for the
   strength it gives, which sets the reference spur (about −39 dBc at tt)

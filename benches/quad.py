@@ -14,11 +14,13 @@ from qclk import measure, quad, spice            # noqa: E402
 from qclk.measure import MeasurementError        # noqa: E402
 from qclk.spice import SimulationError           # noqa: E402
 
-# Both windows run from 15 ns to the end of the 30 ns run, 90 ring cycles in
-# the high mode and 67 in the low mode. With 1 % more capacitance on T2 the
-# low mode is still settling there by about 0.002 deg a ns (tt), so that
-# figure reads a few hundredths of a degree above its settled value.
-SETTLE = {"high": 15e-9, "low": 15e-9}
+# Each window is 7.5 ns long and ends with the run, 45 ring cycles in the high
+# mode and 34 in the low mode. The start-up sets the starts: with 1 % more
+# capacitance on T2 the high mode settles to within 0.002 deg by 15 ns and
+# the low mode by 17 ns (tt), and the low mode still drifts by about
+# 0.002 deg a ns there, so that figure reads a few hundredths of a degree
+# above its settled value.
+SETTLE = {"high": 15e-9, "low": 17e-9}
 PREFIX = {"high": "", "low": "low_"}
 PAIRS  = ["i_q", "q_ib", "ib_qb", "qb_i"]
 

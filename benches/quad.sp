@@ -25,7 +25,9 @@ quad: free-running quadrature of the four outputs in both modes
 .include ../circuits/bbpd.sp
 .include ../circuits/qvco.sp
 
-.option method=trap
+* KLU gives the same waveforms as the default solver to about 1e-8 of a
+* crossing time here and takes about a fifth less CPU a step.
+.option method=trap klu
 
 * ------------------------------------------------------------------------------
 * Run settings
@@ -208,10 +210,12 @@ set filetype=binary
 * over the same window at tt, in half the time a nanosecond. The extra 0.41
 * step keeps the time grid sliding along the ring's cycle, because a grid
 * locked to it gave crossing errors that beat with the ring's offset from
-* the target (0.15 deg over 14 ns, low mode, tt).
+* the target (0.15 deg over 14 ns, low mode, tt). Each mode stops 7.5 ns
+* after the start of its window in the post script.
 set steps      = 30.41
 set probe_stop = 4.5n
-set run_stop   = 30n
+set high_stop  = 22.5n
+set low_stop   = 24.5n
 
 * Each mode: two short probes at coarse 16 and 48 give 1/f^2 against the code,
 * which is linear in the port capacitance, and the code nearest the target is
@@ -223,6 +227,7 @@ foreach high 1 0
     set name = high
     set rawfile = quad_high.raw
     set target = 6.0e9
+    set run_stop = $high_stop
     alterparam mode = 1
     alterparam khigh = 2m
     alterparam klow = 0
@@ -230,6 +235,7 @@ foreach high 1 0
     set name = low
     set rawfile = quad_low.raw
     set target = 4.5e9
+    set run_stop = $low_stop
     alterparam mode = 0
     alterparam khigh = 0
     alterparam klow = 2m

@@ -15,11 +15,11 @@ from qclk.measure import MeasurementError        # noqa: E402
 from qclk.spice import SimulationError           # noqa: E402
 
 # Each window is 7.5 ns long and ends with the run, 45 ring cycles in the high
-# mode and 34 in the low mode. The start-up sets the starts: with 1 % more
-# capacitance on T2 the high mode settles to within 0.002 deg by 15 ns and
-# the low mode by 17 ns (tt), and the low mode still drifts by about
-# 0.002 deg a ns there, so that figure reads a few hundredths of a degree
-# above its settled value.
+# mode and 34 in the low mode. The starts are set by the slowest start-up at
+# tt, with 1 % more capacitance on T2: from 15 ns (high) and 17 ns (low) the
+# figures read within 0.002 deg of a 15 ns window from 15 ns. The low mode
+# still drifts by about 0.002 deg a ns there, so that figure reads a few
+# hundredths of a degree above its settled value.
 SETTLE = {"high": 15e-9, "low": 17e-9}
 PREFIX = {"high": "", "low": "low_"}
 PAIRS  = ["i_q", "q_ib", "ib_qb", "qb_i"]

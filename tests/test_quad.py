@@ -2,6 +2,7 @@
 # test_quad.py  Known answers for the quadrature and converter measurements
 # ==============================================================================
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -147,6 +148,29 @@ def test_post_script_with_a_garbled_raw_file_fails(tmp_path):
                                             (-180.0, 180.0), (359.0, -1.0), (-3.5, -3.5)])
 def test_wrap_into_one_turn(angle, wrapped):
     assert quad.wrap_degrees(angle) == pytest.approx(wrapped)
+
+
+# ------------------------------------------------------------------------------
+# Quad deck and its windows
+# ------------------------------------------------------------------------------
+
+def quad_post():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("quad_post", ROOT / "benches" / "quad.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def deck_stop(mode):
+    text = (ROOT / "benches" / "quad.sp").read_text()
+    return float(re.search(rf"^set {mode}_stop\s*=\s*([\d.]+)n\s*$", text, re.M)[1]) * 1e-9
+
+
+@pytest.mark.parametrize("mode, frequency", [("high", 6.0e9), ("low", 4.5e9)])
+def test_each_window_holds_thirty_ring_cycles(mode, frequency):
+    window = deck_stop(mode) - quad_post().SETTLE[mode]
+    assert window * frequency >= 30
 
 
 # ------------------------------------------------------------------------------

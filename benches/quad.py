@@ -14,13 +14,12 @@ from qclk import measure, quad, spice            # noqa: E402
 from qclk.measure import MeasurementError        # noqa: E402
 from qclk.spice import SimulationError           # noqa: E402
 
-# Each window is 7.5 ns long and ends with the run, 45 ring cycles in the high
-# mode and 34 in the low mode. The starts are set by the slowest start-up at
-# tt, with 1 % more capacitance on T2: from 15 ns (high) and 17 ns (low) the
-# figures read within 0.002 deg of a 15 ns window from 15 ns. The low mode
-# still drifts by about 0.002 deg a ns there, so that figure reads a few
-# hundredths of a degree above its settled value.
-SETTLE = {"high": 15e-9, "low": 17e-9}
+# Both windows run from 17.5 ns to the end of the 25 ns run, 45 ring cycles in
+# the high mode and 34 in the low mode. Some samples and the ff corner still
+# drift there by up to 0.004 deg a ns, so each window is centred within
+# 1.25 ns of the 15 to 30 ns window that it replaced, and every figure of the
+# runs compared read within half the spread of 7.5 ns readings of that record.
+SETTLE = {"high": 17.5e-9, "low": 17.5e-9}
 PREFIX = {"high": "", "low": "low_"}
 PAIRS  = ["i_q", "q_ib", "ib_qb", "qb_i"]
 

@@ -214,8 +214,7 @@ set filetype=binary
 * after the start of its window in the post script.
 set steps      = 30.41
 set probe_stop = 4.5n
-set high_stop  = 22.5n
-set low_stop   = 24.5n
+set run_stop   = 25n
 
 * Each mode: two short probes at coarse 16 and 48 give 1/f^2 against the code,
 * which is linear in the port capacitance, and the code nearest the target is
@@ -227,7 +226,6 @@ foreach high 1 0
     set name = high
     set rawfile = quad_high.raw
     set target = 6.0e9
-    set run_stop = $high_stop
     alterparam mode = 1
     alterparam khigh = 2m
     alterparam klow = 0
@@ -235,7 +233,6 @@ foreach high 1 0
     set name = low
     set rawfile = quad_low.raw
     set target = 4.5e9
-    set run_stop = $low_stop
     alterparam mode = 0
     alterparam khigh = 0
     alterparam klow = 2m

@@ -162,14 +162,14 @@ def quad_post():
     return module
 
 
-def deck_stop(mode):
+def deck_stop():
     text = (ROOT / "benches" / "quad.sp").read_text()
-    return float(re.search(rf"^set {mode}_stop\s*=\s*([\d.]+)n\s*$", text, re.M)[1]) * 1e-9
+    return float(re.search(r"^set run_stop\s*=\s*([\d.]+)n\s*$", text, re.M)[1]) * 1e-9
 
 
 @pytest.mark.parametrize("mode, frequency", [("high", 6.0e9), ("low", 4.5e9)])
 def test_each_window_holds_thirty_ring_cycles(mode, frequency):
-    window = deck_stop(mode) - quad_post().SETTLE[mode]
+    window = deck_stop() - quad_post().SETTLE[mode]
     assert window * frequency >= 30
 
 

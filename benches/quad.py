@@ -16,9 +16,9 @@ from qclk.spice import SimulationError           # noqa: E402
 
 # Both windows run from 17.5 ns to the end of the 25 ns run, 45 ring cycles in
 # the high mode and 34 in the low mode. Some samples and the ff corner still
-# drift there by up to 0.004 deg a ns, so each window is centred within
-# 1.25 ns of the 15 to 30 ns window that it replaced, and every figure of the
-# runs compared read within half the spread of 7.5 ns readings of that record.
+# drift there (up to 0.012 deg a ns, low mode at ff), so each window is kept
+# near the middle of the 15 to 30 ns window that it replaced. Windows from
+# 15 ns moved those figures by up to 1.8 times the spread of 7.5 ns readings.
 SETTLE = {"high": 17.5e-9, "low": 17.5e-9}
 PREFIX = {"high": "", "low": "low_"}
 PAIRS  = ["i_q", "q_ib", "ib_qb", "qb_i"]

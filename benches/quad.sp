@@ -25,8 +25,8 @@ quad: free-running quadrature of the four outputs in both modes
 .include ../circuits/bbpd.sp
 .include ../circuits/qvco.sp
 
-* KLU gives the same waveforms as the default solver to about 1e-8 of a
-* crossing time here and takes about a fifth less CPU a step.
+* KLU reads the same figures as the default solver to 1e-4 deg. Short runs
+* took 12 to 30 % less CPU with it, and whole runs showed no clear gain.
 .option method=trap klu
 
 * ------------------------------------------------------------------------------

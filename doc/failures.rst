@@ -1060,6 +1060,27 @@ marked open has no fix yet and is carried in signoff/pending.
     8 codes outside its measured span (inferred from the QVCO-deck
     frequency, not run). A wider free-run span that would cover the offset
     in one run has not been tried.
+15. The quad bench took 5.1 CPU minutes a run at tt, 5.4 with 1 % more
+    capacitance on T2, 6.3 for a mismatch sample and 6.4 at ff, in 14 runs
+    a sign-off, against 3 in the bench budget (runs/quad/quad_tt_before,
+    quad_tt_t2_before, sample_time_before, quad_ff_before). Each mode ran
+    30 ns with a 15 ns window after two 4.5 ns code probes, which take a
+    quarter of the steps. The deck now solves with KLU, which reads the same
+    figures to 1e-4°, and each mode stops at 25 ns with a window from
+    17.5 ns. Some
+    samples and the ff corner still drift there, so a window from 15 ns
+    moved their figures by 1.4 to 1.8 times the spread of 7.5 ns readings
+    of the earlier run (−0.0058° on sample 1 and +0.014° at ff in the high
+    mode). The window from 17.5 ns moved every figure compared by at most
+    half that spread (error_deg −0.0002° and low_error_deg +0.0012° at tt,
+    −0.0003° and −0.0016° with T2, +0.0012° and −0.0008° on sample 1,
+    +0.0015° and +0.0078° at ff; runs/quad/quad_tt_after2,
+    quad_tt_t2_after2, sample_time_after2, quad_ff_after2).
+    Run beside the earlier deck on the same load, the bench took 4.8 CPU
+    minutes at tt against 5.5 (runs/quad/quad_tt_after2_paired,
+    quad_tt_before_paired). Windows from 10 ns would save another 22 % of
+    the steps but move the T2 figures by 0.075° (high) and 0.092° (low).
+    Open: 4.8 minutes against 3.
 
 11 Rows out of reach
 ====================

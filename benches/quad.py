@@ -14,11 +14,12 @@ from qclk import measure, quad, spice            # noqa: E402
 from qclk.measure import MeasurementError        # noqa: E402
 from qclk.spice import SimulationError           # noqa: E402
 
-# Both windows run from 15 ns to the end of the 30 ns run, 90 ring cycles in
-# the high mode and 67 in the low mode. With 1 % more capacitance on T2 the
-# low mode is still settling there by about 0.002 deg a ns (tt), so that
-# figure reads a few hundredths of a degree above its settled value.
-SETTLE = {"high": 15e-9, "low": 15e-9}
+# Both windows run from 17.5 ns to the end of the 25 ns run, 45 ring cycles in
+# the high mode and 34 in the low mode. Some samples and the ff corner still
+# drift there (up to 0.012 deg a ns, low mode at ff), so each window is kept
+# near the middle of the 15 to 30 ns window that it replaced. Windows from
+# 15 ns moved those figures by up to 1.8 times the spread of 7.5 ns readings.
+SETTLE = {"high": 17.5e-9, "low": 17.5e-9}
 PREFIX = {"high": "", "low": "low_"}
 PAIRS  = ["i_q", "q_ib", "ib_qb", "qb_i"]
 

@@ -25,7 +25,9 @@ quad: free-running quadrature of the four outputs in both modes
 .include ../circuits/bbpd.sp
 .include ../circuits/qvco.sp
 
-.option method=trap
+* KLU reads the same figures as the default solver to 1e-4 deg. Short runs
+* took 12 to 30 % less CPU with it, and whole runs showed no clear gain.
+.option method=trap klu
 
 * ------------------------------------------------------------------------------
 * Run settings
@@ -208,10 +210,11 @@ set filetype=binary
 * over the same window at tt, in half the time a nanosecond. The extra 0.41
 * step keeps the time grid sliding along the ring's cycle, because a grid
 * locked to it gave crossing errors that beat with the ring's offset from
-* the target (0.15 deg over 14 ns, low mode, tt).
+* the target (0.15 deg over 14 ns, low mode, tt). Each mode stops 7.5 ns
+* after the start of its window in the post script.
 set steps      = 30.41
 set probe_stop = 4.5n
-set run_stop   = 30n
+set run_stop   = 25n
 
 * Each mode: two short probes at coarse 16 and 48 give 1/f^2 against the code,
 * which is linear in the port capacitance, and the code nearest the target is

@@ -5,6 +5,7 @@
 
 import argparse
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -47,6 +48,9 @@ TUNING_WINDOW = 1.5e-9
 # either side of its lock point, close enough for the correction to be linear.
 EDGE_SWING = 0.012
 PULSES_PER_CONFIG = 2
+
+# Drift sizes in fine codes (peak) at which the drift filter's bandwidth is read
+DRIFT_CODES = (0.25, 0.5, 1.0)
 
 
 class BenchError(RuntimeError):
@@ -292,7 +296,9 @@ def skew_candidates(timing, offset, spread=1):
 # Ring runs
 # ------------------------------------------------------------------------------
 
-QVCO_NETS = dict(mode_high="mode_high", osc_en="osc_en", ib="ibq", vdd="vdq", vss="0",
+TIMER_NODE = "xbias.timer"
+
+QVCO_NETS = dict(mode_high="mode_high", osc_en="osc_en", ib="ib0", vdd="vdq", vss="0",
                  g1="g1", g2="g2")
 for _port in range(1, 5):
     QVCO_NETS[f"p{_port}p"] = f"p{_port}p"
@@ -302,25 +308,61 @@ for _bit in range(6):
     QVCO_NETS[f"f{_bit}"] = f"f{_bit}"
 
 
+def bias_lines(levels=None):
+    """The bias cell as in qclk, on a supply of its own, enabled from the start.
+
+    Its power-on timer starts settled at the rail, where it stands long
+    before the logic enables injection. Charged from below, it lifts the
+    core's PMOS gate line as it reaches the rail, and every output sags for
+    tens of ns. levels holds start voltages of the cell's nodes for a run
+    without an operating point (uic).
+    """
+    nets = dict(en="bias_en", por_n="por_n", vdd="vdi", vss="0",
+                **{f"ib{index}": f"ib{index}" for index in range(12)})
+    lines = ["Vi vdi 0 {vdd}\n",
+             instance("Xbias", "bias", nets),
+             "XWPOR por_n 0 cparasitic c=10f\n",
+             logic_schedule("bias_en", [(0.0, 1)])]
+    if levels:
+        lines += [f".ic v({node})={value:.6g}\n" for node, value in sorted(levels.items())]
+    else:
+        lines.append(f".ic v({TIMER_NODE})={{vdd}}\n")
+    return "".join(lines)
+
+
+def bias_levels(path):
+    """Voltages of the bias cell's own nodes in an operating point raw file."""
+    waves = spice.read_raw(path)
+    levels = {}
+    for name, values in waves.items():
+        match = re.fullmatch(r"v\((xbias\.\w+)\)", name)
+        if match:
+            levels[match.group(1)] = float(values[0])
+    if TIMER_NODE not in levels:
+        raise SimulationError(f"{path} holds no level of {TIMER_NODE}")
+    return levels
+
+
 def ring_lines(mode, coarse_changes, fine_changes, kick_amplitude=2e-3):
-    """The QVCO, its tank buffers with their loads in qclk, codes and a kick.
+    """The QVCO and its tank buffers on the bias cell, their loads in qclk, codes and a kick.
 
     The kick is a decaying current burst in the start-up pattern of the mode,
     so the ring starts in the rotation in which port 3 lags port 1.
     """
-    lines = ["Vq vdq 0 {vdd}\nVb vdb 0 {vdd}\nIibq vdb ibq dc 50u\n",
-             instance("Xqvco", "qvco", QVCO_NETS),
+    nets = dict(QVCO_NETS, ib="ib0")
+    lines = ["Vq vdq 0 {vdd}\nVb vdb 0 {vdd}\n",
+             bias_lines(),
+             instance("Xqvco", "qvco", nets),
              code_schedule("c", coarse_changes, 6),
              code_schedule("f", fine_changes, 6),
              logic_schedule("mode_high", [(0.0, int(MODES[mode]))]),
              logic_schedule("osc_en", [(0.0, 1)])]
     for port in range(1, 5):
         nets = dict(inp=f"p{port}p", inn=f"p{port}n", outp=f"b{port}p", outn=f"b{port}n",
-                    ib=f"ibt{port}", vdd="vdb", vss="0")
+                    ib=f"ib{port}", vdd="vdb", vss="0")
+        # the converters and divider input of qclk, and 50 um of wire
         lines.append(instance(f"Xtb{port}", "tank_buffer", nets)
-                     + f"Iibt{port} vdb ibt{port} dc 50u\n"
-                     # the converters and divider input of qclk, and 50 um of wire
-                     f"XLb{port}p b{port}p 0 cparasitic c=37f\n"
+                     + f"XLb{port}p b{port}p 0 cparasitic c=37f\n"
                      f"XLb{port}n b{port}n 0 cparasitic c=37f\n")
     frequency = qvco.NOMINAL_HZ[mode]
     for port, phase in enumerate(qvco.MODE_PHASES[mode], start=1):
@@ -329,9 +371,9 @@ def ring_lines(mode, coarse_changes, fine_changes, kick_amplitude=2e-3):
     return "".join(lines)
 
 
-def ring_control(mode, raw, stop, vectors, start=""):
+def ring_control(mode, raw, stop, vectors, start="", before=""):
     step = 1 / (qvco.NOMINAL_HZ[mode] * STEPS_PER_CYCLE)
-    return (f"\n.control\ntran {step:.4g} {stop:.6g} 0 {step:.4g} {start}\n"
+    return (f"\n.control\n{before}tran {step:.4g} {stop:.6g} 0 {step:.4g} {start}\n"
             f"write {raw} {' '.join(vectors)}\n.endc\n.end\n")
 
 
@@ -351,20 +393,22 @@ def tuning_run(corner, mode, folder, middle=32):
 
     Every code pair has its own run, because an open bank switch takes tens
     of ns to reach its bias after a code change and pulls the ring meanwhile.
-    The first pair also gives the port 2 offset and port 1's levels.
+    The first pair also gives the port 2 offset, port 1's levels and the
+    bias cell's operating point.
     """
     points = []
     for index, (coarse, fine) in enumerate(TUNING_POINTS):
         coarse, fine = middle + coarse, middle + fine
         stop = WARM_UP + TUNING_WINDOW
         deck = (header(f"blocks bench, free-running ring, {mode} mode", corner)
-                + netlist(["transformer", "qvco_core", "bank_coarse", "bank_fine", "inj_switch",
-                           "tank_buffer"], parents=["qvco"])
+                + netlist(["bias", "transformer", "qvco_core", "bank_coarse", "bank_fine",
+                           "inj_switch", "tank_buffer"], parents=["qvco"])
                 + "Vl vdl 0 {vdd}\n"
                 + level_drivers()
                 + ring_lines(mode, [(0.0, coarse)], [(0.0, fine)])
                 + ring_control(mode, "tuning.raw", stop,
-                               [f"v(p{p}{s})" for p in (1, 2) for s in "pn"]))
+                               [f"v(p{p}{s})" for p in (1, 2) for s in "pn"],
+                               before="op\nwrite bias_op.raw\n" if index == 0 else ""))
         spice.run(deck, folder, f"tuning_{mode}_{index}")
         waves = spice.read_raw(folder / "tuning.raw")
         if waves["time"][-1] < 0.99 * stop:
@@ -379,8 +423,9 @@ def tuning_run(corner, mode, folder, middle=32):
             keep = t > WARM_UP
             difference = waves["v(p1p)"][keep] - waves["v(p1n)"][keep]
             common = 0.5 * (waves["v(p1p)"][keep] + waves["v(p1n)"][keep])
+            levels = bias_levels(folder / "bias_op.raw")
     return dict(points=points, port2_offset=offset, swing=0.5 * float(np.ptp(difference)),
-                common=float(np.mean(common)), line=line)
+                common=float(np.mean(common)), line=line, bias=levels)
 
 
 def injection_configs(width_codes=range(4)):
@@ -418,8 +463,8 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
     enable = first - period / 2
     changes = [enable] + [edge + period / 2 for edge in pulses[:-1]]
     deck = (header(f"blocks bench, injection strength, {mode} mode", corner)
-            + netlist(["transformer", "qvco_core", "bank_coarse", "bank_fine", "inj_switch",
-                       "tank_buffer", "ref_buffer", "pulse_gen", "ref_delay", "bbpd"],
+            + netlist(["bias", "transformer", "qvco_core", "bank_coarse", "bank_fine",
+                       "inj_switch", "tank_buffer", "ref_buffer", "pulse_gen", "ref_delay", "bbpd"],
                       parents=["qvco"])
             + reference_path(reference_pwl(edges, period), count)
             + ring_lines(mode, [(0.0, coarse)], [(0.0, fine)])
@@ -478,25 +523,44 @@ def strengths(run):
 # Divider run: delay from a port crossing to the divided edge
 # ------------------------------------------------------------------------------
 
-def divider_run(corner, mode, folder, frequency, swing, common, stop=17e-9, settle=5e-9):
-    """Port 1 buffer, cml_div2 and tspc_div driven by the port's own waveform.
+def port_sources(port, frequency, swing, common, phase=0.0):
+    """A ring port's waveform from sine sources through the port's source impedance."""
+    lines = ""
+    for side, sign in (("p", 1), ("n", -1)):
+        lines += (f"Vs{port}{side} s{port}{side} 0 sin({common:.4g} {sign * swing / 2:.4g} "
+                  f"{frequency:.8g} 0 0 {phase:.1f})\n"
+                  f"Rs{port}{side} s{port}{side} p{port}{side} {PORT_SOURCE_OHM}\n")
+    return lines
 
-    The run starts from zero (uic), because the divider's latches leave the
-    operating point search without a solution and its pseudo-transient hung.
-    The first divided edges after settle are read.
+
+def divider_run(corner, mode, folder, frequency, swing, common, levels, stop=17e-9,
+                settle=5e-9):
+    """Buffers of ports 1 and 3 with the divider path and its dummy load, on the bias cell.
+
+    The ports are driven by port 1's own waveform, port 3 a quarter cycle
+    later. The run starts from levels of the bias cell's nodes and zero
+    elsewhere (uic), because the divider's latches leave the operating point
+    search without a solution and its pseudo-transient hung. The first
+    divided edges after settle are read.
     """
     mode_high = int(MODES[mode])
-    buffer_nets = dict(inp="p1p", inn="p1n", outp="b1p", outn="b1n", ib="ibt1", vdd="vdb",
-                       vss="0")
+    buffer_nets = {port: dict(inp=f"p{port}p", inn=f"p{port}n", outp=f"b{port}p",
+                              outn=f"b{port}n", ib=f"ib{port}", vdd="vdb", vss="0")
+                   for port in (1, 3)}
     deck = (header(f"blocks bench, divider delay, {mode} mode", corner)
-            + netlist(["tank_buffer", "cml_div2", "cml2cmos", "tspc_div", "freq_counter", "bbpd"])
+            + netlist(["bias", "tank_buffer", "cml_div2", "cml_div2_load", "cml2cmos", "tspc_div",
+                       "freq_counter", "bbpd"])
             + "Vb vdb 0 {vdd}\nVd vdd_d 0 {vdd}\nVl vdl 0 {vdd}\n"
             + level_drivers()
-            + f"Vsp sp 0 sin({common:.4g} {swing / 2:.4g} {frequency:.8g})\n"
-            + f"Vsn sn 0 sin({common:.4g} {-swing / 2:.4g} {frequency:.8g})\n"
-            + f"Rsp sp p1p {PORT_SOURCE_OHM}\nRsn sn p1n {PORT_SOURCE_OHM}\n"
-            + instance("Xtb1", "tank_buffer", buffer_nets)
-            + "Iibt1 vdb ibt1 dc 50u\nIib5 vdb ib5 dc 50u\n"
+            + bias_lines(levels)
+            + port_sources(1, frequency, swing, common)
+            + port_sources(3, frequency, swing, common, phase=-90.0)
+            + instance("Xtb1", "tank_buffer", buffer_nets[1])
+            + instance("Xtb3", "tank_buffer", buffer_nets[3])
+            + instance("Xdivl3", "cml_div2_load", dict(inp="b3p", inn="b3n", ib="ib6",
+                                                       vdd="vdd_d", vss="0"))
+            # the converters of port 3 (live and idle inputs) and 50 um of wire
+            + "XLb3p b3p 0 cparasitic c=25.7f\nXLb3n b3n 0 cparasitic c=25.7f\n"
             + instance("Xdiv", "cml_div2", dict(inp="b1p", inn="b1n", flip="0", outp="h1p",
                                                 outn="h1n", ib="ib5", vdd="vdd_d", vss="0"))
             + instance("Xci", "cml2cmos", dict(inp="b1p", inn="b1n", swap="0", out="ci",
@@ -555,19 +619,33 @@ def register_preset(name):
     return int(match.group(2).replace("_", ""), base)
 
 
-def lock_time(mode, params_path, folder):
-    """Lock time from the logic bench around the model, or None if it is missing."""
+def logic_bench(arguments, folder, name):
+    """A run of the logic bench in a folder of its own, its output kept in a log.
+
+    Returns (exit status, output, log path), or None if the bench is missing.
+    """
     script = ROOT / "benches" / "logic.py"
     if not script.is_file():
-        print(f"blocks: lock_{mode}_us not printed: benches/logic.py does not exist yet",
+        return None
+    result = subprocess.run([sys.executable, str(script), *arguments, "--folder", str(folder / name)],
+                            cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout)
+    return result.returncode, result.stdout, log
+
+
+def lock_time(mode, params_path, folder):
+    """Largest lock time of the logic bench's sweep around the model, or None if missing."""
+    run = logic_bench(["--lock-time", "--mode", mode, "--params", str(params_path)], folder,
+                      f"lock_{mode}")
+    if run is None:
+        print(f"blocks: lock_{mode}_us not printed: benches/logic.py does not exist",
               file=sys.stderr)
         return None
-    result = subprocess.run([sys.executable, str(script), "--lock-time", "--mode", mode,
-                             "--params", str(params_path)], cwd=ROOT, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    log = folder / f"lock_{mode}.log"
-    log.write_text(result.stdout)
-    return lock_figure(mode, result.returncode, result.stdout, log)
+    for line in run[1].splitlines():
+        if line.startswith("lock_case "):
+            print(f"{mode} mode {line}")
+    return lock_figure(mode, *run)
 
 
 def lock_figure(mode, returncode, text, log):
@@ -593,28 +671,92 @@ def lock_figure(mode, returncode, text, log):
     return values["lock_us"]
 
 
-def drift_figure(mode, params, gain, width):
-    """Drift filter bandwidth in kHz, or None if the filter does not follow.
+def lock_cases(mode, params_path, folder):
+    """Misses of the logic bench's lock cases not in the pending list, or None if missing."""
+    run = logic_bench(["--cases", "--mode", mode, "--params", str(params_path)], folder,
+                      f"cases_{mode}")
+    if run is None:
+        print(f"blocks: lock_cases_unlisted_{mode} not printed: benches/logic.py does not exist",
+              file=sys.stderr)
+        return None
+    lines, unlisted = case_figure(mode, *run)
+    for line in lines:
+        print(f"{mode} mode {line}")
+    return unlisted
+
+
+def case_figure(mode, returncode, text, log):
+    """Case lines and the count of unlisted misses that a logic bench --cases run printed.
+
+    The run must end on its count, which can be no larger than its misses. A
+    run that failed stands only when its count shows misses, since those can
+    be the reason.
+    """
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    cases = [line for line in lines if re.match(r"case \S+: (pass|MISS)\b", line)]
+    last = re.fullmatch(r"unlisted_misses = (\d+)", lines[-1]) if lines else None
+    if not cases or not last:
+        raise MeasurementError(f"logic bench printed no case lines ending on unlisted_misses "
+                               f"for the {mode} mode, see {log}")
+    unlisted = int(last.group(1))
+    misses = sum(1 for line in cases if re.match(r"case \S+: MISS\b", line))
+    if unlisted > misses:
+        raise MeasurementError(f"logic bench counts {unlisted} unlisted misses of {misses} for the "
+                               f"{mode} mode, see {log}")
+    if returncode != 0 and unlisted == 0:
+        raise SimulationError(f"logic bench cases for the {mode} mode failed, see {log}")
+    return cases, unlisted
+
+
+def drift_figures(mode, params, gain, width):
+    """Drift filter bandwidths in kHz at each drift size, and the largest.
 
     A filter that fails to follow a drift at the low end of the search, or
     still follows it at the high end, has no bandwidth inside the search.
-    That is a finding on the circuit's parameters, so its reason is printed
-    and the figure is left out, which fails the row.
+    That is a finding on the circuit's parameters, so its reason is printed.
+    The largest is None when it lies above the search or no size has one,
+    which fails the row.
     """
+    found = {}
+    for codes in DRIFT_CODES:
+        try:
+            found[codes] = model.drift_bandwidth(params, gain & 15, gain >> 4, width=width,
+                                                 drift_codes=codes) / 1e3
+        except model.ModelError as error:
+            if re.search(r"\bdoes not track a drift at\b", str(error)):
+                found[codes] = -math.inf
+            elif re.search(r"\bstill tracks a drift at\b", str(error)):
+                found[codes] = math.inf
+            else:
+                raise
+            print(f"blocks: {mode} mode, {codes:g} code of drift: {error}", file=sys.stderr)
     try:
-        return model.drift_bandwidth(params, gain & 15, gain >> 4, width=width) / 1e3
-    except model.ModelError as error:
-        if not re.search(r"\btracks? a drift at\b", str(error)):
-            raise
+        largest = blocks.largest_bandwidth(found)
+    except MeasurementError as error:
         print(f"blocks: drift_bw_{mode}_khz not printed: {error}", file=sys.stderr)
-        return None
+        largest = None
+    return {codes: value for codes, value in found.items() if math.isfinite(value)}, largest
+
+
+def run_source(corner):
+    """Bench, corner, commit and time of this run, for the parameter files."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.DEVNULL)
+        return result.stdout.strip() if result.returncode == 0 else None
+
+    commit = git("rev-parse", "--short=12", "HEAD") or "unknown"
+    if commit != "unknown" and git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with uncommitted changes"
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"blocks bench, corner {corner}, commit {commit}, {stamp}"
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failures):
+def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failures, source):
     """Injection and divider runs of one mode, and the parameters they give.
 
     Returns the parameters and whether the divider delay is in them. Without
@@ -641,7 +783,8 @@ def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failure
                 figures[f"beta_{name}_{mode}_w{code}"] = table[ports][code]
     late = None
     try:
-        divider = divider_run(corner, mode, folder, run["free"], tuning["swing"], tuning["common"])
+        divider = divider_run(corner, mode, folder, run["free"], tuning["swing"], tuning["common"],
+                              tuning["bias"])
         half = 0.5 / run["free"]
         late = [blocks.late_skew(timing["late"][code], timing["pulse"][code], divider, half)
                 for code in range(4)]
@@ -654,9 +797,8 @@ def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failure
         failures.append(f"{mode} mode divider run: {error}")
     if beta_failures:
         raise MeasurementError(f"{mode} mode beta fit failed at " + "; ".join(beta_failures))
-    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     params = model.Params(
-        mode_high=high, corner=corner, source=f"blocks bench, {corner}, {stamp}",
+        mode_high=high, corner=corner, source=source,
         tuning=tuning["points"],
         beta_one=[table[1][code] for code in range(4)],
         beta_two=[table[2][code] for code in range(4)],
@@ -676,6 +818,8 @@ def main():
     parser = argparse.ArgumentParser(description="block figures and the model at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
+    parser.add_argument("--params-out", metavar="DIR",
+                        help="write params_high.json and params_low.json of this run to DIR")
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or args.folder
     if not folder:
@@ -683,6 +827,7 @@ def main():
         return 2
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    source = run_source(args.corner)
 
     figures = {}
     params = {}
@@ -691,10 +836,17 @@ def main():
     try:
         width = register_preset("PRESET_WIDTH")
         gain = register_preset("PRESET_GAIN_SLOW")
+        handoff = register_preset("PRESET_HANDOFF")
         timing = timing_run(args.corner, folder / "timing", width)
         figures["skew_step_ps"] = timing["skew_step"] * 1e12
         figures["trim_step_ps"] = timing["trim_step"] * 1e12
         tuning = {mode: tuning_run(args.corner, mode, folder / mode) for mode in MODES}
+
+        # fine codes a coarse step, and the hand-off reset against the mode farther off
+        for mode in MODES:
+            figures[f"fine_per_coarse_{mode}"] = blocks.fine_per_coarse(tuning[mode]["points"])
+        offsets = {mode: handoff - figures[f"fine_per_coarse_{mode}"] for mode in MODES}
+        figures["handoff_offset_codes"] = blocks.farthest(offsets)[1]
 
         # port 2 shifts at the codes next to each mode's offset
         candidates = {mode: skew_candidates(timing, tuning[mode]["port2_offset"])
@@ -713,7 +865,8 @@ def main():
                 nearby = {code: shifts[code] for code in candidates[mode]}
                 skew, _ = blocks.residual_offset(tuning[mode]["port2_offset"], nearby)
                 params[mode], complete = fit_mode(args.corner, mode, folder / mode, timing,
-                                                  tuning[mode], skew, width, figures, failures)
+                                                  tuning[mode], skew, width, figures, failures,
+                                                  source)
                 if complete:
                     whole.add(mode)
             except ERRORS as error:
@@ -726,22 +879,46 @@ def main():
         for mode in params:
             bandwidths[mode] = model.injection_bandwidth(params[mode].beta(width), FREF_HZ) / 1e6
             figures[f"injection_bw_{mode}_mhz"] = bandwidths[mode]
-            # The filter's bandwidth is taken with the skew trimmed out; whether
+            # The filter's figures are taken with the skew trimmed out; whether
             # the trim reaches it is shown by the skew figures.
             trimmed = dataclasses.replace(params[mode], late_skew=[0.0] * 4)
-            value = drift_figure(mode, trimmed, gain, width)
-            if value is not None:
-                drift[mode] = figures[f"drift_bw_{mode}_khz"] = value
+            sizes, largest = drift_figures(mode, trimmed, gain, width)
+            for codes, value in sizes.items():
+                figures[f"drift_bw_{mode}_{codes:g}_khz".replace(".", "p")] = value
+            if largest is not None:
+                drift[mode] = figures[f"drift_bw_{mode}_khz"] = largest
+            figures[f"code_phase_error_{mode}_ps"] = model.code_phase_error_ps(
+                trimmed, gain & 15, width=width)
         if len(params) == len(MODES):
             figures["injection_bw_mhz"] = blocks.least_margin(bandwidths, low=10, high=25)[1]
         if len(drift) == len(MODES):
             figures["drift_bw_khz"] = blocks.least_margin(drift, high=200)[1]
-        for mode in sorted(whole, key=list(MODES).index):
-            value = lock_time(mode, folder / mode / f"params_{mode}.json", folder)
-            if value is not None:
-                figures[f"lock_{mode}_us"] = value
     except ERRORS as error:
         failures.append(str(error))
+
+    # lock-time sweep and lock cases of the logic around the model, on this
+    # corner's own parameters
+    for mode in sorted(whole, key=list(MODES).index):
+        try:
+            path = folder / mode / f"params_{mode}.json"
+            value = lock_time(mode, path, folder)
+            if value is not None:
+                figures[f"lock_{mode}_us"] = value
+            unlisted = lock_cases(mode, path, folder)
+            if unlisted is not None:
+                figures[f"lock_cases_unlisted_{mode}"] = unlisted
+        except ERRORS as error:
+            failures.append(str(error))
+
+    if args.params_out:
+        if whole == set(MODES):
+            target = Path(args.params_out)
+            target.mkdir(parents=True, exist_ok=True)
+            for mode in MODES:
+                params[mode].save(target / f"params_{mode}.json")
+        else:
+            failures.append("no parameter files written: the fit of "
+                            + " and ".join(sorted(set(MODES) - whole)) + " mode is not complete")
 
     for failure in failures:
         print(f"blocks: {failure}", file=sys.stderr)

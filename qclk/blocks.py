@@ -103,6 +103,26 @@ def climb(crossings, reference, times, window=3e-9):
     return np.interp(times, centres, frequencies) - base
 
 
+def fine_per_coarse(points):
+    """Fine codes a coarse step, from [coarse, fine, frequency] points.
+
+    Each bank adds capacitance linear in its code, so 1/f^2 is a plane in the
+    two codes, and the ratio of its slopes is the ratio of the steps.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 3 or points.shape[0] < 3:
+        raise MeasurementError("at least three [coarse, fine, frequency] points are needed")
+    if not np.all(np.isfinite(points)) or np.any(points[:, 2] <= 0):
+        raise MeasurementError("a point is not finite or its frequency is not positive")
+    design = np.column_stack([np.ones(len(points)), points[:, 0], points[:, 1]])
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasurementError("the points do not vary both codes independently")
+    _, per_coarse, per_fine = np.linalg.lstsq(design, points[:, 2] ** -2.0, rcond=None)[0]
+    if per_coarse <= 0 or per_fine <= 0:
+        raise MeasurementError("the frequency does not fall with both codes")
+    return float(per_coarse / per_fine)
+
+
 def port2_offset(first, second, minimum=8):
     """Median time from each port 1 crossing to the nearest port 2 crossing."""
     first = _times(first, "port 1 crossings", minimum)
@@ -328,3 +348,33 @@ def least_margin(values, low=None, high=None):
 
     name = min(values, key=lambda key: margin(values[key]))
     return name, values[name]
+
+
+def farthest(values):
+    """The value farthest from zero, from a dict by name, as (name, value)."""
+    if not values:
+        raise MeasurementError("no values")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasurementError("a value is NaN or infinite")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+def largest_bandwidth(found):
+    """Largest of the bandwidths found at several drift sizes.
+
+    found maps each size to a bandwidth, to -inf where the filter did not
+    follow the drift at the low end of the search, or to +inf where it still
+    followed at the high end.
+    """
+    if not found:
+        raise MeasurementError("no bandwidths")
+    if any(math.isnan(value) for value in found.values()):
+        raise MeasurementError("a bandwidth is NaN")
+    size = max(found, key=lambda key: found[key])
+    if found[size] == math.inf:
+        raise MeasurementError(f"at {size:g} code of drift the filter still follows at the top "
+                               "of the search")
+    if found[size] == -math.inf:
+        raise MeasurementError("the filter follows no drift size at the bottom of the search")
+    return found[size]

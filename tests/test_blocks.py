@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 
 import numpy as np
 import pytest
@@ -249,6 +250,57 @@ def test_least_margin_refuses_nan_and_empty():
         blocks.least_margin({}, high=200)
 
 
+def plane_points(per_coarse, per_fine, base=1 / 6.0e9 ** 2):
+    return [[coarse, fine, (base + per_coarse * (coarse - 32) + per_fine * (fine - 32)) ** -0.5]
+            for coarse, fine in ((32, 32), (32, 48), (40, 32))]
+
+
+@pytest.mark.parametrize("ratio", [48.2, 44.0])
+def test_fine_per_coarse_of_a_known_plane(ratio):
+    per_fine = 1.4e-25
+    assert blocks.fine_per_coarse(plane_points(ratio * per_fine, per_fine)) == pytest.approx(
+        ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [[32, 32, 6.0e9], [32, 48, 5.99e9]],
+    [[32, 32, 6.0e9], [32, 48, 5.99e9], [32, 40, 5.995e9]],
+    [[32, 32, 6.0e9], [32, 48, float("nan")], [40, 32, 5.8e9]],
+    [[32, 32, 6.0e9], [32, 48, 6.01e9], [40, 32, 5.8e9]],
+])
+def test_fine_per_coarse_refuses_too_few_or_garbled_points(points):
+    with pytest.raises(MeasurementError):
+        blocks.fine_per_coarse(points)
+
+
+@pytest.mark.parametrize("values,expected", [(dict(high=-0.2, low=-2.6), ("low", -2.6)),
+                                             (dict(high=3.4, low=0.6), ("high", 3.4)),
+                                             (dict(high=0.6, low=-3.4), ("low", -3.4))])
+def test_farthest_keeps_the_sign(values, expected):
+    assert blocks.farthest(values) == expected
+
+
+def test_farthest_refuses_nan_and_empty():
+    with pytest.raises(MeasurementError):
+        blocks.farthest(dict(high=float("nan"), low=1.0))
+    with pytest.raises(MeasurementError):
+        blocks.farthest({})
+
+
+@pytest.mark.parametrize("found,expected", [({0.25: 2.9e3, 0.5: 610.0, 1.0: 86.3}, 2.9e3),
+                                            ({0.25: 40.0, 0.5: 61.0, 1.0: 186.0}, 186.0),
+                                            ({0.25: 50.0, 1.0: -math.inf}, 50.0)])
+def test_largest_bandwidth(found, expected):
+    assert blocks.largest_bandwidth(found) == expected
+
+
+@pytest.mark.parametrize("found", [{}, {0.25: math.inf, 1.0: 86.3}, {0.5: -math.inf},
+                                   {0.25: float("nan"), 1.0: 86.3}])
+def test_largest_bandwidth_refuses_one_outside_the_search(found):
+    with pytest.raises(MeasurementError):
+        blocks.largest_bandwidth(found)
+
+
 # ------------------------------------------------------------------------------
 # Bench script functions
 # ------------------------------------------------------------------------------
@@ -374,31 +426,115 @@ def test_lock_figure_refuses_a_failed_or_garbled_run(tmp_path, returncode, text)
         module.lock_figure("high", returncode, text, tmp_path / "lock_high.log")
 
 
-def test_drift_figure_leaves_out_a_filter_that_does_not_follow(monkeypatch, capsys):
+def test_drift_figures_take_the_largest_size(monkeypatch):
     module = bench()
     calls = []
+    bandwidths = {0.25: 2.9e6, 0.5: 610e3, 1.0: 86.3e3}
 
-    def bandwidth(params, shift, proportional, width):
-        calls.append((shift, proportional, width))
-        return 86.3e3
+    def bandwidth(params, shift, proportional, width, drift_codes):
+        calls.append((shift, proportional, width, drift_codes))
+        return bandwidths[drift_codes]
     monkeypatch.setattr(module.model, "drift_bandwidth", bandwidth)
-    assert module.drift_figure("low", None, 0x27, 1) == pytest.approx(86.3)
-    assert calls == [(7, 2, 1)]
+    sizes, largest = module.drift_figures("low", None, 0x27, 1)
+    assert largest == pytest.approx(2900.0)
+    assert sizes == pytest.approx({0.25: 2900.0, 0.5: 610.0, 1.0: 86.3})
+    assert calls == [(7, 2, 1, codes) for codes in (0.25, 0.5, 1.0)]
 
-    for reason in ("the filter does not track a drift at 5000 Hz",
-                   "the filter still tracks a drift at 5e+06 Hz"):
-        def refused(params, shift, proportional, width, reason=reason):
-            raise module.model.ModelError(reason)
-        monkeypatch.setattr(module.model, "drift_bandwidth", refused)
-        assert module.drift_figure("low", None, 0x07, 1) is None
-        assert "drift_bw_low_khz not printed" in capsys.readouterr().err
+    bandwidths = {0.25: 40e3, 0.5: 61e3, 1.0: 186e3}
+    assert module.drift_figures("low", None, 0x07, 1)[1] == pytest.approx(186.0)
 
 
-def test_drift_figure_passes_on_other_model_errors(monkeypatch):
+def test_drift_figures_of_a_filter_that_does_not_follow(monkeypatch, capsys):
     module = bench()
 
-    def broken(params, shift, proportional, width):
+    def bandwidth(params, shift, proportional, width, drift_codes):
+        if drift_codes == 1.0:
+            raise module.model.ModelError("the filter does not track a drift at 5000 Hz")
+        return 120e3 * drift_codes
+    monkeypatch.setattr(module.model, "drift_bandwidth", bandwidth)
+    sizes, largest = module.drift_figures("high", None, 0x07, 1)
+    assert largest == pytest.approx(60.0) and set(sizes) == {0.25, 0.5}
+    assert "does not track" in capsys.readouterr().err
+
+    def above(params, shift, proportional, width, drift_codes):
+        if drift_codes == 0.25:
+            raise module.model.ModelError("the filter still tracks a drift at 5e+06 Hz")
+        return 120e3
+    monkeypatch.setattr(module.model, "drift_bandwidth", above)
+    assert module.drift_figures("high", None, 0x07, 1)[1] is None
+    assert "drift_bw_high_khz not printed" in capsys.readouterr().err
+
+
+def test_drift_figures_pass_on_other_model_errors(monkeypatch):
+    module = bench()
+
+    def broken(params, shift, proportional, width, drift_codes):
         raise module.model.ModelError("fine = 64 lies outside 0 to 63")
     monkeypatch.setattr(module.model, "drift_bandwidth", broken)
     with pytest.raises(module.model.ModelError):
-        module.drift_figure("high", None, 0x07, 1)
+        module.drift_figures("high", None, 0x07, 1)
+
+
+# ------------------------------------------------------------------------------
+# Lock cases of the logic bench
+# ------------------------------------------------------------------------------
+
+CASES = """case lock_high: pass, lock at 11.64 us
+case across_coarse_step_2of4_high: MISS, lock False at 24.00 us
+case handoff_drift: MISS, lock dropped: True
+unlisted_misses = 1
+"""
+
+
+def test_case_figure_counts_and_keeps_every_case(tmp_path):
+    module = bench()
+    cases, unlisted = module.case_figure("high", 0, CASES, tmp_path / "cases_high.log")
+    assert unlisted == 1 and len(cases) == 3
+    assert cases[1].startswith("case across_coarse_step_2of4_high: MISS")
+    cases, unlisted = module.case_figure("high", 1, CASES, tmp_path / "cases_high.log")
+    assert unlisted == 1
+
+
+@pytest.mark.parametrize("returncode, text", [
+    (0, ""),
+    (0, "case lock_high: pass, fine\n"),
+    (0, "unlisted_misses = 0\n"),
+    (0, CASES.replace("unlisted_misses = 1", "unlisted_misses = one")),
+    (0, CASES.replace("unlisted_misses = 1", "unlisted_misses = 3")),
+    (0, CASES + "case late: pass, after the count\n"),
+    (1, CASES.replace("unlisted_misses = 1", "unlisted_misses = 0")),
+])
+def test_case_figure_refuses_a_failed_or_garbled_run(tmp_path, returncode, text):
+    module = bench()
+    with pytest.raises((module.SimulationError, module.MeasurementError)):
+        module.case_figure("high", returncode, text, tmp_path / "cases_high.log")
+
+
+def test_lock_time_prints_each_start_and_takes_the_largest(tmp_path, monkeypatch, capsys):
+    module = bench()
+    text = "lock_case band_top = 12.5\nlock_case step_2of4 = 17.25\nlock_us = 17.250\n"
+    monkeypatch.setattr(module, "logic_bench", lambda arguments, folder, name:
+                        (0, text, tmp_path / f"{name}.log"))
+    assert module.lock_time("low", tmp_path / "params_low.json", tmp_path) == pytest.approx(17.25)
+    out = capsys.readouterr().out
+    assert "low mode lock_case band_top = 12.5" in out and "step_2of4 = 17.25" in out
+
+
+# ------------------------------------------------------------------------------
+# Bias cell
+# ------------------------------------------------------------------------------
+
+def test_bias_starts_with_its_timer_at_the_rail_or_at_given_levels():
+    module = bench()
+    settled = module.bias_lines()
+    assert ".ic v(xbias.timer)={vdd}" in settled
+    assert "R_bias_en bias_en level1 1" in settled
+    given = module.bias_lines({"xbias.timer": 1.19, "xbias.vbn": 0.413})
+    assert ".ic v(xbias.timer)=1.19" in given and ".ic v(xbias.vbn)=0.413" in given
+    assert "{vdd}" not in given.split("Vi vdi 0 {vdd}")[1]
+
+
+def test_run_source_names_bench_corner_and_commit():
+    module = bench()
+    assert re.match(r"blocks bench, corner ss, commit \S+.*, \d{4}-\d\d-\d\d \d\d:\d\d UTC$",
+                    module.run_source("ss"))

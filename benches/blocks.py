@@ -723,9 +723,9 @@ def drift_figures(mode, params, gain, width):
             found[codes] = model.drift_bandwidth(params, gain & 15, gain >> 4, width=width,
                                                  drift_codes=codes) / 1e3
         except model.ModelError as error:
-            if re.search(r"\bdoes not track a drift at\b", str(error)):
+            if re.search(r"\bdoes not track a drift\b", str(error)):
                 found[codes] = -math.inf
-            elif re.search(r"\bstill tracks a drift at\b", str(error)):
+            elif re.search(r"\bstill tracks a drift\b", str(error)):
                 found[codes] = math.inf
             else:
                 raise
@@ -888,7 +888,7 @@ def main():
             if largest is not None:
                 drift[mode] = figures[f"drift_bw_{mode}_khz"] = largest
             figures[f"code_phase_error_{mode}_ps"] = model.code_phase_error_ps(
-                trimmed, gain & 15, width=width)
+                trimmed, gain & 15, width=width, proportional=gain >> 4)
         if len(params) == len(MODES):
             figures["injection_bw_mhz"] = blocks.least_margin(bandwidths, low=10, high=25)[1]
         if len(drift) == len(MODES):

@@ -449,7 +449,7 @@ def test_drift_figures_of_a_filter_that_does_not_follow(monkeypatch, capsys):
 
     def bandwidth(params, shift, proportional, width, drift_codes):
         if drift_codes == 1.0:
-            raise module.model.ModelError("the filter does not track a drift at 5000 Hz")
+            raise module.model.ModelError("the filter does not track a drift of 1 codes at 5000 Hz")
         return 120e3 * drift_codes
     monkeypatch.setattr(module.model, "drift_bandwidth", bandwidth)
     sizes, largest = module.drift_figures("high", None, 0x07, 1)
@@ -458,7 +458,7 @@ def test_drift_figures_of_a_filter_that_does_not_follow(monkeypatch, capsys):
 
     def above(params, shift, proportional, width, drift_codes):
         if drift_codes == 0.25:
-            raise module.model.ModelError("the filter still tracks a drift at 5e+06 Hz")
+            raise module.model.ModelError("the filter still tracks a drift of 0.25 codes at 5e+06 Hz")
         return 120e3
     monkeypatch.setattr(module.model, "drift_bandwidth", above)
     assert module.drift_figures("high", None, 0x07, 1)[1] is None

@@ -436,7 +436,8 @@ def injection_configs(width_codes=range(4)):
     return configs
 
 
-def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, delay):
+def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, delay,
+                  widths=range(4)):
     """Ring with the real reference path, one pulse a period, codes per pulse.
 
     The reference runs at 1/N of the ring's free-running frequency at these
@@ -446,9 +447,9 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
     crossing) foresees, delay being the time from a reference edge to its
     port 1 pulse centre. Returns each pulse's error and crossing shift with
     its configuration, the free-running frequency before the first pulse and
-    the port 2 pulse shift.
+    the port 2 pulse shift. widths are the width codes that are injected.
     """
-    configs = injection_configs()
+    configs = injection_configs(widths)
     count = skew_bits()
     period = model.RATIO[MODES[mode]] / frequency
     half, crossing = line
@@ -500,13 +501,13 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
 
 
 def strengths(run):
-    """beta per width code, one and two ports, from the pulses of each.
+    """beta per injected width code, one and two ports, from the pulses of each.
 
     A configuration whose fit fails gets None, and its reason is listed.
     """
     table = {1: {}, 2: {}}
     failures = []
-    for width in range(4):
+    for width in sorted({config["width"] for config in run["configs"]}):
         for ports in (1, 2):
             pick = [index for index, config in enumerate(run["configs"])
                     if config["width"] == width and config["ports"] == ports]
@@ -756,7 +757,8 @@ def run_source(corner):
 # Bench
 # ------------------------------------------------------------------------------
 
-def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failures, source):
+def fit_mode(corner, mode, folder, timing, tuning, skew, width, widths, figures, failures,
+             source):
     """Injection and divider runs of one mode, and the parameters they give.
 
     Returns the parameters and whether the divider delay is in them. Without
@@ -765,19 +767,20 @@ def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failure
     file is written. A divider that does not divide is a miss of the
     circuit: its skew and lock time are left unprinted, which fails their
     rows, and the reason is printed. A divider run that fails is added to
-    failures.
+    failures. The injection runs at the width codes widths, and a code
+    outside them gets a beta of 0 in the parameters, which the source notes.
     """
     high = MODES[mode]
     coarse, fine, frequency = tuning["points"][0]
     coarse, fine = int(coarse), int(fine)
     run = injection_run(corner, mode, folder, coarse, fine, skew, frequency, tuning["line"],
-                        timing["from_edge"][0])
+                        timing["from_edge"][widths[0]], widths)
     table, beta_failures = strengths(run)
     figures[f"free_{mode}_ghz"] = frequency / 1e9
     figures[f"port2_offset_{mode}_ps"] = tuning["port2_offset"] * 1e12
     figures[f"port2_residual_{mode}_ps"] = (tuning["port2_offset"] - run["skew_shift"]) * 1e12
     figures[f"port2_skew_code_{mode}"] = skew
-    for code in range(4):
+    for code in widths:
         for ports, name in ((1, "one"), (2, "two")):
             if table[ports][code] is not None:
                 figures[f"beta_{name}_{mode}_w{code}"] = table[ports][code]
@@ -797,11 +800,14 @@ def fit_mode(corner, mode, folder, timing, tuning, skew, width, figures, failure
         failures.append(f"{mode} mode divider run: {error}")
     if beta_failures:
         raise MeasurementError(f"{mode} mode beta fit failed at " + "; ".join(beta_failures))
+    if set(widths) != set(range(4)):
+        source += (f", injection at width code{'s' * (len(widths) > 1)} "
+                   f"{', '.join(map(str, widths))} alone, beta 0 at the others")
     params = model.Params(
         mode_high=high, corner=corner, source=source,
         tuning=tuning["points"],
-        beta_one=[table[1][code] for code in range(4)],
-        beta_two=[table[2][code] for code in range(4)],
+        beta_one=[table[1].get(code, 0.0) for code in range(4)],
+        beta_two=[table[2].get(code, 0.0) for code in range(4)],
         port2_offset=tuning["port2_offset"], skew_zero=timing["skew_zero"],
         skew_step=timing["skew_step"], late_skew=late or [0.0] * 4,
         trim_step=timing["trim_step"])
@@ -819,7 +825,10 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
     parser.add_argument("--params-out", metavar="DIR",
-                        help="write params_high.json and params_low.json of this run to DIR")
+                        help="write params_high.json and params_low.json of this run to DIR "
+                             "(injects at every width code)")
+    parser.add_argument("--all-widths", action="store_true",
+                        help="inject at every width code, not at the preset alone")
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or args.folder
     if not folder:
@@ -837,6 +846,7 @@ def main():
         width = register_preset("PRESET_WIDTH")
         gain = register_preset("PRESET_GAIN_SLOW")
         handoff = register_preset("PRESET_HANDOFF")
+        widths = range(4) if args.all_widths or args.params_out else [width]
         timing = timing_run(args.corner, folder / "timing", width)
         figures["skew_step_ps"] = timing["skew_step"] * 1e12
         figures["trim_step_ps"] = timing["trim_step"] * 1e12
@@ -865,8 +875,8 @@ def main():
                 nearby = {code: shifts[code] for code in candidates[mode]}
                 skew, _ = blocks.residual_offset(tuning[mode]["port2_offset"], nearby)
                 params[mode], complete = fit_mode(args.corner, mode, folder / mode, timing,
-                                                  tuning[mode], skew, width, figures, failures,
-                                                  source)
+                                                  tuning[mode], skew, width, widths, figures,
+                                                  failures, source)
                 if complete:
                     whole.add(mode)
             except ERRORS as error:

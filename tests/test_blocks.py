@@ -345,6 +345,17 @@ def test_strengths_per_width_and_port_count():
         assert table[2][width] == pytest.approx(0.2 * (width + 1), rel=1e-6)
 
 
+def test_strengths_of_the_injected_width_codes_alone():
+    module = bench()
+    configs = module.injection_configs([1])
+    assert [config["width"] for config in configs] == [1] * 4
+    errors = np.array([2.4e-12, -2.6e-12, 2.2e-12, -2.3e-12])
+    shifts = np.array([0.18, 0.18, 0.12, 0.12]) * (errors + 0.5e-12)
+    table, failures = module.strengths(dict(configs=configs, errors=errors, shifts=shifts, free=F0))
+    assert failures == [] and set(table[1]) == set(table[2]) == {1}
+    assert table[2][1] == pytest.approx(0.18) and table[1][1] == pytest.approx(0.12)
+
+
 def test_a_failed_fit_is_listed_not_taken():
     module = bench()
     configs = module.injection_configs()

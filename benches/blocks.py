@@ -437,7 +437,7 @@ def injection_configs(width_codes=range(4)):
 
 
 def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, delay,
-                  widths=range(4)):
+                  widths=range(4), probe=False):
     """Ring with the real reference path, one pulse a period, codes per pulse.
 
     The reference runs at 1/N of the ring's free-running frequency at these
@@ -448,8 +448,12 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
     port 1 pulse centre. Returns each pulse's error and crossing shift with
     its configuration, the free-running frequency before the first pulse and
     the port 2 pulse shift. widths are the width codes that are injected.
+
+    A probe run stops after the first pulse and returns its error alone. Up
+    to that pulse its deck is the full run's, so the error shows how far the
+    pulse lands from its aim.
     """
-    configs = injection_configs(widths)
+    configs = injection_configs(widths)[:1 if probe else None]
     count = skew_bits()
     period = model.RATIO[MODES[mode]] / frequency
     half, crossing = line
@@ -460,7 +464,7 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
              for index in range(-1, len(configs))]
     pulses = edges[1:]
     closing = pulses[-1] + period - 0.3e-9
-    stop = closing + 0.05e-9
+    stop = pulses[0] + 2.5e-9 if probe else closing + 0.05e-9
     enable = first - period / 2
     changes = [enable] + [edge + period / 2 for edge in pulses[:-1]]
     deck = (header(f"blocks bench, injection strength, {mode} mode", corner)
@@ -479,7 +483,7 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
             + code_schedule("t", [(0.0, 8)], 4)
             + ring_control(mode, "injection.raw", stop,
                            ["v(p1p)", "v(p1n)", "v(g1)", "v(g2)", "v(ref_clk)"]))
-    spice.run(deck, folder, f"injection_{mode}")
+    spice.run(deck, folder, f"injection_{mode}{'_probe' * probe}")
     waves = spice.read_raw(folder / "injection.raw")
     t = waves["time"]
     if t[-1] < 0.99 * stop:
@@ -489,6 +493,8 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
                                        np.array(pulses) - 0.1e-9, 1.0e-9)
     centres = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, PULSE_WINDOW)
     crossings = port_crossings(waves, 1, WARM_UP)
+    if probe:
+        return blocks.phase_at(crossings, centres[0])
     free = blocks.ring_frequency(crossings[(crossings > WARM_UP + 0.3e-9)
                                            & (crossings < centres[0] - 0.2e-9)])
     errors, shifts = blocks.pulse_corrections(crossings, np.append(centres, closing),
@@ -773,8 +779,16 @@ def fit_mode(corner, mode, folder, timing, tuning, skew, width, widths, figures,
     high = MODES[mode]
     coarse, fine, frequency = tuning["points"][0]
     coarse, fine = int(coarse), int(fine)
+    # The pulse lands about 3 ps earlier against the ring than the timing run
+    # foresees, so the pulses of a pair would both meet the ring on the weak
+    # side of its correction law. A probe run reads that miss, and the full
+    # run's reference is moved by it.
+    delay = timing["from_edge"][widths[0]]
+    miss = injection_run(corner, mode, folder, coarse, fine, skew, frequency, tuning["line"],
+                         delay, widths, probe=True) - EDGE_SWING / frequency
+    figures[f"pulse_miss_{mode}_ps"] = miss * 1e12
     run = injection_run(corner, mode, folder, coarse, fine, skew, frequency, tuning["line"],
-                        timing["from_edge"][widths[0]], widths)
+                        delay + miss, widths)
     table, beta_failures = strengths(run)
     figures[f"free_{mode}_ghz"] = frequency / 1e9
     figures[f"port2_offset_{mode}_ps"] = tuning["port2_offset"] * 1e12
@@ -906,6 +920,16 @@ def main():
     except ERRORS as error:
         failures.append(str(error))
 
+    # parameter files of a whole fit, before the logic runs that use them
+    if args.params_out:
+        if whole == set(MODES) and not failures:
+            target = Path(args.params_out)
+            target.mkdir(parents=True, exist_ok=True)
+            for mode in MODES:
+                params[mode].save(target / f"params_{mode}.json")
+        else:
+            failures.append("no parameter files written: the fit of both modes is not whole")
+
     # lock-time sweep and lock cases of the logic around the model, on this
     # corner's own parameters
     for mode in sorted(whole, key=list(MODES).index):
@@ -919,16 +943,6 @@ def main():
                 figures[f"lock_cases_unlisted_{mode}"] = unlisted
         except ERRORS as error:
             failures.append(str(error))
-
-    if args.params_out:
-        if whole == set(MODES):
-            target = Path(args.params_out)
-            target.mkdir(parents=True, exist_ok=True)
-            for mode in MODES:
-                params[mode].save(target / f"params_{mode}.json")
-        else:
-            failures.append("no parameter files written: the fit of "
-                            + " and ".join(sorted(set(MODES) - whole)) + " mode is not complete")
 
     for failure in failures:
         print(f"blocks: {failure}", file=sys.stderr)

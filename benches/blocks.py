@@ -860,7 +860,11 @@ def main():
         width = register_preset("PRESET_WIDTH")
         gain = register_preset("PRESET_GAIN_SLOW")
         handoff = register_preset("PRESET_HANDOFF")
-        widths = range(4) if args.all_widths or args.params_out else [width]
+        # The preset code goes first, so that its pulses meet the ring where a
+        # sign-off run's do, before the ring's start-up climb moves them.
+        widths = [width]
+        if args.all_widths or args.params_out:
+            widths += [code for code in range(4) if code != width]
         timing = timing_run(args.corner, folder / "timing", width)
         figures["skew_step_ps"] = timing["skew_step"] * 1e12
         figures["trim_step_ps"] = timing["trim_step"] * 1e12

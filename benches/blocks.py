@@ -464,7 +464,7 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
              for index in range(-1, len(configs))]
     pulses = edges[1:]
     closing = pulses[-1] + period - 0.3e-9
-    stop = pulses[0] + 2.5e-9 if probe else closing + 0.05e-9
+    stop = pulses[0] + delay + 0.2e-9 if probe else closing + 0.05e-9
     enable = first - period / 2
     changes = [enable] + [edge + period / 2 for edge in pulses[:-1]]
     deck = (header(f"blocks bench, injection strength, {mode} mode", corner)
@@ -491,10 +491,11 @@ def injection_run(corner, mode, folder, coarse, fine, skew, frequency, line, del
     vdd = spice.corner_vdd(corner)
     ref_clk = blocks.first_edges_after(measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise"),
                                        np.array(pulses) - 0.1e-9, 1.0e-9)
-    centres = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, PULSE_WINDOW)
     crossings = port_crossings(waves, 1, WARM_UP)
     if probe:
-        return blocks.phase_at(crossings, centres[0])
+        centre = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, t[-1] - ref_clk[0] - 1e-13)[0]
+        return blocks.phase_at(crossings, centre)
+    centres = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, PULSE_WINDOW)
     free = blocks.ring_frequency(crossings[(crossings > WARM_UP + 0.3e-9)
                                            & (crossings < centres[0] - 0.2e-9)])
     errors, shifts = blocks.pulse_corrections(crossings, np.append(centres, closing),
@@ -540,15 +541,15 @@ def port_sources(port, frequency, swing, common, phase=0.0):
     return lines
 
 
-def divider_run(corner, mode, folder, frequency, swing, common, levels, stop=17e-9,
+def divider_run(corner, mode, folder, frequency, swing, common, levels, stop=13.5e-9,
                 settle=5e-9):
     """Buffers of ports 1 and 3 with the divider path and its dummy load, on the bias cell.
 
     The ports are driven by port 1's own waveform, port 3 a quarter cycle
     later. The run starts from levels of the bias cell's nodes and zero
     elsewhere (uic), because the divider's latches leave the operating point
-    search without a solution and its pseudo-transient hung. The first
-    divided edges after settle are read.
+    search without a solution and its pseudo-transient hung. The divided
+    edges after settle are read, at least two at either ratio, 4 ns apart.
     """
     mode_high = int(MODES[mode])
     buffer_nets = {port: dict(inp=f"p{port}p", inn=f"p{port}n", outp=f"b{port}p",

@@ -998,6 +998,43 @@ marked open has no fix yet and is carried in signoff/pending.
     89b8f30). The rows still took 2879 s. A split of the QVCO bench would
     halve the mode-polarity fault's run, but the locked rows read both the
     overlap and the unwanted mode from the one bench, qvco. Open.
+18. The blocks bench fed the ring, the tank buffers and cml_div2 from ideal
+    50 µA sources and left out bias and cml_div2_load, although its cell list
+    named both. The ring and divider runs now take every current from the
+    bias cell, enabled from the start with its power-on timer at the rail,
+    and the divider run drives port 3's buffer a quarter cycle behind port 1
+    into cml_div2_load on ib6, as in qclk. The divider run starts from zero
+    (item 8), so the bias cell's nodes start at the operating point of the
+    first tuning run. The high-mode ring at codes 32/32 and tt moved from
+    5.9755 to 5.9735 GHz (runs/blocks/try_bias/tt_high).
+19. With the bias cell, the lock-time sweep and the lock cases the bench
+    would have taken about 20 CPU minutes at ss against 15. The earlier
+    bench already took 939.6 s at ss on the loaded machine
+    (runs/blocks/base_ss), 70 % of it in the two injection runs of 16 pulses.
+    A sign-off run now injects at the preset width code alone, the only code
+    that the rows and the logic read, and `--all-widths` or `--params-out`
+    injects at all four, the preset first.
+20. Injected at the preset code alone, both pulses of each pair met the ring
+    3 to 3.75 ps earlier than aimed, on the weak side of the correction law
+    (runs/blocks/v2_ss, v2_tt). The one-port β of the low mode at ss fell
+    from 0.041 to 0.009, and the logic around the model locked from 12 of
+    24 starts at ss. The earlier run order had met the ring 1 to 4 ps late
+    at width code 1 only because the ring's start-up climb had moved it by
+    then. The cause is the pulse itself, which comes 808.1 ps after its
+    reference edge in the timing run, where the switches sit across quiet
+    tanks, and 804.9 ps after it in the injection run (ss, width code 1,
+    runs/blocks/v3_ss). A probe run of the first pulse now reads the miss
+    (−3.38 ps high, −3.42 ps low at ss) and the injection run's reference
+    is moved by it, so each pair lands at +2.5 and −3.5 ps. Open: around
+    the crossing the low mode's one-port β at ss is 0.015 (lock range
+    0.29 MHz), and the logic does not lock in that mode within 24 µs from
+    most starts of the sweep (runs/blocks/v3_ss).
+21. Read at a quarter and a half fine code of drift as well as at one code,
+    the hysteresis filter's bandwidth is 1497 kHz (high) and 608.5 kHz (low)
+    at a quarter code at ss, against 147.6 and 147.1 kHz at one code
+    (runs/blocks/v3_ss). The model's search notes that the code's own limit
+    cycle locks to a drift near its rate. Open: the drift bandwidth row
+    misses.
 
 10 Spur bench and in-lock quadrature
 ====================================

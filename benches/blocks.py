@@ -541,7 +541,7 @@ def port_sources(port, frequency, swing, common, phase=0.0):
     return lines
 
 
-def divider_run(corner, mode, folder, frequency, swing, common, levels, stop=13.5e-9,
+def divider_run(corner, mode, folder, frequency, swing, common, levels, stop=17e-9,
                 settle=5e-9):
     """Buffers of ports 1 and 3 with the divider path and its dummy load, on the bias cell.
 
@@ -549,7 +549,8 @@ def divider_run(corner, mode, folder, frequency, swing, common, levels, stop=13.
     later. The run starts from levels of the bias cell's nodes and zero
     elsewhere (uic), because the divider's latches leave the operating point
     search without a solution and its pseudo-transient hung. The divided
-    edges after settle are read, at least two at either ratio, 4 ns apart.
+    edges after settle are read. A run that stopped at 13.5 ns read the
+    delay 1.1 ps earlier, because the divider is still settling.
     """
     mode_high = int(MODES[mode])
     buffer_nets = {port: dict(inp=f"p{port}p", inn=f"p{port}n", outp=f"b{port}p",

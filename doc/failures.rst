@@ -255,6 +255,22 @@ marked open has no fix yet and is carried in signoff/pending.
     XCM adds 17, 31 and 9 ps in the high mode at tt, ss and ff, where the
     divider path needs 11, 29 and 11 ps, so the mode delay is placed inside
     the range rather than matched.
+28. Open: the bbpd_swap bench shows the miss of item 26 at two corners. With
+    one order held for 16 cycles and then reversed over 4 cycles without a
+    reset, the sense flop goes from 1 to 0 within 3 to 5 clk_i cycles at
+    every corner. From 0 to 1 it stays at 0 at 6.0 GHz at tt and ss and at
+    4.5 GHz at ss, and follows within 4 to 7 cycles in the other three runs
+    (1 miss at tt, 2 at ss, none at ff, runs/sense/swap_tt, swap_ss,
+    swap_ff). At tt the amplifier
+    decides 1 after the reversal, but the low pulse on sa (78 ps below
+    vdd/2, down to 0.21 V) lifts qi only to 0.49 V, and 0.39 V at ss and
+    4.5 GHz. qib stays at vdd, and once sa is precharged ML3 and ML4 pull qi
+    back, so qib holds the old state. At ss and 6 GHz the amplifier itself
+    repeats the old decision. In the 79 ps that ci is low there, MP2 lifts
+    sb, the line that fell in the cycle before, only to 0.81 V while sa
+    stands at 1.30 V, so sb falls first again (hand run, runs/sense/hand_ss).
+    With a watch of 600 cycles in place of 48, q did not move at tt or ss
+    (hand runs, runs/sense/long_tt, long_ss).
 
 3 Buffers
 =========
@@ -475,6 +491,24 @@ marked open has no fix yet and is carried in signoff/pending.
     code. With 52 fine codes a step and a target 0.6 step below a code,
     tb_acquire moved the codes from 19 (zero-drift fine code 52.8) to
     20/0. The re-centre now needs two such windows in a row.
+17. The drift bandwidth was read at one fine code of drift, but a quarter
+    code is slewed through sooner, and under the hysteresis the code's
+    limit cycle locks to a drift near its rate (section 9, item 22). At the
+    recorded tt parameters the model reads 478, 460 and 122 kHz (high mode)
+    and 523, 406 and 140 kHz (low mode) at 0.25, 0.5 and 1 code with shift 7
+    (runs/logicbench/model/figures2.log), 630, 245 and 60 kHz and 298, 156
+    and 70 kHz with shift 8 (runs/main/drift/s8.log), and 118, 117 and
+    32 kHz and 159, 57 and 35 kHz with shift 9 (runs/main/drift/s9.log),
+    against 200 kHz. A GAIN_SLOW reset of shift 9 alone slowed the lock
+    cases of the logic bench, with 22 unlisted misses and locks up to
+    23 µs (runs/main/logic9). The slow gear now runs at shift 7 until lock
+    is declared and at GAIN_SLOW's shift, reset 9, once locked. On the
+    stand-in parameters every lock time of the logic bench is unchanged
+    (runs/lockgear/gear against runs/lockgear/base). In lock the integral
+    path slews at 0.12 fine code a microsecond, so drift_past_band_high,
+    which ramps the ring by 0.75 code a microsecond, now loses lock on the
+    edge count at codes 63/47 before both codes reach their end, and
+    handoff_drift still misses.
 
 5 Behavioural loop
 ==================
@@ -998,7 +1032,40 @@ marked open has no fix yet and is carried in signoff/pending.
     89b8f30). The rows still took 2879 s. A split of the QVCO bench would
     halve the mode-polarity fault's run, but the locked rows read both the
     overlap and the unwanted mode from the one bench, qvco. Open.
-18. The blocks bench fed the ring, the tank buffers and cml_div2 from ideal
+18. The lock-time rows came from one start, seed 1 at a target in the
+    middle of the band, while the logic bench's own targets half-way across
+    a coarse step locked only after 23.03 µs (high) and not within 24 µs
+    (low) (runs/logicbench/base). The bench's ``--lock-time`` now sweeps
+    four targets across a coarse step, both band edges (0.2 % inside) and
+    every divider state at the start of the PLL step, and prints the
+    largest. On the logic with the hysteresis and the re-centre, with the
+    recorded tt parameters, the sweep reads 14.39 µs (high, a start at the
+    slow band edge) and 18.44 µs (low, the target half-way across a coarse
+    step) (runs/logicbench/sweep3_high, sweep3_low).
+19. A case of the logic bench that missed changed none of its figures, so a
+    removed loss of lock passed. The bench now prints every case with its
+    verdict and ``unlisted_misses``, the misses without a
+    ``logic_case_NAME`` row in the pending list, which the row
+    logic_unlisted_misses holds at 0. With the search fault every case that
+    needs a lock misses (120 unlisted, runs/logicbench/fault2).
+20. The logic bench ran on parameters recorded from a blocks run that
+    predated the ref_delay, mode switch and detector changes. It now reads
+    benches/logic/params_high.json and params_low.json, which the blocks
+    bench writes at tt, and stops if either is missing.
+21. The model's drift filter left out the hand-off and the gears and had no
+    hysteresis. It now follows qclk_drift bit for bit, and a replay of
+    20000 cycles of mixed loads, gears, freezes and decisions through
+    both agrees on every cycle (tests/test_model.py).
+22. Open: with the hysteresis the fine code follows a drift of a quarter
+    code with a gain of 2.2 to 2.5 at 300 to 400 kHz (high mode, tt
+    parameters, shift 7), because its limit cycle between neighbouring
+    codes locks to the drift. Read as the highest frequency still tracked
+    within 3 dB, the drift bandwidth is 478 kHz (0.25 code), 460 kHz (0.5)
+    and 122 kHz (1 code) in the high mode and 523, 406 and 140 kHz in the
+    low mode, against 200 kHz. The code's movement leaves 0.52 ps rms
+    (high) and 0.45 ps rms (low) of phase error in lock
+    (runs/logicbench/model/figures2.log).
+23. The blocks bench fed the ring, the tank buffers and cml_div2 from ideal
     50 µA sources and left out bias and cml_div2_load, although its cell list
     named both. The ring and divider runs now take every current from the
     bias cell, enabled from the start with its power-on timer at the rail,
@@ -1007,14 +1074,14 @@ marked open has no fix yet and is carried in signoff/pending.
     (item 8), so the bias cell's nodes start at the operating point of the
     first tuning run. The high-mode ring at codes 32/32 and tt moved from
     5.9755 to 5.9735 GHz (runs/blocks/try_bias/tt_high).
-19. With the bias cell, the lock-time sweep and the lock cases the bench
+24. With the bias cell, the lock-time sweep and the lock cases the bench
     would have taken about 20 CPU minutes at ss against 15. The earlier
     bench already took 939.6 s at ss on the loaded machine
     (runs/blocks/base_ss), 70 % of it in the two injection runs of 16 pulses.
     A sign-off run now injects at the preset width code alone, the only code
     that the rows and the logic read, and `--all-widths` or `--params-out`
     injects at all four, the preset first.
-20. Injected at the preset code alone, both pulses of each pair met the ring
+25. Injected at the preset code alone, both pulses of each pair met the ring
     3 to 3.75 ps earlier than aimed, on the weak side of the correction law
     (runs/blocks/v2_ss, v2_tt). The one-port β of the low mode at ss fell
     from 0.041 to 0.009, and the logic around the model locked from 12 of
@@ -1029,7 +1096,7 @@ marked open has no fix yet and is carried in signoff/pending.
     the crossing the low mode's one-port β at ss is 0.015 (lock range
     0.29 MHz), and the logic does not lock in that mode within 24 µs from
     most starts of the sweep (runs/blocks/v3_ss).
-21. Read at a quarter and a half fine code of drift as well as at one code,
+26. Read at a quarter and a half fine code of drift as well as at one code,
     the hysteresis filter's bandwidth is 1497 kHz (high) and 608.5 kHz (low)
     at a quarter code at ss, against 147.6 and 147.1 kHz at one code
     (runs/blocks/v3_ss). The model's search notes that the code's own limit

@@ -1080,7 +1080,11 @@ marked open has no fix yet and is carried in signoff/pending.
     (runs/blocks/base_ss), 70 % of it in the two injection runs of 16 pulses.
     A sign-off run now injects at the preset width code alone, the only code
     that the rows and the logic read, and `--all-widths` or `--params-out`
-    injects at all four, the preset first.
+    injects at all four, the preset first (1530 s at tt,
+    runs/blocks/gen2_tt). The bench then took 765.5 s at ss
+    (runs/blocks/v5_ss). A divider run cut to 13.5 ns read the delay 1.1 ps
+    earlier than at 17 ns, because the divider still settles, so it keeps
+    17 ns (runs/blocks/v4_ss).
 25. Injected at the preset code alone, both pulses of each pair met the ring
     3 to 3.75 ps earlier than aimed, on the weak side of the correction law
     (runs/blocks/v2_ss, v2_tt). The one-port β of the low mode at ss fell

@@ -50,14 +50,8 @@ def tone(grid, samples, window, frequency):
     return float(2 * abs(np.sum(samples * window * phasor)) / np.sum(window))
 
 
-def reference_spur(t, v, carrier_hz, ref_hz, start, periods):
-    """Reference sidebands of a locked clock against its carrier, in dBc.
-
-    The record holds exactly periods reference periods from start and is
-    weighted by a Blackman-Harris window, whose main lobe spans four bins, so
-    the sidebands lie periods bins from the carrier and need periods >= 8 to
-    stand clear of it. Returns (lower, upper) in dBc.
-    """
+def _ratio(carrier_hz, ref_hz, periods):
+    """Whole carrier cycles a reference period, for a record that resolves the sidebands."""
     if not (math.isfinite(carrier_hz) and math.isfinite(ref_hz) and 0 < 2 * ref_hz < carrier_hz):
         raise MeasurementError("carrier and reference frequencies are not usable")
     ratio = carrier_hz / ref_hz
@@ -66,12 +60,31 @@ def reference_spur(t, v, carrier_hz, ref_hz, start, periods):
     if periods < 8:
         raise MeasurementError(f"{periods} reference periods leave the sidebands inside the "
                                "carrier's main lobe, 8 needed")
+    return ratio
+
+
+def reference_spur(t, v, carrier_hz, ref_hz, start, periods):
+    """Reference sidebands of a locked clock against its carrier, in dBc.
+
+    The record holds exactly periods reference periods from start and is
+    weighted by a Blackman-Harris window, whose main lobe spans four bins, so
+    the sidebands lie periods bins from the carrier and need periods >= 8 to
+    stand clear of it. Returns (lower, upper) in dBc.
+    """
+    ratio = _ratio(carrier_hz, ref_hz, periods)
     start, stop = record(t, v, start, 1 / ref_hz, periods)
     t, v = measure._waveform(t, v)
+    grid = _grid(start, stop, periods * ratio)
+    return _sidebands(grid, np.interp(grid, t, v), carrier_hz, ref_hz)
 
-    count = int(round(periods * ratio * POINTS_PER_CYCLE))
-    grid = start + (stop - start) * np.arange(count) / count
-    samples = np.interp(grid, t, v)
+
+def _grid(start, stop, cycles):
+    count = int(round(cycles * POINTS_PER_CYCLE))
+    return start + (stop - start) * np.arange(count) / count
+
+
+def _sidebands(grid, samples, carrier_hz, ref_hz):
+    count = grid.size
     samples = samples - samples.mean()
     window = blackman_harris(count)
     carrier = tone(grid, samples, window, carrier_hz)
@@ -81,6 +94,35 @@ def reference_spur(t, v, carrier_hz, ref_hz, start, periods):
     upper = tone(grid, samples, window, carrier_hz + ref_hz)
     return (20 * math.log10(max(lower, 1e-30) / carrier),
             20 * math.log10(max(upper, 1e-30) / carrier))
+
+
+def limited_reference_spur(t, v, carrier_hz, ref_hz, start, periods):
+    """Reference sidebands of a differential voltage through an ideal limiter.
+
+    The limiter gives the sign of v, with each edge at the linearly
+    interpolated zero crossing. Each sample is the mean of that square wave
+    over its grid cell, so that an edge is not moved onto the grid. The
+    record and the result are those of reference_spur.
+    """
+    ratio = _ratio(carrier_hz, ref_hz, periods)
+    start, stop = record(t, v, start, 1 / ref_hz, periods)
+    t, v = measure._waveform(t, v)
+    edges = measure.crossings(t, v, 0.0, "both", start, stop)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size < periods * ratio:
+        raise MeasurementError(f"{edges.size} zero crossings in the record, at least "
+                               f"{int(periods * ratio)} needed")
+
+    # integral of the square wave, exact between its edges
+    level = 1.0 if np.interp(start, t, v) >= 0 else -1.0
+    knots = np.concatenate(([start], edges, [stop]))
+    signs = level * (-1.0) ** np.arange(knots.size - 1)
+    area = np.concatenate(([0.0], np.cumsum(signs * np.diff(knots))))
+
+    grid = _grid(start, stop, periods * ratio)
+    cell = (stop - start) / grid.size
+    samples = np.diff(np.interp(np.append(grid, stop), knots, area)) / cell
+    return _sidebands(grid, samples, carrier_hz, ref_hz)
 
 
 # ------------------------------------------------------------------------------
@@ -178,3 +220,78 @@ def port_lag(ref_edges, first, second, ratio):
             raise MeasurementError("second port has no crossing after the last of the first")
         lags[index] = 360.0 * (second[position] - inside) / cycle
     return lags
+
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+def port_phases(t, first, third):
+    """I, Q, Ib and Qb edges at the ports, for quadrature_profile.
+
+    first and third are the differential voltages of ports 1 and 3. I and Ib
+    are the rising and falling zero crossings of port 1, Q and Qb those of
+    port 3, as the converters take them.
+    """
+    t, first = measure._waveform(t, first)
+    _, third = measure._waveform(t, third)
+    return [measure.crossings(t, first, 0.0, "rise"), measure.crossings(t, third, 0.0, "rise"),
+            measure.crossings(t, first, 0.0, "fall"), measure.crossings(t, third, 0.0, "fall")]
+
+
+def half_cycle_peaks(t, v):
+    """Time and size of the largest |v| in each half cycle between zero crossings.
+
+    Each peak is refined by a parabola through its sample and the two beside it.
+    """
+    t, v = measure._waveform(t, v)
+    edges = measure.crossings(t, v, 0.0, "both")
+    if edges.size < 3:
+        raise MeasurementError("fewer than three zero crossings")
+    magnitude = np.abs(v)
+    bounds = np.searchsorted(t, edges)
+    times, peaks = [], []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if end - begin < 3:
+            raise MeasurementError(f"half cycle at {t[begin]:g} s holds fewer than three samples")
+        index = begin + int(np.argmax(magnitude[begin:end]))
+        index = min(max(index, begin + 1), end - 2)
+        (t0, t1, t2), (y0, y1, y2) = t[index - 1:index + 2], magnitude[index - 1:index + 2]
+        # parabola through three points, by divided differences
+        slope01 = (y1 - y0) / (t1 - t0)
+        curve = ((y2 - y1) / (t2 - t1) - slope01) / (t2 - t0)
+        if curve < 0:
+            apex = 0.5 * (t0 + t1) - slope01 / (2 * curve)
+            apex = min(max(apex, t0), t2)
+            times.append(apex)
+            peaks.append(y0 + slope01 * (apex - t0) + curve * (apex - t0) * (apex - t1))
+        else:
+            times.append(t1)
+            peaks.append(y1)
+    return np.array(times), np.array(peaks)
+
+
+def amplitude_dips(t, v, pulses, before=1.0e-9, guard=0.1e-9, after=2.0e-9):
+    """Fractional dip of the swing of v after each pulse.
+
+    The swing before a pulse is the mean half-cycle peak from before to guard
+    ahead of it, and the dip is the share by which the smallest peak within
+    after of the pulse falls below it. Returns one dip a pulse.
+    """
+    pulses = np.asarray(pulses, dtype=float)
+    if pulses.ndim != 1 or pulses.size == 0 or not np.all(np.isfinite(pulses)):
+        raise MeasurementError("pulse times must be a non-empty 1-D array of finite times")
+    times, peaks = half_cycle_peaks(t, v)
+    dips = []
+    for pulse in pulses:
+        if pulse - before < times[0] or pulse + after > times[-1]:
+            raise MeasurementError(f"window about the pulse at {pulse:g} s lies outside the waveform")
+        ahead = peaks[(times >= pulse - before) & (times < pulse - guard)]
+        following = peaks[(times >= pulse) & (times <= pulse + after)]
+        if ahead.size < 2 or following.size < 2:
+            raise MeasurementError(f"too few half cycles about the pulse at {pulse:g} s")
+        level = ahead.mean()
+        if level <= 0:
+            raise MeasurementError(f"no swing before the pulse at {pulse:g} s")
+        dips.append(1.0 - following.min() / level)
+    return np.array(dips)

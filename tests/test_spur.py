@@ -97,6 +97,119 @@ def test_spur_garbled_input_fails():
 
 
 # ------------------------------------------------------------------------------
+# Spur through an ideal limiter
+# ------------------------------------------------------------------------------
+
+def port_wave(spur_dbc=-200.0, am=0.0, periods=10, step=4e-12):
+    """A differential port at 6 GHz, phase-modulated to spur_dbc and amplitude-modulated by am."""
+    index = 2 * 10 ** (spur_dbc / 20)
+    t = np.arange(0.0, 0.3e-9 + periods * REF_PERIOD + 0.1e-9, step)
+    envelope = 0.6 * (1 + am * np.cos(2 * np.pi * REF_HZ * t + 1.1))
+    return t, envelope * np.sin(2 * np.pi * CARRIER_HZ * t + index * np.sin(2 * np.pi * REF_HZ * t + 0.4))
+
+
+def test_limited_spur_reads_the_phase_modulation():
+    t, v = port_wave(-43.0, am=0.1)
+    lower, upper = spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert lower == pytest.approx(-43.0, abs=0.3)
+    assert upper == pytest.approx(-43.0, abs=0.3)
+
+    # the same wave without the limiter carries the amplitude sidebands too
+    plain = spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert max(plain) > -30
+
+
+def test_limited_spur_drops_amplitude_modulation():
+    t, v = port_wave(am=0.1)
+    assert max(spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)) < -80
+
+
+def test_limited_spur_keeps_the_edges_off_the_time_grid():
+    # a 4 ps time step, against 0.33 ps cells, must not move the edges
+    t, v = port_wave(-45.0, step=4e-12)
+    coarse = spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    t, v = port_wave(-45.0, step=0.25e-12)
+    fine = spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert np.allclose(coarse, fine, atol=0.1)
+    assert np.allclose(coarse, -45.0, atol=0.3)
+
+
+def test_limited_spur_of_the_inverted_port_is_the_same():
+    t, v = port_wave(-43.0)
+    assert np.allclose(spur.limited_reference_spur(t, -v, CARRIER_HZ, REF_HZ, 0.3e-9, 10),
+                       spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10), atol=0.05)
+
+
+def test_limited_spur_garbled_input_fails():
+    t, v = port_wave(-43.0)
+    bad = v.copy()
+    bad[500] = np.inf
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, bad, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, np.full_like(v, 0.3), CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 6)
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 11)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude dip at the ports
+# ------------------------------------------------------------------------------
+
+PULSES = 0.5e-9 + REF_PERIOD * np.arange(1, 5)
+
+
+def dipped_port(dips, step=4e-12, pulses=PULSES):
+    """A 6 GHz port whose swing falls by dips[k] after pulse k, holds 200 ps and recovers."""
+    t = np.arange(0.0, pulses[-1] + 3e-9, step)
+    envelope = np.full_like(t, 0.6)
+    for pulse, dip in zip(pulses, dips):
+        after = t - pulse
+        shape = np.clip(after / 50e-12, 0, 1) * np.exp(-np.maximum(after - 250e-12, 0) / 0.5e-9)
+        envelope -= 0.6 * dip * shape
+    return t, envelope * np.sin(2 * np.pi * CARRIER_HZ * t + 0.7)
+
+
+def test_dips_of_a_known_envelope():
+    dips = [0.075, 0.084, 0.051, 0.02]
+    t, v = dipped_port(dips)
+    found = spur.amplitude_dips(t, v, PULSES)
+    assert np.allclose(found, dips, atol=0.004)
+
+
+def test_dips_keep_their_pulse_in_either_order():
+    t, v = dipped_port([0.02, 0.08, 0.02, 0.08])
+    first = spur.amplitude_dips(t, v, PULSES)
+    t, v = dipped_port([0.08, 0.02, 0.08, 0.02])
+    second = spur.amplitude_dips(t, v, PULSES)
+    assert np.allclose(first, [0.02, 0.08, 0.02, 0.08], atol=0.004)
+    assert np.allclose(second, first[::-1], atol=0.004)
+
+
+def test_dip_of_a_steady_port_is_nil():
+    t, v = dipped_port([0, 0, 0, 0])
+    assert np.allclose(spur.amplitude_dips(t, v, PULSES), 0.0, atol=0.001)
+
+
+def test_dips_garbled_input_fails():
+    t, v = dipped_port([0.05] * 4)
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, v, [t[-1] - 0.5e-9])
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, v, [])
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, v, [np.nan])
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, np.full_like(v, 0.2), PULSES)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, bad, PULSES)
+
+
+# ------------------------------------------------------------------------------
 # Quadrature profile
 # ------------------------------------------------------------------------------
 
@@ -206,6 +319,47 @@ def test_port_lag_of_a_late_port():
     ref, phases = four_phases()
     lags = spur.port_lag(ref, phases[0], phases[1], 24)
     assert np.allclose(lags, 90.0, atol=1e-6)
+
+
+def quadrature_ports(lag_q=0.0, lag_qb=0.0, periods=3, step=2e-12):
+    """Ports 1 and 3 in quadrature, with port 3's rising and falling crossings late by lag degrees."""
+    t = np.arange(0.0, (periods + 0.5) * REF_PERIOD, step)
+    phase = 2 * np.pi * CARRIER_HZ * t
+    first = 0.6 * np.sin(phase)
+    # an offset moves the falling crossing against the rising one
+    late = np.radians(0.5 * (lag_q + lag_qb))
+    skew = np.radians(0.5 * (lag_qb - lag_q))
+    third = 0.6 * (np.sin(phase - np.pi / 2 - late) + np.sin(skew))
+    return t, first, third
+
+
+def test_port_profile_of_a_late_q_port():
+    t, first, third = quadrature_ports(lag_q=6.0, lag_qb=6.0)
+    ref = 0.13e-9 + REF_PERIOD * np.arange(3)
+    lags = spur.quadrature_profile(ref, spur.port_phases(t, first, third), 24)
+    worst, _, pair, _ = spur.quadrature_error(lags)
+    assert abs(worst) == pytest.approx(6.0, abs=0.05)
+    assert np.allclose(lags[:, :, 0], 96.0, atol=0.05)
+    assert np.allclose(lags[:, :, 1], 84.0, atol=0.05)
+
+
+@pytest.mark.parametrize("lag_q, lag_qb", [(4.0, -1.0), (-1.0, 4.0)])
+def test_port_profile_tells_the_two_port_3_edges_apart(lag_q, lag_qb):
+    t, first, third = quadrature_ports(lag_q, lag_qb)
+    ref = 0.13e-9 + REF_PERIOD * np.arange(3)
+    lags = spur.quadrature_profile(ref, spur.port_phases(t, first, third), 24).mean(axis=(0, 1))
+    assert lags[0] == pytest.approx(90 + lag_q, abs=0.1)
+    assert lags[2] == pytest.approx(90 + lag_qb, abs=0.1)
+
+
+def test_port_phases_garbled_input_fails():
+    t, first, third = quadrature_ports()
+    with pytest.raises(MeasurementError):
+        spur.port_phases(t, first, third[:-1])
+    bad = first.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.port_phases(t, bad, third)
 
 
 # ------------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +24,6 @@ from qclk.spice import SimulationError                           # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------
 
-# The dropped blocks stay in the netlist, where their input gates are counted.
 LEAVES = ["bias", "ref_buffer", "pulse_gen", "inj_switch", "transformer", "qvco_core",
           "bank_coarse", "bank_fine", "tank_buffer", "cml_div2", "cml_div2_load",
           "tspc_div", "freq_counter", "ref_delay", "bbpd", "cml2cmos"]
@@ -50,20 +50,21 @@ LOGIC_WIRE      = "10f"
 BETA_MAX        = 0.45
 SKEW_AFTER_TRIM = 1e-12
 
-# Free run: the fine code is stepped twice, each segment measured after the
-# banks have settled. After a step of the top fine bits the ring overshoots by
-# up to 10 MHz and needs about 3 ns to settle (tt), so each segment waits 4 ns.
+# Free run: the ring runs at the band search's fine code for as long as the
+# record, where its frequency and drift are read, and then one step of
+# TUNE_STEP codes away. After a step of the top fine bits the ring overshoots
+# by up to 10 MHz and needs about 3 ns to settle (tt), so the second segment
+# waits 4 ns.
 TUNE_STEP       = 8
-TUNE_SEGMENTS   = ((6e-9, 10e-9), (14e-9, 17e-9), (21e-9, 24e-9))
+HELD_SEGMENT    = (8e-9, 40e-9)
+STEP_SEGMENT    = (44e-9, 47e-9)
 
 # Lock run. The first reference edge is placed so that its port 1 pulse meets
 # a crossing of the free-running ring, so that the lock settles in a few
 # periods rather than pulling in from any phase (18 periods at tt). Placed so,
 # clk_i came within 0.1 ps of its lock point in 6 periods at tt, so 7 periods
 # of warm-up serve, and the drift limit below fails a run that has not settled.
-# The lock point still drifts by about 0.15 ps a period 50 ns after start-up,
-# because the ring's bias settles slowly (tt). That moves neither the adjacent
-# pairs nor the sidebands, so the record only has to hold clk_i within 2 ps.
+# The record only has to hold clk_i within 2 ps against the reference.
 # The record is 8 periods, the fewest that put the sidebands clear of the
 # carrier's window lobe, and the quadrature profile is averaged over all 8.
 START_WINDOW    = (2.5e-9, 6e-9)
@@ -71,6 +72,18 @@ FIRST_PULSE     = 3.5e-9
 WARMUP_PERIODS  = 7
 RECORD_PERIODS  = 8
 SETTLE_LIMIT    = 2e-12
+
+# Settled start. The bank nodes behind their resistors relax over 15 to 75 ns
+# (tt) after the ring's common mode falls at start-up, and the ring climbs by
+# about 1.2 MHz while they do. They are started off their operating point by
+# the step they are about to take, read in a short run from the operating
+# point (KICK_STOP) and corrected once more from the free run, both just after
+# the step (EARLY_WINDOW). Over the free run's first segment, a record's
+# length, the ring must move less than DRIFT_LIMIT.
+SLOW_NODES      = {"bank_coarse": r"[xym]\d", "bank_fine": r"z[pn]"}
+KICK_STOP       = 6e-9
+EARLY_WINDOW    = (4e-9, 6e-9)
+DRIFT_LIMIT     = 0.05e6
 
 # Band search on the QVCO bench's deck. Its runs stop at 11 ns and read the
 # frequency from 6 ns, shorter than the QVCO bench's own, and only the coarse
@@ -82,17 +95,17 @@ PRESET_SETTLE   = 6e-9
 # Window after a ref_in edge that holds both gate pulses
 PULSE_WINDOW    = 1.5e-9
 
-# Gate load of a dropped block's input, per um of gate width at minimum length.
+# Gate load per um of gate width at minimum length, for the pulse run's
+# stand-in for ref_delay
 GATE_F_PER_UM   = 1.5e-15
 
-# Blocks of the top that neither the spur nor the outputs depend on. Their
-# inputs keep a capacitor of the same gate width.
-DROPPED_CELLS   = ("tspc_div", "freq_counter", "ref_delay")
-DROPPED_NETS    = ("div_clk", "ref_late")
+# Outputs of the top into the logic, each loaded by its route, and the clocks
+CLOCK_OUTPUTS   = ["clk_i", "clk_q", "clk_ib", "clk_qb"]
+LOGIC_OUTPUTS   = ["clk_ctl", "por_n", "bbpd_q", "sense_q", "div_clk"] + [f"cnt{k}" for k in range(8)]
 
 
 # ------------------------------------------------------------------------------
-# Top without the divider and detector path
+# Netlist
 # ------------------------------------------------------------------------------
 
 def _subckt_lines(text, name):
@@ -143,46 +156,86 @@ def gate_width(text, cell, port, depth=0):
     return total
 
 
-def spur_top(cells_text, top_text):
-    """The qclk top without the divider after cml_div2, ref_delay and the phase detector.
+def top_netlist():
+    """Cells, parents and the pins of the qclk top, as circuits/qclk.sp connects them."""
+    cells = spice.cell_netlist(LEAVES) + (ROOT / "circuits/qvco.sp").read_text()
+    top = (ROOT / "circuits/qclk.sp").read_text()
+    pins, _ = _subckt_lines(top, "qclk")
+    missing = [name for name in LOGIC_OUTPUTS + CLOCK_OUTPUTS if name not in pins]
+    if missing:
+        raise SimulationError(f"qclk has no pin {', '.join(missing)}")
+    return cells, top, pins
 
-    Returns (subcircuit text, its pins). Each input net of a dropped block gets
-    a capacitor for the gate width the block hangs on it.
+
+# ------------------------------------------------------------------------------
+# Settled start
+# ------------------------------------------------------------------------------
+
+def slow_nodes(text, top="qclk"):
+    """Hierarchical names of the bank nodes that settle over tens of ns.
+
+    They are found through every instance path from top down to a cell of
+    SLOW_NODES, and named as ngspice names them under the bench's xqclk.
     """
-    text = cells_text + "\n" + top_text
-    ports, body = _subckt_lines(top_text, "qclk")
-    kept, loads = [], {}
-    for line in body:
-        words = line.split()
-        nodes = [w.lower() for w in words[1:] if "=" not in w]
-        model = nodes.pop() if nodes else ""
-        dropped = model in DROPPED_CELLS or (model == "bbpd" and set(nodes) & set(DROPPED_NETS))
-        if not dropped:
-            kept.append((line, nodes, model))
-            continue
-        child_ports, _ = _subckt_lines(text, model)
-        for child_port, node in zip(child_ports, nodes):
-            if node in ("vdd", "vss"):
-                continue
-            width = gate_width(text, model, child_port)
-            if width > 0:
-                loads[node] = loads.get(node, 0.0) + width
+    cells = netlist.parse(text)
+    if top not in cells:
+        raise SimulationError(f"{top} is not defined")
+    found = []
 
-    # nets still driven or loaded by a kept block
-    active = set()
-    for _, nodes, model in kept:
-        if model != "cparasitic":
-            active.update(nodes)
-    lines = [line for line, nodes, model in kept
-             if model != "cparasitic" or any(n in active for n in nodes if n != "vss")]
-    for node, width in sorted(loads.items()):
-        if node in active:
-            lines.append(f"XGL_{node} {node} vss cparasitic c={width * GATE_F_PER_UM * 1e15:.1f}f"
-                         f"   ; {width:.1f} um of dropped gates")
-    pins = [p for p in ports if p in active or p in ("vdd", "vss")]
-    subckt = (f".subckt qclk_spur {' '.join(pins)}\n" + "\n".join(lines)
-              + "\n.ends qclk_spur\n")
-    return subckt, pins
+    def walk(cell, path, depth):
+        if depth > 8:
+            raise SimulationError(f"hierarchy of {top} too deep")
+        for kind, name, _, model in cells[cell][1]:
+            if kind != "x" or model not in cells:
+                continue
+            if model in SLOW_NODES:
+                inside = {node for _, _, nodes, _ in cells[model][1] for node in nodes}
+                ports = set(cells[model][0])
+                found.extend(f"{path}.{name}.{node}" for node in sorted(inside - ports)
+                             if re.fullmatch(SLOW_NODES[model], node))
+            else:
+                walk(model, f"{path}.{name}", depth + 1)
+
+    walk(top, "xqclk", 0)
+    if not found:
+        raise SimulationError(f"{top} holds no node of {', '.join(SLOW_NODES)}")
+    return found
+
+
+def cycle_means(t, waves, nodes, crossings, start, stop):
+    """Mean of each node over the whole port 1 cycles between start and stop."""
+    edges = crossings[(crossings >= start) & (crossings <= stop)]
+    if edges.size < 4:
+        raise MeasurementError(f"{edges.size} port 1 cycles from {start:g} to {stop:g} s, 4 needed")
+    grid = np.linspace(edges[0], edges[-1], 64 * (edges.size - 1) + 1)
+    means = {}
+    for node in nodes:
+        name = f"v({node})"
+        if name not in waves:
+            raise MeasurementError(f"vector {name} is missing")
+        values = np.interp(grid, t, waves[name])
+        means[node] = float(np.trapezoid(values, grid) / (grid[-1] - grid[0]))
+    return means
+
+
+def settled_start(started, early, settled):
+    """Start voltages that land each node on its settled value once the ring runs.
+
+    The ring's common mode falls by about 0.1 V as it starts, and the banks'
+    MIMs carry that step onto nodes that then relax over tens of ns. A run
+    started at started read early just after the step, so each node started
+    settled - early further on lands where it settles.
+    """
+    names = set(started)
+    if set(early) != names or set(settled) != names:
+        raise MeasurementError("start, early and settled values name different nodes")
+    values = {}
+    for node in sorted(names):
+        value = started[node] + settled[node] - early[node]
+        if not (math.isfinite(value) and abs(value) < 2.0):
+            raise MeasurementError(f"start value {value} V of {node} is not usable")
+        values[node] = value
+    return values
 
 
 # ------------------------------------------------------------------------------
@@ -253,35 +306,55 @@ def ruled(title):
     return f"\n{rule}\n* {title}\n{rule}\n\n"
 
 
-def lock_deck(header, cells, top, pins, levels, mode, stop, raw, vectors, title,
-              changes=None, first_edge=FIRST_EDGE):
-    unknown = [p for p in pins if p not in levels and p not in ("vdd", "vss")
-               and not p.startswith(("clk_", "ref_in", "por_n", "sense_q", "bbpd_q", "cnt"))]
+@dataclass
+class Bench:
+    header: str
+    cells: str
+    top: str
+    pins: list
+    vdd: float
+    width: int
+    folder: Path
+    slow: list = field(default_factory=list)
+
+
+def lock_deck(deck, levels, mode, stop, raw, vectors, title, changes=None,
+              first_edge=FIRST_EDGE, initial=None):
+    """The qclk top at static codes, fed by the reference, with its outputs loaded.
+
+    initial maps node names to start voltages (.ic).
+    """
+    outputs = set(LOGIC_OUTPUTS + CLOCK_OUTPUTS + ["ref_in", "vdd", "vss"])
+    unknown = [p for p in deck.pins if p not in levels and p not in outputs]
     if unknown:
-        raise SimulationError(f"spur top has pins with no level: {', '.join(unknown)}")
-    nets = [("0" if p == "vss" else p) for p in pins]
+        raise SimulationError(f"qclk has pins with no level: {', '.join(unknown)}")
+    nets = [("0" if p == "vss" else p) for p in deck.pins]
     kick = re.sub(r"\b(p\d[pn])\b", r"xqclk.\1", injection.kick(mode, 1))
+    settled = "".join(f".ic v({node})={value:.6f}\n" for node, value in sorted((initial or {}).items()))
     return "".join([
         f"{title}\n",
         "* " + "=" * 78 + "\n",
         "* spur.sp  Ring, injection and outputs in lock, generated by benches/spur.py\n",
         "* " + "=" * 78 + "\n\n",
-        header,
+        deck.header,
         ".include sg13g2_stdcell.spice\n",
-        cells, "\n", top, "\n",
-        ".option method=trap\n",
+        deck.cells, "\n", deck.top, "\n",
+        "* gmin stepping fails on the whole top and hands over to a slow transient\n"
+        "* operating point, while source stepping alone finds it\n",
+        ".option method=trap gminsteps=0\n",
         ruled("Supply and reference"),
         "vdd vdd 0 {vdd}\n",
         injection.reference_source(first_edge, REF_PERIOD),
         ruled("Clock multiplier"),
-        "xqclk " + " ".join(nets) + " qclk_spur\n\n",
-        "".join(f"xload_{name:<6} {name:<6} 0 cparasitic c={OUTPUT_LOAD}\n"
-                for name in ("clk_i", "clk_q", "clk_ib", "clk_qb") if name in pins),
+        "xqclk " + " ".join(nets) + " qclk\n\n",
+        "".join(f"xload_{name:<7} {name:<7} 0 cparasitic c={OUTPUT_LOAD}\n" for name in CLOCK_OUTPUTS),
+        "".join(f"xroute_{name:<7} {name:<7} 0 cparasitic c={LOGIC_WIRE}\n" for name in LOGIC_OUTPUTS),
         ruled("Start"),
         "* A decaying burst in the mode's pattern starts the sense where I leads Q.\n",
         kick,
+        ("\n* Slow nodes at their values in a settled free run\n" + settled) if settled else "",
         ruled("Logic pins"),
-        logic_pins(pins, levels, changes),
+        logic_pins(deck.pins, levels, changes),
         ruled("Run"),
         f".control\ntran 1p {stop:.6g} 0 {MAX_STEP:.4g}\n",
         f"write {raw} {' '.join(vectors)}\n.endc\n.end\n"])
@@ -387,38 +460,61 @@ PORT_VECTORS = ["v(xqclk.p1p)", "v(xqclk.p1n)", "v(xqclk.p2p)", "v(xqclk.p2n)",
                 "v(xqclk.p3p)", "v(xqclk.p3n)"]
 
 
-def tune(header, cells, top, pins, mode, coarse, fine, folder):
+def kick_run(deck, mode, coarse, fine):
+    """Slow bank nodes at the operating point and just after the ring starts, injection off."""
+    levels = pin_levels(deck.pins, mode, coarse, fine, 0, 0, enable=False)
+    vectors = ["v(xqclk.p1p)", "v(xqclk.p1n)"] + [f"v({node})" for node in deck.slow]
+    text = lock_deck(deck, levels, mode, KICK_STOP, "kick.raw", vectors, f"spur start-up, {mode}")
+    spice.run(text, deck.folder, f"kick_{mode}")
+    waves = spice.read_raw(deck.folder / "kick.raw")
+    t = waves["time"]
+    if t[-1] < 0.999 * KICK_STOP:
+        raise SimulationError(f"start-up run stopped at {t[-1]:.3g} s")
+    operating = {node: float(waves[f"v({node})"][0]) for node in deck.slow}
+    crossings = measure.crossings(t, waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"], 0.0, "rise")
+    return operating, cycle_means(t, waves, deck.slow, crossings, *EARLY_WINDOW)
+
+
+def tune_codes(fine):
+    """The held fine code and the one a step away, inside the bank."""
+    return fine, fine - TUNE_STEP if fine >= TUNE_STEP else fine + TUNE_STEP
+
+
+def tune(deck, mode, coarse, fine, initial):
     """Fine code of the spur run, from the free-running ring of the same deck.
 
-    Returns (fine code, its expected frequency, the port 2 offset).
+    The run starts from the settled start values initial. Returns the fine
+    code, its expected frequency, the port 2 offset, the held code's drift over
+    a record's length and the slow nodes just after start-up.
     """
-    codes = [fine, max(fine - TUNE_STEP, 0), min(fine + TUNE_STEP, 63)]
-    if len(set(codes)) < 3:
-        codes = [fine, 0 if fine > 31 else 63, 31]
-    changes = {}
-    for bit in range(6):
-        changes[f"f{bit}"] = [(TUNE_SEGMENTS[0][1], bits(codes[1], 6)[bit]),
-                              (TUNE_SEGMENTS[1][1], bits(codes[2], 6)[bit])]
-    levels = pin_levels(pins, mode, coarse, codes[0], 0, 0, enable=False)
-    stop = TUNE_SEGMENTS[-1][1]
-    deck = lock_deck(header, cells, top, pins, levels, mode, stop, "tune.raw", PORT_VECTORS,
-                     f"spur free run, {mode}", changes)
-    spice.run(deck, folder, f"tune_{mode}")
-    waves = spice.read_raw(Path(folder) / "tune.raw")
+    codes = tune_codes(fine)
+    changes = {f"f{bit}": [(HELD_SEGMENT[1], bits(codes[1], 6)[bit])] for bit in range(6)}
+    levels = pin_levels(deck.pins, mode, coarse, codes[0], 0, 0, enable=False)
+    stop = STEP_SEGMENT[1]
+    vectors = PORT_VECTORS + [f"v({node})" for node in deck.slow]
+    text = lock_deck(deck, levels, mode, stop, "tune.raw", vectors, f"spur free run, {mode}",
+                     changes, initial=initial)
+    spice.run(text, deck.folder, f"tune_{mode}")
+    waves = spice.read_raw(deck.folder / "tune.raw")
     t = waves["time"]
     if t[-1] < 0.999 * stop:
         raise SimulationError(f"free run stopped at {t[-1]:.3g} s")
     p1 = waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"]
-    frequencies = [measure.frequency(t, p1, 0.0, start, end, minimum_cycles=12)
-                   for start, end in TUNE_SEGMENTS]
+    held, drift = free_drift(t, p1, HELD_SEGMENT, RECORD_PERIODS)
+    stepped = measure.frequency(t, p1, 0.0, *STEP_SEGMENT, minimum_cycles=12)
+    frequencies = [held, stepped]
+    early = cycle_means(t, waves, deck.slow, measure.crossings(t, p1, 0.0, "rise"), *EARLY_WINDOW)
 
     # 1/f^2 is linear in the bank capacitance
     x = 1 / np.array(frequencies) ** 2
-    slope, offset = np.polyfit(codes, x, 1)
+    slope = (x[1] - x[0]) / (codes[1] - codes[0])
+    offset = x[0] - slope * codes[0]
     if slope <= 0:
         raise MeasurementError("fine code does not lower the frequency")
     print(f"spur: {mode} free run " + ", ".join(f"fine {c}: {f / 1e9:.6f} GHz"
-                                                for c, f in zip(codes, frequencies)), file=sys.stderr)
+                                                for c, f in zip(codes, frequencies))
+          + f", fine {codes[0]} moving {drift / 1e6:+.3f} MHz over {HELD_SEGMENT[0] * 1e9:.0f} "
+          f"to {HELD_SEGMENT[1] * 1e9:.0f} ns", file=sys.stderr)
     target = RATIO[mode] * REF_HZ + BETA_MAX * RATIO[mode] * REF_HZ * SKEW_AFTER_TRIM * REF_HZ
     ideal = (1 / target ** 2 - offset) / slope
     chosen = int(round(ideal))
@@ -427,8 +523,8 @@ def tune(header, cells, top, pins, mode, coarse, fine, folder):
                           f"the bank at coarse {coarse}", ideal)
     expected = 1 / math.sqrt(offset + slope * chosen)
 
-    # port 2 crossing against port 1, in the first segment
-    start, end = TUNE_SEGMENTS[0]
+    # port 2 crossing against port 1, at the held code
+    start, end = HELD_SEGMENT
     first = injection.zero_crossings(t, waves["v(xqclk.p1p)"], waves["v(xqclk.p1n)"])
     second = injection.zero_crossings(t, waves["v(xqclk.p2p)"], waves["v(xqclk.p2n)"])
     first = first[(first > start) & (first < end)]
@@ -438,13 +534,13 @@ def tune(header, cells, top, pins, mode, coarse, fine, folder):
     port2 = float(np.median(measure.nearest_edges(second, first) - first))
 
     # crossing grid of port 1 at start-up, for the first pulse
-    early = injection.zero_crossings(t, waves["v(xqclk.p1p)"], waves["v(xqclk.p1n)"])
-    early = early[(early > START_WINDOW[0]) & (early < START_WINDOW[1])]
-    if early.size < 8:
+    grid = injection.zero_crossings(t, waves["v(xqclk.p1p)"], waves["v(xqclk.p1n)"])
+    grid = grid[(grid > START_WINDOW[0]) & (grid < START_WINDOW[1])]
+    if grid.size < 8:
         raise MeasurementError("too few port 1 crossings at start-up")
-    half, origin = np.polyfit(np.round((early - early[0]) / np.median(np.diff(early))), early, 1)
+    half, origin = np.polyfit(np.round((grid - grid[0]) / np.median(np.diff(grid))), grid, 1)
     return dict(fine=chosen, codes=codes, expected=expected, target=target, port2=port2,
-                half=float(half), origin=float(origin))
+                half=float(half), origin=float(origin), early=early, held=held, drift=drift)
 
 
 # ------------------------------------------------------------------------------
@@ -453,7 +549,8 @@ def tune(header, cells, top, pins, mode, coarse, fine, folder):
 
 LOCK_VECTORS = ["v(ref_in)", "v(clk_i)", "v(clk_q)", "v(clk_ib)", "v(clk_qb)",
                 "v(xqclk.p1p)", "v(xqclk.p1n)", "v(xqclk.p2p)", "v(xqclk.p2n)",
-                "v(xqclk.p3p)", "v(xqclk.p3n)", "v(xqclk.g1)", "v(xqclk.g2)"]
+                "v(xqclk.p3p)", "v(xqclk.p3n)", "v(xqclk.p4p)", "v(xqclk.p4n)",
+                "v(xqclk.g1)", "v(xqclk.g2)"]
 
 
 def first_edge(free, delay):
@@ -465,18 +562,43 @@ def first_edge(free, delay):
     return edge
 
 
-def lock_run(header, cells, top, pins, mode, coarse, fine, skew, width, folder, vdd,
-             start=FIRST_EDGE):
+def lock_run(deck, mode, coarse, fine, skew, start, initial):
+    """The settled ring at its codes, with injection from the reference edge at start."""
+    name = f"lock_{mode}"
     stop = start + (WARMUP_PERIODS + RECORD_PERIODS + 0.5) * REF_PERIOD
-    levels = pin_levels(pins, mode, coarse, fine, skew, width)
-    deck = lock_deck(header, cells, top, pins, levels, mode, stop, f"lock_{mode}.raw",
-                     LOCK_VECTORS, f"spur lock run, {mode}", first_edge=start)
-    spice.run(deck, folder, f"lock_{mode}")
-    waves = spice.read_raw(Path(folder) / f"lock_{mode}.raw")
-    t = waves["time"]
-    if t[-1] < 0.999 * stop:
-        raise SimulationError(f"lock run stopped at {t[-1]:.3g} s")
-    return measure_lock(t, waves, mode, vdd, start)
+    levels = pin_levels(deck.pins, mode, coarse, fine, skew, deck.width)
+    text = lock_deck(deck, levels, mode, stop, f"{name}.raw", LOCK_VECTORS, f"spur lock run, {mode}",
+                     first_edge=start, initial=initial)
+    spice.run(text, deck.folder, name)
+    waves = spice.read_raw(deck.folder / f"{name}.raw")
+    if waves["time"][-1] < 0.999 * stop:
+        raise SimulationError(f"lock run stopped at {waves['time'][-1]:.3g} s")
+    return measure_lock(waves["time"], waves, mode, deck.vdd, start)
+
+
+def free_drift(t, first, span, periods):
+    """Mean frequency of a free-running port over span and its change across it.
+
+    The frequency of each of periods equal parts of span is fitted with a line,
+    and the change is its slope times the span. Returns (mean, change) in Hz.
+    """
+    begin, end = span
+    if not end > begin or periods < 2:
+        raise MeasurementError("the record needs a span and at least two parts")
+    edges = measure.crossings(t, first, 0.0, "rise", begin, end)
+    if edges.size < 8 * periods:
+        raise MeasurementError(f"{edges.size} crossings of the free run in the record")
+    bounds = np.linspace(begin, end, periods + 1)
+    middles, frequencies = [], []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= low) & (edges < high)]
+        if inside.size < 4:
+            raise MeasurementError(f"free run has {inside.size} crossings from {low:g} s")
+        middles.append(0.5 * (inside[0] + inside[-1]))
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    slope, _ = np.polyfit(middles, frequencies, 1)
+    mean = (edges.size - 1) / (edges[-1] - edges[0])
+    return float(mean), float(slope * (end - begin))
 
 
 def measure_lock(t, waves, mode, vdd, start):
@@ -499,9 +621,21 @@ def measure_lock(t, waves, mode, vdd, start):
 
     figures = {"quad": abs(worst), "quad_signed": worst, "cycle": at_cycle, "pair": pair,
                "drift_ps": drift * 1e12, "profile": profile}
-    p1 = measure.crossings(t, waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"], 0.0, "rise")
-    p3 = measure.crossings(t, waves["v(xqclk.p3p)"] - waves["v(xqclk.p3n)"], 0.0, "rise")
+    ports = {k: waves[f"v(xqclk.p{k}p)"] - waves[f"v(xqclk.p{k}n)"] for k in range(1, 5)}
+    p1 = measure.crossings(t, ports[1], 0.0, "rise")
+    p3 = measure.crossings(t, ports[3], 0.0, "rise")
     figures["port_lag"] = spur.port_lag(ref, p1, p3, ratio).mean(axis=0)
+
+    # the ring's share, at the ports
+    worst, at_cycle, pair, _ = spur.quadrature_error(
+        spur.quadrature_profile(ref, spur.port_phases(t, ports[1], ports[3]), ratio))
+    figures["port_quad"], figures["port_cycle"], figures["port_pair"] = worst, at_cycle, pair
+    centres = {gate: injection.pulse_shapes(t, waves[f"v(xqclk.{gate})"], ref[:-1],
+                                            PULSE_WINDOW)["centre"] for gate in ("g1", "g2")}
+    figures["dips"] = [100 * float(np.mean(spur.amplitude_dips(t, ports[k], centres[gate])))
+                       for k, gate in ((1, "g1"), (2, "g2"), (3, "g1"), (4, "g1"))]
+    figures["port_spur"] = max(spur.limited_reference_spur(t, ports[1], ratio * REF_HZ, REF_HZ,
+                                                           ref[0], RECORD_PERIODS))
 
     if mode == "high":
         lower, upper = spur.reference_spur(t, waves["v(clk_i)"], ratio * REF_HZ, REF_HZ,
@@ -572,19 +706,26 @@ def preset(corner, mode, target, folder):
     return band_search(measure_one, target)
 
 
-def run_mode(mode, corner, folder, header, cells, top, pins, width, vdd):
+def find_codes(deck, mode, corner):
+    """Band, fine code and settled start values at which the lock run starts."""
     target = RATIO[mode] * REF_HZ
-    coarse, fine, frequency = preset(corner, mode, target, folder / f"preset_{mode}")
+    coarse, fine, frequency = preset(corner, mode, target, deck.folder / f"preset_{mode}")
     print(f"spur: {mode} preset coarse {coarse} ({frequency / 1e9:.6f} GHz at fine {MID_FINE} in "
           f"the QVCO bench), first fine {fine}", file=sys.stderr)
+
     # The QVCO bench's ring is not loaded exactly as here, so its coarse code
-    # may miss by a step. A fine code outside the three measured ones is
-    # measured again around itself, so that the chosen code is interpolated.
+    # may miss by a step. A fine code more than a step from the held one is
+    # measured again from itself, so that the fit is not stretched.
+    kicked = None
     for attempt in range(TUNE_TRIES):
+        if kicked != coarse:
+            operating, early = kick_run(deck, mode, coarse, fine)
+            initial = settled_start(operating, early, operating)
+            kicked = coarse
         try:
-            free = tune(header, cells, top, pins, mode, coarse, fine, folder)
-            measured = min(free["codes"]) <= free["fine"] <= max(free["codes"])
-            if not measured and attempt < TUNE_TRIES - 1:
+            free = tune(deck, mode, coarse, fine, initial)
+            near = abs(free["fine"] - free["codes"][0]) <= TUNE_STEP
+            if not near and attempt < TUNE_TRIES - 1:
                 fine = free["fine"]
                 print(f"spur: fine {fine} lies outside the measured codes, measuring around it",
                       file=sys.stderr)
@@ -598,16 +739,33 @@ def run_mode(mode, corner, folder, header, cells, top, pins, width, vdd):
             move = move or (1 if error.ideal > 63 else -1)
             coarse, fine = min(max(coarse + move, 0), 63), 32
             print(f"spur: {error}, trying coarse {coarse}", file=sys.stderr)
-    skew, delay = skew_for(header, cells, folder, free["port2"], width, vdd)
+
+    # second correction, from the free run's own start
+    moved = max(abs(free["early"][node] - operating[node]) for node in operating)
+    print(f"spur: {mode} slow nodes within {moved * 1e3:.1f} mV of their settled values just "
+          f"after the free run's start", file=sys.stderr)
+    free["initial"] = settled_start(initial, free["early"], operating)
+    free["coarse"] = coarse
+    return free
+
+
+def run_mode(mode, corner, deck):
+    target = RATIO[mode] * REF_HZ
+    free = find_codes(deck, mode, corner)
+    coarse = free["coarse"]
+    skew, delay = skew_for(deck.header, deck.cells, deck.folder, free["port2"], deck.width,
+                           deck.vdd)
     start = first_edge(free, delay)
     print(f"spur: {mode} fine {free['fine']} ({free['expected'] / 1e9:.6f} GHz free-running, aim "
           f"{free['target'] / 1e9:.6f} GHz), port 2 {free['port2'] * 1e12:+.1f} ps from port 1, "
           f"skew {skew:+d}, pulse {delay * 1e12:.1f} ps after ref_in, first edge at "
           f"{start * 1e9:.4f} ns", file=sys.stderr)
-    figures = lock_run(header, cells, top, pins, mode, coarse, free["fine"], skew, width, folder,
-                       vdd, start)
-    figures["residual_mhz"] = (free["expected"] - target) / 1e6
+
+    figures = lock_run(deck, mode, coarse, free["fine"], skew, start, free["initial"])
+    drift = free["drift"]
+    figures["delta_f"], figures["drift"] = (free["expected"] - target) / 1e6, drift / 1e6
     figures["coarse"], figures["fine"], figures["skew"] = coarse, free["fine"], skew
+
     lags = ", ".join(f"{value:.1f}" for value in figures["port_lag"])
     print(f"spur: {mode} port 3 lag on port 1 by cycle: {lags}", file=sys.stderr)
     profile = figures["profile"]
@@ -617,12 +775,20 @@ def run_mode(mode, corner, folder, header, cells, top, pins, width, vdd):
     print(f"spur: {mode} worst {figures['quad_signed']:+.2f} deg at cycle {figures['cycle']} "
           f"pair {figures['pair']}, clk_i drift {figures['drift_ps']:.2f} ps over the record",
           file=sys.stderr)
+    print(f"spur: {mode} ports worst {figures['port_quad']:+.2f} deg at cycle "
+          f"{figures['port_cycle']} pair {figures['port_pair']}", file=sys.stderr)
     if "spur" in figures:
         print(f"spur: sidebands {figures['spur_lower']:.2f} dBc below and "
               f"{figures['spur_upper']:.2f} dBc above the carrier", file=sys.stderr)
+    print(f"spur: {mode} free-running ring at fine {free['fine']} {figures['delta_f']:+.3f} MHz "
+          f"from {target / 1e9:.3f} GHz, moving {figures['drift']:+.3f} MHz over a record's "
+          f"length", file=sys.stderr)
     if figures["drift_ps"] > SETTLE_LIMIT * 1e12:
         raise MeasurementError(f"clk_i moves {figures['drift_ps']:.2f} ps against the reference "
                                "over the record, so the run has not settled")
+    if abs(drift) > DRIFT_LIMIT:
+        raise MeasurementError(f"the free-running ring moves {drift / 1e6:+.3f} MHz over a "
+                               "record's length, so it has not settled")
     return figures
 
 
@@ -645,12 +811,10 @@ def main():
     try:
         width = reset_width() if args.width is None else args.width
         header = spice.corner_header(args.corner)
-        vdd = corner_vdd(header)
-        cells = spice.cell_netlist(LEAVES) + (ROOT / "circuits/qvco.sp").read_text()
-        top, pins = spur_top(cells, (ROOT / "circuits/qclk.sp").read_text())
-        results = {mode: run_mode(mode, args.corner, folder, header, cells, top, pins,
-                                  width, vdd)
-                   for mode in args.modes}
+        cells, top, pins = top_netlist()
+        deck = Bench(header=header, cells=cells, top=top, pins=pins, vdd=corner_vdd(header),
+                     width=width, folder=folder, slow=slow_nodes(cells + top))
+        results = {mode: run_mode(mode, args.corner, deck) for mode in args.modes}
     except (SimulationError, MeasurementError, qvco.CodeError) as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
@@ -659,6 +823,13 @@ def main():
         print(f"ref_spur_dbc = {results['high']['spur']:.2f}")
     for mode, figures in results.items():
         print(f"quad_lock_{mode}_deg = {figures['quad']:.2f}")
+    for mode, figures in results.items():
+        for port, dip in enumerate(figures["dips"], start=1):
+            print(f"dip_port{port}_{mode}_pct = {dip:.2f}")
+        print(f"quad_ports_{mode}_deg = {abs(figures['port_quad']):.2f}")
+        print(f"spur_port1_limited_{mode}_dbc = {figures['port_spur']:.2f}")
+        print(f"delta_f_{mode}_mhz = {figures['delta_f']:.3f}")
+        print(f"drift_{mode}_mhz = {figures['drift']:.3f}")
     return 0
 
 

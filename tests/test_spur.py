@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -363,7 +364,7 @@ def test_port_phases_garbled_input_fails():
 
 
 # ------------------------------------------------------------------------------
-# Spur top
+# Netlist
 # ------------------------------------------------------------------------------
 
 CELLS = """
@@ -377,22 +378,158 @@ X2 in q2 vdd vss leaf
 .ends counter
 """
 
-TOP = """
-.subckt qclk a q y vdd vss
-X1 a y vdd vss leaf
-XCOUNT y q vdd vss freq_counter
-XW q vss cparasitic c=5f
+
+def test_top_netlist_keeps_every_block_of_qclk():
+    cells, top, pins = bench.top_netlist()
+    body = top.split(".subckt qclk", 1)[1]
+    for block in ("tspc_div", "freq_counter", "ref_delay", "bbpd", "cml_div2"):
+        assert re.search(rf"\b{block}\s*$", body, re.M), block
+    assert {"div_clk", "bbpd_q", "cnt0", "t3"} <= set(pins)
+
+
+def test_lock_deck_instantiates_qclk_and_loads_its_outputs():
+    cells, top, pins = bench.top_netlist()
+    deck = bench.Bench(header="* corner\n", cells=cells, top=top, pins=pins, vdd=1.2, width=1,
+                       folder=Path("."))
+    levels = bench.pin_levels(pins, "high", 31, 25, -10, 1)
+    text = bench.lock_deck(deck, levels, "high", 10e-9, "x.raw", ["v(clk_i)"], "title",
+                           initial={"xqclk.xqvco.xbc1.x5": 0.8712})
+    line = next(line for line in text.splitlines() if line.startswith("xqclk "))
+    assert line.split()[-1] == "qclk"
+    assert len(line.split()) == len(pins) + 2
+    for name in bench.LOGIC_OUTPUTS:
+        assert re.search(rf"^xroute_{name}\s+{name}\s+0 cparasitic", text, re.M), name
+    assert ".ic v(xqclk.xqvco.xbc1.x5)=0.871200" in text
+    assert "vpin_t3" in text and "vpin_cnt_clr" in text
+
+
+def test_lock_deck_pin_with_no_level_fails():
+    cells, top, pins = bench.top_netlist()
+    deck = bench.Bench(header="", cells=cells, top=top, pins=pins, vdd=1.2, width=1,
+                       folder=Path("."))
+    levels = bench.pin_levels(pins, "high", 31, 25, 0, 1)
+    del levels["div_flip"]
+    with pytest.raises(SimulationError):
+        bench.lock_deck(deck, levels, "high", 10e-9, "x.raw", [], "title")
+
+
+# ------------------------------------------------------------------------------
+# Settled start
+# ------------------------------------------------------------------------------
+
+BANKS = """
+.subckt bank_coarse p n c0 vdd vss
+XCA0 p x0 cap_cmim w=2u l=2u
+XCB0 n y0 cap_cmim w=2u l=2u
+XMS0 x0 c0 y0 vss sg13_lv_nmos w=1u l=0.13u
+XRT0 cb0 m0 vss rhigh w=0.5u l=34u
+XRX0 x0 m0 vss rhigh w=0.5u l=15u
+XRY0 y0 m0 vss rhigh w=0.5u l=15u
+.ends bank_coarse
+.subckt bank_fine p n f0 vdd vss
+XCSP p zp cap_cmim w=12u l=12u
+XCSN n zn cap_cmim w=12u l=12u
+XRX0 x0 fb0 vss rhigh w=0.5u l=7.5u
+XCA0 zp x0 cap_cmim w=1u l=1u
+.ends bank_fine
+.subckt ring p n c0 f0 vdd vss
+XBC1 p n c0 vdd vss bank_coarse
+XBF1 p n f0 vdd vss bank_fine
+.ends ring
+.subckt qclk p n c0 f0 vdd vss
+XRING p n c0 f0 vdd vss ring
+XOTHER p n c0 vdd vss bank_coarse
 .ends qclk
 """
 
 
-def test_spur_top_drops_the_counter_and_keeps_its_gate_load():
-    cells = CELLS.replace("counter", "freq_counter")
-    text, pins = bench.spur_top(cells, TOP)
-    assert "freq_counter" not in text.split(".ends qclk_spur")[0].split("\n", 1)[1]
-    assert pins == ["a", "y", "vdd", "vss"]
-    assert "XGL_y y vss cparasitic c=18.0f" in text
-    assert "XW " not in text
+def test_slow_nodes_through_the_hierarchy():
+    nodes = bench.slow_nodes(BANKS)
+    assert nodes == ["xqclk.xring.xbc1.m0", "xqclk.xring.xbc1.x0", "xqclk.xring.xbc1.y0",
+                     "xqclk.xring.xbf1.zn", "xqclk.xring.xbf1.zp",
+                     "xqclk.xother.m0", "xqclk.xother.x0", "xqclk.xother.y0"]
+
+
+def test_slow_nodes_without_a_bank_fail():
+    with pytest.raises(SimulationError):
+        bench.slow_nodes(CELLS + ".subckt qclk a vdd vss\nX1 a b vdd vss leaf\n.ends qclk\n")
+    with pytest.raises(SimulationError):
+        bench.slow_nodes(BANKS, top="nothere")
+
+
+def test_settled_start_lands_on_the_settled_value():
+    # a node kicked down 70 mV from 0.79 V, read 60 mV down just after the step
+    first = bench.settled_start({"x": 0.79}, {"x": 0.73}, {"x": 0.79})
+    assert first["x"] == pytest.approx(0.85)
+    # started there it read 4 mV low, so the next start moves 4 mV further
+    second = bench.settled_start(first, {"x": 0.786}, {"x": 0.79})
+    assert second["x"] == pytest.approx(0.854)
+    # a node that rises as the ring starts is started below its settled value
+    assert bench.settled_start({"z": 0.0}, {"z": 0.05}, {"z": 0.0})["z"] == pytest.approx(-0.05)
+
+
+def test_settled_start_garbled_values_fail():
+    with pytest.raises(MeasurementError):
+        bench.settled_start({"x": 0.79}, {"y": 0.73}, {"x": 0.79})
+    with pytest.raises(MeasurementError):
+        bench.settled_start({"x": 0.79}, {"x": float("nan")}, {"x": 0.79})
+    with pytest.raises(MeasurementError):
+        bench.settled_start({"x": 0.79}, {"x": -5.0}, {"x": 0.79})
+
+
+def test_cycle_means_drop_the_ripple():
+    t = np.arange(0, 8e-9, 2e-12)
+    cycle = 1 / 6e9
+    waves = {"v(a)": 0.3 + 0.5 * np.sin(2 * np.pi * t / cycle + 0.3) + 0.1 * np.sin(4 * np.pi * t / cycle),
+             "v(b)": np.full_like(t, -0.02)}
+    crossings = np.arange(0.05e-9, 8e-9, cycle)
+    means = bench.cycle_means(t, waves, ["a", "b"], crossings, 4e-9, 6e-9)
+    assert means["a"] == pytest.approx(0.3, abs=1e-4)
+    assert means["b"] == pytest.approx(-0.02, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        bench.cycle_means(t, waves, ["c"], crossings, 4e-9, 6e-9)
+    with pytest.raises(MeasurementError):
+        bench.cycle_means(t, waves, ["a"], crossings, 4e-9, 4.3e-9)
+
+
+def test_tune_codes_stay_inside_the_bank():
+    assert bench.tune_codes(27) == (27, 27 - bench.TUNE_STEP)
+    assert bench.tune_codes(3) == (3, 3 + bench.TUNE_STEP)
+    assert bench.tune_codes(63)[1] == 63 - bench.TUNE_STEP
+
+
+# ------------------------------------------------------------------------------
+# Drift of the free run
+# ------------------------------------------------------------------------------
+
+def drifting_port(start_hz, change_hz, span=(30e-9, 62e-9), step=2e-12):
+    """A port whose frequency moves linearly by change_hz across span."""
+    t = np.arange(0, span[1] + 1e-9, step)
+    rate = change_hz / (span[1] - span[0])
+    phase = 2 * np.pi * (start_hz * t + 0.5 * rate * (t - span[0]) ** 2)
+    return t, np.sin(phase + 0.2)
+
+
+@pytest.mark.parametrize("change", [0.4e6, -0.4e6, 0.0])
+def test_free_drift_reads_the_change_and_its_sign(change):
+    t, port = drifting_port(6.0007e9 - change / 2, change)
+    mean, drift = bench.free_drift(t, port, (30e-9, 62e-9), 8)
+    assert mean == pytest.approx(6.0007e9, abs=0.01e6)
+    assert drift == pytest.approx(change, abs=0.01e6)
+
+
+def test_free_drift_garbled_input_fails():
+    t, port = drifting_port(6.0e9, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (62e-9, 30e-9), 8)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, np.zeros_like(port), (30e-9, 62e-9), 8)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (30e-9, 62e-9), 1)
+    bad = port.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, bad, (30e-9, 62e-9), 8)
 
 
 def test_gate_width_through_the_hierarchy():

@@ -26,7 +26,8 @@ from qclk.spice import SimulationError                           # noqa: E402
 
 LEAVES = ["bias", "ref_buffer", "pulse_gen", "inj_switch", "transformer", "qvco_core",
           "bank_coarse", "bank_fine", "tank_buffer", "cml_div2", "cml_div2_load",
-          "tspc_div", "freq_counter", "ref_delay", "bbpd", "cml2cmos"]
+          "tspc_div", "ref_delay", "bbpd", "cml2cmos"]
+TOP    = "qclk_locked"
 
 REF_HZ          = 250e6
 REF_PERIOD      = 1 / REF_HZ
@@ -50,14 +51,16 @@ LOGIC_WIRE      = "10f"
 BETA_MAX        = 0.45
 SKEW_AFTER_TRIM = 1e-12
 
-# Free run: the ring runs at the band search's fine code for as long as the
-# record, where its frequency and drift are read, and then one step of
-# TUNE_STEP codes away. After a step of the top fine bits the ring overshoots
-# by up to 10 MHz and needs about 3 ns to settle (tt), so the second segment
-# waits 4 ns.
+# Free run: the ring runs at the band search's fine code for 16 ns, where its
+# frequency and drift are read, and then one step of TUNE_STEP codes away.
+# The drift's rate is taken over a record's length, which overstates it,
+# because the record comes later. After a step of the top fine bits the ring
+# overshoots by up to 10 MHz and needs about 3 ns to settle (tt), so the second
+# segment waits 4 ns.
 TUNE_STEP       = 8
-HELD_SEGMENT    = (8e-9, 40e-9)
-STEP_SEGMENT    = (44e-9, 47e-9)
+HELD_SEGMENT    = (8e-9, 24e-9)
+HELD_PARTS      = 4
+STEP_SEGMENT    = (28e-9, 31e-9)
 
 # Lock run. The first reference edge is placed so that its port 1 pulse meets
 # a crossing of the free-running ring, so that the lock settles in a few
@@ -73,15 +76,20 @@ WARMUP_PERIODS  = 7
 RECORD_PERIODS  = 8
 SETTLE_LIMIT    = 2e-12
 
-# Settled start. The bank nodes behind their resistors relax over 15 to 75 ns
-# (tt) after the ring's common mode falls at start-up, and the ring climbs by
-# about 1.2 MHz while they do. They are started off their operating point by
-# the step they are about to take, read in a short run from the operating
-# point (KICK_STOP) and corrected once more from the free run, both just after
-# the step (EARLY_WINDOW). Over the free run's first segment, a record's
-# length, the ring must move less than DRIFT_LIMIT.
+# Settled start. As the ring's swing builds, its common mode falls by about
+# 0.1 V, and the coarse banks' plates and divider taps (x, y, m) are kicked
+# down by 30 to 70 mV. They recover through their 44 k and 67 k with time
+# constants of 3.5 to 94 ns (tt), and the ring climbs by about 240 ppm while
+# they do. The fine banks' zp and zn take the same kick and recover in about
+# 20 ns. Each node is started away from its operating point by the kick it is
+# about to take, read in a short run from the operating point (KICK_STOP, at
+# half the steps a cycle, since the kick does not follow the step), and
+# corrected once more from the free run, both just after the kick
+# (EARLY_WINDOW). At the rate read in the free run's first segment, the ring
+# must move less than DRIFT_LIMIT over a record's length.
 SLOW_NODES      = {"bank_coarse": r"[xym]\d", "bank_fine": r"z[pn]"}
 KICK_STOP       = 6e-9
+KICK_STEP       = 2 * MAX_STEP
 EARLY_WINDOW    = (4e-9, 6e-9)
 DRIFT_LIMIT     = 0.05e6
 
@@ -101,7 +109,7 @@ GATE_F_PER_UM   = 1.5e-15
 
 # Outputs of the top into the logic, each loaded by its route, and the clocks
 CLOCK_OUTPUTS   = ["clk_i", "clk_q", "clk_ib", "clk_qb"]
-LOGIC_OUTPUTS   = ["clk_ctl", "por_n", "bbpd_q", "sense_q", "div_clk"] + [f"cnt{k}" for k in range(8)]
+LOGIC_OUTPUTS   = ["clk_ctl", "por_n", "bbpd_q", "sense_q", "div_clk"]
 
 
 # ------------------------------------------------------------------------------
@@ -157,13 +165,44 @@ def gate_width(text, cell, port, depth=0):
 
 
 def top_netlist():
-    """Cells, parents and the pins of the qclk top, as circuits/qclk.sp connects them."""
+    """Cells, the top and its pins, as circuits/qclk.sp connects them, without freq_counter.
+
+    In lock the logic holds cnt_gate low and cnt_clr high, so the counter
+    stands cleared and only its two input flops toggle on half, at the divided
+    ring's own rate. A capacitor of the gate width that it hangs on half stands
+    in for it, and the pins that only it uses are left out.
+    """
     cells = spice.cell_netlist(LEAVES) + (ROOT / "circuits/qvco.sp").read_text()
-    top = (ROOT / "circuits/qclk.sp").read_text()
-    pins, _ = _subckt_lines(top, "qclk")
+    text = (ROOT / "circuits/qclk.sp").read_text()
+    ports, body = _subckt_lines(text, "qclk")
+    counter_text = (ROOT / "circuits/freq_counter.sp").read_text()
+    counter_ports, _ = _subckt_lines(counter_text, "freq_counter")
+
+    lines, counted, used = [], [], set()
+    for line in body:
+        nodes = [w.lower() for w in line.split()[1:] if "=" not in w]
+        if nodes and nodes[-1] == "freq_counter":
+            counted.append(nodes[:-1])
+        else:
+            lines.append(line)
+            used.update(nodes[:-1])
+    if len(counted) != 1:
+        raise SimulationError(f"qclk holds {len(counted)} freq_counter instances, not one")
+    load = 0.0
+    for port, node in zip(counter_ports, counted[0]):
+        if node in used and node not in ("vdd", "vss"):
+            load += gate_width(counter_text, "freq_counter", port)
+    if load <= 0:
+        raise SimulationError("freq_counter hangs no gate on a net of the top")
+    half = next(node for port, node in zip(counter_ports, counted[0]) if port == "in")
+    lines.append(f"XCOUNTLOAD {half} vss cparasitic c={load * GATE_F_PER_UM * 1e15:.1f}f"
+                 f"   ; {load:.1f} um of freq_counter gates")
+
+    pins = [pin for pin in ports if pin in used or pin in ("vdd", "vss")]
     missing = [name for name in LOGIC_OUTPUTS + CLOCK_OUTPUTS if name not in pins]
     if missing:
         raise SimulationError(f"qclk has no pin {', '.join(missing)}")
+    top = f".subckt {TOP} {' '.join(pins)}\n" + "\n".join(lines) + f"\n.ends {TOP}\n"
     return cells, top, pins
 
 
@@ -171,7 +210,7 @@ def top_netlist():
 # Settled start
 # ------------------------------------------------------------------------------
 
-def slow_nodes(text, top="qclk"):
+def slow_nodes(text, top=TOP):
     """Hierarchical names of the bank nodes that settle over tens of ns.
 
     They are found through every instance path from top down to a cell of
@@ -319,7 +358,7 @@ class Bench:
 
 
 def lock_deck(deck, levels, mode, stop, raw, vectors, title, changes=None,
-              first_edge=FIRST_EDGE, initial=None):
+              first_edge=FIRST_EDGE, initial=None, step=MAX_STEP):
     """The qclk top at static codes, fed by the reference, with its outputs loaded.
 
     initial maps node names to start voltages (.ic).
@@ -346,7 +385,7 @@ def lock_deck(deck, levels, mode, stop, raw, vectors, title, changes=None,
         "vdd vdd 0 {vdd}\n",
         injection.reference_source(first_edge, REF_PERIOD),
         ruled("Clock multiplier"),
-        "xqclk " + " ".join(nets) + " qclk\n\n",
+        "xqclk " + " ".join(nets) + f" {TOP}\n\n",
         "".join(f"xload_{name:<7} {name:<7} 0 cparasitic c={OUTPUT_LOAD}\n" for name in CLOCK_OUTPUTS),
         "".join(f"xroute_{name:<7} {name:<7} 0 cparasitic c={LOGIC_WIRE}\n" for name in LOGIC_OUTPUTS),
         ruled("Start"),
@@ -356,7 +395,7 @@ def lock_deck(deck, levels, mode, stop, raw, vectors, title, changes=None,
         ruled("Logic pins"),
         logic_pins(deck.pins, levels, changes),
         ruled("Run"),
-        f".control\ntran 1p {stop:.6g} 0 {MAX_STEP:.4g}\n",
+        f".control\ntran 1p {stop:.6g} 0 {step:.4g}\n",
         f"write {raw} {' '.join(vectors)}\n.endc\n.end\n"])
 
 
@@ -464,7 +503,8 @@ def kick_run(deck, mode, coarse, fine):
     """Slow bank nodes at the operating point and just after the ring starts, injection off."""
     levels = pin_levels(deck.pins, mode, coarse, fine, 0, 0, enable=False)
     vectors = ["v(xqclk.p1p)", "v(xqclk.p1n)"] + [f"v({node})" for node in deck.slow]
-    text = lock_deck(deck, levels, mode, KICK_STOP, "kick.raw", vectors, f"spur start-up, {mode}")
+    text = lock_deck(deck, levels, mode, KICK_STOP, "kick.raw", vectors, f"spur start-up, {mode}",
+                     step=KICK_STEP)
     spice.run(text, deck.folder, f"kick_{mode}")
     waves = spice.read_raw(deck.folder / "kick.raw")
     t = waves["time"]
@@ -500,7 +540,7 @@ def tune(deck, mode, coarse, fine, initial):
     if t[-1] < 0.999 * stop:
         raise SimulationError(f"free run stopped at {t[-1]:.3g} s")
     p1 = waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"]
-    held, drift = free_drift(t, p1, HELD_SEGMENT, RECORD_PERIODS)
+    held, drift = free_drift(t, p1, HELD_SEGMENT, HELD_PARTS, RECORD_PERIODS * REF_PERIOD)
     stepped = measure.frequency(t, p1, 0.0, *STEP_SEGMENT, minimum_cycles=12)
     frequencies = [held, stepped]
     early = cycle_means(t, waves, deck.slow, measure.crossings(t, p1, 0.0, "rise"), *EARLY_WINDOW)
@@ -513,8 +553,8 @@ def tune(deck, mode, coarse, fine, initial):
         raise MeasurementError("fine code does not lower the frequency")
     print(f"spur: {mode} free run " + ", ".join(f"fine {c}: {f / 1e9:.6f} GHz"
                                                 for c, f in zip(codes, frequencies))
-          + f", fine {codes[0]} moving {drift / 1e6:+.3f} MHz over {HELD_SEGMENT[0] * 1e9:.0f} "
-          f"to {HELD_SEGMENT[1] * 1e9:.0f} ns", file=sys.stderr)
+          + f", fine {codes[0]} moving {drift / 1e6:+.3f} MHz a record's length from "
+          f"{HELD_SEGMENT[0] * 1e9:.0f} to {HELD_SEGMENT[1] * 1e9:.0f} ns", file=sys.stderr)
     target = RATIO[mode] * REF_HZ + BETA_MAX * RATIO[mode] * REF_HZ * SKEW_AFTER_TRIM * REF_HZ
     ideal = (1 / target ** 2 - offset) / slope
     chosen = int(round(ideal))
@@ -576,19 +616,19 @@ def lock_run(deck, mode, coarse, fine, skew, start, initial):
     return measure_lock(waves["time"], waves, mode, deck.vdd, start)
 
 
-def free_drift(t, first, span, periods):
-    """Mean frequency of a free-running port over span and its change across it.
+def free_drift(t, first, span, parts, length):
+    """Mean frequency of a free-running port over span and its change over length.
 
-    The frequency of each of periods equal parts of span is fitted with a line,
-    and the change is its slope times the span. Returns (mean, change) in Hz.
+    The frequency of each of parts equal parts of span is fitted with a line,
+    whose slope gives the change. Returns (mean, change) in Hz.
     """
     begin, end = span
-    if not end > begin or periods < 2:
-        raise MeasurementError("the record needs a span and at least two parts")
+    if not end > begin or parts < 2 or not length > 0:
+        raise MeasurementError("the drift needs a span, a length and at least two parts")
     edges = measure.crossings(t, first, 0.0, "rise", begin, end)
-    if edges.size < 8 * periods:
-        raise MeasurementError(f"{edges.size} crossings of the free run in the record")
-    bounds = np.linspace(begin, end, periods + 1)
+    if edges.size < 8 * parts:
+        raise MeasurementError(f"{edges.size} crossings of the free run in {begin:g} to {end:g} s")
+    bounds = np.linspace(begin, end, parts + 1)
     middles, frequencies = [], []
     for low, high in zip(bounds[:-1], bounds[1:]):
         inside = edges[(edges >= low) & (edges < high)]
@@ -598,7 +638,7 @@ def free_drift(t, first, span, periods):
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     slope, _ = np.polyfit(middles, frequencies, 1)
     mean = (edges.size - 1) / (edges[-1] - edges[0])
-    return float(mean), float(slope * (end - begin))
+    return float(mean), float(slope * length)
 
 
 def measure_lock(t, waves, mode, vdd, start):

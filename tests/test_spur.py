@@ -379,15 +379,18 @@ X2 in q2 vdd vss leaf
 """
 
 
-def test_top_netlist_keeps_every_block_of_qclk():
+def test_top_netlist_keeps_every_block_but_the_counter():
     cells, top, pins = bench.top_netlist()
-    body = top.split(".subckt qclk", 1)[1]
-    for block in ("tspc_div", "freq_counter", "ref_delay", "bbpd", "cml_div2"):
-        assert re.search(rf"\b{block}\s*$", body, re.M), block
-    assert {"div_clk", "bbpd_q", "cnt0", "t3"} <= set(pins)
+    assert top.startswith(f".subckt {bench.TOP} ")
+    for block in ("tspc_div", "ref_delay", "bbpd", "cml_div2", "cml_div2_load", "cml2cmos"):
+        assert re.search(rf"\b{block}\s*$", top, re.M), block
+    assert not re.search(r"\bfreq_counter\s*$", top, re.M)
+    assert re.search(r"^XCOUNTLOAD half vss cparasitic c=\d+\.\df", top, re.M)
+    assert {"div_clk", "bbpd_q", "t3", "div_flip"} <= set(pins)
+    assert not {"cnt0", "cnt_gate", "cnt_clr"} & set(pins)
 
 
-def test_lock_deck_instantiates_qclk_and_loads_its_outputs():
+def test_lock_deck_instantiates_the_top_and_loads_its_outputs():
     cells, top, pins = bench.top_netlist()
     deck = bench.Bench(header="* corner\n", cells=cells, top=top, pins=pins, vdd=1.2, width=1,
                        folder=Path("."))
@@ -395,12 +398,12 @@ def test_lock_deck_instantiates_qclk_and_loads_its_outputs():
     text = bench.lock_deck(deck, levels, "high", 10e-9, "x.raw", ["v(clk_i)"], "title",
                            initial={"xqclk.xqvco.xbc1.x5": 0.8712})
     line = next(line for line in text.splitlines() if line.startswith("xqclk "))
-    assert line.split()[-1] == "qclk"
+    assert line.split()[-1] == bench.TOP
     assert len(line.split()) == len(pins) + 2
     for name in bench.LOGIC_OUTPUTS:
         assert re.search(rf"^xroute_{name}\s+{name}\s+0 cparasitic", text, re.M), name
     assert ".ic v(xqclk.xqvco.xbc1.x5)=0.871200" in text
-    assert "vpin_t3" in text and "vpin_cnt_clr" in text
+    assert "vpin_t3" in text and "vpin_cnt_clr" not in text
 
 
 def test_lock_deck_pin_with_no_level_fails():
@@ -444,7 +447,7 @@ XOTHER p n c0 vdd vss bank_coarse
 
 
 def test_slow_nodes_through_the_hierarchy():
-    nodes = bench.slow_nodes(BANKS)
+    nodes = bench.slow_nodes(BANKS, top="qclk")
     assert nodes == ["xqclk.xring.xbc1.m0", "xqclk.xring.xbc1.x0", "xqclk.xring.xbc1.y0",
                      "xqclk.xring.xbf1.zn", "xqclk.xring.xbf1.zp",
                      "xqclk.xother.m0", "xqclk.xother.x0", "xqclk.xother.y0"]
@@ -452,7 +455,7 @@ def test_slow_nodes_through_the_hierarchy():
 
 def test_slow_nodes_without_a_bank_fail():
     with pytest.raises(SimulationError):
-        bench.slow_nodes(CELLS + ".subckt qclk a vdd vss\nX1 a b vdd vss leaf\n.ends qclk\n")
+        bench.slow_nodes(CELLS + ".subckt qclk a vdd vss\nX1 a b vdd vss leaf\n.ends qclk\n", top="qclk")
     with pytest.raises(SimulationError):
         bench.slow_nodes(BANKS, top="nothere")
 
@@ -502,7 +505,7 @@ def test_tune_codes_stay_inside_the_bank():
 # Drift of the free run
 # ------------------------------------------------------------------------------
 
-def drifting_port(start_hz, change_hz, span=(30e-9, 62e-9), step=2e-12):
+def drifting_port(start_hz, change_hz, span=(8e-9, 24e-9), step=2e-12):
     """A port whose frequency moves linearly by change_hz across span."""
     t = np.arange(0, span[1] + 1e-9, step)
     rate = change_hz / (span[1] - span[0])
@@ -510,26 +513,29 @@ def drifting_port(start_hz, change_hz, span=(30e-9, 62e-9), step=2e-12):
     return t, np.sin(phase + 0.2)
 
 
-@pytest.mark.parametrize("change", [0.4e6, -0.4e6, 0.0])
+@pytest.mark.parametrize("change", [0.2e6, -0.2e6, 0.0])
 def test_free_drift_reads_the_change_and_its_sign(change):
     t, port = drifting_port(6.0007e9 - change / 2, change)
-    mean, drift = bench.free_drift(t, port, (30e-9, 62e-9), 8)
+    mean, drift = bench.free_drift(t, port, (8e-9, 24e-9), 4, 32e-9)
     assert mean == pytest.approx(6.0007e9, abs=0.01e6)
-    assert drift == pytest.approx(change, abs=0.01e6)
+    # the same rate over twice the span
+    assert drift == pytest.approx(2 * change, abs=0.01e6)
 
 
 def test_free_drift_garbled_input_fails():
     t, port = drifting_port(6.0e9, 0.0)
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, port, (62e-9, 30e-9), 8)
+        bench.free_drift(t, port, (24e-9, 8e-9), 4, 32e-9)
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, np.zeros_like(port), (30e-9, 62e-9), 8)
+        bench.free_drift(t, np.zeros_like(port), (8e-9, 24e-9), 4, 32e-9)
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, port, (30e-9, 62e-9), 1)
+        bench.free_drift(t, port, (8e-9, 24e-9), 1, 32e-9)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (8e-9, 24e-9), 4, 0.0)
     bad = port.copy()
     bad[5] = np.nan
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, bad, (30e-9, 62e-9), 8)
+        bench.free_drift(t, bad, (8e-9, 24e-9), 4, 32e-9)
 
 
 def test_gate_width_through_the_hierarchy():

@@ -59,7 +59,6 @@ SKEW_AFTER_TRIM = 1e-12
 # segment waits 4 ns.
 TUNE_STEP       = 8
 HELD_SEGMENT    = (8e-9, 24e-9)
-HELD_PARTS      = 4
 STEP_SEGMENT    = (28e-9, 31e-9)
 
 # Lock run. The first reference edge is placed so that its port 1 pulse meets
@@ -82,11 +81,12 @@ SETTLE_LIMIT    = 2e-12
 # constants of 3.5 to 94 ns (tt), and the ring climbs by about 240 ppm while
 # they do. The fine banks' zp and zn take the same kick and recover in about
 # 20 ns. Each node is started away from its operating point by the kick it is
-# about to take, read in a short run from the operating point (KICK_STOP, at
-# half the steps a cycle, since the kick does not follow the step), and
-# corrected once more from the free run, both just after the kick
-# (EARLY_WINDOW). At the rate read in the free run's first segment, the ring
-# must move less than DRIFT_LIMIT over a record's length.
+# about to take, read just after the kick (EARLY_WINDOW) in a short run from
+# the operating point and once more in a second run from the corrected start
+# (KICK_STOP, at half the steps a cycle, since the kick does not follow the
+# step). The free run and the lock run start alike, and at the rate read in
+# the free run's first segment the ring must move less than DRIFT_LIMIT over
+# a record's length.
 SLOW_NODES      = {"bank_coarse": r"[xym]\d", "bank_fine": r"z[pn]"}
 KICK_STOP       = 6e-9
 KICK_STEP       = 2 * MAX_STEP
@@ -499,20 +499,28 @@ PORT_VECTORS = ["v(xqclk.p1p)", "v(xqclk.p1n)", "v(xqclk.p2p)", "v(xqclk.p2n)",
                 "v(xqclk.p3p)", "v(xqclk.p3n)"]
 
 
-def kick_run(deck, mode, coarse, fine):
-    """Slow bank nodes at the operating point and just after the ring starts, injection off."""
+def kick_run(deck, mode, coarse, fine, initial=None, name="kick"):
+    """Slow bank nodes at the start and just after the ring starts, injection off."""
     levels = pin_levels(deck.pins, mode, coarse, fine, 0, 0, enable=False)
     vectors = ["v(xqclk.p1p)", "v(xqclk.p1n)"] + [f"v({node})" for node in deck.slow]
-    text = lock_deck(deck, levels, mode, KICK_STOP, "kick.raw", vectors, f"spur start-up, {mode}",
-                     step=KICK_STEP)
-    spice.run(text, deck.folder, f"kick_{mode}")
-    waves = spice.read_raw(deck.folder / "kick.raw")
+    text = lock_deck(deck, levels, mode, KICK_STOP, f"{name}.raw", vectors,
+                     f"spur start-up, {mode}", initial=initial, step=KICK_STEP)
+    spice.run(text, deck.folder, f"{name}_{mode}")
+    waves = spice.read_raw(deck.folder / f"{name}.raw")
     t = waves["time"]
     if t[-1] < 0.999 * KICK_STOP:
         raise SimulationError(f"start-up run stopped at {t[-1]:.3g} s")
-    operating = {node: float(waves[f"v({node})"][0]) for node in deck.slow}
+    start = {node: float(waves[f"v({node})"][0]) for node in deck.slow}
     crossings = measure.crossings(t, waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"], 0.0, "rise")
-    return operating, cycle_means(t, waves, deck.slow, crossings, *EARLY_WINDOW)
+    return start, cycle_means(t, waves, deck.slow, crossings, *EARLY_WINDOW)
+
+
+def settle(deck, mode, coarse, fine):
+    """Start values of the slow nodes, from two start-up runs at the same codes."""
+    operating, early = kick_run(deck, mode, coarse, fine)
+    initial = settled_start(operating, early, operating)
+    _, early = kick_run(deck, mode, coarse, fine, initial, name="kick2")
+    return operating, settled_start(initial, early, operating)
 
 
 def tune_codes(fine):
@@ -540,7 +548,7 @@ def tune(deck, mode, coarse, fine, initial):
     if t[-1] < 0.999 * stop:
         raise SimulationError(f"free run stopped at {t[-1]:.3g} s")
     p1 = waves["v(xqclk.p1p)"] - waves["v(xqclk.p1n)"]
-    held, drift = free_drift(t, p1, HELD_SEGMENT, HELD_PARTS, RECORD_PERIODS * REF_PERIOD)
+    held, drift = free_drift(t, p1, HELD_SEGMENT, RATIO[mode], RECORD_PERIODS * REF_PERIOD)
     stepped = measure.frequency(t, p1, 0.0, *STEP_SEGMENT, minimum_cycles=12)
     frequencies = [held, stepped]
     early = cycle_means(t, waves, deck.slow, measure.crossings(t, p1, 0.0, "rise"), *EARLY_WINDOW)
@@ -616,28 +624,27 @@ def lock_run(deck, mode, coarse, fine, skew, start, initial):
     return measure_lock(waves["time"], waves, mode, deck.vdd, start)
 
 
-def free_drift(t, first, span, parts, length):
+def free_drift(t, first, span, cycles, length):
     """Mean frequency of a free-running port over span and its change over length.
 
-    The frequency of each of parts equal parts of span is fitted with a line,
-    whose slope gives the change. Returns (mean, change) in Hz.
+    The frequency of each run of cycles whole cycles, one period of the
+    divided clock, is fitted with a line, whose slope gives the change, so
+    that the divider's load, which repeats with that period, drops out.
+    Returns (mean, change) in Hz.
     """
     begin, end = span
-    if not end > begin or parts < 2 or not length > 0:
-        raise MeasurementError("the drift needs a span, a length and at least two parts")
+    if not end > begin or int(cycles) != cycles or cycles < 2 or not length > 0:
+        raise MeasurementError("the drift needs a span, whole cycles a block and a length")
     edges = measure.crossings(t, first, 0.0, "rise", begin, end)
-    if edges.size < 8 * parts:
-        raise MeasurementError(f"{edges.size} crossings of the free run in {begin:g} to {end:g} s")
-    bounds = np.linspace(begin, end, parts + 1)
-    middles, frequencies = [], []
-    for low, high in zip(bounds[:-1], bounds[1:]):
-        inside = edges[(edges >= low) & (edges < high)]
-        if inside.size < 4:
-            raise MeasurementError(f"free run has {inside.size} crossings from {low:g} s")
-        middles.append(0.5 * (inside[0] + inside[-1]))
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    slope, _ = np.polyfit(middles, frequencies, 1)
-    mean = (edges.size - 1) / (edges[-1] - edges[0])
+    blocks = (edges.size - 1) // int(cycles)
+    if blocks < 3:
+        raise MeasurementError(f"{edges.size} crossings of the free run from {begin:g} to "
+                               f"{end:g} s, three blocks of {cycles} needed")
+    starts = edges[0:blocks * int(cycles):int(cycles)]
+    stops = edges[int(cycles):blocks * int(cycles) + 1:int(cycles)]
+    frequencies = cycles / (stops - starts)
+    slope, _ = np.polyfit(0.5 * (starts + stops), frequencies, 1)
+    mean = blocks * cycles / (stops[-1] - starts[0])
     return float(mean), float(slope * length)
 
 
@@ -759,8 +766,7 @@ def find_codes(deck, mode, corner):
     kicked = None
     for attempt in range(TUNE_TRIES):
         if kicked != coarse:
-            operating, early = kick_run(deck, mode, coarse, fine)
-            initial = settled_start(operating, early, operating)
+            operating, initial = settle(deck, mode, coarse, fine)
             kicked = coarse
         try:
             free = tune(deck, mode, coarse, fine, initial)
@@ -780,12 +786,10 @@ def find_codes(deck, mode, corner):
             coarse, fine = min(max(coarse + move, 0), 63), 32
             print(f"spur: {error}, trying coarse {coarse}", file=sys.stderr)
 
-    # second correction, from the free run's own start
     moved = max(abs(free["early"][node] - operating[node]) for node in operating)
     print(f"spur: {mode} slow nodes within {moved * 1e3:.1f} mV of their settled values just "
           f"after the free run's start", file=sys.stderr)
-    free["initial"] = settled_start(initial, free["early"], operating)
-    free["coarse"] = coarse
+    free["initial"], free["coarse"] = initial, coarse
     return free
 
 

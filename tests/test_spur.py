@@ -516,8 +516,9 @@ def drifting_port(start_hz, change_hz, span=(8e-9, 24e-9), step=2e-12):
 @pytest.mark.parametrize("change", [0.2e6, -0.2e6, 0.0])
 def test_free_drift_reads_the_change_and_its_sign(change):
     t, port = drifting_port(6.0007e9 - change / 2, change)
-    mean, drift = bench.free_drift(t, port, (8e-9, 24e-9), 4, 32e-9)
-    assert mean == pytest.approx(6.0007e9, abs=0.01e6)
+    mean, drift = bench.free_drift(t, port, (8e-9, 24e-9), 24, 32e-9)
+    # three whole blocks of 24 cycles, 8 to 20 ns, whose middle runs 3/8 of the change past 8 ns
+    assert mean == pytest.approx(6.0007e9 - change / 8, abs=0.005e6)
     # the same rate over twice the span
     assert drift == pytest.approx(2 * change, abs=0.01e6)
 
@@ -525,17 +526,27 @@ def test_free_drift_reads_the_change_and_its_sign(change):
 def test_free_drift_garbled_input_fails():
     t, port = drifting_port(6.0e9, 0.0)
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, port, (24e-9, 8e-9), 4, 32e-9)
+        bench.free_drift(t, port, (24e-9, 8e-9), 24, 32e-9)
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, np.zeros_like(port), (8e-9, 24e-9), 4, 32e-9)
+        bench.free_drift(t, np.zeros_like(port), (8e-9, 24e-9), 24, 32e-9)
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, port, (8e-9, 24e-9), 1, 32e-9)
+        bench.free_drift(t, port, (8e-9, 24e-9), 24.5, 32e-9)
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, port, (8e-9, 24e-9), 4, 0.0)
+        bench.free_drift(t, port, (8e-9, 24e-9), 24, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (8e-9, 12e-9), 24, 32e-9)
     bad = port.copy()
     bad[5] = np.nan
     with pytest.raises(MeasurementError):
-        bench.free_drift(t, bad, (8e-9, 24e-9), 4, 32e-9)
+        bench.free_drift(t, bad, (8e-9, 24e-9), 24, 32e-9)
+
+
+def test_free_drift_drops_a_ripple_at_the_divided_rate():
+    # the divider's load moves the ring's phase by 0.5 ps at 250 MHz
+    t = np.arange(0, 25e-9, 2e-12)
+    port = np.sin(2 * np.pi * 6.0e9 * (t + 0.5e-12 * np.sin(2 * np.pi * 250e6 * t)))
+    _, drift = bench.free_drift(t, port, (8e-9, 24e-9), 24, 32e-9)
+    assert abs(drift) < 0.005e6
 
 
 def test_gate_width_through_the_hierarchy():

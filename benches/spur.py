@@ -93,11 +93,11 @@ KICK_STEP       = 2 * MAX_STEP
 EARLY_WINDOW    = (4e-9, 6e-9)
 DRIFT_LIMIT     = 0.05e6
 
-# Band search on the QVCO bench's deck. Its runs stop at 11 ns and read the
+# Band search on the QVCO bench's deck. Its runs stop at 9 ns and read the
 # frequency from 6 ns, shorter than the QVCO bench's own, and only the coarse
 # band is searched, because the free run below fits the fine code again on
 # this deck.
-PRESET_STOP     = 11e-9
+PRESET_STOP     = 9e-9
 PRESET_SETTLE   = 6e-9
 
 # Window after a ref_in edge that holds both gate pulses

@@ -1060,6 +1060,36 @@ marked open has no fix yet and is carried in signoff/pending.
     8 codes outside its measured span (inferred from the QVCO-deck
     frequency, not run). A wider free-run span that would cover the offset
     in one run has not been tried.
+15. The bench took out tspc_div, freq_counter, ref_delay and the bbpd and
+    hung capacitors of their gate width in their place, so the divider
+    input's load did not switch at the reference rate. It now runs the top
+    as circuits/qclk.sp connects it, with the divider chain, ref_delay and
+    all three detectors. Only freq_counter is left out, because in lock the
+    logic holds its window closed and its count cleared, so only its two
+    input flops toggle on half; a 4.5 fF capacitor for their 3.0 µm of gate
+    stands in for it. On the whole top, gmin stepping failed, source
+    stepping failed after it, and a transient operating point took about
+    two minutes a run (runs/spur/new_tt_high). With gmin stepping left out,
+    source stepping finds the operating point in 13 s (runs/spur/op_probe).
+16. The bench read a climbing ring. As the ring's swing builds, its common
+    mode falls from 0.61 to 0.505 V (tt), the banks' MIMs carry that step
+    onto the coarse banks' plates and divider taps and the fine banks' zp
+    and zn, which fall by 15 to 78 mV, and they recover through their
+    resistors over up to about 90 ns. On the QVCO bench's deck at coarse 31
+    and fine 25 the ring ran at 5964.27 MHz 5 to 10 ns after start and at
+    5965.68 MHz 95 to 100 ns after start (tt, 20 steps a cycle,
+    runs/spur/probe_climb). Each of the 80 nodes now starts away from its
+    operating point by the kick that it is about to take, read just after
+    the kick in a 6 ns run from the operating point and again in a second
+    run from the corrected start. With one such pass, the free run at ss
+    moved +0.013 MHz over 8 to 40 ns, fitted period by period, and the
+    slow nodes were within 10.8 mV of their settled values just after its
+    start (runs/spur/settled_ss_high). Read over 8 to 24 ns, the same ring
+    fell by 0.04 MHz in its first 8 ns and then rose, −0.085 MHz scaled to a
+    record's length (runs/spur/final_ss_high). Both runs also showed a
+    ripple of ±0.03 MHz in 2 ns windows, the divider's load at the divided
+    period, so the drift is now fitted to the frequency of whole
+    divided-clock periods.
 
 11 Rows out of reach
 ====================

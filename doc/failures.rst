@@ -1089,7 +1089,40 @@ marked open has no fix yet and is carried in signoff/pending.
     record's length (runs/spur/final_ss_high). Both runs also showed a
     ripple of ±0.03 MHz in 2 ns windows, the divider's load at the divided
     period, so the drift is now fitted to the frequency of whole
-    divided-clock periods.
+    divided-clock periods. With two passes before the free run, which the
+    lock run then shares, every bank node stood within 0.3 mV of its
+    operating point from 4 ns on (bit 5 of bank 1 within 0.2 mV) and the
+    slow nodes within 5.4 mV just after the kick, yet the free run fell
+    from +1.969 to +1.891 MHz over 8 to 24 ns, −0.268 MHz scaled to a
+    record's length (runs/spur/two_pass_ss_high). Nodes outside the banks
+    still move then: the sources of the low-mode cells rose by about 20 mV
+    over 40 ns at tt in the start-up probe. Open: the record, 31 to 63 ns
+    after start, was not read against a free run of its own, and the
+    bench reports a ring over 0.05 MHz rather than stopping, because the
+    rate read at 8 to 24 ns overstates the record's.
+17. The bench read the in-lock error and the spur only at the outputs, so
+    the ring's share could not be told from the output path's. It now also
+    prints each port's swing dip after a pulse (the mean over the record's
+    pulses), the in-lock profile at the ports (I and Ib from port 1's
+    rising and falling crossings, Q and Qb from port 3's, worst ring cycle
+    as at the outputs) and port 1's reference spur through an ideal
+    limiter. At ss, high mode, width code 1, on the settled ring the dips
+    were 8.73, 8.97, 6.03 and 6.52 % at ports 1 to 4, the ports' error
+    5.01° against 8.95° at the outputs, and the spur −41.73 dBc through
+    the limiter against −37.63 dBc at clk_i (runs/spur/two_pass_ss_high).
+    The clean-clone CI of 89b8f30 read −37.75 dBc and 9.83° at ss on the
+    climbing ring. The settled ring moved neither figure by more than
+    0.9°, and the counter's stand-in moved no figure by more than 0.01
+    (runs/spur/settled_ss_high against runs/spur/final_ss_high).
+18. The bench took 28.3 CPU minutes at ss in the high mode with the whole
+    top and a 47 ns free run (runs/spur/settled_ss_high), 24.1 with the
+    counter's stand-in and a 31 ns free run (runs/spur/final_ss_high) and
+    24.9 with the second start-up run and 9 ns band-search runs
+    (runs/spur/two_pass_ss_high), each on a machine loaded about 10 deep on
+    8 cores, against 20 minutes allowed. The bench as it stood before this
+    work took 15.4 CPU minutes at tt on the same machine
+    (runs/spur/base_tt_high), where an earlier run had taken 11.6. The lock
+    run of 62 ns takes about half. Open.
 
 11 Rows out of reach
 ====================

@@ -1090,9 +1090,9 @@ marked open has no fix yet and is carried in signoff/pending.
     ripple of ±0.03 MHz in 2 ns windows, the divider's load at the divided
     period, so the drift is now fitted to the frequency of whole
     divided-clock periods. With two passes before the free run, which the
-    lock run then shares, every bank node stood within 0.3 mV of its
-    operating point from 4 ns on (bit 5 of bank 1 within 0.2 mV) and the
-    slow nodes within 5.4 mV just after the kick, yet the free run fell
+    lock run then shares, the nodes of bits 4 and 5 of bank 1 stood within
+    0.3 mV of their operating points from 4 ns on and every slow node
+    within 5.4 mV just after the kick, yet the free run fell
     from +1.969 to +1.891 MHz over 8 to 24 ns, −0.268 MHz scaled to a
     record's length (runs/spur/two_pass_ss_high). Nodes outside the banks
     still move then: the sources of the low-mode cells rose by about 20 mV
@@ -1110,10 +1110,10 @@ marked open has no fix yet and is carried in signoff/pending.
     were 8.73, 8.97, 6.03 and 6.52 % at ports 1 to 4, the ports' error
     5.01° against 8.95° at the outputs, and the spur −41.73 dBc through
     the limiter against −37.63 dBc at clk_i (runs/spur/two_pass_ss_high).
-    The clean-clone CI of 89b8f30 read −37.75 dBc and 9.83° at ss on the
-    climbing ring. The settled ring moved neither figure by more than
-    0.9°, and the counter's stand-in moved no figure by more than 0.01
-    (runs/spur/settled_ss_high against runs/spur/final_ss_high).
+    The clean-clone CI of 89b8f30 read −37.75 dBc and 9.83° at ss with the
+    reduced top on the climbing ring. The counter's stand-in moved no
+    figure by more than 0.01 (runs/spur/settled_ss_high against
+    runs/spur/final_ss_high).
 18. The bench took 28.3 CPU minutes at ss in the high mode with the whole
     top and a 47 ns free run (runs/spur/settled_ss_high), 24.1 with the
     counter's stand-in and a 31 ns free run (runs/spur/final_ss_high) and

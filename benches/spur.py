@@ -776,8 +776,8 @@ def find_codes(deck, mode, corner):
             near = abs(free["fine"] - free["codes"][0]) <= TUNE_STEP
             if not near and attempt < TUNE_TRIES - 1:
                 fine = free["fine"]
-                print(f"spur: fine {fine} lies outside the measured codes, measuring around it",
-                      file=sys.stderr)
+                print(f"spur: fine {fine} lies more than {TUNE_STEP} codes from the held one, "
+                      "measuring from it", file=sys.stderr)
                 continue
             break
         except OutsideBand as error:

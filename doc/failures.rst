@@ -1068,9 +1068,10 @@ marked open has no fix yet and is carried in signoff/pending.
     logic holds its window closed and its count cleared, so only its two
     input flops toggle on half; a 4.5 fF capacitor for their 3.0 µm of gate
     stands in for it. On the whole top, gmin stepping failed, source
-    stepping failed after it, and a transient operating point took about
-    two minutes a run (runs/spur/new_tt_high). With gmin stepping left out,
-    source stepping finds the operating point in 13 s (runs/spur/op_probe).
+    stepping failed after it, and the run fell to a transient operating
+    point, so a 6 ns start-up run took 3 minutes (runs/spur/new_tt_high).
+    With gmin stepping left out, source stepping finds the operating point
+    in 13 CPU seconds (runs/spur/op_probe).
 16. The bench read a climbing ring. As the ring's swing builds, its common
     mode falls from 0.61 to 0.505 V (tt), the banks' MIMs carry that step
     onto the coarse banks' plates and divider taps and the fine banks' zp

@@ -1111,8 +1111,12 @@ marked open has no fix yet and is carried in signoff/pending.
     were 8.73, 8.97, 6.03 and 6.52 % at ports 1 to 4, the ports' error
     5.01° against 8.95° at the outputs, and the spur −41.73 dBc through
     the limiter against −37.63 dBc at clk_i (runs/spur/two_pass_ss_high).
-    The clean-clone CI of 89b8f30 read −37.75 dBc and 9.83° at ss with the
-    reduced top on the climbing ring. The counter's stand-in moved no
+    In the low mode at ss the dips were 4.50, 6.90, 8.78 and 3.89 %, the
+    ports' error 9.08° against 10.19° at the outputs, and port 1's spur
+    −43.57 dBc through the limiter (runs/spur/two_pass_ss_low), so there
+    the ring itself carries most of the in-lock error. The clean-clone CI
+    of 89b8f30 read −37.75 dBc and 9.83° (high) and 11.18° (low) at ss
+    with the reduced top on the climbing ring. The counter's stand-in moved no
     figure by more than 0.01 (runs/spur/settled_ss_high against
     runs/spur/final_ss_high).
 18. The bench took 28.3 CPU minutes at ss in the high mode with the whole
@@ -1120,7 +1124,9 @@ marked open has no fix yet and is carried in signoff/pending.
     counter's stand-in and a 31 ns free run (runs/spur/final_ss_high) and
     24.9 with the second start-up run and 9 ns band-search runs
     (runs/spur/two_pass_ss_high), each on a machine loaded about 10 deep on
-    8 cores, against 20 minutes allowed. The bench as it stood before this
+    8 cores, against 20 minutes allowed, and 27.5 in the low mode at ss,
+    whose fine code lay 17 codes from the band search's and took a second
+    free run (runs/spur/two_pass_ss_low). The bench as it stood before this
     work took 15.4 CPU minutes at tt on the same machine
     (runs/spur/base_tt_high), where an earlier run had taken 11.6. The lock
     run of 62 ns takes about half. Open.

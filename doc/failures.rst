@@ -1097,10 +1097,15 @@ marked open has no fix yet and is carried in signoff/pending.
     from +1.969 to +1.891 MHz over 8 to 24 ns, −0.268 MHz scaled to a
     record's length (runs/spur/two_pass_ss_high). Nodes outside the banks
     still move then: the sources of the low-mode cells rose by about 20 mV
-    over 40 ns at tt in the start-up probe. Open: the record, 31 to 63 ns
-    after start, was not read against a free run of its own, and the
-    bench reports a ring over 0.05 MHz rather than stopping, because the
-    rate read at 8 to 24 ns overstates the record's.
+    over 40 ns at tt in the start-up probe. Against its first divided
+    period, the free run fell by 0.31 MHz by 22 ns at tt, flattening with a
+    time constant of about 5 ns, and by 0.078 MHz (high) and 0.025 MHz
+    (low) at ss, which the fit over 8 to 24 ns reads as −0.804, −0.268 and
+    +0.116 MHz a record's length (runs/spur/final_tt_high,
+    two_pass_ss_high, two_pass_ss_low). Open: the record, 31 to 63 ns after
+    start, was not read against a free run of its own, and the bench
+    reports a ring over 0.05 MHz rather than stopping, because the rate
+    read at 8 to 24 ns overstates the record's.
 17. The bench read the in-lock error and the spur only at the outputs, so
     the ring's share could not be told from the output path's. It now also
     prints each port's swing dip after a pulse (the mean over the record's

@@ -1102,7 +1102,9 @@ marked open has no fix yet and is carried in signoff/pending.
     time constant of about 5 ns, and by 0.078 MHz (high) and 0.025 MHz
     (low) at ss, which the fit over 8 to 24 ns reads as −0.804, −0.268 and
     +0.116 MHz a record's length (runs/spur/final_tt_high,
-    two_pass_ss_high, two_pass_ss_low). Open: the record, 31 to 63 ns after
+    two_pass_ss_high, two_pass_ss_low). The low mode's sign comes from its
+    first block, 0.03 MHz below the next two, so three blocks are too few
+    to read 0.05 MHz. Open: the record, 31 to 63 ns after
     start, was not read against a free run of its own, and the bench
     reports a ring over 0.05 MHz rather than stopping, because the rate
     read at 8 to 24 ns overstates the record's.

@@ -1060,83 +1060,84 @@ marked open has no fix yet and is carried in signoff/pending.
     8 codes outside its measured span (inferred from the QVCO-deck
     frequency, not run). A wider free-run span that would cover the offset
     in one run has not been tried.
-15. The bench took out tspc_div, freq_counter, ref_delay and the bbpd and
-    hung capacitors of their gate width in their place, so the divider
-    input's load did not switch at the reference rate. It now runs the top
-    as circuits/qclk.sp connects it, with the divider chain, ref_delay and
-    all three detectors. Only freq_counter is left out, because in lock the
-    logic holds its window closed and its count cleared, so only its two
-    input flops toggle on half; a 4.5 fF capacitor for their 3.0 µm of gate
-    stands in for it. On the whole top, gmin stepping failed, source
-    stepping failed after it, and the run fell to a transient operating
-    point, so a 6 ns start-up run took 3 minutes (runs/spur/new_tt_high).
-    With gmin stepping left out, source stepping finds the operating point
-    in 13 CPU seconds (runs/spur/op_probe).
+15. The bench took out tspc_div, freq_counter, ref_delay and the bbpd and hung
+    capacitors of their gate width in their place, so the divider input's load
+    did not switch at the reference rate. It now runs the top as
+    circuits/qclk.sp connects it, with the divider chain, ref_delay and all
+    three detectors. Only freq_counter is left out, because in lock the logic
+    holds its window closed and its count cleared, so only its two input flops
+    toggle on half; a 4.5 fF capacitor for their 3.0 µm of gate stands in for
+    it. On the whole top, gmin stepping failed, source stepping failed after
+    it, and the run fell to a transient operating point, so a 6 ns start-up
+    run took 3 minutes (runs/spur/new_tt_high). With gmin stepping left out,
+    source stepping finds the operating point in 13 CPU seconds
+    (runs/spur/op_probe).
 16. The bench read a climbing ring. As the ring's swing builds, its common
-    mode falls from 0.61 to 0.505 V (tt), the banks' MIMs carry that step
-    onto the coarse banks' plates and divider taps and the fine banks' zp
-    and zn, which fall by 15 to 78 mV, and they recover through their
-    resistors over up to about 90 ns. On the QVCO bench's deck at coarse 31
-    and fine 25 the ring ran at 5964.27 MHz 5 to 10 ns after start and at
-    5965.68 MHz 95 to 100 ns after start (tt, 20 steps a cycle,
-    runs/spur/probe_climb). Each of the 80 nodes now starts away from its
-    operating point by the kick that it is about to take, read just after
-    the kick in a 6 ns run from the operating point and again in a second
-    run from the corrected start. With one such pass, the free run at ss
-    moved +0.013 MHz over 8 to 40 ns, fitted period by period, and the
-    slow nodes were within 10.8 mV of their settled values just after its
-    start (runs/spur/settled_ss_high). Read over 8 to 24 ns, the same ring
-    fell by 0.04 MHz in its first 8 ns and then rose, −0.085 MHz scaled to a
-    record's length (runs/spur/final_ss_high). Both runs also showed a
-    ripple of ±0.03 MHz in 2 ns windows, the divider's load at the divided
-    period, so the drift is now fitted to the frequency of whole
-    divided-clock periods. With two passes before the free run, which the
-    lock run then shares, the nodes of bits 4 and 5 of bank 1 stood within
-    0.3 mV of their operating points from 4 ns on and every slow node
-    within 5.4 mV just after the kick, yet the free run fell
-    from +1.969 to +1.891 MHz over 8 to 24 ns, −0.268 MHz scaled to a
-    record's length (runs/spur/two_pass_ss_high). Nodes outside the banks
-    still move then: the sources of the low-mode cells rose by about 20 mV
-    over 40 ns at tt in the start-up probe. Against its first divided
+    mode falls from 0.61 to 0.505 V (tt), the banks' MIMs carry that step onto
+    the coarse banks' plates and divider taps and the fine banks' zp and zn,
+    which fall by 15 to 78 mV, and they recover through their resistors over
+    up to about 90 ns. On the QVCO bench's deck at coarse 31 and fine 25 the
+    ring ran at 5964.27 MHz 5 to 10 ns after start and at 5965.68 MHz 95 to
+    100 ns after start (tt, 20 steps a cycle, runs/spur/probe_climb). Each of
+    the 80 nodes now starts away from its operating point by the kick that it
+    is about to take, read just after the kick in a 6 ns run from the
+    operating point and again in a second run from the corrected start. With
+    one such pass, the free run at ss moved +0.013 MHz over 8 to 40 ns (−0.002
+    MHz fitted to whole divided periods), and the slow nodes were within 10.8
+    mV of their settled values just after its start
+    (runs/spur/settled_ss_high). Read over 8 to 24 ns, the same ring fell by
+    0.04 MHz in its first 8 ns and then rose, −0.085 MHz scaled to a record's
+    length (runs/spur/final_ss_high). Both runs also showed a ripple of ±0.03
+    MHz in 2 ns windows, the divider's load at the divided period, so the
+    drift is now fitted to the frequency of whole divided-clock periods. With
+    two passes before the free run, which the lock run then shares, the nodes
+    of bits 4 and 5 of bank 1 stood within 0.3 mV of their operating points
+    from 4 ns on and every slow node within 5.4 mV just after the kick, yet
+    the free run fell from +1.969 to +1.891 MHz over 8 to 24 ns, −0.268 MHz
+    scaled to a record's length (runs/spur/two_pass_ss_high). Nodes outside
+    the banks still move then: the sources of the low-mode cells rose by about
+    20 mV over 40 ns at tt in the start-up probe. Against its first divided
     period, the free run fell by 0.31 MHz by 22 ns at tt, flattening with a
-    time constant of about 5 ns, and by 0.078 MHz (high) and 0.025 MHz
-    (low) at ss, which the fit over 8 to 24 ns reads as −0.804, −0.268 and
-    +0.116 MHz a record's length (runs/spur/final_tt_high,
-    two_pass_ss_high, two_pass_ss_low). The low mode's sign comes from its
-    first block, 0.03 MHz below the next two, so three blocks are too few
-    to read 0.05 MHz. Open: the record, 31 to 63 ns after
-    start, was not read against a free run of its own, and the bench
-    reports a ring over 0.05 MHz rather than stopping, because the rate
-    read at 8 to 24 ns overstates the record's.
-17. The bench read the in-lock error and the spur only at the outputs, so
-    the ring's share could not be told from the output path's. It now also
-    prints each port's swing dip after a pulse (the mean over the record's
-    pulses), the in-lock profile at the ports (I and Ib from port 1's
-    rising and falling crossings, Q and Qb from port 3's, worst ring cycle
-    as at the outputs) and port 1's reference spur through an ideal
-    limiter. At ss, high mode, width code 1, on the settled ring the dips
-    were 8.73, 8.97, 6.03 and 6.52 % at ports 1 to 4, the ports' error
-    5.01° against 8.95° at the outputs, and the spur −41.73 dBc through
-    the limiter against −37.63 dBc at clk_i (runs/spur/two_pass_ss_high).
-    In the low mode at ss the dips were 4.50, 6.90, 8.78 and 3.89 %, the
-    ports' error 9.08° against 10.19° at the outputs, and port 1's spur
-    −43.57 dBc through the limiter (runs/spur/two_pass_ss_low), so there
-    the ring itself carries most of the in-lock error. The clean-clone CI
-    of 89b8f30 read −37.75 dBc and 9.83° (high) and 11.18° (low) at ss
-    with the reduced top on the climbing ring. The counter's stand-in moved no
-    figure by more than 0.01 (runs/spur/settled_ss_high against
-    runs/spur/final_ss_high).
-18. The bench took 28.3 CPU minutes at ss in the high mode with the whole
-    top and a 47 ns free run (runs/spur/settled_ss_high), 24.1 with the
-    counter's stand-in and a 31 ns free run (runs/spur/final_ss_high) and
-    24.9 with the second start-up run and 9 ns band-search runs
-    (runs/spur/two_pass_ss_high), each on a machine loaded about 10 deep on
-    8 cores, against 20 minutes allowed, and 27.5 in the low mode at ss,
-    whose fine code lay 17 codes from the band search's and took a second
-    free run (runs/spur/two_pass_ss_low). The bench as it stood before this
-    work took 15.4 CPU minutes at tt on the same machine
-    (runs/spur/base_tt_high), where an earlier run had taken 11.6. The lock
-    run of 62 ns takes about half. Open.
+    time constant of about 5 ns, and by 0.078 MHz (high) and 0.025 MHz (low)
+    at ss, which the fit over 8 to 24 ns reads as −0.804, −0.268 and +0.116
+    MHz a record's length (runs/spur/final_tt_high, two_pass_ss_high,
+    two_pass_ss_low). The low mode's sign comes from its first block, 0.03 MHz
+    below the next two, so three blocks are too few to read 0.05 MHz. Open:
+    the record, 31 to 63 ns after start, was not read against a free run of
+    its own, and the bench reports a ring over 0.05 MHz rather than stopping,
+    because the rate read at 8 to 24 ns overstates the record's.
+17. The bench read the in-lock error and the spur only at the outputs, so the
+    ring's share could not be told from the output path's. It now also prints
+    each port's swing dip after a pulse (the mean over the record's pulses),
+    the in-lock profile at the ports (I and Ib from port 1's rising and
+    falling crossings, Q and Qb from port 3's, worst ring cycle as at the
+    outputs) and port 1's reference spur through an ideal limiter. At ss, high
+    mode, width code 1, on the settled ring the dips were 8.73, 8.97, 6.03 and
+    6.52 % at ports 1 to 4, the ports' error 5.01° against 8.95° at the
+    outputs, and the spur −41.73 dBc through the limiter against −37.63 dBc at
+    clk_i (runs/spur/two_pass_ss_high). At tt, high mode, the dips were 7.22,
+    7.83, 4.83 and 4.54 %, the ports' error 4.00° against 6.60° at the
+    outputs, and the spur −43.40 dBc through the limiter against −41.78 dBc at
+    clk_i (runs/spur/final_tt_high), where the bench as it stood before read
+    −39.11 dBc and 7.80° (runs/spur/base_tt_high). In the low mode at ss the
+    dips were 4.50, 6.90, 8.78 and 3.89 %, the ports' error 9.08° against
+    10.19° at the outputs, and port 1's spur −43.57 dBc through the limiter
+    (runs/spur/two_pass_ss_low), so there the ring itself carries most of the
+    in-lock error. The clean-clone CI of 89b8f30 read −37.75 dBc and 9.83°
+    (high) and 11.18° (low) at ss with the reduced top on the climbing ring.
+    The counter's stand-in moved no figure by more than 0.01
+    (runs/spur/settled_ss_high against runs/spur/final_ss_high).
+18. The bench took 28.3 CPU minutes at ss in the high mode with the whole top
+    and a 47 ns free run (runs/spur/settled_ss_high), 24.1 with the counter's
+    stand-in and a 31 ns free run (runs/spur/final_ss_high) and 24.9 with the
+    second start-up run and 9 ns band-search runs
+    (runs/spur/two_pass_ss_high), each on a machine loaded about 10 deep on 8
+    cores, against 20 minutes allowed, and 27.5 in the low mode at ss, whose
+    fine code lay 17 codes from the band search's and took a second free run
+    (runs/spur/two_pass_ss_low). The bench as it stood before this work took
+    15.4 CPU minutes at tt on the same machine (runs/spur/base_tt_high), where
+    an earlier run had taken 11.6, and 21.6 as it stands now
+    (runs/spur/final_tt_high). The lock run of 62 ns takes about half. Open.
 
 11 Rows out of reach
 ====================

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -94,6 +95,119 @@ def test_spur_garbled_input_fails():
         spur.reference_spur(t, v, 24.5 * REF_HZ, REF_HZ, 0.3e-9, 10)
     with pytest.raises(MeasurementError):
         spur.reference_spur(t[::-1], v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+
+
+# ------------------------------------------------------------------------------
+# Spur through an ideal limiter
+# ------------------------------------------------------------------------------
+
+def port_wave(spur_dbc=-200.0, am=0.0, periods=10, step=4e-12):
+    """A differential port at 6 GHz, phase-modulated to spur_dbc and amplitude-modulated by am."""
+    index = 2 * 10 ** (spur_dbc / 20)
+    t = np.arange(0.0, 0.3e-9 + periods * REF_PERIOD + 0.1e-9, step)
+    envelope = 0.6 * (1 + am * np.cos(2 * np.pi * REF_HZ * t + 1.1))
+    return t, envelope * np.sin(2 * np.pi * CARRIER_HZ * t + index * np.sin(2 * np.pi * REF_HZ * t + 0.4))
+
+
+def test_limited_spur_reads_the_phase_modulation():
+    t, v = port_wave(-43.0, am=0.1)
+    lower, upper = spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert lower == pytest.approx(-43.0, abs=0.3)
+    assert upper == pytest.approx(-43.0, abs=0.3)
+
+    # the same wave without the limiter carries the amplitude sidebands too
+    plain = spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert max(plain) > -30
+
+
+def test_limited_spur_drops_amplitude_modulation():
+    t, v = port_wave(am=0.1)
+    assert max(spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)) < -80
+
+
+def test_limited_spur_keeps_the_edges_off_the_time_grid():
+    # a 4 ps time step, against 0.33 ps cells, must not move the edges
+    t, v = port_wave(-45.0, step=4e-12)
+    coarse = spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    t, v = port_wave(-45.0, step=0.25e-12)
+    fine = spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    assert np.allclose(coarse, fine, atol=0.1)
+    assert np.allclose(coarse, -45.0, atol=0.3)
+
+
+def test_limited_spur_of_the_inverted_port_is_the_same():
+    t, v = port_wave(-43.0)
+    assert np.allclose(spur.limited_reference_spur(t, -v, CARRIER_HZ, REF_HZ, 0.3e-9, 10),
+                       spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 10), atol=0.05)
+
+
+def test_limited_spur_garbled_input_fails():
+    t, v = port_wave(-43.0)
+    bad = v.copy()
+    bad[500] = np.inf
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, bad, CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, np.full_like(v, 0.3), CARRIER_HZ, REF_HZ, 0.3e-9, 10)
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 6)
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 11)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude dip at the ports
+# ------------------------------------------------------------------------------
+
+PULSES = 0.5e-9 + REF_PERIOD * np.arange(1, 5)
+
+
+def dipped_port(dips, step=4e-12, pulses=PULSES):
+    """A 6 GHz port whose swing falls by dips[k] after pulse k, holds 200 ps and recovers."""
+    t = np.arange(0.0, pulses[-1] + 3e-9, step)
+    envelope = np.full_like(t, 0.6)
+    for pulse, dip in zip(pulses, dips):
+        after = t - pulse
+        shape = np.clip(after / 50e-12, 0, 1) * np.exp(-np.maximum(after - 250e-12, 0) / 0.5e-9)
+        envelope -= 0.6 * dip * shape
+    return t, envelope * np.sin(2 * np.pi * CARRIER_HZ * t + 0.7)
+
+
+def test_dips_of_a_known_envelope():
+    dips = [0.075, 0.084, 0.051, 0.02]
+    t, v = dipped_port(dips)
+    found = spur.amplitude_dips(t, v, PULSES)
+    assert np.allclose(found, dips, atol=0.004)
+
+
+def test_dips_keep_their_pulse_in_either_order():
+    t, v = dipped_port([0.02, 0.08, 0.02, 0.08])
+    first = spur.amplitude_dips(t, v, PULSES)
+    t, v = dipped_port([0.08, 0.02, 0.08, 0.02])
+    second = spur.amplitude_dips(t, v, PULSES)
+    assert np.allclose(first, [0.02, 0.08, 0.02, 0.08], atol=0.004)
+    assert np.allclose(second, first[::-1], atol=0.004)
+
+
+def test_dip_of_a_steady_port_is_nil():
+    t, v = dipped_port([0, 0, 0, 0])
+    assert np.allclose(spur.amplitude_dips(t, v, PULSES), 0.0, atol=0.001)
+
+
+def test_dips_garbled_input_fails():
+    t, v = dipped_port([0.05] * 4)
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, v, [t[-1] - 0.5e-9])
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, v, [])
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, v, [np.nan])
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, np.full_like(v, 0.2), PULSES)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.amplitude_dips(t, bad, PULSES)
 
 
 # ------------------------------------------------------------------------------
@@ -208,8 +322,49 @@ def test_port_lag_of_a_late_port():
     assert np.allclose(lags, 90.0, atol=1e-6)
 
 
+def quadrature_ports(lag_q=0.0, lag_qb=0.0, periods=3, step=2e-12):
+    """Ports 1 and 3 in quadrature, with port 3's rising and falling crossings late by lag degrees."""
+    t = np.arange(0.0, (periods + 0.5) * REF_PERIOD, step)
+    phase = 2 * np.pi * CARRIER_HZ * t
+    first = 0.6 * np.sin(phase)
+    # an offset moves the falling crossing against the rising one
+    late = np.radians(0.5 * (lag_q + lag_qb))
+    skew = np.radians(0.5 * (lag_qb - lag_q))
+    third = 0.6 * (np.sin(phase - np.pi / 2 - late) + np.sin(skew))
+    return t, first, third
+
+
+def test_port_profile_of_a_late_q_port():
+    t, first, third = quadrature_ports(lag_q=6.0, lag_qb=6.0)
+    ref = 0.13e-9 + REF_PERIOD * np.arange(3)
+    lags = spur.quadrature_profile(ref, spur.port_phases(t, first, third), 24)
+    worst, _, pair, _ = spur.quadrature_error(lags)
+    assert abs(worst) == pytest.approx(6.0, abs=0.05)
+    assert np.allclose(lags[:, :, 0], 96.0, atol=0.05)
+    assert np.allclose(lags[:, :, 1], 84.0, atol=0.05)
+
+
+@pytest.mark.parametrize("lag_q, lag_qb", [(4.0, -1.0), (-1.0, 4.0)])
+def test_port_profile_tells_the_two_port_3_edges_apart(lag_q, lag_qb):
+    t, first, third = quadrature_ports(lag_q, lag_qb)
+    ref = 0.13e-9 + REF_PERIOD * np.arange(3)
+    lags = spur.quadrature_profile(ref, spur.port_phases(t, first, third), 24).mean(axis=(0, 1))
+    assert lags[0] == pytest.approx(90 + lag_q, abs=0.1)
+    assert lags[2] == pytest.approx(90 + lag_qb, abs=0.1)
+
+
+def test_port_phases_garbled_input_fails():
+    t, first, third = quadrature_ports()
+    with pytest.raises(MeasurementError):
+        spur.port_phases(t, first, third[:-1])
+    bad = first.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.port_phases(t, bad, third)
+
+
 # ------------------------------------------------------------------------------
-# Spur top
+# Netlist
 # ------------------------------------------------------------------------------
 
 CELLS = """
@@ -223,22 +378,175 @@ X2 in q2 vdd vss leaf
 .ends counter
 """
 
-TOP = """
-.subckt qclk a q y vdd vss
-X1 a y vdd vss leaf
-XCOUNT y q vdd vss freq_counter
-XW q vss cparasitic c=5f
+
+def test_top_netlist_keeps_every_block_but_the_counter():
+    cells, top, pins = bench.top_netlist()
+    assert top.startswith(f".subckt {bench.TOP} ")
+    for block in ("tspc_div", "ref_delay", "bbpd", "cml_div2", "cml_div2_load", "cml2cmos"):
+        assert re.search(rf"\b{block}\s*$", top, re.M), block
+    assert not re.search(r"\bfreq_counter\s*$", top, re.M)
+    assert re.search(r"^XCOUNTLOAD half vss cparasitic c=\d+\.\df", top, re.M)
+    assert {"div_clk", "bbpd_q", "t3", "div_flip"} <= set(pins)
+    assert not {"cnt0", "cnt_gate", "cnt_clr"} & set(pins)
+
+
+def test_lock_deck_instantiates_the_top_and_loads_its_outputs():
+    cells, top, pins = bench.top_netlist()
+    deck = bench.Bench(header="* corner\n", cells=cells, top=top, pins=pins, vdd=1.2, width=1,
+                       folder=Path("."))
+    levels = bench.pin_levels(pins, "high", 31, 25, -10, 1)
+    text = bench.lock_deck(deck, levels, "high", 10e-9, "x.raw", ["v(clk_i)"], "title",
+                           initial={"xqclk.xqvco.xbc1.x5": 0.8712})
+    line = next(line for line in text.splitlines() if line.startswith("xqclk "))
+    assert line.split()[-1] == bench.TOP
+    assert len(line.split()) == len(pins) + 2
+    for name in bench.LOGIC_OUTPUTS:
+        assert re.search(rf"^xroute_{name}\s+{name}\s+0 cparasitic", text, re.M), name
+    assert ".ic v(xqclk.xqvco.xbc1.x5)=0.871200" in text
+    assert "vpin_t3" in text and "vpin_cnt_clr" not in text
+
+
+def test_lock_deck_pin_with_no_level_fails():
+    cells, top, pins = bench.top_netlist()
+    deck = bench.Bench(header="", cells=cells, top=top, pins=pins, vdd=1.2, width=1,
+                       folder=Path("."))
+    levels = bench.pin_levels(pins, "high", 31, 25, 0, 1)
+    del levels["div_flip"]
+    with pytest.raises(SimulationError):
+        bench.lock_deck(deck, levels, "high", 10e-9, "x.raw", [], "title")
+
+
+# ------------------------------------------------------------------------------
+# Settled start
+# ------------------------------------------------------------------------------
+
+BANKS = """
+.subckt bank_coarse p n c0 vdd vss
+XCA0 p x0 cap_cmim w=2u l=2u
+XCB0 n y0 cap_cmim w=2u l=2u
+XMS0 x0 c0 y0 vss sg13_lv_nmos w=1u l=0.13u
+XRT0 cb0 m0 vss rhigh w=0.5u l=34u
+XRX0 x0 m0 vss rhigh w=0.5u l=15u
+XRY0 y0 m0 vss rhigh w=0.5u l=15u
+.ends bank_coarse
+.subckt bank_fine p n f0 vdd vss
+XCSP p zp cap_cmim w=12u l=12u
+XCSN n zn cap_cmim w=12u l=12u
+XRX0 x0 fb0 vss rhigh w=0.5u l=7.5u
+XCA0 zp x0 cap_cmim w=1u l=1u
+.ends bank_fine
+.subckt ring p n c0 f0 vdd vss
+XBC1 p n c0 vdd vss bank_coarse
+XBF1 p n f0 vdd vss bank_fine
+.ends ring
+.subckt qclk p n c0 f0 vdd vss
+XRING p n c0 f0 vdd vss ring
+XOTHER p n c0 vdd vss bank_coarse
 .ends qclk
 """
 
 
-def test_spur_top_drops_the_counter_and_keeps_its_gate_load():
-    cells = CELLS.replace("counter", "freq_counter")
-    text, pins = bench.spur_top(cells, TOP)
-    assert "freq_counter" not in text.split(".ends qclk_spur")[0].split("\n", 1)[1]
-    assert pins == ["a", "y", "vdd", "vss"]
-    assert "XGL_y y vss cparasitic c=18.0f" in text
-    assert "XW " not in text
+def test_slow_nodes_through_the_hierarchy():
+    nodes = bench.slow_nodes(BANKS, top="qclk")
+    assert nodes == ["xqclk.xring.xbc1.m0", "xqclk.xring.xbc1.x0", "xqclk.xring.xbc1.y0",
+                     "xqclk.xring.xbf1.zn", "xqclk.xring.xbf1.zp",
+                     "xqclk.xother.m0", "xqclk.xother.x0", "xqclk.xother.y0"]
+
+
+def test_slow_nodes_without_a_bank_fail():
+    with pytest.raises(SimulationError):
+        bench.slow_nodes(CELLS + ".subckt qclk a vdd vss\nX1 a b vdd vss leaf\n.ends qclk\n", top="qclk")
+    with pytest.raises(SimulationError):
+        bench.slow_nodes(BANKS, top="nothere")
+
+
+def test_settled_start_lands_on_the_settled_value():
+    # a node kicked down 70 mV from 0.79 V, read 60 mV down just after the step
+    first = bench.settled_start({"x": 0.79}, {"x": 0.73}, {"x": 0.79})
+    assert first["x"] == pytest.approx(0.85)
+    # started there it read 4 mV low, so the next start moves 4 mV further
+    second = bench.settled_start(first, {"x": 0.786}, {"x": 0.79})
+    assert second["x"] == pytest.approx(0.854)
+    # a node that rises as the ring starts is started below its settled value
+    assert bench.settled_start({"z": 0.0}, {"z": 0.05}, {"z": 0.0})["z"] == pytest.approx(-0.05)
+
+
+def test_settled_start_garbled_values_fail():
+    with pytest.raises(MeasurementError):
+        bench.settled_start({"x": 0.79}, {"y": 0.73}, {"x": 0.79})
+    with pytest.raises(MeasurementError):
+        bench.settled_start({"x": 0.79}, {"x": float("nan")}, {"x": 0.79})
+    with pytest.raises(MeasurementError):
+        bench.settled_start({"x": 0.79}, {"x": -5.0}, {"x": 0.79})
+
+
+def test_cycle_means_drop_the_ripple():
+    t = np.arange(0, 8e-9, 2e-12)
+    cycle = 1 / 6e9
+    waves = {"v(a)": 0.3 + 0.5 * np.sin(2 * np.pi * t / cycle + 0.3) + 0.1 * np.sin(4 * np.pi * t / cycle),
+             "v(b)": np.full_like(t, -0.02)}
+    crossings = np.arange(0.05e-9, 8e-9, cycle)
+    means = bench.cycle_means(t, waves, ["a", "b"], crossings, 4e-9, 6e-9)
+    assert means["a"] == pytest.approx(0.3, abs=1e-4)
+    assert means["b"] == pytest.approx(-0.02, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        bench.cycle_means(t, waves, ["c"], crossings, 4e-9, 6e-9)
+    with pytest.raises(MeasurementError):
+        bench.cycle_means(t, waves, ["a"], crossings, 4e-9, 4.3e-9)
+
+
+def test_tune_codes_stay_inside_the_bank():
+    assert bench.tune_codes(27) == (27, 27 - bench.TUNE_STEP)
+    assert bench.tune_codes(3) == (3, 3 + bench.TUNE_STEP)
+    assert bench.tune_codes(63)[1] == 63 - bench.TUNE_STEP
+
+
+# ------------------------------------------------------------------------------
+# Drift of the free run
+# ------------------------------------------------------------------------------
+
+def drifting_port(start_hz, change_hz, span=(8e-9, 24e-9), step=2e-12):
+    """A port whose frequency moves linearly by change_hz across span."""
+    t = np.arange(0, span[1] + 1e-9, step)
+    rate = change_hz / (span[1] - span[0])
+    phase = 2 * np.pi * (start_hz * t + 0.5 * rate * (t - span[0]) ** 2)
+    return t, np.sin(phase + 0.2)
+
+
+@pytest.mark.parametrize("change", [0.2e6, -0.2e6, 0.0])
+def test_free_drift_reads_the_change_and_its_sign(change):
+    t, port = drifting_port(6.0007e9 - change / 2, change)
+    mean, drift = bench.free_drift(t, port, (8e-9, 24e-9), 24, 32e-9)
+    # three whole blocks of 24 cycles, 8 to 20 ns, whose middle runs 3/8 of the change past 8 ns
+    assert mean == pytest.approx(6.0007e9 - change / 8, abs=0.005e6)
+    # the same rate over twice the span
+    assert drift == pytest.approx(2 * change, abs=0.01e6)
+
+
+def test_free_drift_garbled_input_fails():
+    t, port = drifting_port(6.0e9, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (24e-9, 8e-9), 24, 32e-9)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, np.zeros_like(port), (8e-9, 24e-9), 24, 32e-9)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (8e-9, 24e-9), 24.5, 32e-9)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (8e-9, 24e-9), 24, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, port, (8e-9, 12e-9), 24, 32e-9)
+    bad = port.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.free_drift(t, bad, (8e-9, 24e-9), 24, 32e-9)
+
+
+def test_free_drift_drops_a_ripple_at_the_divided_rate():
+    # the divider's load moves the ring's phase by 0.5 ps at 250 MHz
+    t = np.arange(0, 25e-9, 2e-12)
+    port = np.sin(2 * np.pi * 6.0e9 * (t + 0.5e-12 * np.sin(2 * np.pi * 250e6 * t)))
+    _, drift = bench.free_drift(t, port, (8e-9, 24e-9), 24, 32e-9)
+    assert abs(drift) < 0.005e6
 
 
 def test_gate_width_through_the_hierarchy():

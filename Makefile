@@ -56,12 +56,17 @@ signoff: build
 # ------------------------------------------------------------------------------
 
 # The whole transistor run of one corner, about 48 CPU minutes. CI runs the
-# two-run form of the same bench instead.
-CORNER ?= tt
+# two-run form of the same bench instead. DIVIDER_OFFSET starts the divider
+# that many states off its lock point, and such a run keeps its plot in its
+# own folder.
+CORNER         ?= tt
+DIVIDER_OFFSET ?= 0
+LOOP_RUN       ?= runs/loop/$(CORNER)$(if $(filter-out 0,$(DIVIDER_OFFSET)),_offset$(DIVIDER_OFFSET))
+LOOP_PLOT      := $(if $(filter tt0,$(CORNER)$(DIVIDER_OFFSET)),doc/plots/lock_transient.png,$(LOOP_RUN)/lock_transient.png)
 
 loop: build
-	$(PYTHON) benches/loop.py --whole --corner $(CORNER) --folder runs/loop/$(CORNER) \
-	    --plot $(if $(filter tt,$(CORNER)),doc/plots/lock_transient.png,runs/loop/$(CORNER)/lock_transient.png)
+	$(PYTHON) benches/loop.py --whole --corner $(CORNER) --divider-offset $(DIVIDER_OFFSET) \
+	    --folder $(LOOP_RUN) --plot $(LOOP_PLOT)
 
 loop-behavioural: build
 	$(PYTHON) benches/loop.py --behavioural --folder runs/loop/behavioural

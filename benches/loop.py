@@ -12,8 +12,10 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +59,7 @@ MAX_STEP        = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
 PRESET_STOP     = 11e-9
 PRESET_SETTLE   = 6e-9
 PRESET_WORKERS  = 2
+WORKERS         = [PRESET_WORKERS]        # simulations at once, set by --workers
 # The climb run reads only the change of the ring's frequency against its own
 # start, so it runs at half the steps a cycle. At ff this moved the ring by
 # -0.6 %, but its climb by at most 8 of 100 to 225 ppm.
@@ -118,11 +121,12 @@ POR_START_V     = 0.4
 # faster between pulses than in the climb run, whose timer starts settled.
 POR_SETTLED     = "{vdd}"
 
-# Register presets besides the codes: pulse width, high-mode skew of the
-# port 2 pulse for sense 0 (port 2 crosses about 25 ps before port 1, by the
-# width of the skew code) and the ref_delay trim. The check run sets the skew
-# from the port offset that its probe measures and the shifts of the codes.
-PRESET_WIDTH    = 2
+# Register presets besides the codes: pulse width (the logic's own reset
+# value), high-mode skew of the port 2 pulse for sense 0 (port 2 crosses about
+# 25 ps before port 1, by the width of the skew code) and the ref_delay trim.
+# The check run sets the skew from the port offset that its probe measures
+# and the shifts of the codes.
+PRESET_WIDTH    = BLOCKS.register_preset("PRESET_WIDTH")
 PRESET_TRIM     = 8
 SKEW_CODE       = {3: -4, 5: -12}
 
@@ -164,6 +168,127 @@ CHECK_VECTORS = ["v(div_clk)", "v(xqclk.p1p)", "v(xqclk.p1n)"]
 EXTRA_VECTORS = ["v(div_clk)", "v(xqclk.ref_late)", "v(bbpd_q)", "v(sense_q)", "v(clk_ctl)",
                  "v(por_n)", "v(xqclk.g1)", "v(xqclk.g2)", "v(xqclk.p1p)", "v(xqclk.p1n)",
                  "v(xqclk.p3p)", "v(xqclk.p3n)", "v(clk_ib)", "v(clk_qb)"]
+
+
+# ------------------------------------------------------------------------------
+# Supply senses
+# ------------------------------------------------------------------------------
+
+# Budget line of each instance that draws on vdd, by its path under xqclk. The
+# bias line holds the reference currents that bias sources into the blocks.
+POWER_LINES = [
+    ("qvco_core",    r"xqvco\.xcore"),
+    ("banks",        r"xqvco\.xb[cf]\d"),
+    ("inj_switch",   r"xqvco\.xsw\d"),
+    ("tank_buffer",  r"xtb\d"),
+    ("cml_div2",     r"xdiv2|xdivl\d|xhalf"),
+    ("tspc_counter", r"xtspc|xcount"),
+    ("cml2cmos",     r"xout\w+"),
+    ("ref_bbpd",     r"xref|xpulse|xlate|xpd|xsense\w*"),
+    ("bias",         r"xbias"),
+    ("drivers",      r"drivers"),
+]
+
+
+def sensed_subckt(text, parents=PARENTS):
+    """A parent's netlist with each instance's vdd pin behind its own 0 V source.
+
+    Returns the text and the names of the instances so sensed. Instances of
+    the parents themselves keep vdd, since their own instances are sensed.
+    The sources sit on the supply side alone, so no signal passes them.
+    """
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    result, names = [], []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".ends" and names:
+            result.append("")
+            result += [f"vsense_{name:<8} vdd vdd_{name:<8} 0" for name in names]
+        if words and words[0][0] in "xX":
+            body = re.sub(r"\s[;$].*$", "", line).split()
+            nodes = [word for word in body[1:] if "=" not in word]
+            if "vdd" in nodes[:-1] and nodes[-1] not in parents:
+                name = body[0].lower()
+                names.append(name)
+                line = " ".join(f"vdd_{name}" if index and word == "vdd" else word
+                                for index, word in enumerate(body))
+        result.append(line)
+    return "\n".join(result) + "\n", names
+
+
+@cache
+def sensed_parents():
+    """Text of the parents with sensed supplies, and each sense's path under xqclk."""
+    texts, paths = [], []
+    for parent in PARENTS:
+        text, names = sensed_subckt((ROOT / "circuits" / f"{parent}.sp").read_text())
+        texts.append(text)
+        if parent == "qvco":
+            paths += [f"xqvco.{name}" for name in names]
+        elif parent == "qclk":
+            paths += names
+        else:
+            raise SimulationError(f"no place for the supply senses of {parent}")
+    return "".join(texts), paths
+
+
+def sense_vector(path):
+    head, _, name = path.rpartition(".")
+    return f"i(v.xqclk.{head + '.' if head else ''}vsense_{name})"
+
+
+def supply_vectors():
+    """Current vectors of the senses, with the level drivers' own sense."""
+    return [sense_vector(path) for path in sensed_parents()[1]] + ["i(vsense_drivers)"]
+
+
+def sense_paths():
+    return sensed_parents()[1] + ["drivers"]
+
+
+def power_limit():
+    """The specification's power limit in mW, from the locked limits."""
+    with open(ROOT / "signoff" / "qclk.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    found = [row["max"] for row in rows if row.get("name") == "power" and "max" in row]
+    if len(found) != 1:
+        raise SimulationError("the limits hold no single power row")
+    return float(found[0])
+
+
+def power_table(t, waves, vdd, window, total_mw):
+    """Power of each budget line over window, their sum, the rest and the margin, in mW."""
+    currents = {path: waves[vector] for path, vector in zip(sense_paths(), supply_vectors())}
+    lines = lock.power_lines(t, currents, POWER_LINES, vdd, window)
+    figures = {f"power_{name}_mw": value for name, value in lines.items()}
+    total = sum(lines.values())
+    figures["power_lines_mw"] = total
+    figures["power_unsensed_mw"] = total_mw - total
+    figures["power_unsensed_pct"] = 100 * abs(total_mw - total) / total_mw
+    figures["power_margin_mw"] = power_limit() - total_mw
+    return figures
+
+
+POWER_NAMES = tuple(f"power_{name}_mw" for name, _ in POWER_LINES) + (
+    "power_lines_mw", "power_unsensed_mw", "power_unsensed_pct", "power_margin_mw")
+
+
+def block_power(raw, vdd, window, total_mw):
+    """The power table of a run, or none with its reason on stderr.
+
+    A table that cannot be made leaves its lines unprinted, and the run's
+    other figures stand.
+    """
+    try:
+        waves = lock.vectors(raw, supply_vectors())
+        figures = power_table(raw["time"], waves, vdd, window, total_mw)
+    except (MeasurementError, SimulationError) as error:
+        print(f"loop: power lines not printed: {error}", file=sys.stderr)
+        return {}
+    if figures["power_unsensed_pct"] >= 1:
+        print(f"loop: the power lines leave {figures['power_unsensed_mw']:.3f} mW of the total "
+              f"unsensed", file=sys.stderr)
+    return figures
 
 
 def skew_preset():
@@ -250,7 +375,14 @@ def logic_section(levels):
               f"+ [{' '.join(f'n_{name}' for name in driven)}] to_analog",
               ".model to_analog dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2}"
               " t_rise=20p t_fall=20p)"]
-    lines += [f"xinv_{name:<9} {name:<9} n_{name:<9} vdd 0 sg13g2_inv_1" for name in driven]
+    return "\n".join(lines) + "\n" + pin_drivers(levels)
+
+
+def pin_drivers(levels):
+    """A kit inverter on every driven pin, on its own sensed supply, with the pin's route."""
+    driven = list(levels)
+    lines = ["vsense_drivers vdd vdd_drivers 0"]
+    lines += [f"xinv_{name:<9} {name:<9} n_{name:<9} vdd_drivers 0 sg13g2_inv_1" for name in driven]
     lines += ["", "* routes from the logic to the analog top"]
     lines += [f"xwire_{name:<9} {name:<9} 0 cparasitic c={LOGIC_WIRE}" for name in driven]
     lines += ["", "* Source stepping finds no operating point unless the pins start at their",
@@ -260,19 +392,20 @@ def logic_section(levels):
 
 
 def pin_sources(levels, enable=None):
-    """Sources on the logic pins at their reset levels, injection rising at enable.
+    """Sources on the logic pins' drivers at their reset levels, injection rising at enable.
 
-    The ring sees the same pin levels as under the logic. With enable None
-    injection stays off.
+    The ring sees the same pin levels and drivers as under the logic. Each
+    source carries the complement, which the pin's inverter restores. With
+    enable None injection stays off.
     """
     lines = []
     for name, level in levels.items():
         if name in ENABLES and enable is not None:
-            lines.append(f"vpin_{name:<9} {name:<9} 0 pwl(0 0 {enable:.6g} 0 "
-                         f"{enable + 20e-12:.6g} {{vdd}})")
+            lines.append(f"vpin_{name:<9} n_{name:<9} 0 pwl(0 {{vdd}} {enable:.6g} {{vdd}} "
+                         f"{enable + 20e-12:.6g} 0)")
         else:
-            lines.append(f"vpin_{name:<9} {name:<9} 0 {{{'vdd' if level else '0'}}}")
-    return "\n".join(lines) + "\n"
+            lines.append(f"vpin_{name:<9} n_{name:<9} 0 {{{'0' if level else 'vdd'}}}")
+    return "\n".join(lines) + "\n\n" + pin_drivers(levels)
 
 
 def skew_code(port2_offset, shifts):
@@ -388,7 +521,8 @@ def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=
              header,
              ".include sg13g2_stdcell.spice\n",
              cells,
-             "".join(f".include {ROOT / 'circuits' / name}.sp\n" for name in PARENTS),
+             ruled("Parents, each block's supply through its own sense"),
+             sensed_parents()[0],
              f"\n{option}\n",
              ruled("Supply and reference"),
              "vdd vdd 0 {vdd}\n",
@@ -445,6 +579,21 @@ def probe_run(raw, vdd, guard=start.SETTLE_GUARD):
                           waves["v(clk_ctl)"], waves["v(por_n)"], vdd, guard)
 
 
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+_STAGE = [0.0]
+
+
+def stage(name):
+    """Print the CPU minutes of the simulations since the last stage."""
+    now = cpu_minutes()
+    print(f"loop: {name}, {now - _STAGE[0]:.1f} CPU minutes", file=sys.stderr)
+    _STAGE[0] = now
+
+
 # ------------------------------------------------------------------------------
 # Preset codes
 # ------------------------------------------------------------------------------
@@ -460,7 +609,7 @@ def preset_sweep(corner, folder):
 
     def measure_many(pairs):
         jobs = [(c, f, folder / f"high_{corner}_c{c:02d}_f{f:02d}") for c, f in pairs]
-        with ThreadPoolExecutor(max_workers=PRESET_WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=WORKERS[0]) as pool:
             values = list(pool.map(lambda job: qvco.run_point(corner, "high", job[0], job[1], job[2],
                                                               stop=PRESET_STOP, settle=PRESET_SETTLE,
                                                               steps_per_cycle=STEPS_PER_CYCLE),
@@ -471,6 +620,7 @@ def preset_sweep(corner, folder):
     coarse, fine, frequency = qvco.choose_codes(measure_many, TARGET_HZ)
     print(f"loop: preset coarse {coarse}, fine {fine}, {frequency / 1e9:.5f} GHz in the QVCO bench",
           file=sys.stderr)
+    stage(f"preset sweep of {len(points)} points")
     return coarse, fine, frequency, points
 
 
@@ -478,13 +628,14 @@ def preset_sweep(corner, folder):
 # Whole run
 # ------------------------------------------------------------------------------
 
-def transistor_deck(folder, corner):
+def transistor_deck(folder, corner, states=0):
     """The loop with every analog block as transistors and the logic in d_cosim.
 
     A short QVCO sweep gives the preset codes. A probe run of the same deck,
     cut off just after the first pulse that the logic enables, gives the
     ring's free-running crossings, and the reference is shifted so that its
-    first injected edge meets the ring START_ERROR away from its lock point.
+    first injected edge meets the ring START_ERROR away from its lock point,
+    with the divider states away from the state that lock needs.
     """
     folder = Path(folder)
     header = spice.corner_header(corner)
@@ -511,7 +662,11 @@ def transistor_deck(folder, corner):
              folder, "probe")
     run = probe_run(spice.read_raw(folder / "probe.raw"), vdd)
     edges = start.enable_edges(run)
-    placement = start.place(run, START_ERROR, RATIO, REF_PERIOD, EARLIEST_EDGE - FIRST_EDGE, edges)
+    placement = start.place(run, START_ERROR, RATIO, REF_PERIOD, EARLIEST_EDGE - FIRST_EDGE, edges,
+                            states=states)
+    if states:
+        print(f"loop: the divider starts {states:+d} states off, so the divided edge leads ref_late "
+              f"by {states * 2 * placement.half * 1e12:+.1f} ps at lock", file=sys.stderr)
     print(f"loop: free-running ring {1 / (2 * placement.half) / 1e9:.5f} GHz, injection on the "
           f"clk_ctl edge {edges} after por_n, pulse {run.pulse_delay * 1e12:.1f} ps and ref_late "
           f"{run.late_delay * 1e12:.1f} ps after ref_in, bbpd balance "
@@ -524,7 +679,8 @@ def transistor_deck(folder, corner):
     stop = placement.first_ref + (SETTLE_PERIODS + lock.PERIODS + 1) * REF_PERIOD
     reference = injection.reference_source(first_edge, REF_PERIOD)
     return Deck(lambda option: loop_text(header, cells, logic_section(levels), reference, stop, RAW,
-                                         VECTORS + EXTRA_VECTORS, f"qclk loop, {corner}", option),
+                                         VECTORS + EXTRA_VECTORS + supply_vectors(),
+                                         f"qclk loop, {corner}", option),
                 vdd, True, placement.first_ref, placement.error)
 
 
@@ -556,6 +712,12 @@ def measure_lock(folder, deck):
     if "i(vdd)" in waves:
         # ngspice gives the current into the source's positive terminal
         figures["power_mw"] = lock.power_mw(t, ref, -waves["i(vdd)"], vdd, enable)
+        figures.update(block_power(raw, vdd, lock.power_window(t, ref, vdd, enable),
+                                   figures["power_mw"]))
+    if "v(bbpd_q)" in raw:
+        # decision held from the last ref_late, read at each reference edge
+        figures["bbpd_ones"] = lock.decision_share(t, raw["v(bbpd_q)"], ref, vdd,
+                                                   *lock.power_window(t, ref, vdd, enable))
     for failure in parts.failures():
         print(f"loop: not locked, {failure}", file=sys.stderr)
 
@@ -573,13 +735,16 @@ def measure(folder, deck):
     return measure_lock(folder, deck)
 
 
-def whole_run(folder, corner, plot_path=None):
+def whole_run(folder, corner, plot_path=None, states=0):
     """The whole transistor run: preset sweep, probe and lock run with the logic."""
     (folder / RAW).unlink(missing_ok=True)
-    deck = transistor_deck(folder, corner)
+    deck = transistor_deck(folder, corner, states)
+    stage("probe")
     run_deck(deck.build, folder, "loop")
+    stage("lock run")
     figures, failure, waves = measure_lock(folder, deck)
-    print_figures(figures, ("locked", "power_mw", "settle_ns", "phase_error_ps", "coarse", "fine"))
+    print_figures(figures, ("locked", "power_mw", "settle_ns", "phase_error_ps", "coarse", "fine",
+                            "bbpd_ones") + POWER_NAMES)
     print(f"loop: start error aimed at {deck.aim * 1e12:+.0f} ps", file=sys.stderr)
     if plot_path:
         plot(plot_path, *waves)
@@ -611,6 +776,7 @@ class Check:
     counts: np.ndarray
     steps: list
     lead_deg: float
+    power_lines: dict
     climb: np.ndarray = None     # the ring's own frequency change in each check period, Hz
     climb_failure: str = None
 
@@ -688,16 +854,22 @@ def check_run(folder, corner, coarse, fine):
     stop = rises[CHECK_EDGE + CHECK_PERIODS] + 0.25e-9
     reference = reference_edges(rises[rises < stop + REF_PERIOD], REF_PERIOD)
     pins = pin_sources(levels, placement.first_ref - 1e-9)
+    stage("check probe and skew run")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        ring = pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop)
+        ring = pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop) \
+            if WORKERS[0] > 1 else None
         run_deck(lambda option: loop_text(header, cells, pins, reference, stop, RAW,
-                                          VECTORS + CHECK_VECTORS, f"qclk check, {corner}", option,
+                                          VECTORS + CHECK_VECTORS + supply_vectors(),
+                                          f"qclk check, {corner}", option,
                                           POR_SETTLED),
                  folder, "check")
+        ring = ring or pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop)
         try:
             crossings, failure = ring.result(), None
         except (SimulationError, MeasurementError) as error:
             failure = error
+
+    stage("check and climb runs")
 
     # A failed climb run leaves the check run's own figures standing.
     check = measure_check(folder, vdd, placement.first_ref, free_hz, run, path)
@@ -757,6 +929,8 @@ def measure_check(folder, vdd, first_ref, free_hz, run, path):
         print(f"loop: check run, no lead of I on Q ({error})", file=sys.stderr)
         lead = float("nan")
     power = lock.power_mw(t, waves["v(ref_in)"], -waves["i(vdd)"], vdd, enable, POWER_PERIODS)
+    lines = block_power(raw, vdd, lock.power_window(t, waves["v(ref_in)"], vdd, enable,
+                                                    POWER_PERIODS), power)
 
     counts_ok = bool(np.all(counts == RATIO))
     lead_ok = bool(abs(lead - lock.LEAD_DEGREES) <= lock.LEAD_TOLERANCE)
@@ -771,7 +945,7 @@ def measure_check(folder, vdd, first_ref, free_hz, run, path):
     print(f"loop: check run, port 1 edge track {np.round(track * 1e12, 1).tolist()} ps, steps at "
           f"{list(STEP_EDGES)}, I leads Q by {lead:.1f} deg", file=sys.stderr)
     return Check(int(counts_ok and lead_ok and steps_ok), power, free_hz, run.pulse_delay,
-                 run.late_delay, path, track, counts, steps, lead)
+                 run.late_delay, path, track, counts, steps, lead, lines)
 
 
 # ------------------------------------------------------------------------------
@@ -924,7 +1098,7 @@ def two_runs(folder, corner):
     print(f"loop: free-running ring {check.free_hz / 1e9:.5f} GHz in the loop against "
           f"{qvco_hz / 1e9:.5f} GHz in the QVCO bench at coarse {coarse}, fine {fine} "
           f"({(check.free_hz / qvco_hz - 1) * 1e6:+.0f} ppm)", file=sys.stderr)
-    results = {"check_locked": check.locked, "power_mw": check.power_mw,
+    results = {"check_locked": check.locked, "power_mw": check.power_mw, **check.power_lines,
                "check_lead_deg": check.lead_deg,
                "free_loop_ghz": check.free_hz / 1e9, "free_qvco_ghz": qvco_hz / 1e9,
                "free_offset_ppm": (check.free_hz / qvco_hz - 1) * 1e6}
@@ -1048,7 +1222,16 @@ def main():
     parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--plot", help="write the lock transient of a whole run to this PNG")
+    parser.add_argument("--divider-offset", type=int, default=0, metavar="STATES",
+                        help="start the whole run this many divider states off its lock point")
+    parser.add_argument("--workers", type=int, default=PRESET_WORKERS,
+                        help=f"simulations at once (default {PRESET_WORKERS})")
     args = parser.parse_args()
+    if args.divider_offset and not args.whole:
+        parser.error("--divider-offset needs --whole")
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    WORKERS[0] = args.workers
 
     folder = os.environ.get("SIGNOFF_DIR") or args.folder
     if not folder:
@@ -1068,16 +1251,17 @@ def main():
 def run_bench(args, folder):
     try:
         if args.whole:
-            return whole_run(folder, args.corner, args.plot)
+            return whole_run(folder, args.corner, args.plot, args.divider_offset)
         if args.behavioural:
             figures, failure = settling_run(folder, {}, 29, 29)
             print_figures(figures, ("locked", "settle_ns", "phase_error_ps", "fine"))
         else:
             figures, failure = two_runs(folder, args.corner)
             print_figures(figures, ("locked", "power_mw", "model_error_pct", "check_locked",
-                                    "check_lead_deg", "beta", "beta_model", "free_loop_ghz",
-                                    "free_qvco_ghz", "free_offset_ppm", "settle_locked",
-                                    "settle_ns", "settle_start_error_ps", "settle_fine"))
+                                    "check_lead_deg", "beta", "beta_fit", "beta_blocks",
+                                    "free_loop_ghz", "free_qvco_ghz", "free_offset_ppm",
+                                    "settle_locked", "settle_ns", "settle_start_error_ps",
+                                    "settle_fine") + POWER_NAMES)
     except (SimulationError, MeasurementError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

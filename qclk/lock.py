@@ -2,6 +2,7 @@
 # lock.py  Lock, settling, phase error and power of a loop run
 # ==============================================================================
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -192,6 +193,16 @@ def lock_parts(t, ref, clk_i, clk_q, fine_bits, vdd, enable, mode_high=True, per
     return LockParts(counts, EDGES_HIGH if mode_high else EDGES_LOW, wander, lead, span)
 
 
+def decision_share(t, q, sample, vdd, start, stop):
+    """Share of the rising edges of sample between start and stop at which q is high."""
+    t, q = _checked(t, q, "decision")
+    edges = rising_edges(t, sample, vdd, "sample clock")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size == 0:
+        raise MeasurementError(f"no sample edge from {start:g} to {stop:g} s")
+    return float(np.mean(np.interp(edges, t, q) >= vdd / 2))
+
+
 # ------------------------------------------------------------------------------
 # Settling and start error
 # ------------------------------------------------------------------------------
@@ -253,16 +264,44 @@ def start_error_ok(error_ps):
 # Power
 # ------------------------------------------------------------------------------
 
+def power_window(t, ref, vdd, enable, periods=PERIODS):
+    """First and last reference edge of the last periods after enable."""
+    t, _ = _checked(t, ref, "reference")
+    _enable_inside(t, enable)
+    _, window = _window_edges(rising_edges(t, ref, vdd, "reference"), enable, periods)
+    return float(window[0]), float(window[-1])
+
+
 def power_mw(t, ref, supply_current, vdd, enable, periods=PERIODS):
     """Mean supply power over the last periods, in mW.
 
     supply_current flows out of the positive terminal of the supply.
     """
-    t, _ = _checked(t, ref, "reference")
     _checked(t, supply_current, "supply current")
-    _enable_inside(t, enable)
-    _, window = _window_edges(rising_edges(t, ref, vdd, "reference"), enable, periods)
-    return measure.mean_power(t, supply_current, vdd, window[0], window[-1]) * 1e3
+    start, stop = power_window(t, ref, vdd, enable, periods)
+    return measure.mean_power(t, supply_current, vdd, start, stop) * 1e3
+
+
+def power_lines(t, currents, lines, vdd, window):
+    """Mean power of each budget line over window (start, stop), in mW.
+
+    currents maps the path of each supply sense to the current that it
+    passes into its block. lines holds (name, pattern) pairs, and every path
+    must match exactly one pattern whole, and every pattern a path.
+    """
+    totals = {name: 0.0 for name, _ in lines}
+    matched = set()
+    for path, current in currents.items():
+        names = [name for name, pattern in lines if re.fullmatch(pattern, path)]
+        if len(names) != 1:
+            raise MeasurementError(f"the supply sense {path} falls in {len(names)} budget lines")
+        _checked(t, current, f"supply sense {path}")
+        totals[names[0]] += measure.mean_power(t, current, vdd, *window) * 1e3
+        matched.add(names[0])
+    missing = [name for name in totals if name not in matched]
+    if missing:
+        raise MeasurementError(f"no supply sense for the budget lines {', '.join(missing)}")
+    return totals
 
 
 # ------------------------------------------------------------------------------

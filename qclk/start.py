@@ -137,7 +137,7 @@ def place_on_crossing(run, error, ratio, period):
                      float(run.first_ref + shift), bool(2 * slope * ratio < period))
 
 
-def place(run, error, ratio, period, lowest=-np.inf, edges=3, from_balance=False):
+def place(run, error, ratio, period, lowest=-np.inf, edges=3, from_balance=False, states=0):
     """Shift of the reference that starts the ring error away from its lock point.
 
     The lock point is a crossing that feeds the divider, found from the last
@@ -157,6 +157,11 @@ def place(run, error, ratio, period, lowest=-np.inf, edges=3, from_balance=False
     the first of those clk_ctl edges falls at least EDGE_MARGIN after the
     release and the one before it at least EDGE_MARGIN ahead of it, with the
     shift no lower than lowest.
+
+    With states other than 0 the lock point is the crossing that many ring
+    cycles (two crossings each) after the one that feeds the divided edge,
+    so the divider starts that many states off and the divided edge leads
+    ref_late by as many ring periods.
     """
     if error <= 0:
         raise MeasurementError("the start error must be positive")
@@ -198,7 +203,7 @@ def place(run, error, ratio, period, lowest=-np.inf, edges=3, from_balance=False
     crossings = np.concatenate((crossings, offset + slope * ahead))
     index = np.concatenate((index, ahead))
 
-    for crossing in crossings[(index - feed) % (2 * ratio) == 0]:
+    for crossing in crossings[(index - feed - 2 * states) % (2 * ratio) == 0]:
         first_ref = crossing - signed - (balance if from_balance else 0.0) - run.pulse_delay
         release_edge = first_ref - lag - (edges - 1) * control_period
         if release_edge < run.release + EDGE_MARGIN:

@@ -240,6 +240,52 @@ def test_power_keeps_the_sign_of_the_current():
     assert lock.power_mw(w["t"], w["ref"], -run.current, VDD, ENABLE) == pytest.approx(-24.0, rel=1e-6)
 
 
+LINES = [("core", r"xcore"), ("buffers", r"xtb\d")]
+
+
+def test_power_lines_over_the_window():
+    t = np.linspace(0.0, 10e-9, 1001)
+    inside = (t >= 2e-9) & (t <= 8e-9)
+    currents = {"xcore": np.where(inside, 5e-3, 40e-3),
+                "xtb1": np.full_like(t, 1e-3), "xtb2": np.full_like(t, 0.5e-3)}
+    lines = lock.power_lines(t, currents, LINES, VDD, (2e-9, 8e-9))
+    assert lines["core"] == pytest.approx(6.0, rel=1e-2)
+    assert lines["buffers"] == pytest.approx(1.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("currents, match", [({"xcore": 1e-3, "xtb1": 1e-3, "xspare": 1e-3}, "xspare"),
+                                             ({"xcore": 1e-3}, "buffers")])
+def test_power_lines_need_one_line_a_sense_and_a_sense_a_line(currents, match):
+    t = np.linspace(0.0, 10e-9, 101)
+    waves = {path: np.full_like(t, value) for path, value in currents.items()}
+    with pytest.raises(MeasurementError, match=match):
+        lock.power_lines(t, waves, LINES, VDD, (2e-9, 8e-9))
+
+
+def test_power_lines_of_a_garbled_current_fail():
+    t = np.linspace(0.0, 10e-9, 101)
+    waves = {"xcore": np.full_like(t, np.nan), "xtb1": np.full_like(t, 1e-3)}
+    with pytest.raises(MeasurementError):
+        lock.power_lines(t, waves, LINES, VDD, (2e-9, 8e-9))
+
+
+# ------------------------------------------------------------------------------
+# Detector decisions
+# ------------------------------------------------------------------------------
+
+def test_decision_share_reads_at_the_sample_edges():
+    t = np.arange(0.0, 40e-9, STEP)
+    rises = 2e-9 + REF_PERIOD * np.arange(-1, 11)
+    sample = clock(t, rises, 1.0)
+    # high before 14 ns, so at the sample edges of 2, 6 and 10 ns of the ten
+    q = np.where(t < 14e-9, VDD, 0.0)
+    assert lock.decision_share(t, q, sample, VDD, 0.0, 40e-9) == pytest.approx(3 / 10)
+    assert lock.decision_share(t, q, sample, VDD, 5e-9, 40e-9) == pytest.approx(2 / 9)
+    assert lock.decision_share(t, VDD - q, sample, VDD, 5e-9, 40e-9) == pytest.approx(7 / 9)
+    with pytest.raises(MeasurementError):
+        lock.decision_share(t, q, sample, VDD, 36.5e-9, 37e-9)
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -365,6 +411,23 @@ def test_bench_figures_from_a_raw_file(tmp_path):
     assert figures["coarse"] == 32 and figures["fine"] == 31
     assert figures["settle_ns"] == pytest.approx(1.0, abs=2e-3)
     assert figures["phase_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_bench_power_lines_add_to_the_total(tmp_path):
+    bench = load_bench()
+    vectors = bench_vectors(Run())
+    paths = bench.sense_paths()
+    share = np.arange(1, len(paths) + 1) / np.sum(np.arange(1, len(paths) + 1))
+    for path, part in zip(paths, share):
+        name = "i(vsense_drivers)" if path == "drivers" else bench.sense_vector(path)
+        vectors[name] = -vectors["i(vdd)"] * part
+    write_raw(tmp_path / bench.RAW, vectors)
+    figures, failure, _ = bench.measure(tmp_path, bench.Deck("", VDD, True))
+    assert failure is None
+    assert figures["power_lines_mw"] == pytest.approx(24.0, rel=1e-3)
+    assert abs(figures["power_unsensed_mw"]) < 1e-6
+    assert figures["power_bias_mw"] == pytest.approx(24.0 * share[paths.index("xbias")], rel=1e-3)
+    assert figures["power_margin_mw"] == pytest.approx(bench.power_limit() - 24.0, rel=1e-3)
 
 
 def test_bench_fails_on_a_missing_vector(tmp_path):

@@ -93,19 +93,83 @@ def test_pins_that_reset_high_are_held(bench):
 
 
 def test_pin_sources_enable_injection_once(bench):
+    # Each source carries the complement, which the pin's inverter restores.
     text = bench.pin_sources(bench.reset_levels(29, 45), 13e-9)
     for name in bench.ENABLES:
-        assert re.search(rf"^vpin_{name}\s+{name}\s+0 pwl\(0 0 1\.3e-08 0 1\.302e-08 \{{vdd\}}\)$",
+        assert re.search(rf"^vpin_{name}\s+n_{name}\s+0 pwl\(0 \{{vdd\}} 1\.3e-08 \{{vdd\}} "
+                         rf"1\.302e-08 0\)$", text, re.M)
+        assert re.search(rf"^xinv_{name}\s+{name}\s+n_{name}\s+vdd_drivers 0 sg13g2_inv_1$",
                          text, re.M)
-    assert re.search(r"^vpin_osc_en\s+osc_en\s+0 \{vdd\}$", text, re.M)
-    assert re.search(r"^vpin_c1\s+c1\s+0 \{0\}$", text, re.M)
+    assert re.search(r"^vpin_osc_en\s+n_osc_en\s+0 \{0\}$", text, re.M)
+    assert re.search(r"^vpin_c1\s+n_c1\s+0 \{vdd\}$", text, re.M)
+    assert re.search(r"^vsense_drivers vdd vdd_drivers 0$", text, re.M)
     assert "alogic" not in text
 
 
 def test_pin_sources_without_enable_keep_injection_off(bench):
     text = bench.pin_sources(bench.reset_levels(29, 45))
     for name in bench.ENABLES:
-        assert re.search(rf"^vpin_{name}\s+{name}\s+0 \{{0\}}$", text, re.M)
+        assert re.search(rf"^vpin_{name}\s+n_{name}\s+0 \{{vdd\}}$", text, re.M)
+
+
+def test_logic_pins_share_the_sensed_driver_supply(bench):
+    text = bench.logic_section(bench.reset_levels(29, 45))
+    inverters = re.findall(r"^xinv_\w+\s+\w+\s+n_\w+\s+(\S+) 0 sg13g2_inv_1$", text, re.M)
+    assert len(inverters) == len(bench.reset_levels(29, 45))
+    assert set(inverters) == {"vdd_drivers"}
+    assert text.count("vsense_drivers vdd vdd_drivers 0") == 1
+
+
+# ------------------------------------------------------------------------------
+# Supply senses
+# ------------------------------------------------------------------------------
+
+PARENT = """.subckt top a b vdd vss
+XA   a  b  vdd vss  leaf        ; a comment
+XB   a  n1 vss leaf2 w=1u
+XC   a
++    b vdd vss  leaf
+XP   a b vdd vss  qvco
+.ends top
+"""
+
+
+def test_sensed_subckt_moves_each_supply_pin_behind_a_source(bench):
+    text, names = bench.sensed_subckt(PARENT)
+    assert names == ["xa", "xc"]
+    assert re.search(r"^XA a b vdd_xa vss leaf$", text, re.M)
+    assert re.search(r"^XB\s+a\s+n1\s+vss leaf2 w=1u$", text, re.M)
+    assert re.search(r"^XC\s+a\s+b vdd_xc vss leaf$", text, re.M)
+    assert re.search(r"^XP\s+a b vdd vss\s+qvco$", text, re.M)
+    sources = re.findall(r"^vsense_(\w+)\s+vdd vdd_(\w+)\s+0$", text, re.M)
+    assert sources == [("xa", "xa"), ("xc", "xc")]
+    assert text.index("vsense_xc") < text.index(".ends top")
+
+
+def test_every_supply_sense_has_one_budget_line(bench):
+    paths = bench.sense_paths()
+    assert "xqvco.xcore" in paths and "xbias" in paths and "drivers" in paths
+    assert not any(path.startswith("xqvco ") or path == "xqvco" for path in paths)
+    for path in paths:
+        lines = [name for name, pattern in bench.POWER_LINES if re.fullmatch(pattern, path)]
+        assert len(lines) == 1, path
+    assert bench.sense_vector("xqvco.xbf2") == "i(v.xqclk.xqvco.vsense_xbf2)"
+    assert bench.sense_vector("xtb1") == "i(v.xqclk.vsense_xtb1)"
+
+
+def test_power_table_adds_the_lines(bench):
+    t = np.linspace(0.0, 10e-9, 101)
+    paths = bench.sense_paths()
+    waves = {bench.sense_vector(path) if path != "drivers" else "i(vsense_drivers)":
+             np.full_like(t, 1e-3 * (index + 1)) for index, path in enumerate(paths)}
+    total = sum(1.2 * 1e-3 * (index + 1) * 1e3 for index in range(len(paths)))
+    figures = bench.power_table(t, waves, 1.2, (2e-9, 8e-9), total + 0.5)
+    assert figures["power_lines_mw"] == pytest.approx(total)
+    assert figures["power_unsensed_mw"] == pytest.approx(0.5)
+    assert figures["power_unsensed_pct"] == pytest.approx(50 / (total + 0.5))
+    assert figures["power_margin_mw"] == pytest.approx(bench.power_limit() - total - 0.5)
+    bias = paths.index("xbias")
+    assert figures["power_bias_mw"] == pytest.approx(1.2 * (bias + 1))
 
 
 @pytest.mark.parametrize("offset, step, code", [(-32.1e-12, 3.3e-12, -10), (-32.1e-12, 4.1e-12, -8),

@@ -156,6 +156,16 @@ def test_error_against_the_drift(ppm, sign):
     check_placement(ring, placement, sign)
 
 
+@pytest.mark.parametrize("states", [1, -1, 3])
+def test_start_divider_states_off(states):
+    # The lock point moves two crossings a state, with every other rule kept.
+    ring = Ring()
+    placement = start.place(ring.run(), ERROR, RATIO, REF_PERIOD, states=states)
+    plain = start.place(ring.run(), ERROR, RATIO, REF_PERIOD)
+    check_placement(Ring(feed=ring.feed + 2 * states), placement, 1)
+    assert (ring.index(placement.crossing) - ring.index(plain.crossing)) % 48 == (2 * states) % 48
+
+
 def test_divider_path_one_crossing_longer():
     ring = Ring(path=137e-12 + REF_PERIOD / 48)
     check_placement(ring, start.place(ring.run(), ERROR, RATIO, REF_PERIOD), 1)

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import dataclasses
 import importlib.util
 import math
 import os
@@ -23,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from qclk import blocks, cosim, fit, injection, lock, model, netlist, qvco, spice, start   # noqa: E402
+from qclk import blocks, cosim, fit, injection, lock, measure, model, netlist, qvco, spice, start  # noqa: E402
 from qclk.measure import MeasurementError, edges_per_interval, lead_degrees        # noqa: E402
 from qclk.spice import SimulationError                                             # noqa: E402
 
@@ -777,6 +778,7 @@ class Check:
     steps: list
     lead_deg: float
     power_lines: dict
+    shifts: dict = None          # port 2 pulse shift of each skew code measured
     climb: np.ndarray = None     # the ring's own frequency change in each check period, Hz
     climb_failure: str = None
 
@@ -873,6 +875,7 @@ def check_run(folder, corner, coarse, fine):
 
     # A failed climb run leaves the check run's own figures standing.
     check = measure_check(folder, vdd, placement.first_ref, free_hz, run, path)
+    check.shifts = shifts
     middles = placement.first_ref + (np.arange(CHECK_PERIODS) + 0.5) * REF_PERIOD
     try:
         if failure:
@@ -946,6 +949,109 @@ def measure_check(folder, vdd, first_ref, free_hz, run, path):
           f"{list(STEP_EDGES)}, I leads Q by {lead:.1f} deg", file=sys.stderr)
     return Check(int(counts_ok and lead_ok and steps_ok), power, free_hz, run.pulse_delay,
                  run.late_delay, path, track, counts, steps, lead, lines)
+
+
+# ------------------------------------------------------------------------------
+# Injection strength at the check width
+# ------------------------------------------------------------------------------
+
+RING_CELLS = ["transformer", "qvco_core", "bank_coarse", "bank_fine", "inj_switch", "tank_buffer"]
+PATH_CELLS = ["ref_buffer", "pulse_gen", "ref_delay", "bbpd"]
+
+
+def free_ring(folder, corner, coarse, fine):
+    """Frequency, crossing line and port 2 offset of the blocks bench's ring at the codes."""
+    stop = BLOCKS.WARM_UP + BLOCKS.TUNING_WINDOW
+    deck = (BLOCKS.header("loop bench, free-running ring, high mode", corner)
+            + BLOCKS.netlist(RING_CELLS, parents=["qvco"])
+            + "Vl vdl 0 {vdd}\n"
+            + BLOCKS.level_drivers()
+            + BLOCKS.ring_lines("high", [(0.0, coarse)], [(0.0, fine)])
+            + BLOCKS.ring_control("high", "tuning.raw", stop,
+                                  [f"v(p{port}{side})" for port in (1, 2) for side in "pn"]))
+    spice.run(deck, folder, "tuning")
+    waves = spice.read_raw(Path(folder) / "tuning.raw")
+    if waves["time"][-1] < 0.99 * stop:
+        raise SimulationError(f"the free-running ring stopped at {waves['time'][-1]:.3g} s")
+    first = BLOCKS.port_crossings(waves, 1, BLOCKS.WARM_UP, stop)
+    second = BLOCKS.port_crossings(waves, 2, BLOCKS.WARM_UP - 0.2e-9, stop)
+    return blocks.ring_frequency(first), blocks.crossing_line(first), blocks.port2_offset(first, second)
+
+
+def injection_run(folder, corner, coarse, fine, shifts, width, delay):
+    """beta of one and of two ports at one width code, as the blocks bench measures it.
+
+    The deck and the fit are those of the blocks bench's injection run, with
+    its pulses at the given width alone, so the run is a quarter as long. The
+    skew code is the one of shifts (port 2 pulse shift by code) that puts the
+    port 2 pulse nearest port 2's crossing in this ring, and delay is the
+    time from a reference edge to its port 1 pulse centre. Returns (beta of
+    one port, beta of two ports, port 2 offset, frequency).
+    """
+    folder = Path(folder)
+    frequency, (half, crossing), offset = free_ring(folder, corner, coarse, fine)
+    skew, _ = blocks.residual_offset(offset, shifts)
+    configs = BLOCKS.injection_configs([width])
+    count = BLOCKS.skew_bits()
+    period = RATIO / frequency
+    aim = BLOCKS.WARM_UP + 1.5e-9
+    first = crossing + half * round((aim - crossing) / half) - delay
+    swing = BLOCKS.EDGE_SWING / frequency
+    edges = [first + index * period + (swing if index % 2 == 0 else -swing)
+             for index in range(-1, len(configs))]
+    pulses = edges[1:]
+    closing = pulses[-1] + period - 0.3e-9
+    stop = closing + 0.05e-9
+    enable = first - period / 2
+    changes = [enable] + [edge + period / 2 for edge in pulses[:-1]]
+    deck = (BLOCKS.header("loop bench, injection strength, high mode", corner)
+            + BLOCKS.netlist(RING_CELLS + PATH_CELLS, parents=["qvco"])
+            + BLOCKS.reference_path(BLOCKS.reference_pwl(edges, period), count)
+            + BLOCKS.ring_lines("high", [(0.0, coarse)], [(0.0, fine)])
+            + BLOCKS.logic_schedule("en1", [(0.0, 0), (enable, 1)])
+            + BLOCKS.logic_schedule("en2", [(0.0, 0)] + [(time, int(config["ports"] == 2))
+                                                         for time, config in zip(changes, configs)])
+            + BLOCKS.code_schedule("w", [(0.0, width)], 2)
+            + BLOCKS.code_schedule("s", [(0.0, skew)], count, signed=True)
+            + BLOCKS.code_schedule("t", [(0.0, PRESET_TRIM)], 4)
+            + BLOCKS.ring_control("high", "injection.raw", stop,
+                                  ["v(p1p)", "v(p1n)", "v(ref_clk)", "v(g1)"]))
+    spice.run(deck, folder, "injection")
+    waves = spice.read_raw(folder / "injection.raw")
+    t = waves["time"]
+    if t[-1] < 0.99 * stop:
+        raise SimulationError(f"the injection run stopped at {t[-1]:.3g} s")
+    vdd = spice.corner_vdd(corner)
+    ref_clk = blocks.first_edges_after(measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise"),
+                                       np.array(pulses) - 0.1e-9, 1.0e-9)
+    centres = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, BLOCKS.PULSE_WINDOW)
+    crossings = BLOCKS.port_crossings(waves, 1, BLOCKS.WARM_UP)
+    free = blocks.ring_frequency(crossings[(crossings > BLOCKS.WARM_UP + 0.3e-9)
+                                           & (crossings < centres[0] - 0.2e-9)])
+    errors, shifts = blocks.pulse_corrections(crossings, np.append(centres, closing), 0.5 / free)
+    betas = {}
+    for ports in (1, 2):
+        pick = [index for index, config in enumerate(configs) if config["ports"] == ports]
+        betas[ports], _ = blocks.fit_injection(errors[pick], shifts[pick])
+    return betas[1], betas[2], offset, frequency
+
+
+def blocks_params(corner, points, one, two, offset, shifts, width):
+    """Model parameters as the blocks bench makes them, from this run's measurements.
+
+    The tuning plane is the preset sweep's, and beta, measured at the check
+    width alone, stands for every width code. The skew line is fitted
+    through the measured port 2 shifts. Lock and the drift filter are not
+    modelled here, so the late skew is left at zero.
+    """
+    codes = sorted(shifts)
+    step, zero = blocks.code_step(codes, [shifts[code] for code in codes])
+    tuning = [[band, code, frequency] for (band, code), frequency in sorted(points.items())]
+    return dataclasses.replace(model.Params.default(True), corner=corner,
+                               source=f"loop bench, {corner}, this run at width {width}",
+                               tuning=tuning, beta_one=[one] * model.WIDTH_CODES,
+                               beta_two=[two] * model.WIDTH_CODES, port2_offset=offset,
+                               skew_zero=zero, skew_step=step, late_skew=[0.0] * model.WIDTH_CODES)
 
 
 # ------------------------------------------------------------------------------
@@ -1103,10 +1209,11 @@ def two_runs(folder, corner):
                "free_loop_ghz": check.free_hz / 1e9, "free_qvco_ghz": qvco_hz / 1e9,
                "free_offset_ppm": (check.free_hz / qvco_hz - 1) * 1e6}
 
-    # The model is held to the second step with beta fitted on the first. A
-    # comparison that cannot be made leaves its row unprinted, which fails
-    # the row, and the other figures stand. Only a failed simulation, or a
-    # lock that no run decides, fails the bench.
+    # The model, with parameters measured as the blocks bench measures them,
+    # is held to both steps. The beta fitted to the first step is printed
+    # alone. A comparison that cannot be made leaves its row unprinted, which
+    # fails the row, and the other figures stand. Only a failed simulation, or
+    # a lock that no run decides, fails the bench.
     detuning = check.free_hz - RATIO / REF_PERIOD
     moves = check.track[1:] - check.track[1]
     steps = [(edge - 1, STEP_SIZE if number % 2 == 0 else -STEP_SIZE)
@@ -1115,17 +1222,31 @@ def two_runs(folder, corner):
     try:
         if check.climb_failure:
             raise MeasurementError(f"no climb of the ring for the model ({check.climb_failure})")
-        beta = fit.fit_beta(moves, steps, (first, second), points, corner, detuning, PRESET_WIDTH,
-                            climb=check.climb)
-        params = fit.model_params(points, beta, corner)
-        error_pct, response = fit.model_error_pct(moves, steps, (second, moves.size), params,
+        one, two, offset, _ = injection_run(folder / "strength", corner, coarse, fine, check.shifts,
+                                            PRESET_WIDTH, check.pulse_delay)
+        stage("injection run")
+        results["beta_blocks"] = two
+        params = blocks_params(corner, points, one, two, offset, check.shifts, PRESET_WIDTH)
+        error_pct, response = fit.model_error_pct(moves, steps, (first, moves.size), params,
                                                   detuning, PRESET_WIDTH, climb=check.climb)
-        print(f"loop: model beta {beta:.3f} from the first step; edge moves "
+        print(f"loop: model on the blocks parameters at width {PRESET_WIDTH} (beta {one:.3f} one "
+              f"port, {two:.3f} two, port 2 offset {offset * 1e12:+.1f} ps); edge moves "
               f"{np.round(moves * 1e12, 1).tolist()} ps on transistors, "
               f"{np.round(response * 1e12, 1).tolist()} ps in the model", file=sys.stderr)
-        results.update(beta_model=beta, model_error_pct=error_pct)
+        results["model_error_pct"] = error_pct
     except (MeasurementError, model.ModelError) as error:
         print(f"loop: model_error_pct not printed: {error}", file=sys.stderr)
+    try:
+        beta = fit.fit_beta(moves, steps, (first, second), points, corner, detuning, PRESET_WIDTH,
+                            climb=check.climb)
+        fitted, response = fit.model_error_pct(moves, steps, (second, moves.size),
+                                               fit.model_params(points, beta, corner), detuning,
+                                               PRESET_WIDTH, climb=check.climb)
+        print(f"loop: beta {beta:.3f} fitted to the first step leaves {fitted:.2f} % on the "
+              f"second, model moves {np.round(response * 1e12, 1).tolist()} ps", file=sys.stderr)
+        results["beta_fit"] = beta
+    except (MeasurementError, model.ModelError) as error:
+        print(f"loop: beta_fit not printed: {error}", file=sys.stderr)
     # The behavioural ring takes its beta from the first step, the response to
     # a 20 ps error.
     try:
@@ -1148,6 +1269,7 @@ def two_runs(folder, corner):
     print("loop: behavioural ring " + ", ".join(f"{name} {value:.6g}" for name, value in values.items()),
           file=sys.stderr)
     settled, failure = settling_run(folder / "settle", values, coarse, fine)
+    stage("settling run")
     results["settle_locked"] = settled.get("locked", 0)
     for name, label in (("settle_ns", "settle_ns"), ("phase_error_ps", "settle_start_error_ps"),
                         ("fine", "settle_fine")):

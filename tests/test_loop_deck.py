@@ -329,3 +329,37 @@ def test_check_decks_start_the_timer_at_the_rail(bench, monkeypatch):
         bench.check_run(Path("unused"), "ff", 41, 15)
     assert timer_start(decks[0]) == "{vdd}"
     assert "qclk check probe, ff" in decks[0]
+
+
+# ------------------------------------------------------------------------------
+# Model on the blocks parameters
+# ------------------------------------------------------------------------------
+
+POINTS = {(30, 0): 6.30e9, (30, 63): 5.90e9, (31, 32): 6.05e9, (29, 32): 6.12e9}
+SHIFTS = {code: code * 3.3e-12 + 0.4e-12 for code in range(-10, -4)}
+
+
+def test_blocks_params_carry_the_measured_figures(bench):
+    params = bench.blocks_params("ss", POINTS, 0.16, 0.31, -24.7e-12, SHIFTS, 1)
+    assert params.corner == "ss" and params.mode_high
+    assert params.beta(1) == pytest.approx(0.31) and params.beta(1, ports=1) == pytest.approx(0.16)
+    assert params.skew_step == pytest.approx(3.3e-12) and params.skew_zero == pytest.approx(0.4e-12)
+    assert params.port2_offset == pytest.approx(-24.7e-12)
+    assert params.best_skew() == -8
+    assert params.frequency(31, 32) == pytest.approx(6.05e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("beta", [0.3, 0.15])
+def test_model_on_the_blocks_parameters_pulls_by_beta(bench, beta):
+    # A small step stays linear, so each period leaves 1 - beta of the error.
+    from qclk import fit
+    params = bench.blocks_params("tt", POINTS, beta / 2, beta, -26.0e-12, SHIFTS, 1)
+    moves = fit.model_moves(params, [(1, 2e-12)], 6, 0.0, 1)
+    assert moves[1] == pytest.approx(-2e-12, rel=1e-3)
+    assert moves[2] / moves[1] == pytest.approx(1 - beta, abs=0.02)
+    assert moves[3] / moves[2] == pytest.approx(1 - beta, abs=0.02)
+
+
+def test_blocks_params_need_two_skew_codes(bench):
+    with pytest.raises(bench.MeasurementError):
+        bench.blocks_params("tt", POINTS, 0.15, 0.3, -26.0e-12, {-8: -26e-12}, 1)

@@ -24,8 +24,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from qclk import blocks, cosim, fit, injection, lock, measure, model, netlist, qvco, spice, start  # noqa: E402
-from qclk.measure import MeasurementError, edges_per_interval, lead_degrees        # noqa: E402
+from qclk import blocks, cosim, fit, injection, lock, model, netlist, qvco, spice, start   # noqa: E402
+from qclk.measure import MeasurementError, lead_degrees                            # noqa: E402
 from qclk.spice import SimulationError                                             # noqa: E402
 
 RAW = "loop.raw"
@@ -56,8 +56,8 @@ REF_PERIOD      = 4e-9
 STEPS_PER_CYCLE = 40
 MAX_STEP        = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
 # The kicked ring holds its frequency within 0.01 % from 6 ns on (check probe
-# at tt), so the preset sweep measures from 6 to 11 ns.
-PRESET_STOP     = 11e-9
+# at tt), so the preset sweep measures from 6 to 9 ns.
+PRESET_STOP     = 9e-9
 PRESET_SETTLE   = 6e-9
 PRESET_WORKERS  = 2
 WORKERS         = [PRESET_WORKERS]        # simulations at once, set by --workers
@@ -106,6 +106,9 @@ BEHAVIOURAL_STEP = 0.5e-12
 # Operating point strategies, tried in turn. Source stepping alone finds the
 # operating point of most decks, and gmin stepping those where it fails.
 OP_OPTIONS      = [".option method=trap gminsteps=0", ".option method=trap"]
+
+# KLU serves the transistor decks, which run no .noise.
+SOLVER          = ".option klu"
 
 # The timer of the power-on reset starts 0.45 V below its trip point, so por_n
 # releases near 14 ns. From 0.5 V up the operating point can settle with
@@ -524,7 +527,7 @@ def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=
              cells,
              ruled("Parents, each block's supply through its own sense"),
              sensed_parents()[0],
-             f"\n{option}\n",
+             f"\n{option}\n{SOLVER}\n",
              ruled("Supply and reference"),
              "vdd vdd 0 {vdd}\n",
              reference,
@@ -599,6 +602,95 @@ def stage(name):
 # Preset codes
 # ------------------------------------------------------------------------------
 
+def with_solver(deck):
+    """A deck with the loop's solver option ahead of its control block."""
+    if deck.count("\n.control\n") != 1:
+        raise SimulationError("the deck holds no single control block")
+    return deck.replace("\n.control\n", f"\n{SOLVER}\n.control\n")
+
+
+def ring_point(corner, coarse, fine, folder):
+    """Free-running frequency at one code pair from a short kicked run of the QVCO bench's deck."""
+    name = f"high_c{coarse:02d}_f{fine:02d}"
+    deck = qvco.loaded_deck(corner, "high", coarse, fine, stop=PRESET_STOP, raw=f"{name}.raw",
+                            steps_per_cycle=STEPS_PER_CYCLE,
+                            title=f"QVCO high coarse {coarse} fine {fine}")
+    spice.run(with_solver(deck), folder, name)
+    waves = spice.read_raw(Path(folder) / f"{name}.raw")
+    if waves["time"][-1] < 0.99 * PRESET_STOP:
+        raise SimulationError(f"run {name} stopped at {waves['time'][-1]:.3g} s")
+    _, swing = qvco.port_levels(waves, PRESET_SETTLE)
+    if swing < 0.1:
+        raise MeasurementError(f"run {name} has only {swing:.3f} V of swing")
+    return qvco.port_frequency(waves, PRESET_SETTLE)
+
+
+def search_codes(measure_many, target):
+    """Coarse and fine codes whose frequency lies nearest the target.
+
+    measure_many takes a list of (coarse, fine) pairs and returns their
+    frequencies, and 1/f^2 is taken as linear in each code. The two ends of
+    the code range give the coarse code, as in the QVCO bench's search, and
+    the ends of its fine range then give the fine code, with one correction
+    from the local slope. A target outside that fine range moves the coarse
+    code by the range's own slope. Returns (coarse, fine, frequency).
+    """
+    def measured(pairs):
+        values = [float(value) for value in measure_many(pairs)]
+        if len(values) != len(pairs) or not all(math.isfinite(v) and v > 0 for v in values):
+            raise qvco.CodeError(f"the ring runs gave {values} for {pairs}")
+        return values
+
+    if not math.isfinite(target) or target <= 0:
+        raise qvco.CodeError(f"target {target!r} is not a positive frequency")
+    last = qvco.CODE_MAX
+    x_target = 1.0 / target ** 2
+    top, bottom = measured([(0, 0), (last, last)])
+    if not top > bottom:
+        raise qvco.CodeError(f"frequency does not fall with code ({top:.6g} Hz at 0, "
+                             f"{bottom:.6g} Hz at {last})")
+    if not bottom <= target <= top:
+        raise qvco.CodeError(f"target {target:.6g} Hz lies outside {bottom:.6g} to {top:.6g} Hz")
+
+    # coarse code at mid fine, from the code ends
+    x_top, x_bottom = 1.0 / top ** 2, 1.0 / bottom ** 2
+    per_coarse = (x_bottom - x_top) / (last * (1 + qvco.FINE_PER_COARSE))
+    middle = (last + 1) // 2
+    coarse = int(round((x_target - x_top) / per_coarse - middle * qvco.FINE_PER_COARSE))
+    coarse = min(max(coarse, 0), last)
+
+    # fine range of the coarse code, moved while the target lies outside it
+    tried = set()
+    while True:
+        tried.add(coarse)
+        high, low = measured([(coarse, 0), (coarse, last)])
+        if not high > low:
+            raise qvco.CodeError(f"fine code does not lower the frequency at coarse {coarse}")
+        x_high, x_low = 1.0 / high ** 2, 1.0 / low ** 2
+        if low <= target <= high:
+            break
+        # by the range's slope once, then a code at a time, so no move overshoots twice
+        per_coarse = (x_low - x_high) / (last * qvco.FINE_PER_COARSE)
+        move = int(round((x_target - (x_high + x_low) / 2) / per_coarse)) if len(tried) == 1 else 0
+        move = move or (1 if target < low else -1)
+        following = min(max(coarse + move, 0), last)
+        if following in tried:
+            raise qvco.CodeError(f"target {target:.6g} Hz falls between bands near coarse {coarse}")
+        coarse = following
+
+    fine = min(max(int(round(last * (x_target - x_high) / (x_low - x_high))), 0), last)
+    (frequency,) = measured([(coarse, fine)])
+
+    # one correction from the local slope
+    move = int(round((x_target - 1.0 / frequency ** 2) / ((x_low - x_high) / last)))
+    if move:
+        candidate = min(max(fine + move, 0), last)
+        (second,) = measured([(coarse, candidate)])
+        if abs(second - target) < abs(frequency - target):
+            fine, frequency = candidate, second
+    return coarse, fine, frequency
+
+
 def preset_sweep(corner, folder):
     """Preset codes from the QVCO bench, with every point it measured.
 
@@ -611,14 +703,11 @@ def preset_sweep(corner, folder):
     def measure_many(pairs):
         jobs = [(c, f, folder / f"high_{corner}_c{c:02d}_f{f:02d}") for c, f in pairs]
         with ThreadPoolExecutor(max_workers=WORKERS[0]) as pool:
-            values = list(pool.map(lambda job: qvco.run_point(corner, "high", job[0], job[1], job[2],
-                                                              stop=PRESET_STOP, settle=PRESET_SETTLE,
-                                                              steps_per_cycle=STEPS_PER_CYCLE),
-                                   jobs))
+            values = list(pool.map(lambda job: ring_point(corner, *job), jobs))
         points.update(dict(zip(pairs, values)))
         return values
 
-    coarse, fine, frequency = qvco.choose_codes(measure_many, TARGET_HZ)
+    coarse, fine, frequency = search_codes(measure_many, TARGET_HZ)
     print(f"loop: preset coarse {coarse}, fine {fine}, {frequency / 1e9:.5f} GHz in the QVCO bench",
           file=sys.stderr)
     stage(f"preset sweep of {len(points)} points")
@@ -898,7 +987,7 @@ def climb_run(folder, corner, coarse, fine, stop):
     """
     deck = qvco.loaded_deck(corner, "high", coarse, fine, stop=stop, raw="climb.raw",
                             steps_per_cycle=CLIMB_STEPS, title=f"QVCO climb, {corner}")
-    spice.run(deck, folder, "climb")
+    spice.run(with_solver(deck), folder, "climb")
     waves = spice.read_raw(Path(folder) / "climb.raw")
     if waves["time"][-1] < 0.99 * stop:
         raise SimulationError(f"the climb run stopped at {waves['time'][-1]:.3g} s")
@@ -923,7 +1012,7 @@ def measure_check(folder, vdd, first_ref, free_hz, run, path):
     after, track = after[:CHECK_PERIODS + 1], track[:CHECK_PERIODS + 1]
     i_edges = lock.rising_edges(t, waves["v(clk_i)"], vdd, "clk_i")
     q_edges = lock.rising_edges(t, waves["v(clk_q)"], vdd, "clk_q")
-    counts = edges_per_interval(i_edges, after)
+    counts = lock.cycle_counts(i_edges, after, lock.ring_period(i_edges, after[0], after[-1]))
     steps = lock.step_checks(track, STEP_EDGES, LEAST_PLACED)
     inside = (i_edges >= after[0]) & (i_edges <= after[-1])
     try:
@@ -969,7 +1058,7 @@ def free_ring(folder, corner, coarse, fine):
             + BLOCKS.ring_lines("high", [(0.0, coarse)], [(0.0, fine)])
             + BLOCKS.ring_control("high", "tuning.raw", stop,
                                   [f"v(p{port}{side})" for port in (1, 2) for side in "pn"]))
-    spice.run(deck, folder, "tuning")
+    spice.run(with_solver(deck), folder, "tuning")
     waves = spice.read_raw(Path(folder) / "tuning.raw")
     if waves["time"][-1] < 0.99 * stop:
         raise SimulationError(f"the free-running ring stopped at {waves['time'][-1]:.3g} s")
@@ -1016,13 +1105,13 @@ def injection_run(folder, corner, coarse, fine, shifts, width, delay):
             + BLOCKS.code_schedule("t", [(0.0, PRESET_TRIM)], 4)
             + BLOCKS.ring_control("high", "injection.raw", stop,
                                   ["v(p1p)", "v(p1n)", "v(ref_clk)", "v(g1)"]))
-    spice.run(deck, folder, "injection")
+    spice.run(with_solver(deck), folder, "injection")
     waves = spice.read_raw(folder / "injection.raw")
     t = waves["time"]
     if t[-1] < 0.99 * stop:
         raise SimulationError(f"the injection run stopped at {t[-1]:.3g} s")
     vdd = spice.corner_vdd(corner)
-    ref_clk = blocks.first_edges_after(measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise"),
+    ref_clk = blocks.first_edges_after(lock.rising_edges(t, waves["v(ref_clk)"], vdd, "ref_clk"),
                                        np.array(pulses) - 0.1e-9, 1.0e-9)
     centres = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, BLOCKS.PULSE_WINDOW)
     crossings = BLOCKS.port_crossings(waves, 1, BLOCKS.WARM_UP)

@@ -122,6 +122,30 @@ def _window_edges(ref_edges, enable, periods):
     return after, after[-(periods + 1):]
 
 
+def cycle_counts(edges, marks, period):
+    """Edges in each interval between marks, the marks moved half a period off the edges.
+
+    A clock edge that sits within a reference step of a mark falls on
+    either side of it as the reference steps, and gives a count of N + 1
+    and then N - 1 with no cycle gained or lost. Every mark is therefore
+    moved by one amount, to half a period from the mean place of the edges
+    against their nearest marks.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    marks = np.asarray(marks, dtype=float)
+    if not np.isfinite(period) or period <= 0:
+        raise MeasurementError(f"ring period {period!r} is not a positive time")
+    if marks.size < 2 or not np.all(np.isfinite(marks)) or np.any(np.diff(marks) <= 0):
+        raise MeasurementError("marks must be two or more increasing times")
+    inside = edges[(edges >= marks[0]) & (edges <= marks[-1])]
+    if inside.size == 0:
+        raise MeasurementError("no clock edge between the marks")
+    angle = 2 * np.pi * (inside - measure.nearest_edges(marks, inside)) / period
+    place = np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi)
+    shift = (place + period) % period - period / 2
+    return measure.edges_per_interval(edges, marks + shift)
+
+
 # ------------------------------------------------------------------------------
 # Lock
 # ------------------------------------------------------------------------------
@@ -177,9 +201,9 @@ def lock_parts(t, ref, clk_i, clk_q, fine_bits, vdd, enable, mode_high=True, per
     q_edges = rising_edges(t, clk_q, vdd, "clk_q")
     after, window = _window_edges(ref_edges, enable, periods)
 
-    counts = measure.edges_per_interval(i_edges, window)
-
     period = ring_period(i_edges, window[0], window[-1])
+    counts = cycle_counts(i_edges, window, period)
+
     settled = offsets(i_edges, window[:-1], period)
     wander = float(np.max(np.abs(settled - settled.mean())) * 1e12)
 

@@ -270,6 +270,61 @@ def test_power_lines_of_a_garbled_current_fail():
 
 
 # ------------------------------------------------------------------------------
+# Cycle counts
+# ------------------------------------------------------------------------------
+
+def stepped_marks(offset):
+    """Reference edges that move 20 ps later at edge 2, and ring edges offset from them.
+
+    The ring follows the step by 2 ps a period, so its edge near each mark
+    crosses the mark after the step.
+    """
+    marks = FIRST_REF + REF_PERIOD * np.arange(11)
+    marks[2:] += 20e-12
+    follow = np.concatenate((np.zeros(2), 2e-12 * np.arange(1, 10)))
+    edges = np.concatenate([mark - follow[k] + offset + RING_PERIOD * np.arange(24)
+                            for k, mark in enumerate(marks[:-1] - np.r_[0, 0, [20e-12] * 8])])
+    edges = np.concatenate((edges, marks[-1] + offset + RING_PERIOD * np.arange(3)))
+    return np.sort(edges), marks
+
+
+@pytest.mark.parametrize("offset", [5e-12, -5e-12, 60e-12, -RING_PERIOD / 2 + 1e-12])
+def test_cycle_counts_hold_through_a_step_across_an_edge(offset):
+    edges, marks = stepped_marks(offset)
+    assert np.all(lock.cycle_counts(edges, marks, RING_PERIOD) == 24)
+
+
+def test_plain_counts_split_an_edge_at_a_mark():
+    # the artefact that cycle_counts removes
+    from qclk import measure
+    edges, marks = stepped_marks(5e-12)
+    counts = measure.edges_per_interval(edges, marks)
+    assert counts.max() == 25 and counts.min() == 23
+
+
+@pytest.mark.parametrize("change, count", [("drop", 23), ("add", 25)])
+def test_cycle_counts_see_a_lost_or_gained_cycle(change, count):
+    edges, marks = stepped_marks(5e-12)
+    middle = marks[4] + REF_PERIOD / 2
+    if change == "drop":
+        edges = np.delete(edges, np.argmin(np.abs(edges - middle)))
+    else:
+        edges = np.sort(np.append(edges, middle + RING_PERIOD / 2))
+    counts = lock.cycle_counts(edges, marks, RING_PERIOD)
+    assert counts[4] == count and np.all(np.delete(counts, 4) == 24)
+
+
+def test_cycle_counts_of_garbled_input_fail():
+    edges, marks = stepped_marks(5e-12)
+    with pytest.raises(MeasurementError):
+        lock.cycle_counts(edges, marks, 0.0)
+    with pytest.raises(MeasurementError):
+        lock.cycle_counts(edges, marks[::-1], RING_PERIOD)
+    with pytest.raises(MeasurementError):
+        lock.cycle_counts(np.array([]), marks, RING_PERIOD)
+
+
+# ------------------------------------------------------------------------------
 # Detector decisions
 # ------------------------------------------------------------------------------
 

@@ -363,3 +363,85 @@ def test_model_on_the_blocks_parameters_pulls_by_beta(bench, beta):
 def test_blocks_params_need_two_skew_codes(bench):
     with pytest.raises(bench.MeasurementError):
         bench.blocks_params("tt", POINTS, 0.15, 0.3, -26.0e-12, {-8: -26e-12}, 1)
+
+
+# ------------------------------------------------------------------------------
+# Preset codes
+# ------------------------------------------------------------------------------
+
+class Ring:
+    """1/f^2 linear in each code, a coarse step of 0.35 %, the fine range 1.4 steps.
+
+    The carry into the coarse MSB is 12 % larger than the other steps.
+    """
+
+    def __init__(self, top=6.7e9, coarse_step=0.0070, fine_ratio=1.4, carry=0.12):
+        self.x0 = 1.0 / top ** 2
+        self.coarse = coarse_step * self.x0
+        self.fine = fine_ratio * self.coarse / 63
+        self.carry = carry * self.coarse
+        self.pairs = []
+
+    def frequency(self, coarse, fine):
+        x = self.x0 + self.coarse * coarse + self.fine * fine + (self.carry if coarse >= 32 else 0.0)
+        return 1.0 / x ** 0.5
+
+    def measure(self, pairs):
+        self.pairs += list(pairs)
+        return [self.frequency(c, f) for c, f in pairs]
+
+
+@pytest.mark.parametrize("target", [6.0e9, 6.5e9, 5.7e9, 5.96e9, 6.2e9])
+def test_codes_land_within_a_third_of_a_fine_step(bench, target):
+    ring = Ring()
+    coarse, fine, frequency = bench.search_codes(ring.measure, target)
+    assert frequency == pytest.approx(ring.frequency(coarse, fine), rel=1e-12)
+    step = ring.frequency(coarse, max(fine - 1, 0)) - ring.frequency(coarse, min(fine + 1, 63))
+    assert abs(frequency - target) <= 0.3 * step
+    assert len(ring.pairs) <= 8 and len(set(ring.pairs)) == len(ring.pairs)
+
+
+def test_codes_with_the_first_coarse_guess_right_take_six_runs(bench):
+    ring = Ring()
+    bench.search_codes(ring.measure, 6.0e9)
+    assert len(ring.pairs) <= 6
+    assert sum(1 for _, fine in ring.pairs if fine == 32) == 0
+
+
+@pytest.mark.parametrize("target, rows", [(6.0e9, [33, 32]), (6.05e9, [30, 32, 31]),
+                                          (6.1e9, [28, 29])])
+def test_a_wrong_first_guess_moves_the_coarse_code(bench, target, rows):
+    # A carry of 2.5 coarse steps misleads the first guess from the code ends.
+    ring = Ring(carry=2.5)
+    coarse, fine, frequency = bench.search_codes(ring.measure, target)
+    assert [pair[0] for pair in ring.pairs[2:-1:2]] == rows
+    assert coarse == rows[-1]
+    assert ring.frequency(coarse, 63) <= target <= ring.frequency(coarse, 0)
+
+
+def test_codes_at_the_ends_of_the_range(bench):
+    ring = Ring()
+    assert bench.search_codes(ring.measure, ring.frequency(0, 0))[:2] == (0, 0)
+    assert bench.search_codes(ring.measure, ring.frequency(63, 63))[:2] == (63, 63)
+
+
+@pytest.mark.parametrize("target", [6.8e9, 5.0e9, -6.0e9, float("nan")])
+def test_target_outside_the_range_fails(bench, target):
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(Ring().measure, target)
+
+
+def test_garbled_runs_fail(bench):
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(lambda pairs: [float("nan")] * len(pairs), 6.0e9)
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(lambda pairs: [6.0e9] * (len(pairs) + 1), 6.0e9)
+    rising = Ring()
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(lambda pairs: [1e19 / rising.frequency(c, f) for c, f in pairs], 6.0e9)
+
+
+def test_target_between_bands_fails(bench):
+    # coarse 31 ends at 6.049 GHz and coarse 32 starts at 6.013 GHz
+    with pytest.raises(bench.qvco.CodeError, match="between bands"):
+        bench.search_codes(Ring(carry=2.5).measure, 6.03e9)

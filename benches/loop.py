@@ -56,8 +56,8 @@ REF_PERIOD      = 4e-9
 STEPS_PER_CYCLE = 40
 MAX_STEP        = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
 # The kicked ring holds its frequency within 0.01 % from 6 ns on (check probe
-# at tt), so the preset sweep measures from 6 to 9 ns.
-PRESET_STOP     = 9e-9
+# at tt), so the preset sweep measures from 6 to 8 ns.
+PRESET_STOP     = 8e-9
 PRESET_SETTLE   = 6e-9
 PRESET_WORKERS  = 2
 WORKERS         = [PRESET_WORKERS]        # simulations at once, set by --workers
@@ -1226,17 +1226,16 @@ def settling_run(folder, values, coarse, fine):
     (folder / "logic.inc").write_text(behavioural_logic())
     values = dict(values, finepreset=fine, coarsepreset=coarse)
 
-    # probe, and one correction of the ring's frequency for the time step
+    # The trapezoidal rule turns the ring's phase by 2 atan(w h / 2) a step
+    # instead of w h, so it runs slow by about (w h)^2 / 12 (30 ppm at
+    # 6 GHz), and fring is raised by as much ahead of the probe.
+    aim = values["fring"]
+    values["fring"] = math.tan(math.pi * aim * BEHAVIOURAL_STEP) / (math.pi * BEHAVIOURAL_STEP)
     probe = dict(values, injection=0, tref=FIRST_EDGE)
     spice.run(behavioural_text(probe, 80e-9), folder, "probe")
     run = behavioural_probe(spice.read_raw(folder / RAW), vdd)
-    measured = fit.free_frequency(run.crossings)
-    values["fring"] = values["fring"] * values["fring"] / measured
-    probe["fring"] = values["fring"]
-    spice.run(behavioural_text(probe, 80e-9), folder, "probe")
-    run = behavioural_probe(spice.read_raw(folder / RAW), vdd)
-    print(f"loop: behavioural ring {fit.free_frequency(run.crossings) / 1e9:.5f} GHz against "
-          f"{measured / 1e9:.5f} GHz before the step correction", file=sys.stderr)
+    print(f"loop: behavioural ring {fit.free_frequency(run.crossings) / 1e9:.5f} GHz for "
+          f"{aim / 1e9:.5f} GHz", file=sys.stderr)
     edges = start.enable_edges(run)
 
     aim = SETTLE_ERROR

@@ -56,7 +56,7 @@ signoff: build
 # Hand runs
 # ------------------------------------------------------------------------------
 
-# The whole transistor run of one corner, about 48 CPU minutes. CI runs the
+# The whole transistor run of one corner, about an hour of CPU. CI runs the
 # two-run form of the same bench instead. DIVIDER_OFFSET starts the divider
 # that many states off its lock point, and such a run keeps its plot in its
 # own folder.

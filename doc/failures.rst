@@ -890,6 +890,64 @@ marked open has no fix yet and is carried in signoff/pending.
     drift: without it a hand evaluation of the same tracks gives 7.82 %,
     6.60 % and 10.57 % (runs/agreement/compare.py). Open: the model keeps
     the climb, because two runs are too few to choose on.
+21. The power row read 31.98 mW at tt against 32 with no split by block, and
+    the budget lines added to 28.3 mW. Every instance of qclk and qvco that
+    draws on vdd now takes its supply through its own 0 V source, written
+    into the deck's copy of the two parents, and the logic's pin drivers
+    through one more. The loop bench prints each budget line, their sum,
+    the rest and the margin. The sum equals the total within 0.0001 mW at
+    ss and tt (runs/loop/final_ss, final_tt). The bias line holds the
+    reference currents that bias sources into the blocks. At tt and width
+    code 1 the check run reads 32.02 mW, over the specification's 32 mW
+    (31.98 at width 2 before): the QVCO core 8.70, the banks 0.02, the
+    switches' rest dividers 0.10, the tank buffers 3.94, cml_div2 with the
+    port 3 dummy input and the converter that clocks tspc_div 4.20 (1.85,
+    0.80 and 1.55), tspc_div and the counter 1.41, the four output
+    converters 7.87, the reference path and detectors 5.28 (ref_delay 1.78,
+    pulse_gen 0.56, the two sense detectors 1.39 each, of which one only
+    balances the converters' load), bias 0.50 and the pin drivers 0.00 mW.
+    Open: the review asks for 1 mW of margin at tt.
+22. The model was judged against a β fitted to the first step of the same
+    check run, and the check ran at width code 2 while the logic presets 1.
+    The check run now takes the logic's width preset, and the loop bench
+    measures the model's inputs in its own run as the blocks bench does:
+    the tuning plane from its preset sweep, and β of one and two ports at
+    that width from the blocks bench's ring, reference path and fit, with
+    pulses at that width alone. The model on those parameters is held to
+    both steps. At ss it gave 9.26 % with β of 0.207 (two ports) against
+    0.220 fitted to the first step (runs/loop/final_ss).
+23. At ss and width 1 the check run counted 24, 25, 24 and 23 clk_i edges
+    in its first periods while the ring kept every cycle (runs/loop/dev_ss1).
+    The clk_i edge sat 0 to 20 ps after the reference edge, so the 20 ps
+    step moved it from one period into the next and back as the ring
+    followed. Cycles are now counted between marks moved half a ring period
+    off the clock's mean place, and the same run counts 24 in every period.
+24. The loop bench took 24.2 CPU minutes at ss with the injection run of
+    item 22 (2.1 minutes), under a load of about 10 on 8 cores
+    (runs/loop/dev_ss2), against half its 40-minute time-out. The preset
+    search now reads the band ends of each coarse code tried, without the
+    run at mid fine (6 runs instead of 7 at tt and ss), over 8 ns instead
+    of 11, and every transistor deck of the bench runs with KLU, which gave
+    the same ring frequency to 0.03 Hz and crossings within 0.05 ps in
+    17 % less CPU on the QVCO deck (runs/loop/klu_ab). The behavioural ring
+    is raised by the trapezoidal rule's own slowing, tan(πfh)/(πh), in
+    place of a second probe. Open: the bench took 22.3 CPU minutes at ss
+    under the same load (runs/loop/final_ss), against 20, of which the
+    check run and its climb take 11.6, the preset search 4.7, the check
+    probe and skew run 2.7, the injection run 1.9 and the settling run 1.3.
+25. The whole transistor run at tt started one divider state off
+    (``make loop CORNER=tt DIVIDER_OFFSET=1``, commit ca9e43e with the logic
+    of f8eb7f3, width code 1, runs/loop/whole_offset, 64.0 CPU minutes)
+    placed the divided edge 166.6 ps ahead of ref_late at lock. Injection
+    pulled clk_i in from a start error of +36.0 ps and it stayed within
+    3 ps of its final place from 45.7 ns after enable, at coarse 31 and
+    fine 26, with 31.998 mW. The bbpd read 1 at every reference edge of the
+    last 20 periods and the fine code did not move, and lock was not
+    declared, because the edge still crept by 0.1 ps a period at the end
+    and wandered 4.58 ps over the last 20 periods against 3. Open: the
+    transistor run presets the logic into tracking, so it cannot show the
+    PLL step that picks the divider state, and at width 1 the whole run
+    is too short for its edge to settle.
 
 9 Block measurements and model
 ==============================

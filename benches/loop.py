@@ -107,7 +107,9 @@ BEHAVIOURAL_STEP = 0.5e-12
 # operating point of most decks, and gmin stepping those where it fails.
 OP_OPTIONS      = [".option method=trap gminsteps=0", ".option method=trap"]
 
-# KLU serves the transistor decks, which run no .noise.
+# KLU serves the QVCO bench's deck of the preset sweep and the climb run. In
+# the whole qclk deck it found no operating point at ff, where the default
+# solver finds one by source stepping, so the qclk decks keep the default.
 SOLVER          = ".option klu"
 
 # The timer of the power-on reset starts 0.45 V below its trip point, so por_n
@@ -527,7 +529,7 @@ def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=
              cells,
              ruled("Parents, each block's supply through its own sense"),
              sensed_parents()[0],
-             f"\n{option}\n{SOLVER}\n",
+             f"\n{option}\n",
              ruled("Supply and reference"),
              "vdd vdd 0 {vdd}\n",
              reference,
@@ -1058,7 +1060,7 @@ def free_ring(folder, corner, coarse, fine):
             + BLOCKS.ring_lines("high", [(0.0, coarse)], [(0.0, fine)])
             + BLOCKS.ring_control("high", "tuning.raw", stop,
                                   [f"v(p{port}{side})" for port in (1, 2) for side in "pn"]))
-    spice.run(with_solver(deck), folder, "tuning")
+    spice.run(deck, folder, "tuning")
     waves = spice.read_raw(Path(folder) / "tuning.raw")
     if waves["time"][-1] < 0.99 * stop:
         raise SimulationError(f"the free-running ring stopped at {waves['time'][-1]:.3g} s")
@@ -1105,7 +1107,7 @@ def injection_run(folder, corner, coarse, fine, shifts, width, delay):
             + BLOCKS.code_schedule("t", [(0.0, PRESET_TRIM)], 4)
             + BLOCKS.ring_control("high", "injection.raw", stop,
                                   ["v(p1p)", "v(p1n)", "v(ref_clk)", "v(g1)"]))
-    spice.run(with_solver(deck), folder, "injection")
+    spice.run(deck, folder, "injection")
     waves = spice.read_raw(folder / "injection.raw")
     t = waves["time"]
     if t[-1] < 0.99 * stop:

@@ -927,9 +927,13 @@ marked open has no fix yet and is carried in signoff/pending.
     (runs/loop/dev_ss2), against half its 40-minute time-out. The preset
     search now reads the band ends of each coarse code tried, without the
     run at mid fine (6 runs instead of 7 at tt and ss), over 8 ns instead
-    of 11, and every transistor deck of the bench runs with KLU, which gave
-    the same ring frequency to 0.03 Hz and crossings within 0.05 ps in
-    17 % less CPU on the QVCO deck (runs/loop/klu_ab). The behavioural ring
+    of 11, and the QVCO deck runs of the sweep and the climb run use KLU,
+    which gave the same ring frequency to 0.03 Hz in 17 % less CPU
+    (runs/loop/klu_ab). On the whole qclk deck KLU gave crossings within
+    0.05 ps in 9 % less CPU at tt, but found no operating point at ff
+    (runs/loop/final_ff, runs/loop/ff_op), so those decks keep the default
+    solver. The tt and ss runs of final_tt and final_ss still ran their
+    qclk decks with KLU. The behavioural ring
     is raised by the trapezoidal rule's own slowing, tan(πfh)/(πh), in
     place of a second probe. Open: the bench took 22.3 CPU minutes at ss
     under the same load (runs/loop/final_ss), against 20, of which the

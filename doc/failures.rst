@@ -914,8 +914,10 @@ marked open has no fix yet and is carried in signoff/pending.
     the tuning plane from its preset sweep, and β of one and two ports at
     that width from the blocks bench's ring, reference path and fit, with
     pulses at that width alone. The model on those parameters is held to
-    both steps. At ss it gave 9.26 % with β of 0.207 (two ports) against
-    0.220 fitted to the first step (runs/loop/final_ss).
+    both steps. It gives 6.34 % at tt, 9.26 % at ss and 6.22 % at ff, with
+    β of two ports at 0.273, 0.207 and 0.392 against 0.285, 0.220 and
+    0.385 fitted to the first step (runs/loop/final_tt, final_ss,
+    final_ff2). The loop locks at every corner in the two-run form.
 23. At ss and width 1 the check run counted 24, 25, 24 and 23 clk_i edges
     in its first periods while the ring kept every cycle (runs/loop/dev_ss1).
     The clk_i edge sat 0 to 20 ps after the reference edge, so the 20 ps

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import dataclasses
 import importlib.util
 import math
 import os
@@ -12,8 +13,10 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from qclk import blocks, cosim, fit, injection, lock, model, netlist, qvco, spice, start   # noqa: E402
-from qclk.measure import MeasurementError, edges_per_interval, lead_degrees        # noqa: E402
+from qclk.measure import MeasurementError, lead_degrees                            # noqa: E402
 from qclk.spice import SimulationError                                             # noqa: E402
 
 RAW = "loop.raw"
@@ -53,10 +56,11 @@ REF_PERIOD      = 4e-9
 STEPS_PER_CYCLE = 40
 MAX_STEP        = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
 # The kicked ring holds its frequency within 0.01 % from 6 ns on (check probe
-# at tt), so the preset sweep measures from 6 to 11 ns.
-PRESET_STOP     = 11e-9
+# at tt), so the preset sweep measures from 6 to 8 ns.
+PRESET_STOP     = 8e-9
 PRESET_SETTLE   = 6e-9
 PRESET_WORKERS  = 2
+WORKERS         = [PRESET_WORKERS]        # simulations at once, set by --workers
 # The climb run reads only the change of the ring's frequency against its own
 # start, so it runs at half the steps a cycle. At ff this moved the ring by
 # -0.6 %, but its climb by at most 8 of 100 to 225 ppm.
@@ -103,6 +107,11 @@ BEHAVIOURAL_STEP = 0.5e-12
 # operating point of most decks, and gmin stepping those where it fails.
 OP_OPTIONS      = [".option method=trap gminsteps=0", ".option method=trap"]
 
+# KLU serves the QVCO bench's deck of the preset sweep and the climb run. In
+# the whole qclk deck it found no operating point at ff, where the default
+# solver finds one by source stepping, so the qclk decks keep the default.
+SOLVER          = ".option klu"
+
 # The timer of the power-on reset starts 0.45 V below its trip point, so por_n
 # releases near 14 ns. From 0.5 V up the operating point can settle with
 # por_n already high at tt, and holding por_n low as well stops source
@@ -118,11 +127,12 @@ POR_START_V     = 0.4
 # faster between pulses than in the climb run, whose timer starts settled.
 POR_SETTLED     = "{vdd}"
 
-# Register presets besides the codes: pulse width, high-mode skew of the
-# port 2 pulse for sense 0 (port 2 crosses about 25 ps before port 1, by the
-# width of the skew code) and the ref_delay trim. The check run sets the skew
-# from the port offset that its probe measures and the shifts of the codes.
-PRESET_WIDTH    = 2
+# Register presets besides the codes: pulse width (the logic's own reset
+# value), high-mode skew of the port 2 pulse for sense 0 (port 2 crosses about
+# 25 ps before port 1, by the width of the skew code) and the ref_delay trim.
+# The check run sets the skew from the port offset that its probe measures
+# and the shifts of the codes.
+PRESET_WIDTH    = BLOCKS.register_preset("PRESET_WIDTH")
 PRESET_TRIM     = 8
 SKEW_CODE       = {3: -4, 5: -12}
 
@@ -164,6 +174,127 @@ CHECK_VECTORS = ["v(div_clk)", "v(xqclk.p1p)", "v(xqclk.p1n)"]
 EXTRA_VECTORS = ["v(div_clk)", "v(xqclk.ref_late)", "v(bbpd_q)", "v(sense_q)", "v(clk_ctl)",
                  "v(por_n)", "v(xqclk.g1)", "v(xqclk.g2)", "v(xqclk.p1p)", "v(xqclk.p1n)",
                  "v(xqclk.p3p)", "v(xqclk.p3n)", "v(clk_ib)", "v(clk_qb)"]
+
+
+# ------------------------------------------------------------------------------
+# Supply senses
+# ------------------------------------------------------------------------------
+
+# Budget line of each instance that draws on vdd, by its path under xqclk. The
+# bias line holds the reference currents that bias sources into the blocks.
+POWER_LINES = [
+    ("qvco_core",    r"xqvco\.xcore"),
+    ("banks",        r"xqvco\.xb[cf]\d"),
+    ("inj_switch",   r"xqvco\.xsw\d"),
+    ("tank_buffer",  r"xtb\d"),
+    ("cml_div2",     r"xdiv2|xdivl\d|xhalf"),
+    ("tspc_counter", r"xtspc|xcount"),
+    ("cml2cmos",     r"xout\w+"),
+    ("ref_bbpd",     r"xref|xpulse|xlate|xpd|xsense\w*"),
+    ("bias",         r"xbias"),
+    ("drivers",      r"drivers"),
+]
+
+
+def sensed_subckt(text, parents=PARENTS):
+    """A parent's netlist with each instance's vdd pin behind its own 0 V source.
+
+    Returns the text and the names of the instances so sensed. Instances of
+    the parents themselves keep vdd, since their own instances are sensed.
+    The sources sit on the supply side alone, so no signal passes them.
+    """
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    result, names = [], []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".ends" and names:
+            result.append("")
+            result += [f"vsense_{name:<8} vdd vdd_{name:<8} 0" for name in names]
+        if words and words[0][0] in "xX":
+            body = re.sub(r"\s[;$].*$", "", line).split()
+            nodes = [word for word in body[1:] if "=" not in word]
+            if "vdd" in nodes[:-1] and nodes[-1] not in parents:
+                name = body[0].lower()
+                names.append(name)
+                line = " ".join(f"vdd_{name}" if index and word == "vdd" else word
+                                for index, word in enumerate(body))
+        result.append(line)
+    return "\n".join(result) + "\n", names
+
+
+@cache
+def sensed_parents():
+    """Text of the parents with sensed supplies, and each sense's path under xqclk."""
+    texts, paths = [], []
+    for parent in PARENTS:
+        text, names = sensed_subckt((ROOT / "circuits" / f"{parent}.sp").read_text())
+        texts.append(text)
+        if parent == "qvco":
+            paths += [f"xqvco.{name}" for name in names]
+        elif parent == "qclk":
+            paths += names
+        else:
+            raise SimulationError(f"no place for the supply senses of {parent}")
+    return "".join(texts), paths
+
+
+def sense_vector(path):
+    head, _, name = path.rpartition(".")
+    return f"i(v.xqclk.{head + '.' if head else ''}vsense_{name})"
+
+
+def supply_vectors():
+    """Current vectors of the senses, with the level drivers' own sense."""
+    return [sense_vector(path) for path in sensed_parents()[1]] + ["i(vsense_drivers)"]
+
+
+def sense_paths():
+    return sensed_parents()[1] + ["drivers"]
+
+
+def power_limit():
+    """The specification's power limit in mW, from the locked limits."""
+    with open(ROOT / "signoff" / "qclk.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    found = [row["max"] for row in rows if row.get("name") == "power" and "max" in row]
+    if len(found) != 1:
+        raise SimulationError("the limits hold no single power row")
+    return float(found[0])
+
+
+def power_table(t, waves, vdd, window, total_mw):
+    """Power of each budget line over window, their sum, the rest and the margin, in mW."""
+    currents = {path: waves[vector] for path, vector in zip(sense_paths(), supply_vectors())}
+    lines = lock.power_lines(t, currents, POWER_LINES, vdd, window)
+    figures = {f"power_{name}_mw": value for name, value in lines.items()}
+    total = sum(lines.values())
+    figures["power_lines_mw"] = total
+    figures["power_unsensed_mw"] = total_mw - total
+    figures["power_unsensed_pct"] = 100 * abs(total_mw - total) / total_mw
+    figures["power_margin_mw"] = power_limit() - total_mw
+    return figures
+
+
+POWER_NAMES = tuple(f"power_{name}_mw" for name, _ in POWER_LINES) + (
+    "power_lines_mw", "power_unsensed_mw", "power_unsensed_pct", "power_margin_mw")
+
+
+def block_power(raw, vdd, window, total_mw):
+    """The power table of a run, or none with its reason on stderr.
+
+    A table that cannot be made leaves its lines unprinted, and the run's
+    other figures stand.
+    """
+    try:
+        waves = lock.vectors(raw, supply_vectors())
+        figures = power_table(raw["time"], waves, vdd, window, total_mw)
+    except (MeasurementError, SimulationError) as error:
+        print(f"loop: power lines not printed: {error}", file=sys.stderr)
+        return {}
+    if figures["power_unsensed_pct"] >= 1:
+        print(f"loop: the power lines leave {figures['power_unsensed_mw']:.3f} mW of the total "
+              f"unsensed", file=sys.stderr)
+    return figures
 
 
 def skew_preset():
@@ -250,7 +381,14 @@ def logic_section(levels):
               f"+ [{' '.join(f'n_{name}' for name in driven)}] to_analog",
               ".model to_analog dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2}"
               " t_rise=20p t_fall=20p)"]
-    lines += [f"xinv_{name:<9} {name:<9} n_{name:<9} vdd 0 sg13g2_inv_1" for name in driven]
+    return "\n".join(lines) + "\n" + pin_drivers(levels)
+
+
+def pin_drivers(levels):
+    """A kit inverter on every driven pin, on its own sensed supply, with the pin's route."""
+    driven = list(levels)
+    lines = ["vsense_drivers vdd vdd_drivers 0"]
+    lines += [f"xinv_{name:<9} {name:<9} n_{name:<9} vdd_drivers 0 sg13g2_inv_1" for name in driven]
     lines += ["", "* routes from the logic to the analog top"]
     lines += [f"xwire_{name:<9} {name:<9} 0 cparasitic c={LOGIC_WIRE}" for name in driven]
     lines += ["", "* Source stepping finds no operating point unless the pins start at their",
@@ -260,19 +398,20 @@ def logic_section(levels):
 
 
 def pin_sources(levels, enable=None):
-    """Sources on the logic pins at their reset levels, injection rising at enable.
+    """Sources on the logic pins' drivers at their reset levels, injection rising at enable.
 
-    The ring sees the same pin levels as under the logic. With enable None
-    injection stays off.
+    The ring sees the same pin levels and drivers as under the logic. Each
+    source carries the complement, which the pin's inverter restores. With
+    enable None injection stays off.
     """
     lines = []
     for name, level in levels.items():
         if name in ENABLES and enable is not None:
-            lines.append(f"vpin_{name:<9} {name:<9} 0 pwl(0 0 {enable:.6g} 0 "
-                         f"{enable + 20e-12:.6g} {{vdd}})")
+            lines.append(f"vpin_{name:<9} n_{name:<9} 0 pwl(0 {{vdd}} {enable:.6g} {{vdd}} "
+                         f"{enable + 20e-12:.6g} 0)")
         else:
-            lines.append(f"vpin_{name:<9} {name:<9} 0 {{{'vdd' if level else '0'}}}")
-    return "\n".join(lines) + "\n"
+            lines.append(f"vpin_{name:<9} n_{name:<9} 0 {{{'0' if level else 'vdd'}}}")
+    return "\n".join(lines) + "\n\n" + pin_drivers(levels)
 
 
 def skew_code(port2_offset, shifts):
@@ -388,7 +527,8 @@ def loop_text(header, cells, pins, reference, stop, raw, vectors, title, option=
              header,
              ".include sg13g2_stdcell.spice\n",
              cells,
-             "".join(f".include {ROOT / 'circuits' / name}.sp\n" for name in PARENTS),
+             ruled("Parents, each block's supply through its own sense"),
+             sensed_parents()[0],
              f"\n{option}\n",
              ruled("Supply and reference"),
              "vdd vdd 0 {vdd}\n",
@@ -445,9 +585,113 @@ def probe_run(raw, vdd, guard=start.SETTLE_GUARD):
                           waves["v(clk_ctl)"], waves["v(por_n)"], vdd, guard)
 
 
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+_STAGE = [0.0]
+
+
+def stage(name):
+    """Print the CPU minutes of the simulations since the last stage."""
+    now = cpu_minutes()
+    print(f"loop: {name}, {now - _STAGE[0]:.1f} CPU minutes", file=sys.stderr)
+    _STAGE[0] = now
+
+
 # ------------------------------------------------------------------------------
 # Preset codes
 # ------------------------------------------------------------------------------
+
+def with_solver(deck):
+    """A deck with the loop's solver option ahead of its control block."""
+    if deck.count("\n.control\n") != 1:
+        raise SimulationError("the deck holds no single control block")
+    return deck.replace("\n.control\n", f"\n{SOLVER}\n.control\n")
+
+
+def ring_point(corner, coarse, fine, folder):
+    """Free-running frequency at one code pair from a short kicked run of the QVCO bench's deck."""
+    name = f"high_c{coarse:02d}_f{fine:02d}"
+    deck = qvco.loaded_deck(corner, "high", coarse, fine, stop=PRESET_STOP, raw=f"{name}.raw",
+                            steps_per_cycle=STEPS_PER_CYCLE,
+                            title=f"QVCO high coarse {coarse} fine {fine}")
+    spice.run(with_solver(deck), folder, name)
+    waves = spice.read_raw(Path(folder) / f"{name}.raw")
+    if waves["time"][-1] < 0.99 * PRESET_STOP:
+        raise SimulationError(f"run {name} stopped at {waves['time'][-1]:.3g} s")
+    _, swing = qvco.port_levels(waves, PRESET_SETTLE)
+    if swing < 0.1:
+        raise MeasurementError(f"run {name} has only {swing:.3f} V of swing")
+    return qvco.port_frequency(waves, PRESET_SETTLE)
+
+
+def search_codes(measure_many, target):
+    """Coarse and fine codes whose frequency lies nearest the target.
+
+    measure_many takes a list of (coarse, fine) pairs and returns their
+    frequencies, and 1/f^2 is taken as linear in each code. The two ends of
+    the code range give the coarse code, as in the QVCO bench's search, and
+    the ends of its fine range then give the fine code, with one correction
+    from the local slope. A target outside that fine range moves the coarse
+    code by the range's own slope. Returns (coarse, fine, frequency).
+    """
+    def measured(pairs):
+        values = [float(value) for value in measure_many(pairs)]
+        if len(values) != len(pairs) or not all(math.isfinite(v) and v > 0 for v in values):
+            raise qvco.CodeError(f"the ring runs gave {values} for {pairs}")
+        return values
+
+    if not math.isfinite(target) or target <= 0:
+        raise qvco.CodeError(f"target {target!r} is not a positive frequency")
+    last = qvco.CODE_MAX
+    x_target = 1.0 / target ** 2
+    top, bottom = measured([(0, 0), (last, last)])
+    if not top > bottom:
+        raise qvco.CodeError(f"frequency does not fall with code ({top:.6g} Hz at 0, "
+                             f"{bottom:.6g} Hz at {last})")
+    if not bottom <= target <= top:
+        raise qvco.CodeError(f"target {target:.6g} Hz lies outside {bottom:.6g} to {top:.6g} Hz")
+
+    # coarse code at mid fine, from the code ends
+    x_top, x_bottom = 1.0 / top ** 2, 1.0 / bottom ** 2
+    per_coarse = (x_bottom - x_top) / (last * (1 + qvco.FINE_PER_COARSE))
+    middle = (last + 1) // 2
+    coarse = int(round((x_target - x_top) / per_coarse - middle * qvco.FINE_PER_COARSE))
+    coarse = min(max(coarse, 0), last)
+
+    # fine range of the coarse code, moved while the target lies outside it
+    tried = set()
+    while True:
+        tried.add(coarse)
+        high, low = measured([(coarse, 0), (coarse, last)])
+        if not high > low:
+            raise qvco.CodeError(f"fine code does not lower the frequency at coarse {coarse}")
+        x_high, x_low = 1.0 / high ** 2, 1.0 / low ** 2
+        if low <= target <= high:
+            break
+        # by the range's slope once, then a code at a time, so no move overshoots twice
+        per_coarse = (x_low - x_high) / (last * qvco.FINE_PER_COARSE)
+        move = int(round((x_target - (x_high + x_low) / 2) / per_coarse)) if len(tried) == 1 else 0
+        move = move or (1 if target < low else -1)
+        following = min(max(coarse + move, 0), last)
+        if following in tried:
+            raise qvco.CodeError(f"target {target:.6g} Hz falls between bands near coarse {coarse}")
+        coarse = following
+
+    fine = min(max(int(round(last * (x_target - x_high) / (x_low - x_high))), 0), last)
+    (frequency,) = measured([(coarse, fine)])
+
+    # one correction from the local slope
+    move = int(round((x_target - 1.0 / frequency ** 2) / ((x_low - x_high) / last)))
+    if move:
+        candidate = min(max(fine + move, 0), last)
+        (second,) = measured([(coarse, candidate)])
+        if abs(second - target) < abs(frequency - target):
+            fine, frequency = candidate, second
+    return coarse, fine, frequency
+
 
 def preset_sweep(corner, folder):
     """Preset codes from the QVCO bench, with every point it measured.
@@ -460,17 +704,15 @@ def preset_sweep(corner, folder):
 
     def measure_many(pairs):
         jobs = [(c, f, folder / f"high_{corner}_c{c:02d}_f{f:02d}") for c, f in pairs]
-        with ThreadPoolExecutor(max_workers=PRESET_WORKERS) as pool:
-            values = list(pool.map(lambda job: qvco.run_point(corner, "high", job[0], job[1], job[2],
-                                                              stop=PRESET_STOP, settle=PRESET_SETTLE,
-                                                              steps_per_cycle=STEPS_PER_CYCLE),
-                                   jobs))
+        with ThreadPoolExecutor(max_workers=WORKERS[0]) as pool:
+            values = list(pool.map(lambda job: ring_point(corner, *job), jobs))
         points.update(dict(zip(pairs, values)))
         return values
 
-    coarse, fine, frequency = qvco.choose_codes(measure_many, TARGET_HZ)
+    coarse, fine, frequency = search_codes(measure_many, TARGET_HZ)
     print(f"loop: preset coarse {coarse}, fine {fine}, {frequency / 1e9:.5f} GHz in the QVCO bench",
           file=sys.stderr)
+    stage(f"preset sweep of {len(points)} points")
     return coarse, fine, frequency, points
 
 
@@ -478,13 +720,14 @@ def preset_sweep(corner, folder):
 # Whole run
 # ------------------------------------------------------------------------------
 
-def transistor_deck(folder, corner):
+def transistor_deck(folder, corner, states=0):
     """The loop with every analog block as transistors and the logic in d_cosim.
 
     A short QVCO sweep gives the preset codes. A probe run of the same deck,
     cut off just after the first pulse that the logic enables, gives the
     ring's free-running crossings, and the reference is shifted so that its
-    first injected edge meets the ring START_ERROR away from its lock point.
+    first injected edge meets the ring START_ERROR away from its lock point,
+    with the divider states away from the state that lock needs.
     """
     folder = Path(folder)
     header = spice.corner_header(corner)
@@ -511,7 +754,11 @@ def transistor_deck(folder, corner):
              folder, "probe")
     run = probe_run(spice.read_raw(folder / "probe.raw"), vdd)
     edges = start.enable_edges(run)
-    placement = start.place(run, START_ERROR, RATIO, REF_PERIOD, EARLIEST_EDGE - FIRST_EDGE, edges)
+    placement = start.place(run, START_ERROR, RATIO, REF_PERIOD, EARLIEST_EDGE - FIRST_EDGE, edges,
+                            states=states)
+    if states:
+        print(f"loop: the divider starts {states:+d} states off, so the divided edge leads ref_late "
+              f"by {states * 2 * placement.half * 1e12:+.1f} ps at lock", file=sys.stderr)
     print(f"loop: free-running ring {1 / (2 * placement.half) / 1e9:.5f} GHz, injection on the "
           f"clk_ctl edge {edges} after por_n, pulse {run.pulse_delay * 1e12:.1f} ps and ref_late "
           f"{run.late_delay * 1e12:.1f} ps after ref_in, bbpd balance "
@@ -524,7 +771,8 @@ def transistor_deck(folder, corner):
     stop = placement.first_ref + (SETTLE_PERIODS + lock.PERIODS + 1) * REF_PERIOD
     reference = injection.reference_source(first_edge, REF_PERIOD)
     return Deck(lambda option: loop_text(header, cells, logic_section(levels), reference, stop, RAW,
-                                         VECTORS + EXTRA_VECTORS, f"qclk loop, {corner}", option),
+                                         VECTORS + EXTRA_VECTORS + supply_vectors(),
+                                         f"qclk loop, {corner}", option),
                 vdd, True, placement.first_ref, placement.error)
 
 
@@ -556,6 +804,12 @@ def measure_lock(folder, deck):
     if "i(vdd)" in waves:
         # ngspice gives the current into the source's positive terminal
         figures["power_mw"] = lock.power_mw(t, ref, -waves["i(vdd)"], vdd, enable)
+        figures.update(block_power(raw, vdd, lock.power_window(t, ref, vdd, enable),
+                                   figures["power_mw"]))
+    if "v(bbpd_q)" in raw:
+        # decision held from the last ref_late, read at each reference edge
+        figures["bbpd_ones"] = lock.decision_share(t, raw["v(bbpd_q)"], ref, vdd,
+                                                   *lock.power_window(t, ref, vdd, enable))
     for failure in parts.failures():
         print(f"loop: not locked, {failure}", file=sys.stderr)
 
@@ -573,13 +827,16 @@ def measure(folder, deck):
     return measure_lock(folder, deck)
 
 
-def whole_run(folder, corner, plot_path=None):
+def whole_run(folder, corner, plot_path=None, states=0):
     """The whole transistor run: preset sweep, probe and lock run with the logic."""
     (folder / RAW).unlink(missing_ok=True)
-    deck = transistor_deck(folder, corner)
+    deck = transistor_deck(folder, corner, states)
+    stage("probe")
     run_deck(deck.build, folder, "loop")
+    stage("lock run")
     figures, failure, waves = measure_lock(folder, deck)
-    print_figures(figures, ("locked", "power_mw", "settle_ns", "phase_error_ps", "coarse", "fine"))
+    print_figures(figures, ("locked", "power_mw", "settle_ns", "phase_error_ps", "coarse", "fine",
+                            "bbpd_ones") + POWER_NAMES)
     print(f"loop: start error aimed at {deck.aim * 1e12:+.0f} ps", file=sys.stderr)
     if plot_path:
         plot(plot_path, *waves)
@@ -611,6 +868,8 @@ class Check:
     counts: np.ndarray
     steps: list
     lead_deg: float
+    power_lines: dict
+    shifts: dict = None          # port 2 pulse shift of each skew code measured
     climb: np.ndarray = None     # the ring's own frequency change in each check period, Hz
     climb_failure: str = None
 
@@ -688,19 +947,26 @@ def check_run(folder, corner, coarse, fine):
     stop = rises[CHECK_EDGE + CHECK_PERIODS] + 0.25e-9
     reference = reference_edges(rises[rises < stop + REF_PERIOD], REF_PERIOD)
     pins = pin_sources(levels, placement.first_ref - 1e-9)
+    stage("check probe and skew run")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        ring = pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop)
+        ring = pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop) \
+            if WORKERS[0] > 1 else None
         run_deck(lambda option: loop_text(header, cells, pins, reference, stop, RAW,
-                                          VECTORS + CHECK_VECTORS, f"qclk check, {corner}", option,
+                                          VECTORS + CHECK_VECTORS + supply_vectors(),
+                                          f"qclk check, {corner}", option,
                                           POR_SETTLED),
                  folder, "check")
+        ring = ring or pool.submit(climb_run, folder / "climb", corner, coarse, fine, stop)
         try:
             crossings, failure = ring.result(), None
         except (SimulationError, MeasurementError) as error:
             failure = error
 
+    stage("check and climb runs")
+
     # A failed climb run leaves the check run's own figures standing.
     check = measure_check(folder, vdd, placement.first_ref, free_hz, run, path)
+    check.shifts = shifts
     middles = placement.first_ref + (np.arange(CHECK_PERIODS) + 0.5) * REF_PERIOD
     try:
         if failure:
@@ -723,7 +989,7 @@ def climb_run(folder, corner, coarse, fine, stop):
     """
     deck = qvco.loaded_deck(corner, "high", coarse, fine, stop=stop, raw="climb.raw",
                             steps_per_cycle=CLIMB_STEPS, title=f"QVCO climb, {corner}")
-    spice.run(deck, folder, "climb")
+    spice.run(with_solver(deck), folder, "climb")
     waves = spice.read_raw(Path(folder) / "climb.raw")
     if waves["time"][-1] < 0.99 * stop:
         raise SimulationError(f"the climb run stopped at {waves['time'][-1]:.3g} s")
@@ -748,7 +1014,7 @@ def measure_check(folder, vdd, first_ref, free_hz, run, path):
     after, track = after[:CHECK_PERIODS + 1], track[:CHECK_PERIODS + 1]
     i_edges = lock.rising_edges(t, waves["v(clk_i)"], vdd, "clk_i")
     q_edges = lock.rising_edges(t, waves["v(clk_q)"], vdd, "clk_q")
-    counts = edges_per_interval(i_edges, after)
+    counts = lock.cycle_counts(i_edges, after, lock.ring_period(i_edges, after[0], after[-1]))
     steps = lock.step_checks(track, STEP_EDGES, LEAST_PLACED)
     inside = (i_edges >= after[0]) & (i_edges <= after[-1])
     try:
@@ -757,6 +1023,8 @@ def measure_check(folder, vdd, first_ref, free_hz, run, path):
         print(f"loop: check run, no lead of I on Q ({error})", file=sys.stderr)
         lead = float("nan")
     power = lock.power_mw(t, waves["v(ref_in)"], -waves["i(vdd)"], vdd, enable, POWER_PERIODS)
+    lines = block_power(raw, vdd, lock.power_window(t, waves["v(ref_in)"], vdd, enable,
+                                                    POWER_PERIODS), power)
 
     counts_ok = bool(np.all(counts == RATIO))
     lead_ok = bool(abs(lead - lock.LEAD_DEGREES) <= lock.LEAD_TOLERANCE)
@@ -771,7 +1039,110 @@ def measure_check(folder, vdd, first_ref, free_hz, run, path):
     print(f"loop: check run, port 1 edge track {np.round(track * 1e12, 1).tolist()} ps, steps at "
           f"{list(STEP_EDGES)}, I leads Q by {lead:.1f} deg", file=sys.stderr)
     return Check(int(counts_ok and lead_ok and steps_ok), power, free_hz, run.pulse_delay,
-                 run.late_delay, path, track, counts, steps, lead)
+                 run.late_delay, path, track, counts, steps, lead, lines)
+
+
+# ------------------------------------------------------------------------------
+# Injection strength at the check width
+# ------------------------------------------------------------------------------
+
+RING_CELLS = ["transformer", "qvco_core", "bank_coarse", "bank_fine", "inj_switch", "tank_buffer"]
+PATH_CELLS = ["ref_buffer", "pulse_gen", "ref_delay", "bbpd"]
+
+
+def free_ring(folder, corner, coarse, fine):
+    """Frequency, crossing line and port 2 offset of the blocks bench's ring at the codes."""
+    stop = BLOCKS.WARM_UP + BLOCKS.TUNING_WINDOW
+    deck = (BLOCKS.header("loop bench, free-running ring, high mode", corner)
+            + BLOCKS.netlist(RING_CELLS, parents=["qvco"])
+            + "Vl vdl 0 {vdd}\n"
+            + BLOCKS.level_drivers()
+            + BLOCKS.ring_lines("high", [(0.0, coarse)], [(0.0, fine)])
+            + BLOCKS.ring_control("high", "tuning.raw", stop,
+                                  [f"v(p{port}{side})" for port in (1, 2) for side in "pn"]))
+    spice.run(deck, folder, "tuning")
+    waves = spice.read_raw(Path(folder) / "tuning.raw")
+    if waves["time"][-1] < 0.99 * stop:
+        raise SimulationError(f"the free-running ring stopped at {waves['time'][-1]:.3g} s")
+    first = BLOCKS.port_crossings(waves, 1, BLOCKS.WARM_UP, stop)
+    second = BLOCKS.port_crossings(waves, 2, BLOCKS.WARM_UP - 0.2e-9, stop)
+    return blocks.ring_frequency(first), blocks.crossing_line(first), blocks.port2_offset(first, second)
+
+
+def injection_run(folder, corner, coarse, fine, shifts, width, delay):
+    """beta of one and of two ports at one width code, as the blocks bench measures it.
+
+    The deck and the fit are those of the blocks bench's injection run, with
+    its pulses at the given width alone, so the run is a quarter as long. The
+    skew code is the one of shifts (port 2 pulse shift by code) that puts the
+    port 2 pulse nearest port 2's crossing in this ring, and delay is the
+    time from a reference edge to its port 1 pulse centre. Returns (beta of
+    one port, beta of two ports, port 2 offset, frequency).
+    """
+    folder = Path(folder)
+    frequency, (half, crossing), offset = free_ring(folder, corner, coarse, fine)
+    skew, _ = blocks.residual_offset(offset, shifts)
+    configs = BLOCKS.injection_configs([width])
+    count = BLOCKS.skew_bits()
+    period = RATIO / frequency
+    aim = BLOCKS.WARM_UP + 1.5e-9
+    first = crossing + half * round((aim - crossing) / half) - delay
+    swing = BLOCKS.EDGE_SWING / frequency
+    edges = [first + index * period + (swing if index % 2 == 0 else -swing)
+             for index in range(-1, len(configs))]
+    pulses = edges[1:]
+    closing = pulses[-1] + period - 0.3e-9
+    stop = closing + 0.05e-9
+    enable = first - period / 2
+    changes = [enable] + [edge + period / 2 for edge in pulses[:-1]]
+    deck = (BLOCKS.header("loop bench, injection strength, high mode", corner)
+            + BLOCKS.netlist(RING_CELLS + PATH_CELLS, parents=["qvco"])
+            + BLOCKS.reference_path(BLOCKS.reference_pwl(edges, period), count)
+            + BLOCKS.ring_lines("high", [(0.0, coarse)], [(0.0, fine)])
+            + BLOCKS.logic_schedule("en1", [(0.0, 0), (enable, 1)])
+            + BLOCKS.logic_schedule("en2", [(0.0, 0)] + [(time, int(config["ports"] == 2))
+                                                         for time, config in zip(changes, configs)])
+            + BLOCKS.code_schedule("w", [(0.0, width)], 2)
+            + BLOCKS.code_schedule("s", [(0.0, skew)], count, signed=True)
+            + BLOCKS.code_schedule("t", [(0.0, PRESET_TRIM)], 4)
+            + BLOCKS.ring_control("high", "injection.raw", stop,
+                                  ["v(p1p)", "v(p1n)", "v(ref_clk)", "v(g1)"]))
+    spice.run(deck, folder, "injection")
+    waves = spice.read_raw(folder / "injection.raw")
+    t = waves["time"]
+    if t[-1] < 0.99 * stop:
+        raise SimulationError(f"the injection run stopped at {t[-1]:.3g} s")
+    vdd = spice.corner_vdd(corner)
+    ref_clk = blocks.first_edges_after(lock.rising_edges(t, waves["v(ref_clk)"], vdd, "ref_clk"),
+                                       np.array(pulses) - 0.1e-9, 1.0e-9)
+    centres = blocks.pulse_centres(t, waves["v(g1)"], ref_clk, BLOCKS.PULSE_WINDOW)
+    crossings = BLOCKS.port_crossings(waves, 1, BLOCKS.WARM_UP)
+    free = blocks.ring_frequency(crossings[(crossings > BLOCKS.WARM_UP + 0.3e-9)
+                                           & (crossings < centres[0] - 0.2e-9)])
+    errors, shifts = blocks.pulse_corrections(crossings, np.append(centres, closing), 0.5 / free)
+    betas = {}
+    for ports in (1, 2):
+        pick = [index for index, config in enumerate(configs) if config["ports"] == ports]
+        betas[ports], _ = blocks.fit_injection(errors[pick], shifts[pick])
+    return betas[1], betas[2], offset, frequency
+
+
+def blocks_params(corner, points, one, two, offset, shifts, width):
+    """Model parameters as the blocks bench makes them, from this run's measurements.
+
+    The tuning plane is the preset sweep's, and beta, measured at the check
+    width alone, stands for every width code. The skew line is fitted
+    through the measured port 2 shifts. Lock and the drift filter are not
+    modelled here, so the late skew is left at zero.
+    """
+    codes = sorted(shifts)
+    step, zero = blocks.code_step(codes, [shifts[code] for code in codes])
+    tuning = [[band, code, frequency] for (band, code), frequency in sorted(points.items())]
+    return dataclasses.replace(model.Params.default(True), corner=corner,
+                               source=f"loop bench, {corner}, this run at width {width}",
+                               tuning=tuning, beta_one=[one] * model.WIDTH_CODES,
+                               beta_two=[two] * model.WIDTH_CODES, port2_offset=offset,
+                               skew_zero=zero, skew_step=step, late_skew=[0.0] * model.WIDTH_CODES)
 
 
 # ------------------------------------------------------------------------------
@@ -857,17 +1228,16 @@ def settling_run(folder, values, coarse, fine):
     (folder / "logic.inc").write_text(behavioural_logic())
     values = dict(values, finepreset=fine, coarsepreset=coarse)
 
-    # probe, and one correction of the ring's frequency for the time step
+    # The trapezoidal rule turns the ring's phase by 2 atan(w h / 2) a step
+    # instead of w h, so it runs slow by about (w h)^2 / 12 (30 ppm at
+    # 6 GHz), and fring is raised by as much ahead of the probe.
+    aim = values["fring"]
+    values["fring"] = math.tan(math.pi * aim * BEHAVIOURAL_STEP) / (math.pi * BEHAVIOURAL_STEP)
     probe = dict(values, injection=0, tref=FIRST_EDGE)
     spice.run(behavioural_text(probe, 80e-9), folder, "probe")
     run = behavioural_probe(spice.read_raw(folder / RAW), vdd)
-    measured = fit.free_frequency(run.crossings)
-    values["fring"] = values["fring"] * values["fring"] / measured
-    probe["fring"] = values["fring"]
-    spice.run(behavioural_text(probe, 80e-9), folder, "probe")
-    run = behavioural_probe(spice.read_raw(folder / RAW), vdd)
-    print(f"loop: behavioural ring {fit.free_frequency(run.crossings) / 1e9:.5f} GHz against "
-          f"{measured / 1e9:.5f} GHz before the step correction", file=sys.stderr)
+    print(f"loop: behavioural ring {fit.free_frequency(run.crossings) / 1e9:.5f} GHz for "
+          f"{aim / 1e9:.5f} GHz", file=sys.stderr)
     edges = start.enable_edges(run)
 
     aim = SETTLE_ERROR
@@ -924,15 +1294,16 @@ def two_runs(folder, corner):
     print(f"loop: free-running ring {check.free_hz / 1e9:.5f} GHz in the loop against "
           f"{qvco_hz / 1e9:.5f} GHz in the QVCO bench at coarse {coarse}, fine {fine} "
           f"({(check.free_hz / qvco_hz - 1) * 1e6:+.0f} ppm)", file=sys.stderr)
-    results = {"check_locked": check.locked, "power_mw": check.power_mw,
+    results = {"check_locked": check.locked, "power_mw": check.power_mw, **check.power_lines,
                "check_lead_deg": check.lead_deg,
                "free_loop_ghz": check.free_hz / 1e9, "free_qvco_ghz": qvco_hz / 1e9,
                "free_offset_ppm": (check.free_hz / qvco_hz - 1) * 1e6}
 
-    # The model is held to the second step with beta fitted on the first. A
-    # comparison that cannot be made leaves its row unprinted, which fails
-    # the row, and the other figures stand. Only a failed simulation, or a
-    # lock that no run decides, fails the bench.
+    # The model, with parameters measured as the blocks bench measures them,
+    # is held to both steps. The beta fitted to the first step is printed
+    # alone. A comparison that cannot be made leaves its row unprinted, which
+    # fails the row, and the other figures stand. Only a failed simulation, or
+    # a lock that no run decides, fails the bench.
     detuning = check.free_hz - RATIO / REF_PERIOD
     moves = check.track[1:] - check.track[1]
     steps = [(edge - 1, STEP_SIZE if number % 2 == 0 else -STEP_SIZE)
@@ -941,17 +1312,31 @@ def two_runs(folder, corner):
     try:
         if check.climb_failure:
             raise MeasurementError(f"no climb of the ring for the model ({check.climb_failure})")
-        beta = fit.fit_beta(moves, steps, (first, second), points, corner, detuning, PRESET_WIDTH,
-                            climb=check.climb)
-        params = fit.model_params(points, beta, corner)
-        error_pct, response = fit.model_error_pct(moves, steps, (second, moves.size), params,
+        one, two, offset, _ = injection_run(folder / "strength", corner, coarse, fine, check.shifts,
+                                            PRESET_WIDTH, check.pulse_delay)
+        stage("injection run")
+        results["beta_blocks"] = two
+        params = blocks_params(corner, points, one, two, offset, check.shifts, PRESET_WIDTH)
+        error_pct, response = fit.model_error_pct(moves, steps, (first, moves.size), params,
                                                   detuning, PRESET_WIDTH, climb=check.climb)
-        print(f"loop: model beta {beta:.3f} from the first step; edge moves "
+        print(f"loop: model on the blocks parameters at width {PRESET_WIDTH} (beta {one:.3f} one "
+              f"port, {two:.3f} two, port 2 offset {offset * 1e12:+.1f} ps); edge moves "
               f"{np.round(moves * 1e12, 1).tolist()} ps on transistors, "
               f"{np.round(response * 1e12, 1).tolist()} ps in the model", file=sys.stderr)
-        results.update(beta_model=beta, model_error_pct=error_pct)
+        results["model_error_pct"] = error_pct
     except (MeasurementError, model.ModelError) as error:
         print(f"loop: model_error_pct not printed: {error}", file=sys.stderr)
+    try:
+        beta = fit.fit_beta(moves, steps, (first, second), points, corner, detuning, PRESET_WIDTH,
+                            climb=check.climb)
+        fitted, response = fit.model_error_pct(moves, steps, (second, moves.size),
+                                               fit.model_params(points, beta, corner), detuning,
+                                               PRESET_WIDTH, climb=check.climb)
+        print(f"loop: beta {beta:.3f} fitted to the first step leaves {fitted:.2f} % on the "
+              f"second, model moves {np.round(response * 1e12, 1).tolist()} ps", file=sys.stderr)
+        results["beta_fit"] = beta
+    except (MeasurementError, model.ModelError) as error:
+        print(f"loop: beta_fit not printed: {error}", file=sys.stderr)
     # The behavioural ring takes its beta from the first step, the response to
     # a 20 ps error.
     try:
@@ -974,6 +1359,7 @@ def two_runs(folder, corner):
     print("loop: behavioural ring " + ", ".join(f"{name} {value:.6g}" for name, value in values.items()),
           file=sys.stderr)
     settled, failure = settling_run(folder / "settle", values, coarse, fine)
+    stage("settling run")
     results["settle_locked"] = settled.get("locked", 0)
     for name, label in (("settle_ns", "settle_ns"), ("phase_error_ps", "settle_start_error_ps"),
                         ("fine", "settle_fine")):
@@ -1048,7 +1434,16 @@ def main():
     parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--plot", help="write the lock transient of a whole run to this PNG")
+    parser.add_argument("--divider-offset", type=int, default=0, metavar="STATES",
+                        help="start the whole run this many divider states off its lock point")
+    parser.add_argument("--workers", type=int, default=PRESET_WORKERS,
+                        help=f"simulations at once (default {PRESET_WORKERS})")
     args = parser.parse_args()
+    if args.divider_offset and not args.whole:
+        parser.error("--divider-offset needs --whole")
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    WORKERS[0] = args.workers
 
     folder = os.environ.get("SIGNOFF_DIR") or args.folder
     if not folder:
@@ -1068,16 +1463,17 @@ def main():
 def run_bench(args, folder):
     try:
         if args.whole:
-            return whole_run(folder, args.corner, args.plot)
+            return whole_run(folder, args.corner, args.plot, args.divider_offset)
         if args.behavioural:
             figures, failure = settling_run(folder, {}, 29, 29)
             print_figures(figures, ("locked", "settle_ns", "phase_error_ps", "fine"))
         else:
             figures, failure = two_runs(folder, args.corner)
             print_figures(figures, ("locked", "power_mw", "model_error_pct", "check_locked",
-                                    "check_lead_deg", "beta", "beta_model", "free_loop_ghz",
-                                    "free_qvco_ghz", "free_offset_ppm", "settle_locked",
-                                    "settle_ns", "settle_start_error_ps", "settle_fine"))
+                                    "check_lead_deg", "beta", "beta_fit", "beta_blocks",
+                                    "free_loop_ghz", "free_qvco_ghz", "free_offset_ppm",
+                                    "settle_locked", "settle_ns", "settle_start_error_ps",
+                                    "settle_fine") + POWER_NAMES)
     except (SimulationError, MeasurementError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -240,6 +240,107 @@ def test_power_keeps_the_sign_of_the_current():
     assert lock.power_mw(w["t"], w["ref"], -run.current, VDD, ENABLE) == pytest.approx(-24.0, rel=1e-6)
 
 
+LINES = [("core", r"xcore"), ("buffers", r"xtb\d")]
+
+
+def test_power_lines_over_the_window():
+    t = np.linspace(0.0, 10e-9, 1001)
+    inside = (t >= 2e-9) & (t <= 8e-9)
+    currents = {"xcore": np.where(inside, 5e-3, 40e-3),
+                "xtb1": np.full_like(t, 1e-3), "xtb2": np.full_like(t, 0.5e-3)}
+    lines = lock.power_lines(t, currents, LINES, VDD, (2e-9, 8e-9))
+    assert lines["core"] == pytest.approx(6.0, rel=1e-2)
+    assert lines["buffers"] == pytest.approx(1.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("currents, match", [({"xcore": 1e-3, "xtb1": 1e-3, "xspare": 1e-3}, "xspare"),
+                                             ({"xcore": 1e-3}, "buffers")])
+def test_power_lines_need_one_line_a_sense_and_a_sense_a_line(currents, match):
+    t = np.linspace(0.0, 10e-9, 101)
+    waves = {path: np.full_like(t, value) for path, value in currents.items()}
+    with pytest.raises(MeasurementError, match=match):
+        lock.power_lines(t, waves, LINES, VDD, (2e-9, 8e-9))
+
+
+def test_power_lines_of_a_garbled_current_fail():
+    t = np.linspace(0.0, 10e-9, 101)
+    waves = {"xcore": np.full_like(t, np.nan), "xtb1": np.full_like(t, 1e-3)}
+    with pytest.raises(MeasurementError):
+        lock.power_lines(t, waves, LINES, VDD, (2e-9, 8e-9))
+
+
+# ------------------------------------------------------------------------------
+# Cycle counts
+# ------------------------------------------------------------------------------
+
+def stepped_marks(offset):
+    """Reference edges that move 20 ps later at edge 2, and ring edges offset from them.
+
+    The ring follows the step by 2 ps a period, so its edge near each mark
+    crosses the mark after the step.
+    """
+    marks = FIRST_REF + REF_PERIOD * np.arange(11)
+    marks[2:] += 20e-12
+    follow = np.concatenate((np.zeros(2), 2e-12 * np.arange(1, 10)))
+    edges = np.concatenate([mark - follow[k] + offset + RING_PERIOD * np.arange(24)
+                            for k, mark in enumerate(marks[:-1] - np.r_[0, 0, [20e-12] * 8])])
+    edges = np.concatenate((edges, marks[-1] + offset + RING_PERIOD * np.arange(3)))
+    return np.sort(edges), marks
+
+
+@pytest.mark.parametrize("offset", [5e-12, -5e-12, 60e-12, -RING_PERIOD / 2 + 1e-12])
+def test_cycle_counts_hold_through_a_step_across_an_edge(offset):
+    edges, marks = stepped_marks(offset)
+    assert np.all(lock.cycle_counts(edges, marks, RING_PERIOD) == 24)
+
+
+def test_plain_counts_split_an_edge_at_a_mark():
+    # the artefact that cycle_counts removes
+    from qclk import measure
+    edges, marks = stepped_marks(5e-12)
+    counts = measure.edges_per_interval(edges, marks)
+    assert counts.max() == 25 and counts.min() == 23
+
+
+@pytest.mark.parametrize("change, count", [("drop", 23), ("add", 25)])
+def test_cycle_counts_see_a_lost_or_gained_cycle(change, count):
+    edges, marks = stepped_marks(5e-12)
+    middle = marks[4] + REF_PERIOD / 2
+    if change == "drop":
+        edges = np.delete(edges, np.argmin(np.abs(edges - middle)))
+    else:
+        edges = np.sort(np.append(edges, middle + RING_PERIOD / 2))
+    counts = lock.cycle_counts(edges, marks, RING_PERIOD)
+    assert counts[4] == count and np.all(np.delete(counts, 4) == 24)
+
+
+def test_cycle_counts_of_garbled_input_fail():
+    edges, marks = stepped_marks(5e-12)
+    with pytest.raises(MeasurementError):
+        lock.cycle_counts(edges, marks, 0.0)
+    with pytest.raises(MeasurementError):
+        lock.cycle_counts(edges, marks[::-1], RING_PERIOD)
+    with pytest.raises(MeasurementError):
+        lock.cycle_counts(np.array([]), marks, RING_PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Detector decisions
+# ------------------------------------------------------------------------------
+
+def test_decision_share_reads_at_the_sample_edges():
+    t = np.arange(0.0, 40e-9, STEP)
+    rises = 2e-9 + REF_PERIOD * np.arange(-1, 11)
+    sample = clock(t, rises, 1.0)
+    # high before 14 ns, so at the sample edges of 2, 6 and 10 ns of the ten
+    q = np.where(t < 14e-9, VDD, 0.0)
+    assert lock.decision_share(t, q, sample, VDD, 0.0, 40e-9) == pytest.approx(3 / 10)
+    assert lock.decision_share(t, q, sample, VDD, 5e-9, 40e-9) == pytest.approx(2 / 9)
+    assert lock.decision_share(t, VDD - q, sample, VDD, 5e-9, 40e-9) == pytest.approx(7 / 9)
+    with pytest.raises(MeasurementError):
+        lock.decision_share(t, q, sample, VDD, 36.5e-9, 37e-9)
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -365,6 +466,23 @@ def test_bench_figures_from_a_raw_file(tmp_path):
     assert figures["coarse"] == 32 and figures["fine"] == 31
     assert figures["settle_ns"] == pytest.approx(1.0, abs=2e-3)
     assert figures["phase_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_bench_power_lines_add_to_the_total(tmp_path):
+    bench = load_bench()
+    vectors = bench_vectors(Run())
+    paths = bench.sense_paths()
+    share = np.arange(1, len(paths) + 1) / np.sum(np.arange(1, len(paths) + 1))
+    for path, part in zip(paths, share):
+        name = "i(vsense_drivers)" if path == "drivers" else bench.sense_vector(path)
+        vectors[name] = -vectors["i(vdd)"] * part
+    write_raw(tmp_path / bench.RAW, vectors)
+    figures, failure, _ = bench.measure(tmp_path, bench.Deck("", VDD, True))
+    assert failure is None
+    assert figures["power_lines_mw"] == pytest.approx(24.0, rel=1e-3)
+    assert abs(figures["power_unsensed_mw"]) < 1e-6
+    assert figures["power_bias_mw"] == pytest.approx(24.0 * share[paths.index("xbias")], rel=1e-3)
+    assert figures["power_margin_mw"] == pytest.approx(bench.power_limit() - 24.0, rel=1e-3)
 
 
 def test_bench_fails_on_a_missing_vector(tmp_path):

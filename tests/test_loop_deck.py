@@ -93,19 +93,83 @@ def test_pins_that_reset_high_are_held(bench):
 
 
 def test_pin_sources_enable_injection_once(bench):
+    # Each source carries the complement, which the pin's inverter restores.
     text = bench.pin_sources(bench.reset_levels(29, 45), 13e-9)
     for name in bench.ENABLES:
-        assert re.search(rf"^vpin_{name}\s+{name}\s+0 pwl\(0 0 1\.3e-08 0 1\.302e-08 \{{vdd\}}\)$",
+        assert re.search(rf"^vpin_{name}\s+n_{name}\s+0 pwl\(0 \{{vdd\}} 1\.3e-08 \{{vdd\}} "
+                         rf"1\.302e-08 0\)$", text, re.M)
+        assert re.search(rf"^xinv_{name}\s+{name}\s+n_{name}\s+vdd_drivers 0 sg13g2_inv_1$",
                          text, re.M)
-    assert re.search(r"^vpin_osc_en\s+osc_en\s+0 \{vdd\}$", text, re.M)
-    assert re.search(r"^vpin_c1\s+c1\s+0 \{0\}$", text, re.M)
+    assert re.search(r"^vpin_osc_en\s+n_osc_en\s+0 \{0\}$", text, re.M)
+    assert re.search(r"^vpin_c1\s+n_c1\s+0 \{vdd\}$", text, re.M)
+    assert re.search(r"^vsense_drivers vdd vdd_drivers 0$", text, re.M)
     assert "alogic" not in text
 
 
 def test_pin_sources_without_enable_keep_injection_off(bench):
     text = bench.pin_sources(bench.reset_levels(29, 45))
     for name in bench.ENABLES:
-        assert re.search(rf"^vpin_{name}\s+{name}\s+0 \{{0\}}$", text, re.M)
+        assert re.search(rf"^vpin_{name}\s+n_{name}\s+0 \{{vdd\}}$", text, re.M)
+
+
+def test_logic_pins_share_the_sensed_driver_supply(bench):
+    text = bench.logic_section(bench.reset_levels(29, 45))
+    inverters = re.findall(r"^xinv_\w+\s+\w+\s+n_\w+\s+(\S+) 0 sg13g2_inv_1$", text, re.M)
+    assert len(inverters) == len(bench.reset_levels(29, 45))
+    assert set(inverters) == {"vdd_drivers"}
+    assert text.count("vsense_drivers vdd vdd_drivers 0") == 1
+
+
+# ------------------------------------------------------------------------------
+# Supply senses
+# ------------------------------------------------------------------------------
+
+PARENT = """.subckt top a b vdd vss
+XA   a  b  vdd vss  leaf        ; a comment
+XB   a  n1 vss leaf2 w=1u
+XC   a
++    b vdd vss  leaf
+XP   a b vdd vss  qvco
+.ends top
+"""
+
+
+def test_sensed_subckt_moves_each_supply_pin_behind_a_source(bench):
+    text, names = bench.sensed_subckt(PARENT)
+    assert names == ["xa", "xc"]
+    assert re.search(r"^XA a b vdd_xa vss leaf$", text, re.M)
+    assert re.search(r"^XB\s+a\s+n1\s+vss leaf2 w=1u$", text, re.M)
+    assert re.search(r"^XC\s+a\s+b vdd_xc vss leaf$", text, re.M)
+    assert re.search(r"^XP\s+a b vdd vss\s+qvco$", text, re.M)
+    sources = re.findall(r"^vsense_(\w+)\s+vdd vdd_(\w+)\s+0$", text, re.M)
+    assert sources == [("xa", "xa"), ("xc", "xc")]
+    assert text.index("vsense_xc") < text.index(".ends top")
+
+
+def test_every_supply_sense_has_one_budget_line(bench):
+    paths = bench.sense_paths()
+    assert "xqvco.xcore" in paths and "xbias" in paths and "drivers" in paths
+    assert not any(path.startswith("xqvco ") or path == "xqvco" for path in paths)
+    for path in paths:
+        lines = [name for name, pattern in bench.POWER_LINES if re.fullmatch(pattern, path)]
+        assert len(lines) == 1, path
+    assert bench.sense_vector("xqvco.xbf2") == "i(v.xqclk.xqvco.vsense_xbf2)"
+    assert bench.sense_vector("xtb1") == "i(v.xqclk.vsense_xtb1)"
+
+
+def test_power_table_adds_the_lines(bench):
+    t = np.linspace(0.0, 10e-9, 101)
+    paths = bench.sense_paths()
+    waves = {bench.sense_vector(path) if path != "drivers" else "i(vsense_drivers)":
+             np.full_like(t, 1e-3 * (index + 1)) for index, path in enumerate(paths)}
+    total = sum(1.2 * 1e-3 * (index + 1) * 1e3 for index in range(len(paths)))
+    figures = bench.power_table(t, waves, 1.2, (2e-9, 8e-9), total + 0.5)
+    assert figures["power_lines_mw"] == pytest.approx(total)
+    assert figures["power_unsensed_mw"] == pytest.approx(0.5)
+    assert figures["power_unsensed_pct"] == pytest.approx(50 / (total + 0.5))
+    assert figures["power_margin_mw"] == pytest.approx(bench.power_limit() - total - 0.5)
+    bias = paths.index("xbias")
+    assert figures["power_bias_mw"] == pytest.approx(1.2 * (bias + 1))
 
 
 @pytest.mark.parametrize("offset, step, code", [(-32.1e-12, 3.3e-12, -10), (-32.1e-12, 4.1e-12, -8),
@@ -265,3 +329,119 @@ def test_check_decks_start_the_timer_at_the_rail(bench, monkeypatch):
         bench.check_run(Path("unused"), "ff", 41, 15)
     assert timer_start(decks[0]) == "{vdd}"
     assert "qclk check probe, ff" in decks[0]
+
+
+# ------------------------------------------------------------------------------
+# Model on the blocks parameters
+# ------------------------------------------------------------------------------
+
+POINTS = {(30, 0): 6.30e9, (30, 63): 5.90e9, (31, 32): 6.05e9, (29, 32): 6.12e9}
+SHIFTS = {code: code * 3.3e-12 + 0.4e-12 for code in range(-10, -4)}
+
+
+def test_blocks_params_carry_the_measured_figures(bench):
+    params = bench.blocks_params("ss", POINTS, 0.16, 0.31, -24.7e-12, SHIFTS, 1)
+    assert params.corner == "ss" and params.mode_high
+    assert params.beta(1) == pytest.approx(0.31) and params.beta(1, ports=1) == pytest.approx(0.16)
+    assert params.skew_step == pytest.approx(3.3e-12) and params.skew_zero == pytest.approx(0.4e-12)
+    assert params.port2_offset == pytest.approx(-24.7e-12)
+    assert params.best_skew() == -8
+    assert params.frequency(31, 32) == pytest.approx(6.05e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("beta", [0.3, 0.15])
+def test_model_on_the_blocks_parameters_pulls_by_beta(bench, beta):
+    # A small step stays linear, so each period leaves 1 - beta of the error.
+    from qclk import fit
+    params = bench.blocks_params("tt", POINTS, beta / 2, beta, -26.0e-12, SHIFTS, 1)
+    moves = fit.model_moves(params, [(1, 2e-12)], 6, 0.0, 1)
+    assert moves[1] == pytest.approx(-2e-12, rel=1e-3)
+    assert moves[2] / moves[1] == pytest.approx(1 - beta, abs=0.02)
+    assert moves[3] / moves[2] == pytest.approx(1 - beta, abs=0.02)
+
+
+def test_blocks_params_need_two_skew_codes(bench):
+    with pytest.raises(bench.MeasurementError):
+        bench.blocks_params("tt", POINTS, 0.15, 0.3, -26.0e-12, {-8: -26e-12}, 1)
+
+
+# ------------------------------------------------------------------------------
+# Preset codes
+# ------------------------------------------------------------------------------
+
+class Ring:
+    """1/f^2 linear in each code, a coarse step of 0.35 %, the fine range 1.4 steps.
+
+    The carry into the coarse MSB is 12 % larger than the other steps.
+    """
+
+    def __init__(self, top=6.7e9, coarse_step=0.0070, fine_ratio=1.4, carry=0.12):
+        self.x0 = 1.0 / top ** 2
+        self.coarse = coarse_step * self.x0
+        self.fine = fine_ratio * self.coarse / 63
+        self.carry = carry * self.coarse
+        self.pairs = []
+
+    def frequency(self, coarse, fine):
+        x = self.x0 + self.coarse * coarse + self.fine * fine + (self.carry if coarse >= 32 else 0.0)
+        return 1.0 / x ** 0.5
+
+    def measure(self, pairs):
+        self.pairs += list(pairs)
+        return [self.frequency(c, f) for c, f in pairs]
+
+
+@pytest.mark.parametrize("target", [6.0e9, 6.5e9, 5.7e9, 5.96e9, 6.2e9])
+def test_codes_land_within_a_third_of_a_fine_step(bench, target):
+    ring = Ring()
+    coarse, fine, frequency = bench.search_codes(ring.measure, target)
+    assert frequency == pytest.approx(ring.frequency(coarse, fine), rel=1e-12)
+    step = ring.frequency(coarse, max(fine - 1, 0)) - ring.frequency(coarse, min(fine + 1, 63))
+    assert abs(frequency - target) <= 0.3 * step
+    assert len(ring.pairs) <= 8 and len(set(ring.pairs)) == len(ring.pairs)
+
+
+def test_codes_with_the_first_coarse_guess_right_take_six_runs(bench):
+    ring = Ring()
+    bench.search_codes(ring.measure, 6.0e9)
+    assert len(ring.pairs) <= 6
+    assert sum(1 for _, fine in ring.pairs if fine == 32) == 0
+
+
+@pytest.mark.parametrize("target, rows", [(6.0e9, [33, 32]), (6.05e9, [30, 32, 31]),
+                                          (6.1e9, [28, 29])])
+def test_a_wrong_first_guess_moves_the_coarse_code(bench, target, rows):
+    # A carry of 2.5 coarse steps misleads the first guess from the code ends.
+    ring = Ring(carry=2.5)
+    coarse, fine, frequency = bench.search_codes(ring.measure, target)
+    assert [pair[0] for pair in ring.pairs[2:-1:2]] == rows
+    assert coarse == rows[-1]
+    assert ring.frequency(coarse, 63) <= target <= ring.frequency(coarse, 0)
+
+
+def test_codes_at_the_ends_of_the_range(bench):
+    ring = Ring()
+    assert bench.search_codes(ring.measure, ring.frequency(0, 0))[:2] == (0, 0)
+    assert bench.search_codes(ring.measure, ring.frequency(63, 63))[:2] == (63, 63)
+
+
+@pytest.mark.parametrize("target", [6.8e9, 5.0e9, -6.0e9, float("nan")])
+def test_target_outside_the_range_fails(bench, target):
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(Ring().measure, target)
+
+
+def test_garbled_runs_fail(bench):
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(lambda pairs: [float("nan")] * len(pairs), 6.0e9)
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(lambda pairs: [6.0e9] * (len(pairs) + 1), 6.0e9)
+    rising = Ring()
+    with pytest.raises(bench.qvco.CodeError):
+        bench.search_codes(lambda pairs: [1e19 / rising.frequency(c, f) for c, f in pairs], 6.0e9)
+
+
+def test_target_between_bands_fails(bench):
+    # coarse 31 ends at 6.049 GHz and coarse 32 starts at 6.013 GHz
+    with pytest.raises(bench.qvco.CodeError, match="between bands"):
+        bench.search_codes(Ring(carry=2.5).measure, 6.03e9)

@@ -128,7 +128,9 @@ the power-on timer settled and reads 31.98 mW, where earlier check runs read
 ## 3 Running
 
 The whole closed loop on transistors at one corner (tt unless CORNER is
-given), about 48 CPU minutes, which writes doc/plots/lock_transient.png at tt:
+given), about an hour of CPU, which writes doc/plots/lock_transient.png at
+tt. DIVIDER_OFFSET=N starts the divider N states off its lock point, and such
+a run keeps its plot in its own folder under runs/loop:
 
     make loop
 
@@ -137,7 +139,8 @@ The tests, which CI runs:
     make test
 
 Both make the Python environment in `.venv` from `requirements.txt` on first
-use. `make test` builds the logic and runs the pytest suite. `make signoff`
+use. `make test` builds the logic, runs the Yosys synthesis with its latch
+check and then the pytest suite. `make signoff`
 runs `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`. `make crossings` runs the shortest benches at the corner
 crossings (slow and cold, fast and hot at low supply, passives against

@@ -419,12 +419,12 @@ from the reading and V1 to V5 from the reviewer.
      - Spur runs of at most 10 reference cycles after settling, quad runs of
        about 3 minutes, faults on the shortest benches. The spur bench's
        preset search only finds the band in three runs, and it warms up for
-       7 periods. The quad bench runs 30 ns a mode with a step of 1/30.41
+       7 periods. The quad bench runs 25 ns a mode with a step of 1/30.41
        of the period.
      - CI time in the README. Open: the spur bench took 11.6 CPU minutes at
        tt and 11.1 at ss in the high mode and 12.6 at tt in the low mode,
        against 18.2 before at tt (runs/benchtime/new_tt_high, new_ss_high,
        new_tt_low, before_tt_high) and 8 in the budget. The quad bench's
-       nominal run took 3 min 37 s on a loaded machine
-       (runs/drift/quad_new_tt), and the loop bench 17.6 to 19.2 CPU
-       minutes a corner (runs/agreement/loop_ss, loop_ff2).
+       nominal run takes 4.8 CPU minutes at tt on a loaded machine
+       (runs/quad/quad_tt_after2_paired). The later figures of every bench
+       are in row M16.

@@ -1436,8 +1436,10 @@ the three flow rows) have no figure and are left out.
      - Best figure and run
      - Attempts
    * - reference_spur
-     - −38.01 dBc at ss (runs/benchtime/new_ss_high), −39.09 dBc at tt
-       (runs/benchtime/new_tt_high), met at ff (−40.9 dBc)
+     - −37.63 dBc at ss on the whole top from a settled ring
+       (runs/spur/two_pass_ss_high), met at tt (−41.78 dBc,
+       runs/spur/final_tt_high); −38.01 dBc at ss and met at ff (−40.9 dBc)
+       on the earlier bench (runs/benchtime/new_ss_high)
      - 10.6, 7.8, 7.9, 7.10, 7.11 with 10.10
    * - quadrature_mismatch
      - 3σ of 10.88° over 10 samples at tt on the seventh converter
@@ -1448,8 +1450,9 @@ the three flow rows) have no figure and are left out.
        (runs/converter/v6_quad_ss)
      - as converter_swing_high
    * - injection_bandwidth
-     - 4.67 MHz at ss (runs/fault/clean_ss), 8.92 MHz at tt in the low mode
-       (runs/fault/clean_tt), met at ff (21.55 MHz, runs/fault/clean_ff);
+     - 5.78 MHz at ss and 9.12 MHz at tt in the low mode on the bias cell
+       (runs/blocks/v5_ss, gen2_tt); 4.67 MHz at ss (runs/fault/clean_ss)
+       and met at ff (21.55 MHz, runs/fault/clean_ff) on the earlier bench;
        the high mode gives 7.89 MHz at ss (runs/injection/blocks_w2_ss);
        met at ss with a higher gate rest level, not adopted (7.14)
      - 7.10, 7.13, 7.14
@@ -1461,13 +1464,34 @@ the three flow rows) have no figure and are left out.
      - no CMOS clock at ss (runs/drift/quad_new_ss)
      - as converter_swing_high
    * - quadrature_lock_high
-     - 9.83° at ss and 7.8° at tt, met at ff (3.91°) on the seventh
-       converter (clean-clone CI of 89b8f30)
+     - 8.95° at ss (ports 5.01°) and 6.60° at tt (ports 4.00°) on the
+       settled ring (runs/spur/two_pass_ss_high, final_tt_high), met at ff
+       (3.91°) on the earlier bench (clean-clone CI of 89b8f30)
      - 10.6, 10.8, 7.11 with 10.10
    * - quadrature_lock_low
-     - 11.18° at ss, 5.42° at tt and 7.38° at ff on the seventh converter
-       (clean-clone CI of 89b8f30)
+     - 10.19° at ss (ports 9.08°) on the settled ring
+       (runs/spur/two_pass_ss_low); 5.42° at tt and 7.38° at ff on the
+       earlier bench (clean-clone CI of 89b8f30)
      - none
+   * - drift_bandwidth
+     - 298.1 kHz at tt and 189.9 kHz at ss at a quarter code of drift with
+       the lock gear at shift 9 (runs/blocks/merged)
+     - 9.22, 9.26, 4.17
+   * - lock_time_high
+     - 22.39 µs at tt from the slow band edge, 17.88 µs at ss
+       (runs/blocks/gen2_tt, v5_ss)
+     - none (cause open, pending row blocks_late_skew)
+   * - lock_time_low
+     - no lock within 24 µs at tt from any start of the sweep, from 12 of
+       24 starts at ss (runs/blocks/gen2_tt, v5_ss)
+     - 9.25 (cause open, pending row blocks_late_skew)
+   * - power
+     - 32.02 mW at tt at width code 1 (runs/loop/final_tt)
+     - none
+   * - logic_lock_high, logic_lock_low
+     - on the generated tt parameters lock_high ends at trim 0 against a
+       null of −4.1 codes and lock_low does not lock (runs/main/logic_gen)
+     - none (as lock_time_low)
    * - converter_swing_high
      - 0.150 of vdd at ss (runs/converter7/v7_ss), 0.148 before
        (runs/converter/v6_ss)
@@ -1519,11 +1543,6 @@ the three flow rows) have no figure and are left out.
        (runs/divider/base_ss), met with the clock stage
        (runs/divider/a1_ss, runs/div/a1_ss)
      - 6.22, 6.25 (cause in 6.21 and 6.22)
-   * - model_agreement
-     - 22.15 % at ss (runs/hand/loop_ss, runs/agreement/timer_ss), met at
-       tt (13.74 %, runs/hand/loop_tt) and ff (7.96 %,
-       runs/agreement/timer_ff)
-     - 8.7, 8.12, 8.13, 8.15, 8.20
 
 Items 3.14 and 3.24 give the analysis behind the converter rows, and 7.6
 the analysis behind pulse_skew_step. Items 3.13 and 3.20 record the
@@ -1546,3 +1565,9 @@ drift_bandwidth (84.1, 97.8 and 56.2 kHz), lock_time_low (13.56, 15.22 and
 lock_time_high (14.33 µs) and lock_time_low (15.35 µs) at ss
 (runs/hand/blocks_ss). The loop bench with the timer settled meets
 lock_typical, lock_corners and power (31.98 mW at tt, runs/hand/loop_tt).
+Those lock times and that power were read on the earlier blocks and loop
+benches, before the lock-time sweep, the logic's width preset in the check
+run and the bias cell in the blocks bench. The repaired loop bench meets
+model_agreement at every corner against the model on its own block
+parameters (6.34 %, 9.26 % and 6.22 % at tt, ss and ff, runs/loop/final_tt,
+final_ss and final_ff2) and meets lock_typical and lock_corners there.

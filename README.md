@@ -170,9 +170,22 @@ The main open faults are these.
   quadrature rows and most of the in-lock error. Seven designs were tried
   (doc/failures.rst, section 3).
 - Each injection pulse takes too much energy out of the tank for the
-  strength it gives, which sets the reference spur (about −39 dBc at tt)
-  and holds the injection bandwidth at 8.9 MHz (tt) and 4.7 MHz (ss) in the
-  low mode at width code 1.
+  strength it gives. The driven ports dip 8.7 to 9.0 % after each pulse at
+  ss, which sets the reference spur (−37.63 dBc at ss, −41.78 dBc at tt on
+  the settled ring) and holds the injection bandwidth at 9.1 MHz (tt) and
+  5.8 MHz (ss) in the low mode at width code 1 (runs/spur/two_pass_ss_high,
+  final_tt_high, runs/blocks/gen2_tt, v5_ss).
+- The blocks bench reads ref_late 18.0 ps (high) and 29.3 ps (low) after the
+  divided edge at tt, where the ref_delay bench reads 7.62 and 1.28 ps before
+  trim and the transistor loop locks at every corner. On the blocks bench's
+  parameters the model's trim cannot reach its null, so the lock times, the
+  logic bench's lock rows and the lock cases miss in the low mode. The cause
+  of the 10 to 28 ps between the two benches is not found yet (pending row
+  blocks_late_skew).
+- The loop draws 32.02 mW at tt at the logic's width code 1, 0.02 mW over
+  the limit (runs/loop/final_tt). Port 3's biased dummy divider input
+  (0.80 mW) and the sense detector that only balances the converters' load
+  (1.39 mW) are the first cuts.
 - At ss cml_div2 misses 7.2 and 7.5 GHz. A clock stage ahead of its latches
   meets the range at ss, tt and ff, but it lengthens the divider path that
   ref_delay's replica copies, so it is kept aside until the replica follows.

@@ -1230,8 +1230,9 @@ marked open has no fix yet and is carried in signoff/pending.
     cycle locks to a drift near its rate. With the lock gear at shift 9
     (section 4, item 17) the bench's function gives 298.1 kHz (high, a
     quarter code) at tt and 189.9 kHz at ss on the parameters of
-    runs/blocks/gen2_tt and v5_ss (runs/blocks/merged). Open: the drift
-    bandwidth row misses at tt.
+    runs/blocks/gen2_tt and v5_ss (runs/blocks/merged). The blocks bench of
+    the clean-clone CI of fc320b5 reads 168.0 kHz (tt), 189.9 kHz (ss) and
+    124.3 kHz (ff), so the row is met.
 
 10 Spur bench and in-lock quadrature
 ====================================
@@ -1436,10 +1437,8 @@ the three flow rows) have no figure and are left out.
      - Best figure and run
      - Attempts
    * - reference_spur
-     - −37.63 dBc at ss on the whole top from a settled ring
-       (runs/spur/two_pass_ss_high), met at tt (−41.78 dBc,
-       runs/spur/final_tt_high); −38.01 dBc at ss and met at ff (−40.9 dBc)
-       on the earlier bench (runs/benchtime/new_ss_high)
+     - −37.63 dBc at ss on the whole top from a settled ring, met at tt
+       (−41.78 dBc) and ff (−46.05 dBc) (clean-clone CI of fc320b5)
      - 10.6, 7.8, 7.9, 7.10, 7.11 with 10.10
    * - quadrature_mismatch
      - 3σ of 10.88° over 10 samples at tt on the seventh converter
@@ -1450,9 +1449,8 @@ the three flow rows) have no figure and are left out.
        (runs/converter/v6_quad_ss)
      - as converter_swing_high
    * - injection_bandwidth
-     - 5.78 MHz at ss and 9.12 MHz at tt in the low mode on the bias cell
-       (runs/blocks/v5_ss, gen2_tt); 4.67 MHz at ss (runs/fault/clean_ss)
-       and met at ff (21.55 MHz, runs/fault/clean_ff) on the earlier bench;
+     - 5.78 MHz at ss and 9.12 MHz at tt in the low mode on the bias cell,
+       met at ff (23.56 MHz) (clean-clone CI of fc320b5);
        the high mode gives 7.89 MHz at ss (runs/injection/blocks_w2_ss);
        met at ss with a higher gate rest level, not adopted (7.14)
      - 7.10, 7.13, 7.14
@@ -1465,28 +1463,22 @@ the three flow rows) have no figure and are left out.
      - as converter_swing_high
    * - quadrature_lock_high
      - 8.95° at ss (ports 5.01°) and 6.60° at tt (ports 4.00°) on the
-       settled ring (runs/spur/two_pass_ss_high, final_tt_high), met at ff
-       (3.91°) on the earlier bench (clean-clone CI of 89b8f30)
+       settled ring, met at ff (3.97°) (clean-clone CI of fc320b5)
      - 10.6, 10.8, 7.11 with 10.10
    * - quadrature_lock_low
-     - 10.19° at ss (ports 9.08°) on the settled ring
-       (runs/spur/two_pass_ss_low); 5.42° at tt and 7.38° at ff on the
-       earlier bench (clean-clone CI of 89b8f30)
+     - 10.19° at ss (ports 9.08°) and 5.04° at tt (ports 7.28°) on the
+       settled ring, no operating point at ff (clean-clone CI of fc320b5)
      - none
-   * - drift_bandwidth
-     - 298.1 kHz at tt and 189.9 kHz at ss at a quarter code of drift with
-       the lock gear at shift 9 (runs/blocks/merged)
-     - 9.22, 9.26, 4.17
    * - lock_time_high
-     - 22.39 µs at tt from the slow band edge, 17.88 µs at ss
-       (runs/blocks/gen2_tt, v5_ss)
+     - 21.96 µs at tt and no lock within 24 µs at ff, met at ss (17.88 µs)
+       (clean-clone CI of fc320b5)
      - none (cause open, pending row blocks_late_skew)
    * - lock_time_low
-     - no lock within 24 µs at tt from any start of the sweep, from 12 of
-       24 starts at ss (runs/blocks/gen2_tt, v5_ss)
+     - no lock within 24 µs from every start of the sweep at tt, ss and ff
+       (clean-clone CI of fc320b5)
      - 9.25 (cause open, pending row blocks_late_skew)
    * - power
-     - 32.02 mW at tt at width code 1 (runs/loop/final_tt)
+     - 32.02 mW at tt at width code 1 (clean-clone CI of fc320b5)
      - none
    * - logic_lock_high, logic_lock_low
      - on the generated tt parameters lock_high ends at trim 0 against a

@@ -428,3 +428,265 @@ from the reading and V1 to V5 from the reviewer.
        nominal run takes 4.8 CPU minutes at tt on a loaded machine
        (runs/quad/quad_tt_after2_paired). The later figures of every bench
        are in row M16.
+
+5 Review of the logic, model and corners
+========================================
+
+The landed logic, model and corners were read as a design review would read
+them (netlists, benches, RTL, model, the pending list and the failures), with
+a clean-clone CI run, one spur run at tt taken apart cycle by cycle, a
+measurement of the kit's static-CMOS limit at 6 GHz, and one reviewer each for
+the benches' figures and for the logic and model. Rows M1 to M16 come from the
+reading. The revised plan was then read by one reviewer hunting failures
+between the parts, which gave W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - FO4 is 93.7 ps at ss against an 83 ps half period at 6 GHz, a
+       self-biased inverter gains about 1 there, and cml2cmos chains five
+       AC-coupled stages of gain about 1. The converters give 0.150 of vdd
+       at ss, 3.83° σ a pair, and a 6.9 ps step at the port moves clk_i by
+       up to 19.2 ps.
+     - high
+     - Open. The output path is to be designed from a stage-by-stage budget,
+       with large-signal regeneration from at least 0.9 V peak to peak at the
+       first CMOS gate at ss and at most three CMOS stages of fanout 1.5 or
+       less (architecture, section 3).
+     - The output path step. Converter bench (swing, step, dip, pair spread,
+       every corner) and quad bench.
+   * - M2
+     - Each injection pulse dips port 1 by 7.5 %, port 2 by 8.4 % and port 3
+       by 5.1 % at tt. The ports alone carry 4.59° of in-lock error and
+       −39.95 dBc through an ideal limiter, because the 46.5 ps gate pulse
+       takes energy as the cube of its window and corrects as its first
+       power.
+     - high
+     - Open in the circuit. A conduction window of at most about 30 ps at its
+       base with about 32 mS at its peak, or the correction spread over all
+       four ports, is taken by the injection step. The spur bench now prints
+       each port's dip, the ports' in-lock error and port 1's spur through
+       an ideal limiter.
+     - The injection step. Spur bench figures: at ss the driven ports dip 8.7
+       to 9.0 % after each pulse, the ports alone carry 5.01° of in-lock error
+       and port 1 reads −41.73 dBc through an ideal limiter, against 8.95° and
+       −37.63 dBc at the outputs (runs/spur/two_pass_ss_high).
+   * - M3
+     - HANDOFF reset to 30 fine codes against a measured 48.2 (high) and 48.6
+       (low) a coarse step at tt, so each hand-off landed about 18 codes off
+       (8.5 MHz against a 5.5 MHz lock range).
+     - high
+     - HANDOFF resets to 48. The blocks bench prints the ratio of each mode
+       at each corner, and the row handoff_preset holds the reset within
+       ±3 codes of it.
+     - Blocks bench, every corner: 48.35 and 48.52 fine codes a coarse step at
+       tt, 48.74 and 48.80 at ss, so the reset lies 0.52 and 0.80 codes off
+       (runs/blocks/gen2_tt, v5_ss).
+   * - M4
+     - In the fast PLL step the integral passed a fine-range end and handed
+       the coarse code back and forth (27, 28, 27), stretching the step to
+       about 14 µs.
+     - medium
+     - Hand-offs only in the slow gear, the PLL step saturates at the fine
+       ends, and the hand-off lands HANDOFF codes back, far from the other
+       end (changed with W3).
+     - Logic bench: a target half-way across a coarse step now locks at 15.40
+       µs (high) and 15.99 µs (low), where it took 23.03 µs and did not lock
+       within 24 µs before (runs/logic/bench0, bench2). tests/rtl/tb_drift
+       holds hand-offs at least 256 cycles apart.
+   * - M5
+     - lock_time_* came from one favourable start. The bench's own cases gave
+       23.0 µs at a mid-step target (high) and no lock within 24 µs (low).
+     - high
+     - The figure is the largest over targets at four places across a coarse
+       step, both band edges and every divider state.
+     - Blocks bench at every corner, through the logic bench's lock-time
+       sweep: 21.96 µs at tt, 17.88 µs at ss and no lock within 24 µs at ff in
+       the high mode, and no lock in the low mode at any corner (clean-clone CI
+       of fc320b5). Open in the pending list, with the late skew that the trim
+       cannot reach as the suspected cause.
+   * - M6
+     - A planted removal of the edge-count loss of lock gave a case MISS
+       while the judged figures passed and the bench exited 0.
+     - high
+     - The logic bench prints the number of its misses not listed in the
+       pending list, held at 0 by a row of its own. Each listed miss stays
+       printed.
+     - Logic bench row logic_unlisted_misses, and the logic fault: 68 unlisted
+       misses on the generated tt parameters, because the low mode does not
+       lock on them (clean-clone CI of fc320b5), and 0 on the earlier recorded
+       parameters (runs/lockgear/listed). Open in the pending list.
+   * - M7
+     - The fine code was the integer part of the integral, so in lock it
+       toggled on 27 to 61 % of the 62.5 MHz updates, inside the injection
+       bandwidth. The 200 kHz row was read at one fine code of drift only.
+     - high
+     - Hysteresis of a quarter code on the fine code in the slow gear, which
+       the model's filter copies bit for bit. The drift bandwidth is the
+       largest at 0.25, 0.5 and 1 code of drift, and the model prints the
+       in-lock phase error that the code's movement leaves.
+     - RTL against model test, blocks bench: tests/test_model.py replays 20000
+       cycles through qclk_drift and the model. The quarter-code reading gave
+       478 to 523 kHz at shift 7, so a lock gear tracks at shift 9 once locked
+       (118 and 159 kHz on the recorded parameters, runs/lockgear/drift). The
+       clean-clone CI of fc320b5 reads 168.0 kHz (tt), 189.9 kHz (ss) and 124.3
+       kHz (ff). The code's movement leaves 0.44 to 0.79 ps rms
+       (runs/blocks/merged).
+   * - M8
+     - model_error_pct was judged with a β fitted to the same run, the
+       blocks bench's β was never compared with transistors, and the check
+       ran at width code 2 while the logic presets 1.
+     - high
+     - The loop bench measures the injection strength at the check run's
+       width itself and runs the model on it. The fitted β is a printed
+       diagnostic, and the check run uses the logic's width preset.
+     - Loop bench at every corner: 6.34 % (tt), 9.26 % (ss) and 6.22 % (ff)
+       against the model run on the bench's own block parameters at width code
+       1, with β 0.273, 0.207 and 0.392 against 0.285, 0.220 and 0.385 fitted
+       (runs/loop/final_tt, final_ss, final_ff2).
+   * - M9
+     - The blocks bench fed the ring, buffers and cml_div2 from ideal 50 µA
+       sources without ``bias`` or ``cml_div2_load``, and the spur benches
+       put gate capacitances in place of the divider chain and detectors.
+     - medium
+     - The blocks bench takes every current from the bias cell and drives
+       cml_div2_load from port 3's buffer. The spur bench runs the top as qclk
+       connects it, with the divider chain, ref_delay and the detectors. Only
+       freq_counter is left out of the spur bench, with the reason in the
+       configuration, because in lock its window is closed.
+     - Blocks and spur benches: runs/blocks/v5_ss and
+       runs/spur/two_pass_ss_high. The blocks bench reads the divided edge 10
+       to 28 ps later against ref_late than the ref_delay bench does, which is
+       open (pending row blocks_late_skew).
+   * - M10
+     - qvco_post printed band ends from a run in the wrong mode, which read
+       about 25 % low (high) or 33 % high (low) and passed the band rows.
+     - medium
+     - A band end from a run whose frequency lies nearer the other mode, or
+       from a ring that did not oscillate, is left out, and the reason is
+       printed.
+     - tests/test_qvco_post.py with a wrong-mode record and a record with no
+       oscillation.
+   * - M11
+     - The logic bench ran on model parameters recorded before ref_delay,
+       the mode switches and the bbpd changed.
+     - medium
+     - The parameters are a generated file, benches/logic/params_high.json
+       and params_low.json, written by ``benches/blocks.py --params-out`` at
+       tt. The blocks bench also runs the lock cases with each corner's own
+       parameters, held by rows of its own.
+     - Blocks bench rows lock_cases_unlisted_*: the files come from
+       runs/blocks/gen2_tt. On them the low mode does not lock (18 cases miss
+       at tt, 9 at ss), open in the pending list.
+   * - M12
+     - Injection, mode and lock changed on one control-clock edge, so the
+       ring ran one cycle in the new mode on the old codes.
+     - medium
+     - Injection is turned off first, then mode and codes change together.
+     - Logic bench case mode_change and the RTL tests: tests/rtl/tb_ctrl checks
+       that injection falls one edge before the mode and that the fine code
+       changes on the mode's edge. The case mode_change locks again after 11.55
+       µs (runs/lockgear/gear).
+   * - M13
+     - ``sense`` entered the sequencer without a synchroniser.
+     - low
+     - Two flops.
+     - RTL test and reading: tests/rtl/tb_ctrl counts exactly two flops on
+       sense. bbpd keeps one flop, because it settles half a reference period
+       before the sampling edge.
+   * - M14
+     - README section 4 gave the sixth converter's figures beside the
+       seventh's in section 2, and the latch check of the synthesis ran in no
+       CI target.
+     - low
+     - One set of figures, and ``make test`` runs the synthesis.
+     - README, and ``make test`` inside .ci/run.
+   * - M15
+     - In the tt spur deck the free-running offset climbed from +0.7 MHz at
+       15 ns to +1.9 MHz at 80 ns, and the sawtooth it left set port 1's
+       sideband within 0.5 to 1 dB.
+     - high
+     - The cause is the coarse banks' switch plates and divider taps, kicked by
+       up to 70 mV as the swing builds and settling with time constants of 3.5
+       to 94 ns by bit (runs/qvco/climb_tt, e1_coarse_fast_tt). The spur bench
+       starts each of the 80 bank nodes offset by the kick it is about to take,
+       read in two short start-up runs.
+     - Spur bench prints the residual Δf and the drift over the record:
+       +0.589 MHz and −0.085 MHz at ss, +0.482 MHz and −0.804 MHz at tt
+       (runs/spur/final_ss_high, final_tt_high). The drift is read 8 to 24 ns
+       after the start, where nodes outside the banks still move, so the record
+       itself is not yet shown settled (pending row spur_ring_drift).
+   * - M16
+     - A clean-clone CI with other simulations beside it took 87 minutes,
+       and the qvco bench at tt timed out after 20 minutes.
+     - medium
+     - The qvco bench's carries and start runs were shortened (13.6 CPU minutes
+       at ss), the quad bench runs 25 ns a mode (4.8 a run at tt), the loop
+       bench's preset sweep was cut, and the blocks bench injects at the preset
+       width alone. The added measurements outweigh the cuts, so the spur, qvco
+       and loop benches remain over half of their earlier time-outs, and the
+       qvco and spur time-outs were raised to 30 and 60 minutes so that a
+       loaded run does not void their rows.
+     - CI time and each bench's CPU time in the README: the clean-clone CI of
+       fc320b5 took 70.4 minutes on 8 cores (spec rows 3244 s, faults 864 s),
+       over the 60-minute aim. Open.
+   * - W1
+     - A complementary stage at mid-rail has an inverter's gain, and the
+       first CMOS stage's own threshold spread is about 3.6° σ at ss and 2° σ
+       at tt against the 0.45° σ line.
+     - high
+     - Open. The output path step designs it from a stage-by-stage budget
+       first, with a differential first decision and the two outputs of a
+       port held 180° apart, or records the analysis that shows the row out
+       of reach.
+     - The output path step. Converter bench at ss and at ss, −40 °C from
+       the tank buffer's real swing.
+   * - W2
+     - The tt loop measured 31.98 mW against 32, while the budget lines
+       added to 28.3 mW.
+     - high
+     - The loop bench prints each block's supply power and the margin. The
+       budget lines are now the measured ones. Each later step names its cut
+       before it adds.
+     - Loop bench check run at tt: 32.02 mW at width code 1, 0.02 mW over the
+       limit, and the block lines add up to the total within 0.0001 mW
+       (runs/loop/final_tt). Open in the pending list.
+   * - W3
+     - At 48 fine codes a coarse step the fine bank spans 1.33 steps, while
+       the lower-bound search left the target up to a full step above the
+       returned code. With hand-offs barred in the fast gear a target 0.8
+       step above pins the fine code at 63 with 2.3 MHz left.
+     - high
+     - The search ends with a nearest-of-two comparison. The PLL step may
+       re-centre once when it pins at a fine end with one-sided decisions,
+       and hand-offs carry hysteresis.
+     - Logic bench cases at 0.6, 0.8 and 0.95 of a step above and below a
+       code, ratios 44 and 52, the counter window's phase swept: all 96 cases
+       lock in 10.23 to 19.69 µs on the recorded parameters
+       (runs/logicbench/final).
+   * - W4
+     - One ±28 ps delay serves port 2 alone, and a skew set with one port
+       injecting alone absorbs the residual Δf's static phase (1.1 ps on
+       port 2 at one fine step).
+     - high for four ports, medium now
+     - Open. The injection step calibrates each port alone against port 1
+       alone and adds a fixed quarter-period delay a mode for four ports.
+     - The injection step. Model and blocks bench with Δf preset at ±0.5 and
+       ±1.2 MHz.
+   * - W5
+     - The window was specified at tt, while an edge-set window widens with
+       the edges at ss to 42 to 50 ps, 4.3 to 5.5° at the ports.
+     - high
+     - Open. The window is specified at ss with the ports' in-lock error at
+       most 2° at every corner. The jitter line carries the fine code's
+       movement at its measured size.
+     - The injection step and the noise bench. The spur bench's ports' error
+       is printed now: 5.01° at ss and 4.00° at tt against 2°
+       (runs/spur/two_pass_ss_high, final_tt_high).

@@ -1233,6 +1233,21 @@ marked open has no fix yet and is carried in signoff/pending.
     runs/blocks/gen2_tt and v5_ss (runs/blocks/merged). The blocks bench of
     the clean-clone CI of fc320b5 reads 168.0 kHz (tt), 189.9 kHz (ss) and
     124.3 kHz (ff), so the row is met.
+27. On the parameter files that the blocks bench generates at tt
+    (runs/blocks/gen2_tt) the logic bench no longer locks in the low mode,
+    and lock_high ends at trim 0 against a null of −4.1 codes
+    (runs/main/logic_gen). The blocks bench reads ref_late 18.0 ps (high)
+    and 29.3 ps (low) after the divided edge at width code 1, against
+    −6.7 and 11.3 ps in the parameters recorded before, and its earlier
+    form with ideal 50 µA sources read 20.3 and 36.8 ps at ss
+    (runs/blocks/base_ss), so the bias cell is not the cause. The ref_delay
+    bench reads 7.62 and 1.28 ps before trim at tt (runs/quad/ref_delay_tt),
+    and the transistor loop locks at every corner, so the two benches
+    disagree by 10 to 28 ps on the divided edge. The trim reaches about
+    ±12 ps at 1.49 ps a code. In the clean-clone CI of fc320b5 this left
+    lock_time_low without a lock at every corner, lock_time_high at
+    21.96 µs (tt) and without a lock at ff, and the logic bench's lock rows
+    missed. Open: which bench's divided edge is right.
 
 10 Spur bench and in-lock quadrature
 ====================================
@@ -1418,6 +1433,11 @@ marked open has no fix yet and is carried in signoff/pending.
     15.4 CPU minutes at tt on the same machine (runs/spur/base_tt_high), where
     an earlier run had taken 11.6, and 21.6 as it stands now
     (runs/spur/final_tt_high). The lock run of 62 ns takes about half. Open.
+20. In the clean-clone CI of fc320b5 the low-mode lock run at ff found no
+    operating point: source stepping failed, and since item 16 the bench
+    leaves gmin stepping out, so ngspice stopped and quadrature_lock_low has
+    no figure at ff. The high mode at ff and both modes at tt and ss ran.
+    Open: the operating point of the low-mode top at ff.
 
 11 Rows out of reach
 ====================

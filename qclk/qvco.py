@@ -590,6 +590,8 @@ def sampled_peak(values):
     0.8 % of its amplitude below the crest.
     """
     values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a sampled peak needs a finite, non-empty record")
     index = int(np.argmax(values))
     peak = float(values[index])
     if 0 < index < values.size - 1:

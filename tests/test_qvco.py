@@ -411,3 +411,9 @@ def test_sampled_peak_finds_the_crest_between_samples(offset):
 def test_sampled_peak_at_the_record_edge_is_the_sample():
     assert qvco.sampled_peak([1.2, 1.0, 0.5]) == 1.2
     assert qvco.sampled_peak([0.5, 1.0, 1.2]) == 1.2
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan"), 0.5], [[1.0, 2.0]]])
+def test_sampled_peak_of_a_garbled_record_fails(values):
+    with pytest.raises(MeasurementError):
+        qvco.sampled_peak(values)

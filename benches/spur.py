@@ -684,14 +684,18 @@ def measure_lock(t, waves, mode, vdd, start):
                                             PULSE_WINDOW)["centre"] for gate in ("g1", "g2")}
     figures["dips"] = [100 * float(np.mean(spur.amplitude_dips(t, ports[k], centres[gate])))
                        for k, gate in ((1, "g1"), (2, "g2"), (3, "g1"), (4, "g1"))]
-    figures["port_spur"] = max(spur.limited_reference_spur(t, ports[1], ratio * REF_HZ, REF_HZ,
-                                                           ref[0], RECORD_PERIODS))
+    # every sideband f0 + k fref from the reference's own frequency up to 2 f0
+    orders = ratio - 1
+    spurs = spur.limited_reference_spurs(t, ports[1], ratio * REF_HZ, REF_HZ, ref[0],
+                                         RECORD_PERIODS, orders)
+    figures["port_spurs"] = spurs
+    figures["port_spur_order"], figures["port_spur"] = spur.worst_spur(spurs)
 
     if mode == "high":
-        lower, upper = spur.reference_spur(t, waves["v(clk_i)"], ratio * REF_HZ, REF_HZ,
-                                           ref[0], RECORD_PERIODS)
-        figures["spur_lower"], figures["spur_upper"] = lower, upper
-        figures["spur"] = max(lower, upper)
+        spurs = spur.reference_spurs(t, waves["v(clk_i)"], ratio * REF_HZ, REF_HZ, ref[0],
+                                     RECORD_PERIODS, orders)
+        figures["spurs"] = spurs
+        figures["spur_order"], figures["spur"] = spur.worst_spur(spurs)
     figures["cycle_s"] = cycle
     return figures
 
@@ -796,6 +800,12 @@ def find_codes(deck, mode, corner):
     return free
 
 
+def _largest(spurs, count=6):
+    """The largest sidebands of a {k: dBc} map, as text."""
+    order = sorted(spurs, key=lambda k: -spurs[k])[:count]
+    return ", ".join(f"k {k:+d} {spurs[k]:.2f} dBc" for k in order)
+
+
 def run_mode(mode, corner, deck):
     target = RATIO[mode] * REF_HZ
     free = find_codes(deck, mode, corner)
@@ -824,9 +834,12 @@ def run_mode(mode, corner, deck):
           file=sys.stderr)
     print(f"spur: {mode} ports worst {figures['port_quad']:+.2f} deg at cycle "
           f"{figures['port_cycle']} pair {figures['port_pair']}", file=sys.stderr)
-    if "spur" in figures:
-        print(f"spur: sidebands {figures['spur_lower']:.2f} dBc below and "
-              f"{figures['spur_upper']:.2f} dBc above the carrier", file=sys.stderr)
+    print(f"spur: {mode} port 1 through an ideal limiter, largest sidebands "
+          + _largest(figures["port_spurs"]), file=sys.stderr)
+    if "spurs" in figures:
+        print("spur: clk_i largest sidebands " + _largest(figures["spurs"]), file=sys.stderr)
+        print(f"spur: clk_i first pair {figures['spurs'][-1]:.2f} dBc below and "
+              f"{figures['spurs'][1]:.2f} dBc above the carrier", file=sys.stderr)
     print(f"spur: {mode} free-running ring at fine {free['fine']} {figures['delta_f']:+.3f} MHz "
           f"from {target / 1e9:.3f} GHz, moving {figures['drift']:+.3f} MHz over a record's "
           f"length", file=sys.stderr)
@@ -869,6 +882,8 @@ def main():
 
     if "high" in results:
         print(f"ref_spur_dbc = {results['high']['spur']:.2f}")
+        print(f"ref_spur_order = {results['high']['spur_order']:d}")
+        print(f"ref_spur_first_dbc = {max(results['high']['spurs'][k] for k in (-1, 1)):.2f}")
     for mode, figures in results.items():
         print(f"quad_lock_{mode}_deg = {figures['quad']:.2f}")
     for mode, figures in results.items():
@@ -876,6 +891,7 @@ def main():
             print(f"dip_port{port}_{mode}_pct = {dip:.2f}")
         print(f"quad_ports_{mode}_deg = {abs(figures['port_quad']):.2f}")
         print(f"spur_port1_limited_{mode}_dbc = {figures['port_spur']:.2f}")
+        print(f"spur_port1_limited_{mode}_order = {figures['port_spur_order']:d}")
         print(f"delta_f_{mode}_mhz = {figures['delta_f']:.3f}")
         print(f"drift_{mode}_mhz = {figures['drift']:.3f}")
     return 0

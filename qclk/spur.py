@@ -63,19 +63,33 @@ def _ratio(carrier_hz, ref_hz, periods):
     return ratio
 
 
-def reference_spur(t, v, carrier_hz, ref_hz, start, periods):
-    """Reference sidebands of a locked clock against its carrier, in dBc.
+def _orders(orders, ratio):
+    if int(orders) != orders or not 1 <= orders < ratio:
+        raise MeasurementError(f"sideband orders 1 to {orders} do not fit below a carrier of "
+                               f"{ratio:g} reference periods")
+    return int(orders)
+
+
+def reference_spurs(t, v, carrier_hz, ref_hz, start, periods, orders=1):
+    """Reference sidebands f0 + k fref of a locked clock against its carrier, in dBc.
 
     The record holds exactly periods reference periods from start and is
     weighted by a Blackman-Harris window, whose main lobe spans four bins, so
-    the sidebands lie periods bins from the carrier and need periods >= 8 to
-    stand clear of it. Returns (lower, upper) in dBc.
+    the sidebands lie periods bins apart and need periods >= 8 to stand clear
+    of the carrier. Returns {k: dBc} for k = -orders to orders without 0.
     """
     ratio = _ratio(carrier_hz, ref_hz, periods)
+    orders = _orders(orders, ratio)
     start, stop = record(t, v, start, 1 / ref_hz, periods)
     t, v = measure._waveform(t, v)
     grid = _grid(start, stop, periods * ratio)
-    return _sidebands(grid, np.interp(grid, t, v), carrier_hz, ref_hz)
+    return _sidebands(grid, np.interp(grid, t, v), carrier_hz, ref_hz, orders)
+
+
+def reference_spur(t, v, carrier_hz, ref_hz, start, periods):
+    """First pair of reference sidebands, (lower, upper) in dBc."""
+    spurs = reference_spurs(t, v, carrier_hz, ref_hz, start, periods)
+    return spurs[-1], spurs[1]
 
 
 def _grid(start, stop, cycles):
@@ -83,28 +97,31 @@ def _grid(start, stop, cycles):
     return start + (stop - start) * np.arange(count) / count
 
 
-def _sidebands(grid, samples, carrier_hz, ref_hz):
+def _sidebands(grid, samples, carrier_hz, ref_hz, orders):
     count = grid.size
     samples = samples - samples.mean()
     window = blackman_harris(count)
     carrier = tone(grid, samples, window, carrier_hz)
     if carrier <= 0:
         raise MeasurementError("no carrier in the record")
-    lower = tone(grid, samples, window, carrier_hz - ref_hz)
-    upper = tone(grid, samples, window, carrier_hz + ref_hz)
-    return (20 * math.log10(max(lower, 1e-30) / carrier),
-            20 * math.log10(max(upper, 1e-30) / carrier))
+    spurs = {}
+    for order in range(-orders, orders + 1):
+        if order:
+            level = tone(grid, samples, window, carrier_hz + order * ref_hz)
+            spurs[order] = 20 * math.log10(max(level, 1e-30) / carrier)
+    return spurs
 
 
-def limited_reference_spur(t, v, carrier_hz, ref_hz, start, periods):
+def limited_reference_spurs(t, v, carrier_hz, ref_hz, start, periods, orders=1):
     """Reference sidebands of a differential voltage through an ideal limiter.
 
     The limiter gives the sign of v, with each edge at the linearly
     interpolated zero crossing. Each sample is the mean of that square wave
     over its grid cell, so that an edge is not moved onto the grid. The
-    record and the result are those of reference_spur.
+    record and the result are those of reference_spurs.
     """
     ratio = _ratio(carrier_hz, ref_hz, periods)
+    orders = _orders(orders, ratio)
     start, stop = record(t, v, start, 1 / ref_hz, periods)
     t, v = measure._waveform(t, v)
     edges = measure.crossings(t, v, 0.0, "both", start, stop)
@@ -122,7 +139,24 @@ def limited_reference_spur(t, v, carrier_hz, ref_hz, start, periods):
     grid = _grid(start, stop, periods * ratio)
     cell = (stop - start) / grid.size
     samples = np.diff(np.interp(np.append(grid, stop), knots, area)) / cell
-    return _sidebands(grid, samples, carrier_hz, ref_hz)
+    return _sidebands(grid, samples, carrier_hz, ref_hz, orders)
+
+
+def limited_reference_spur(t, v, carrier_hz, ref_hz, start, periods):
+    """First pair of reference sidebands through an ideal limiter, (lower, upper) in dBc."""
+    spurs = limited_reference_spurs(t, v, carrier_hz, ref_hz, start, periods)
+    return spurs[-1], spurs[1]
+
+
+def worst_spur(spurs):
+    """Order and level of the largest sideband of a {k: dBc} map."""
+    if not spurs:
+        raise MeasurementError("no sidebands to choose from")
+    for order, level in spurs.items():
+        if int(order) != order or order == 0 or not math.isfinite(level):
+            raise MeasurementError(f"sideband {order!r} at {level!r} dBc is not usable")
+    order = max(spurs, key=lambda k: (spurs[k], -abs(k)))
+    return int(order), float(spurs[order])
 
 
 # ------------------------------------------------------------------------------

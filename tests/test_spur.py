@@ -98,6 +98,72 @@ def test_spur_garbled_input_fails():
 
 
 # ------------------------------------------------------------------------------
+# Sidebands of every order
+# ------------------------------------------------------------------------------
+
+def tones(levels, periods=8):
+    """A 6 GHz cosine with a tone at f0 + k fref for each {k: dBc}."""
+    t = np.arange(0.0, 0.1e-9 + periods * REF_PERIOD + 0.1e-9, STEP)
+    v = np.cos(2 * np.pi * CARRIER_HZ * t)
+    for order, level in levels.items():
+        v = v + 10 ** (level / 20) * np.cos(2 * np.pi * (CARRIER_HZ + order * REF_HZ) * t + 0.7)
+    return t, v
+
+
+@pytest.mark.parametrize("order", [-6, 6, -23, 23])
+def test_spurs_find_a_far_sideband_on_its_own_side(order):
+    t, v = tones({order: -20.0, 1: -45.0})
+    spurs = spur.reference_spurs(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8, 23)
+    assert sorted(spurs) == [k for k in range(-23, 24) if k]
+    assert spurs[order] == pytest.approx(-20.0, abs=0.3)
+    assert spurs[-order] < -90
+    assert spurs[1] == pytest.approx(-45.0, abs=0.3)
+    assert spur.worst_spur(spurs) == (order, pytest.approx(-20.0, abs=0.3))
+
+
+def test_spurs_of_the_first_order_match_the_pair():
+    t, v = tones({-1: -38.0, 1: -44.0})
+    spurs = spur.reference_spurs(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8, 23)
+    assert spur.reference_spur(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8) == (spurs[-1], spurs[1])
+    assert spurs[-1] == pytest.approx(-38.0, abs=0.3)
+
+
+def test_limited_spurs_read_a_far_phase_modulation():
+    # phase modulation at 6 fref gives sidebands at k = -6 and +6
+    index = 2 * 10 ** (-30 / 20)
+    t = np.arange(0.0, 0.3e-9 + 8 * REF_PERIOD + 0.1e-9, 1e-12)
+    v = 0.6 * np.sin(2 * np.pi * CARRIER_HZ * t + index * np.sin(2 * np.pi * 6 * REF_HZ * t))
+    spurs = spur.limited_reference_spurs(t, v, CARRIER_HZ, REF_HZ, 0.3e-9, 8, 23)
+    assert spurs[-6] == pytest.approx(-30.0, abs=0.3)
+    assert spurs[6] == pytest.approx(-30.0, abs=0.3)
+    assert max(level for k, level in spurs.items() if abs(k) != 6) < -60
+
+
+@pytest.mark.parametrize("first, second", [(-20.0, -35.0), (-35.0, -20.0)])
+def test_worst_spur_in_either_order(first, second):
+    order, level = spur.worst_spur({-6: first, 3: second})
+    assert (order, level) == ((-6, -20.0) if first > second else (3, -20.0))
+    order, level = spur.worst_spur({3: second, -6: first})
+    assert (order, level) == ((-6, -20.0) if first > second else (3, -20.0))
+
+
+def test_spurs_garbled_input_fails():
+    t, v = tones({-6: -20.0})
+    with pytest.raises(MeasurementError):
+        spur.reference_spurs(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8, 24)
+    with pytest.raises(MeasurementError):
+        spur.reference_spurs(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8, 0)
+    with pytest.raises(MeasurementError):
+        spur.limited_reference_spurs(t, v, CARRIER_HZ, REF_HZ, 0.1e-9, 8, 2.5)
+    with pytest.raises(MeasurementError):
+        spur.worst_spur({})
+    with pytest.raises(MeasurementError):
+        spur.worst_spur({-6: float("nan"), 1: -40.0})
+    with pytest.raises(MeasurementError):
+        spur.worst_spur({0: -20.0})
+
+
+# ------------------------------------------------------------------------------
 # Spur through an ideal limiter
 # ------------------------------------------------------------------------------
 

@@ -800,6 +800,12 @@ def find_codes(deck, mode, corner):
     return free
 
 
+def other_mode(mode):
+    """Sideband order that lands on the other mode's resonance, 4:3 from the running one."""
+    other = "low" if mode == "high" else "high"
+    return RATIO[other] - RATIO[mode]
+
+
 def _largest(spurs, count=6):
     """The largest sidebands of a {k: dBc} map, as text."""
     order = sorted(spurs, key=lambda k: -spurs[k])[:count]
@@ -853,6 +859,27 @@ def run_mode(mode, corner, deck):
     return figures
 
 
+def print_figures(results):
+    """Figure lines of the run, one mode's figures a dictionary."""
+    if "high" in results:
+        print(f"ref_spur_dbc = {results['high']['spur']:.2f}")
+        print(f"ref_spur_order = {results['high']['spur_order']:d}")
+        print(f"ref_spur_first_dbc = {max(results['high']['spurs'][k] for k in (-1, 1)):.2f}")
+        print(f"ref_spur_other_mode_dbc = {results['high']['spurs'][other_mode('high')]:.2f}")
+    for mode, figures in results.items():
+        print(f"quad_lock_{mode}_deg = {figures['quad']:.2f}")
+    for mode, figures in results.items():
+        for port, dip in enumerate(figures["dips"], start=1):
+            print(f"dip_port{port}_{mode}_pct = {dip:.2f}")
+        print(f"quad_ports_{mode}_deg = {abs(figures['port_quad']):.2f}")
+        print(f"spur_port1_limited_{mode}_dbc = {figures['port_spur']:.2f}")
+        print(f"spur_port1_limited_{mode}_order = {figures['port_spur_order']:d}")
+        print(f"spur_port1_limited_{mode}_other_mode_dbc = "
+              f"{figures['port_spurs'][other_mode(mode)]:.2f}")
+        print(f"delta_f_{mode}_mhz = {figures['delta_f']:.3f}")
+        print(f"drift_{mode}_mhz = {figures['drift']:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="reference spur and in-lock quadrature")
     parser.add_argument("--folder", help="run folder for hand runs (signoff sets SIGNOFF_DIR)")
@@ -880,20 +907,7 @@ def main():
         print(f"spur: {error}", file=sys.stderr)
         return 1
 
-    if "high" in results:
-        print(f"ref_spur_dbc = {results['high']['spur']:.2f}")
-        print(f"ref_spur_order = {results['high']['spur_order']:d}")
-        print(f"ref_spur_first_dbc = {max(results['high']['spurs'][k] for k in (-1, 1)):.2f}")
-    for mode, figures in results.items():
-        print(f"quad_lock_{mode}_deg = {figures['quad']:.2f}")
-    for mode, figures in results.items():
-        for port, dip in enumerate(figures["dips"], start=1):
-            print(f"dip_port{port}_{mode}_pct = {dip:.2f}")
-        print(f"quad_ports_{mode}_deg = {abs(figures['port_quad']):.2f}")
-        print(f"spur_port1_limited_{mode}_dbc = {figures['port_spur']:.2f}")
-        print(f"spur_port1_limited_{mode}_order = {figures['port_spur_order']:d}")
-        print(f"delta_f_{mode}_mhz = {figures['delta_f']:.3f}")
-        print(f"drift_{mode}_mhz = {figures['drift']:.3f}")
+    print_figures(results)
     return 0
 
 

@@ -716,3 +716,42 @@ def test_band_search_garbled_frequency_fails():
         bench.band_search(lambda coarse, fine: float("nan"), 6.0e9)
     with pytest.raises(bench.qvco.CodeError):
         bench.band_search(lambda coarse, fine: 6.0e9 + coarse, 6.0e9)
+
+
+# ------------------------------------------------------------------------------
+# Figure lines
+# ------------------------------------------------------------------------------
+
+def test_other_mode_sideband_lands_on_the_other_resonance():
+    assert bench.other_mode("high") == -6
+    assert bench.other_mode("low") == 6
+    assert (24 + bench.other_mode("high")) * REF_HZ == pytest.approx(4.5e9)
+
+
+def mode_figures(ratio, worst):
+    spurs = {k: -60.0 for k in range(1 - ratio, ratio) if k}
+    spurs[worst] = -30.0
+    return dict(quad=3.0, dips=[1.0, 2.0, 3.0, 4.0], port_quad=-2.5, port_spurs=dict(spurs),
+                port_spur=-30.0, port_spur_order=worst, delta_f=0.5, drift=-0.1,
+                spurs=dict(spurs), spur=-30.0, spur_order=worst)
+
+
+def test_figure_lines_name_the_worst_order_and_the_other_mode(capsys):
+    high = mode_figures(24, -6)
+    high["spurs"][1] = -41.0
+    bench.print_figures({"high": high, "low": mode_figures(18, 6)})
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert lines["ref_spur_dbc"] == "-30.00"
+    assert lines["ref_spur_order"] == "-6"
+    assert lines["ref_spur_first_dbc"] == "-41.00"
+    assert lines["ref_spur_other_mode_dbc"] == "-30.00"
+    assert lines["spur_port1_limited_low_order"] == "6"
+    assert lines["spur_port1_limited_low_other_mode_dbc"] == "-30.00"
+    assert lines["quad_ports_high_deg"] == "2.50"
+
+
+def test_figure_lines_of_a_run_without_its_sidebands_fail():
+    high = mode_figures(24, 3)
+    del high["port_spurs"]
+    with pytest.raises(KeyError):
+        bench.print_figures({"high": high})

@@ -690,3 +690,9 @@ between the parts, which gave W1 to W5.
      - The injection step and the noise bench. The spur bench's ports' error
        is printed now: 5.01° at ss and 4.00° at tt against 2°
        (runs/spur/two_pass_ss_high, final_tt_high).
+   * - W6
+     - Only the first sideband pair was read, so the low mode's tone at
+       f0 − 6 fref went unseen (−22.6 dBc, port 2's pulse 32 ps off).
+     - high
+     - All sidebands to k = ±23 read. Three mends recorded.
+     - Bench ``spur``, Design failures 10.21 to 10.24.

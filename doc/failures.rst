@@ -1438,6 +1438,67 @@ marked open has no fix yet and is carried in signoff/pending.
     leaves gmin stepping out, so ngspice stopped and quadrature_lock_low has
     no figure at ff. The high mode at ff and both modes at tt and ss ran.
     Open: the operating point of the low-mode top at ff.
+21. The bench read the spur from the first pair of sidebands only. While the
+    high mode runs at 24 fref, the damped low mode sits at 18 fref, 6 fref
+    below the carrier, and a tone there was never read. A whole-top run with
+    the skew code at its reset value of 0, which leaves the port 2 pulse
+    32 ps from port 2's crossing, carried that tone at −22.6 dBc at clk_i at
+    tt (runs/spur22/var/tt/f_skew0, −23.5 dBc with the fine code 27 codes off
+    as well in e_fine57_skew0). The bench now reads every sideband f0 + k fref
+    for k from −23 to 23 at clk_i and at port 1 through the ideal limiter,
+    and its worst is the spur figure. With the skew at port 2's crossing, as
+    the logic's skew walk sets it, the tone at k = −6 read −42.10, −36.3 and
+    −50.38 dBc at clk_i at tt, ss and ff, and −50.1, −48.1 and −48.5 dBc at
+    port 1 through the limiter (runs/spur22/base_tt, base_ss, base_ff). At
+    the ports it stands 3 to 7 dB above k = −5 and −7, the low mode's
+    resonance with a Q of about 9. With the fine code three codes either side
+    of the zero-drift code it rose to −37.8 and −38.9 dBc at tt
+    (runs/spur22/var/tt/c_fine-3, b_fine+3). The tone therefore follows where
+    the pulses meet the crossings, and on a centred pulse the conduction
+    window's own shape leaves a floor. At ss the worst sideband at clk_i is a
+    500 MHz tone (k = −22, −25.31 dBc), where the converters give no CMOS
+    clock (section 3, item 14). Items 22 to 24 record the attempts on the
+    tone.
+22. The gate pulse's feed-through was split from the switch's conduction at
+    tt with the base codes and start: each driven switch became two 48 µm
+    devices with drain and source tied, one on each side of its port, on the
+    same gate, so the gate charge stayed and the short went. The tone at
+    k = −6 fell to −57.1 dBc at clk_i and −66.7 dBc at port 1 against −42.1
+    and −47.0 dBc, and subtracting its phasor from the base left clk_i's tone
+    at −41.6 dBc (runs/spur22/feedthrough/a_feed, b_base). Feed-through is
+    not the cause, so a complementary dummy switch or a narrower switch on a
+    higher rest level was not built.
+23. The port 2 pulse was moved to port 2's crossing one high-mode half
+    period earlier (28 fixed units on port 1's skew ramp, port 2 at
+    −116.5 ps from port 1 against −32.7 ps), which turns port 2's 4.5 GHz
+    current by 45° against port 1's and leaves the high mode's injection
+    unchanged. Port 1's tone through the limiter fell by 5.3 dB as a linear
+    estimate had given, but clk_i's tone read −41.73 dBc against −42.15 and
+    clk_q's rose from −39.8 to −38.2 dBc (runs/spur22/pattern/r1_early_tt),
+    because clk_i follows port 1's raw tone, which comes mostly from port 1's
+    own pulse. No choice of port 2's crossing takes port 1's raw tone below
+    −48.0 dBc (a fit of the base, early and late runs, runs/spur22/pattern).
+    The fixed delay also spreads from 78.5 ps at ff to 125.6 ps at ss,
+    leaving 2 skew codes of margin at ff. It was not adopted.
+24. A switched loss on the low mode: on each transformer a path from each
+    coil's positive end to the other coil's negative end (307 Ω rppd, a
+    24 µm NMOS on mode_high, 307 Ω), which sees 0.89 of the port swing in the
+    low mode and 0.56 in the high mode. It raised the passive ring's loss by
+    54 % at the low resonance and 37 % at the high one. At tt the tone fell
+    from −42.1 to −51.0 dBc at clk_i and the dips from 7.2 to 4.1 % at port 1,
+    the worst sideband read −42.84 dBc (k = +1), and the ports' in-lock error
+    2.24° against 4.00°. At ss the tone fell from −36.3 to −43.7 dBc, the
+    worst sideband read −34.20 dBc (k = −23) and the in-lock error at the
+    outputs rose from 8.95° to 10.47°. The ports swung 22 to 32 % less, the
+    bands moved down by 1.0 to 1.3 % (high) and 0.4 to 0.6 % (low), and the
+    unwanted mode improved to −55.95 dB at tt. At ff the bench's start-up
+    run found no operating point, with and without gmin stepping. Half the
+    conductance cut the tone by 3.2 dB at tt for 12 to 17 % of swing
+    (runs/spur22/lowloss/a_tt, a_ss, a_ff, a_ff_gmin, b_tt, qvco_a_tt,
+    qvco_a_ff). A 10 dB cut costs about 40 % more high-mode loss, so a
+    quarter of the swing, which the converters and cml_div2 lack at ss, or
+    about 3 mW more ring current, which the power row lacks. It was not
+    adopted.
 
 11 Rows out of reach
 ====================

@@ -1447,7 +1447,7 @@ marked open has no fix yet and is carried in signoff/pending.
     as well in e_fine57_skew0). The bench now reads every sideband f0 + k fref
     for k from −23 to 23 at clk_i and at port 1 through the ideal limiter,
     and its worst is the spur figure. With the skew at port 2's crossing, as
-    the logic's skew walk sets it, the tone at k = −6 read −42.10, −36.3 and
+    the logic's skew walk sets it, the tone at k = −6 read −42.15, −36.32 and
     −50.38 dBc at clk_i at tt, ss and ff, and −50.1, −48.1 and −48.5 dBc at
     port 1 through the limiter (runs/spur22/base_tt, base_ss, base_ff). At
     the ports it stands 3 to 7 dB above k = −5 and −7, the low mode's
@@ -1487,7 +1487,7 @@ marked open has no fix yet and is carried in signoff/pending.
     54 % at the low resonance and 37 % at the high one. At tt the tone fell
     from −42.1 to −51.0 dBc at clk_i and the dips from 7.2 to 4.1 % at port 1,
     the worst sideband read −42.84 dBc (k = +1), and the ports' in-lock error
-    2.24° against 4.00°. At ss the tone fell from −36.3 to −43.7 dBc, the
+    2.24° against 4.00°. At ss the tone fell from −36.32 to −43.7 dBc, the
     worst sideband read −34.20 dBc (k = −23) and the in-lock error at the
     outputs rose from 8.95° to 10.47°. The ports swung 22 to 32 % less, the
     bands moved down by 1.0 to 1.3 % (high) and 0.4 to 0.6 % (low), and the
@@ -1518,9 +1518,11 @@ the three flow rows) have no figure and are left out.
      - Best figure and run
      - Attempts
    * - reference_spur
-     - −37.63 dBc at ss on the whole top from a settled ring, met at tt
-       (−41.78 dBc) and ff (−46.05 dBc) (clean-clone CI of fc320b5)
-     - 10.6, 7.8, 7.9, 7.10, 7.11 with 10.10
+     - −25.31 dBc at ss at k = −22, a 500 MHz tone of the converter's
+       output, on the whole top from a settled ring, met at tt (−41.78 dBc)
+       and ff (−46.05 dBc), with the tone at f0 − 6 fref at −36.32 dBc at ss
+       (clean-clone CI of a6bc9a6)
+     - 10.6, 7.8, 7.9, 7.10, 7.11 with 10.10, 10.22 to 10.24
    * - quadrature_mismatch
      - 3σ of 10.88° over 10 samples at tt on the seventh converter
        (clean-clone CI of 89b8f30), set by the converters' spread

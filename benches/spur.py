@@ -684,7 +684,7 @@ def measure_lock(t, waves, mode, vdd, start):
                                             PULSE_WINDOW)["centre"] for gate in ("g1", "g2")}
     figures["dips"] = [100 * float(np.mean(spur.amplitude_dips(t, ports[k], centres[gate])))
                        for k, gate in ((1, "g1"), (2, "g2"), (3, "g1"), (4, "g1"))]
-    # every sideband f0 + k fref from the reference's own frequency up to 2 f0
+    # every sideband f0 + k fref from fref up to 2 f0 - fref
     orders = ratio - 1
     spurs = spur.limited_reference_spurs(t, ports[1], ratio * REF_HZ, REF_HZ, ref[0],
                                          RECORD_PERIODS, orders)

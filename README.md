@@ -154,17 +154,17 @@ not void their rows. The pending row budget_bench_time holds these figures.
 The project's own rows (device stress, pulse width and skew, dividers,
 converters, detectors, ref_delay, the hand-off preset, the lock cases, the
 low-mode and in-lock quadrature, port 1's spur through an ideal limiter) are
-in `signoff/qclk.toml`, and those not met are in `signoff/pending`. In the same run the low-mode quadrature under
-mismatch was 10.50° (3σ of 10 samples), the in-lock quadrature 6.60°, 8.95°
-and 3.97° (high, tt, ss, ff) and 5.04° and 10.19° (low, tt, ss, with no
-operating point for the low-mode lock run at ff), the converters swung
-0.150 of vdd at ss and 6.0 GHz and spread 3.83° σ between the two of a
-port, ref_delay left 0.43, 0.92 and 0.54 ps of skew after trim, the T1/T2
-sensitivity was 1.79° (high) and 1.97° (low) for 1 % of mismatch, and the
-HANDOFF reset of 48 lay 0.52, 0.80 and 0.18 codes from the measured fine
-codes a coarse step. The sense detector's swap bench misses at tt (1 run)
-and ss (2 runs), where the latch does not follow the order from Q behind to
-Q ahead.
+in `signoff/qclk.toml`, and those not met are in `signoff/pending`. In the
+same run the low-mode quadrature under mismatch was 10.50° (3σ of 10
+samples), the in-lock quadrature 6.60°, 8.95° and 3.97° (high, tt, ss, ff)
+and 5.04° and 10.19° (low, tt, ss, with no operating point for the low-mode
+lock run at ff), the converters swung 0.150 of vdd at ss and 6.0 GHz and
+spread 3.83° σ between the two of a port, ref_delay left 0.43, 0.92 and 0.54
+ps of skew after trim, the T1/T2 sensitivity was 1.79° (high) and 1.97°
+(low) for 1 % of mismatch, and the HANDOFF reset of 48 lay 0.52, 0.80 and
+0.18 codes from the measured fine codes a coarse step. The sense detector's
+swap bench misses at tt (1 run) and ss (2 runs), where the latch does not
+follow the order from Q behind to Q ahead.
 
 The spur bench also reads the ring's own share of the in-lock error. The
 table gives its figures in the high mode in the same run.
